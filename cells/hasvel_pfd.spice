@@ -12,20 +12,26 @@ cwire_dnraw dnraw vss 4f $ wire estimate, as upraw
 xrdly bothb vss vss vdd vdd resetb sky130_fd_sc_hd__dlygate4sd1_1 $ shortest kit delay cell, about 0.12 ns
 
 * DEAD-ZONE DELAY LINES
-* A raw pulse reaches its output only if it outlasts its own copy delayed by about 1.7 ns. Every raw pulse
-* carries the 0.33 ns reset path, and the output gate needs about 0.15 ns more, which leaves 1.5 ns.
-xupd1 upraw vss vss vdd vdd upd1 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.37 ns a stage
-xupd2 upd1 vss vss vdd vdd upd2 sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd1
-xupd3 upd2 vss vss vdd vdd upd3 sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd1
-xupd4 upd3 vss vss vdd vdd upd4 sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd1
-xupd5 upd4 vss vss vdd vdd upd5 sky130_fd_sc_hd__dlygate4sd2_1 $ short stage, trims the dead zone
-xupd6 upd5 vss vss vdd vdd updly sky130_fd_sc_hd__dlymetal6s2s_1 $ shortest stage, centres it on 1.5 ns
-xdnd1 dnraw vss vss vdd vdd dnd1 sky130_fd_sc_hd__dlygate4sd3_1 $ matches the up line
-xdnd2 dnd1 vss vss vdd vdd dnd2 sky130_fd_sc_hd__dlygate4sd3_1 $ as xdnd1
-xdnd3 dnd2 vss vss vdd vdd dnd3 sky130_fd_sc_hd__dlygate4sd3_1 $ as xdnd1
-xdnd4 dnd3 vss vss vdd vdd dnd4 sky130_fd_sc_hd__dlygate4sd3_1 $ as xdnd1
-xdnd5 dnd4 vss vss vdd vdd dnd5 sky130_fd_sc_hd__dlygate4sd2_1 $ as xupd5
-xdnd6 dnd5 vss vss vdd vdd dndly sky130_fd_sc_hd__dlymetal6s2s_1 $ as xupd6
+* A raw pulse reaches its output only if it outlasts its own copy delayed by an RC stage and three
+* dlygate4sd3_1. Gate delays alone lose 27% at ff, so part of the delay is a res_high_po and MIM stage, and
+* the dlygate4sd3_1, which runs faster when hot, offsets the RC's growth at ss. The RC node idles high and
+* discharges through the resistor while the raw pulse stands.
+xup_reset uprc upraw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the node in about 0.2 ns
+xup_sink upres upraw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.5 kOhm, small beside the resistor
+xup_r uprc upres vss sky130_fd_pr__res_high_po_0p35 l=6.6 $ about 7.7 kOhm, sets the dead zone
+xup_c uprc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, large enough that edge bias barely adds to the corner spread
+xup_sense uprc vss vss vdd vdd upd1 sky130_fd_sc_hd__inv_1 $ trips near mid-supply
+xupd2 upd1 vss vss vdd vdd upd2 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.39 ns, 0.8 of that at ss
+xupd3 upd2 vss vss vdd vdd upd3 sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd2
+xupd4 upd3 vss vss vdd vdd updly sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd2
+xdn_reset dnrc dnraw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the up line
+xdn_sink dnres dnraw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xup_sink
+xdn_r dnrc dnres vss sky130_fd_pr__res_high_po_0p35 l=6.6 $ as xup_r
+xdn_c dnrc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xup_c
+xdn_sense dnrc vss vss vdd vdd dnd1 sky130_fd_sc_hd__inv_1 $ as xup_sense
+xdnd2 dnd1 vss vss vdd vdd dnd2 sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd2
+xdnd3 dnd2 vss vss vdd vdd dnd3 sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd2
+xdnd4 dnd3 vss vss vdd vdd dndly sky130_fd_sc_hd__dlygate4sd3_1 $ as xupd2
 
 * DEAD-ZONE SELECT
 xdzinv dz_en vss vss vdd vdd dzb sky130_fd_sc_hd__inv_1 $ x1, static select
