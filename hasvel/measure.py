@@ -123,14 +123,14 @@ def crossings(time, signal, level, rising=True, hysteresis=0.0):
 
 # PHASE ERROR AND SLIPS
 
-def phase_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
+def sampled_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
     """Phase error at every falling s_track edge, with the ring periods counted since the previous edge.
 
     The phase error is the time from the sampling edge (s_track falling through vdd/2) to the nearest
     rising zero crossing of outp - outn. The count is the number of ring periods between the crossings
     nearest two consecutive edges, so it is n in every cycle without a slip, even while the error moves
-    back and forth across zero. The first usable edge only starts the count and is not returned. Edges
-    without a ring crossing on both sides are dropped.
+    back and forth across zero. The first edge has no count and reads -1. Edges without a ring crossing on
+    both sides are dropped.
     """
     time, s_track = _pair(time, s_track)
     edges = crossings(time, s_track, vdd / 2, rising=False, hysteresis=EDGE_HYSTERESIS * vdd)
@@ -145,8 +145,13 @@ def phase_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
 
     after = np.searchsorted(ring, edges)
     nearest = np.where(edges - ring[after - 1] <= ring[after] - edges, after - 1, after)
-    error = ring[nearest] - edges
-    return Cycles(edge=edges[1:], error=error[1:], count=np.diff(nearest))
+    return Cycles(edge=edges, error=ring[nearest] - edges, count=np.concatenate(([-1], np.diff(nearest))))
+
+
+def phase_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
+    """As sampled_errors, without the first edge, which only starts the count."""
+    cycles = sampled_errors(time, s_track, outp, outn, vdd, hysteresis)
+    return Cycles(edge=cycles.edge[1:], error=cycles.error[1:], count=cycles.count[1:])
 
 
 def slips(counts, n):
@@ -176,6 +181,74 @@ def settled(errors, count=20):
         raise ValueError(f"{errors.size} cycles, need at least {count}")
     tail = errors[-count:]
     return Settled(static_error=float(tail.mean()), lock_wander=float(tail.max() - tail.min()))
+
+
+# CHARGE AND SIGN OF THE CORRECTION
+
+def cycle_charges(time, zero, vctrl, edges, c1, c2):
+    """Net charge into a series-RC filter with ripple capacitor between consecutive edges.
+
+    The charge is c1 times the step of the zero node plus c2 times the step of vctrl, so the ripple
+    capacitor's relaxation into the zero node cancels and only the pump's net charge is left.
+    """
+    time, zero = _pair(time, zero)
+    vctrl = np.asarray(vctrl, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if vctrl.shape != time.shape:
+        raise ValueError("vctrl must have the same length as time")
+    if edges.ndim != 1 or edges.size < 2:
+        raise ValueError("need at least two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must increase")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError(f"edges {edges[0]:g} to {edges[-1]:g} s lie outside the record")
+    if c1 <= 0 or c2 < 0:
+        raise ValueError("capacitances must be positive")
+    return c1 * np.diff(np.interp(edges, time, zero)) + c2 * np.diff(np.interp(edges, time, vctrl))
+
+
+class Signs(NamedTuple):
+    judged: int
+    wrong: int
+
+
+def judge_signs(errors, charges, static_error, threshold):
+    """Cycles whose net charge has the wrong sign for their phase error less the static error.
+
+    A ring that lags (positive error beyond the static point) must gain charge. Cycles within threshold of
+    the static point are not judged, and a zero charge on a judged cycle counts as wrong.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1:
+        raise ValueError("errors and charges must be 1-D and of the same length")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)) or not math.isfinite(static_error):
+        raise ValueError("errors, charges and static error must be finite")
+    if threshold < 0:
+        raise ValueError("threshold must not be negative")
+    deviation = errors - static_error
+    judged = np.abs(deviation) > threshold
+    wrong = judged & (np.sign(charges) != np.sign(deviation))
+    return Signs(judged=int(judged.sum()), wrong=int(wrong.sum()))
+
+
+def pulses(time, signal, vdd, t0=None, t1=None):
+    """Rising edges of a logic signal through vdd/2 inside [t0, t1], with 0.1 vdd of hysteresis.
+
+    A pulse already high at t0 is counted too, because it is still acting after t0.
+    """
+    time, signal = _pair(time, signal)
+    start = time[0] if t0 is None else t0
+    stop = time[-1] if t1 is None else t1
+    if not start < stop:
+        raise ValueError("window must have t0 < t1")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the record")
+    edges = crossings(time, signal, vdd / 2, rising=True, hysteresis=0.1 * vdd)
+    count = int(np.sum((edges >= start) & (edges <= stop)))
+    if np.interp(start, time, signal) > vdd / 2:
+        count += 1
+    return count
 
 
 # POWER AND FREQUENCY

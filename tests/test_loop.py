@@ -52,15 +52,14 @@ def test_ring_figures_fail_without_oscillation(tmp_path):
         loop.ring_figures(garbled)
 
 
-def fitted(tmp_path, ratio, peak=1.6):
-    ring = {"f0": FREQUENCY, "gain": 0.23 * FREQUENCY, "peak": peak, "vtrim": 0.8988,
+def fitted(ratio, peak=1.6, vctrl=0.9):
+    ring = {"f0": FREQUENCY, "gain": 0.23 * FREQUENCY, "peak": peak, "vtrim": 0.8988, "vctrl": vctrl,
             "slope": ratio * peak * 2 * np.pi * FREQUENCY}
-    path, values = loop.fitted_ring(tmp_path, ring)
-    return path.read_text(), values
+    return loop.fitted_ring(ring)
 
 
-def test_fitted_ring_matches_a_square_edge(tmp_path):
-    text, values = fitted(tmp_path, 2.0)
+def test_fitted_ring_matches_a_square_edge():
+    text, values = fitted(2.0)
     shape = values["shape"]
     assert shape / np.tanh(shape) == pytest.approx(2.0, rel=1e-4)
     assert values["swing"] == pytest.approx(1.6)
@@ -68,7 +67,45 @@ def test_fitted_ring_matches_a_square_edge(tmp_path):
     assert re.search(r"vco_gain=0\.23\b", text)
 
 
-def test_fitted_ring_keeps_the_edge_rate_of_a_round_ring(tmp_path):
-    _, values = fitted(tmp_path, 0.9)
+def test_fitted_ring_keeps_the_edge_rate_of_a_round_ring():
+    _, values = fitted(0.9)
     assert values["swing"] == pytest.approx(0.9 * 1.6, rel=1e-6)
     assert values["shape"] < 0.1
+
+
+@pytest.mark.parametrize("vctrl", [0.8, 1.05])
+def test_fitted_ring_passes_through_the_operating_point(vctrl):
+    _, values = fitted(2.0, vctrl=vctrl)
+    law = values["fastest_ghz"] * 1e9 * (1 + values["vco_gain"] * (vctrl - 0.9))
+    slope = values["fastest_ghz"] * 1e9 * values["vco_gain"]
+    assert law == pytest.approx(FREQUENCY, rel=1e-9)
+    assert slope == pytest.approx(0.23 * FREQUENCY, rel=1e-9)
+
+
+def test_divider_delay_from_the_ring_crossing():
+    time = np.arange(0, 60e-9, 2e-12)
+    ring = np.sin(2 * np.pi * FREQUENCY * time)
+    crossings = np.arange(0, 60e-9, 1 / FREQUENCY)
+    divided = np.zeros_like(time)
+    for edge in crossings[::14] + 0.887e-9:
+        divided[(time >= edge) & (time < edge + 10e-9)] = 1.8
+    assert loop.divider_delay(time, ring, divided, 1.8) == pytest.approx(0.887e-9, abs=3e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.divider_delay(time, ring, np.zeros_like(time), 1.8)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["slow start", "fast start"])
+def test_steady_start_skips_the_start_up(order):
+    period = 1 / FREQUENCY
+    start_up = period * (1 + order * np.array([0.3, 0.2, 0.1, 0.05]))
+    periods = np.concatenate((start_up, np.full(20, period)))
+    crossings = np.concatenate(([0.0], np.cumsum(periods)))
+    first, found = loop.steady_start(crossings)
+    assert first == pytest.approx(crossings[4])
+    assert found == pytest.approx(period)
+
+
+def test_steady_start_fails_on_a_ring_still_starting():
+    crossings = np.cumsum(np.linspace(2e-9, 1.4e-9, 12))
+    with pytest.raises(spice.SimulationError):
+        loop.steady_start(crossings)

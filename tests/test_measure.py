@@ -214,6 +214,21 @@ def test_phase_errors_needs_ring():
         measure.phase_errors(time, sampling_clock(time, 4), flat, flat, VDD)
 
 
+def test_sampled_errors_keep_the_first_edge():
+    cycles = 6
+    time = time_grid(cycles)
+    outp, outn = ring_outputs((time - FIRST_EDGE - 37 * PS) / T_RING)
+
+    every = measure.sampled_errors(time, sampling_clock(time, cycles), outp, outn, VDD)
+    later = measure.phase_errors(time, sampling_clock(time, cycles), outp, outn, VDD)
+
+    assert every.edge[0] == pytest.approx(FIRST_EDGE, abs=0.1 * PS)
+    assert every.count[0] == -1
+    assert np.array_equal(every.edge[1:], later.edge)
+    assert np.array_equal(every.count[1:], later.count)
+    assert np.allclose(every.error, 37 * PS, atol=0.5 * PS)
+
+
 # SETTLED FIGURES
 
 def test_settled_peak_to_peak_either_order():
@@ -238,6 +253,151 @@ def test_settled_uses_last_cycles_only():
 def test_settled_too_few_cycles():
     with pytest.raises(ValueError, match="19 cycles"):
         measure.settled(np.zeros(19))
+
+
+# CHARGE AND SIGN
+
+def filter_record(charges, edges, c1=40e-12, c2=1.2e-12, resistor=25e3):
+    """Filter nodes driven by a pump pulse of the given charge 2 ns after each edge, finely stepped."""
+    time = np.linspace(0, edges[-1] + 5e-9, 200001)
+    zero = np.full_like(time, 0.9)
+    vctrl = np.full_like(time, 0.9)
+    step = time[1] - time[0]
+    current = np.zeros_like(time)
+    for edge, charge in zip(edges, charges):
+        current[(time >= edge + 2e-9) & (time < edge + 3e-9)] = charge / 1e-9
+    for index in range(1, time.size):
+        flow = (vctrl[index - 1] - zero[index - 1]) / resistor
+        vctrl[index] = vctrl[index - 1] + step * (current[index - 1] - flow) / c2
+        zero[index] = zero[index - 1] + step * flow / c1
+    return time, zero, vctrl
+
+
+def test_cycle_charges_known_answer():
+    edges = 1e-9 + np.arange(4) * T_REF
+    injected = np.array([2e-15, -0.5e-15, 1e-15])
+    time, zero, vctrl = filter_record(injected, edges)
+
+    charges = measure.cycle_charges(time, zero, vctrl, edges, 40e-12, 1.2e-12)
+
+    assert np.allclose(charges, injected, atol=0.01e-15)
+    # vctrl alone at the edges is dominated by the ripple capacitor's relaxation
+    ripple_only = 1.2e-12 * np.diff(np.interp(edges, time, vctrl))
+    assert not np.allclose(ripple_only, injected, rtol=0.5, atol=0)
+
+
+def test_cycle_charges_catch_swapped_capacitors():
+    edges = 1e-9 + np.arange(3) * T_REF
+    time, zero, vctrl = filter_record([3e-15, 3e-15], edges)
+
+    right = measure.cycle_charges(time, zero, vctrl, edges, 40e-12, 1.2e-12)
+    swapped = measure.cycle_charges(time, vctrl, zero, edges, 40e-12, 1.2e-12)
+    doubled = measure.cycle_charges(time, zero, vctrl, edges, 80e-12, 2.4e-12)
+
+    assert np.allclose(right, 3e-15, rtol=0.01, atol=0)
+    assert not np.allclose(swapped, 3e-15, rtol=0.3, atol=0)
+    assert np.allclose(doubled, 6e-15, rtol=0.01, atol=0)
+
+
+@pytest.mark.parametrize("case", ["one edge", "edges out of order", "outside record", "short vctrl", "zero c1"])
+def test_cycle_charges_reject(case):
+    time = np.linspace(0, 100e-9, 1001)
+    zero = np.full_like(time, 0.9)
+    vctrl = zero.copy()
+    edges = np.array([10e-9, 30e-9, 50e-9])
+    c1 = 40e-12
+    if case == "one edge":
+        edges = edges[:1]
+    elif case == "edges out of order":
+        edges = edges[::-1]
+    elif case == "outside record":
+        edges = edges + 60e-9
+    elif case == "short vctrl":
+        vctrl = vctrl[:-1]
+    else:
+        c1 = 0.0
+    with pytest.raises(ValueError):
+        measure.cycle_charges(time, zero, vctrl, edges, c1, 1.2e-12)
+
+
+def test_judge_signs_known_answer():
+    static = -20 * PS
+    errors = np.array([-20, -10, -30, 5, -45, -21]) * PS
+    charges = np.array([0.5, 0.2, -0.3, -0.1, -0.6, 0.4]) * 1e-15
+
+    result = measure.judge_signs(errors, charges, static, 3 * PS)
+
+    # -20 and -21 ps sit within 3 ps of the static point; 5 ps lags it but loses charge
+    assert result == (4, 1)
+
+
+def test_judge_signs_uses_static_error_not_zero():
+    errors = np.array([-10, -30]) * PS
+    charges = np.array([0.2, -0.2]) * 1e-15
+
+    assert measure.judge_signs(errors, charges, -20 * PS, 3 * PS) == (2, 0)
+    assert measure.judge_signs(errors, charges, 0.0, 3 * PS) == (2, 1)
+
+
+def test_judge_signs_flipped_pump_fails_every_cycle():
+    errors = np.array([40, -40, 25, -25]) * PS
+    charges = np.array([1, -1, 0.6, -0.6]) * 1e-15
+
+    assert measure.judge_signs(errors, charges, 0.0, 3 * PS) == (4, 0)
+    assert measure.judge_signs(errors, -charges, 0.0, 3 * PS) == (4, 4)
+    assert measure.judge_signs(errors, np.zeros(4), 0.0, 3 * PS) == (4, 4)
+
+
+@pytest.mark.parametrize("case", ["lengths", "nan charge", "nan static", "negative threshold"])
+def test_judge_signs_reject(case):
+    errors = np.array([10, -10]) * PS
+    charges = np.array([1, -1]) * 1e-15
+    static, threshold = 0.0, 3 * PS
+    if case == "lengths":
+        charges = charges[:1]
+    elif case == "nan charge":
+        charges = np.array([1e-15, np.nan])
+    elif case == "nan static":
+        static = float("nan")
+    else:
+        threshold = -1 * PS
+    with pytest.raises(ValueError):
+        measure.judge_signs(errors, charges, static, threshold)
+
+
+def logic_pulses(time, starts, width):
+    signal = np.zeros_like(time)
+    for start in starts:
+        signal[(time >= start) & (time < start + width)] = VDD
+    return signal
+
+
+def test_pulses_counted_in_window():
+    time = np.linspace(0, 100e-9, 10001)
+    signal = logic_pulses(time, [5e-9, 25e-9, 45e-9, 65e-9], 2e-9)
+
+    assert measure.pulses(time, signal, VDD) == 4
+    assert measure.pulses(time, signal, VDD, 20e-9, 100e-9) == 3
+    assert measure.pulses(time, signal, VDD, 0.0, 30e-9) == 2
+    # a pulse already high when the window opens still acts after it
+    assert measure.pulses(time, signal, VDD, 26e-9, 100e-9) == 3
+
+
+def test_pulses_ignore_glitch_below_hysteresis():
+    time = np.linspace(0, 20e-9, 2001)
+    signal = np.where((time > 5e-9) & (time < 6e-9), 0.95, 0.0) + logic_pulses(time, [10e-9], 1e-9)
+    assert measure.pulses(time, signal, VDD) == 1
+
+
+def test_pulses_reject_bad_window():
+    time = np.linspace(0, 20e-9, 201)
+    signal = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        measure.pulses(time, signal, VDD, 10e-9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.pulses(time, signal, VDD, 0.0, 30e-9)
+    with pytest.raises(ValueError):
+        measure.pulses(time, signal[:-1], VDD)
 
 
 # POWER AND FREQUENCY

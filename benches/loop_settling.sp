@@ -1,0 +1,77 @@
+hasvel settling run, fitted ring and behavioural divider, the other blocks on transistors, logic in d_cosim
+.include header.spice
+.include cells.spice
+.include params.spice
+.include ring_fit.spice
+.include analog_settling.spice
+.include logic.spice
+.option method=trap
+.csparam stop={stop}
+.csparam step={step}
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* REFERENCE THROUGH A KIT CLOCK BUFFER
+vref ref_pulse 0 pulse(0 {vdd} {delay} 100p 100p 9.9n 20n)
+xrefdrv ref_pulse 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+vreset rst_n 0 pwl(0 0 {delay + release} 0 {delay + release + 100p} {vdd})
+
+* ANALOG
+xana vdd 0 ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast nsel1 nsel0
++ wsel1 wsel0 fll_en sspd_en dz_en preset win_hi win_lo slip phase_hi phase_lo clk_ref clk_out
++ hasvel_analog_settling
+xload clk_out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
+cload clk_out 0 100f
+
+* LOGIC
+asense [rst_n clk_ref win_hi win_lo slip phase_hi phase_lo]
++ [d_rst_n d_clk_ref d_win_hi d_win_lo d_slip d_phase_hi d_phase_lo] sense
+.model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+alogic [d_rst_n d_clk_ref d_win_hi d_win_lo d_slip d_phase_hi d_phase_lo]
++ [d_band3 d_band2 d_band1 d_band0 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_nsel1 d_nsel0
++ d_wsel1 d_wsel0 d_fll_en d_sspd_en d_dz_en d_preset d_trim_fast d_locked d_loss_of_lock] logic
+adrive [d_band3 d_band2 d_band1 d_band0 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_nsel1
++ d_nsel0 d_wsel1 d_wsel0 d_fll_en d_sspd_en d_dz_en d_preset d_trim_fast d_locked d_loss_of_lock]
++ [a_band3 a_band2 a_band1 a_band0 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_nsel1
++ a_nsel0 a_wsel1 a_wsel0 a_fll_en a_sspd_en a_dz_en a_preset a_trim_fast a_locked a_loss_of_lock] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
+
+* LOGIC OUTPUTS THROUGH KIT BUFFERS
+xbuf_band3 a_band3 0 0 vbench vbench band3 sky130_fd_sc_hd__buf_2
+xbuf_band2 a_band2 0 0 vbench vbench band2 sky130_fd_sc_hd__buf_2
+xbuf_band1 a_band1 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
+xbuf_band0 a_band0 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
+xbuf_trim6 a_trim6 0 0 vbench vbench trim6 sky130_fd_sc_hd__buf_2
+xbuf_trim5 a_trim5 0 0 vbench vbench trim5 sky130_fd_sc_hd__buf_2
+xbuf_trim4 a_trim4 0 0 vbench vbench trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 a_trim3 0 0 vbench vbench trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 a_trim2 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 a_trim1 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 a_trim0 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
+xbuf_nsel1 a_nsel1 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
+xbuf_nsel0 a_nsel0 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
+xbuf_wsel1 a_wsel1 0 0 vbench vbench wsel1 sky130_fd_sc_hd__buf_2
+xbuf_wsel0 a_wsel0 0 0 vbench vbench wsel0 sky130_fd_sc_hd__buf_2
+xbuf_fll_en a_fll_en 0 0 vbench vbench fll_en sky130_fd_sc_hd__buf_2
+xbuf_sspd_en a_sspd_en 0 0 vbench vbench sspd_en sky130_fd_sc_hd__buf_2
+xbuf_dz_en a_dz_en 0 0 vbench vbench dz_en sky130_fd_sc_hd__buf_2
+xbuf_preset a_preset 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2
+xbuf_trim_fast a_trim_fast 0 0 vbench vbench trim_fast sky130_fd_sc_hd__buf_2
+xbuf_locked a_locked 0 0 vbench vbench locked sky130_fd_sc_hd__buf_2
+xbuf_loss_of_lock a_loss_of_lock 0 0 vbench vbench loss_of_lock sky130_fd_sc_hd__buf_2
+
+* START POINT
+* The logic's outputs read low at the operating point, before reset reaches them, so the trim filter
+* starts at the mid-code level that the start-point run measured.
+.ic v(xana.vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.vtrim)={vtrim}
+
+.control
+save xana.xsspd.trk xana.outp xana.outn clk_ref xana.div xana.up xana.dn xana.vctrl xana.xfilter.zero xana.vtrim sspd_en fll_en locked trim_fast band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 wsel1 wsel0 dz_en vsupply#branch
+tran $&step $&stop 0 $&step
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(clk_ref) v(xana.div) v(xana.up) v(xana.dn) v(xana.vctrl) v(xana.xfilter.zero) v(xana.vtrim) v(sspd_en) v(fll_en) v(locked) v(trim_fast) v(band3) v(band2) v(band1) v(band0) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(wsel1) v(wsel0) v(dz_en) i(vsupply)
+.endc
+.end
