@@ -2,13 +2,13 @@ Sub-sampling phase detector and pump against the ring at 700 MHz, filter held at
 .include header.spice
 .include cells.spice
 
-* The ring runs in band 6 with its control forced to about 700 MHz. The sampler's charge kicks pull
-* the ring's phase towards a point some 50 ps early, so near the detector's zero the phase walks only
-* 3 to 6 ps a reference cycle and one run sweeps it slowly through the linear range. ring_control
-* was set by a short sweep at tt and sample_shift puts the first cycles about 40 ps late. Both must be
-* set again when the ring or the sampler's load changes, and fit_cycles below 6 says so.
-.param ring_control=0.9245
-.param sample_shift=0.31n
+* The ring runs in band 6 with its control forced near 700 MHz and sees the sampler only through its
+* own buffers, so it runs free. A short first run measures its period and the phase of its edges, and
+* the sampling phases are then moved and given a period of 14 ring periods plus walk_ps. The ring's
+* frequency still drifts by a few tenths of a percent over the run, so the phase does not walk evenly.
+* It starts some 20 ps early at tt, moves late for a few cycles and then back, which keeps most
+* cycles inside the linear range, and fit_cycles below 6 says when it does not.
+.param ring_control=0.888
 
 * SUPPLIES
 * The detector has its own supply, so that its power is read apart from the ring and the drivers.
@@ -30,7 +30,7 @@ Xband3 band3_source 0 0 vdd_drive vdd_drive band3 sky130_fd_sc_hd__buf_2
 Xband2 band2_source 0 0 vdd_drive vdd_drive band2 sky130_fd_sc_hd__buf_2
 Xband1 band1_source 0 0 vdd_drive vdd_drive band1 sky130_fd_sc_hd__buf_2
 Xband0 band0_source 0 0 vdd_drive vdd_drive band0 sky130_fd_sc_hd__buf_2
-Xring vdd_drive 0 ring_control vtrim band3 band2 band1 band0 inp inn tap_div tap_out hasvel_ring
+Xring vdd_drive 0 ring_control vtrim band3 band2 band1 band0 inp inn tap_div tap_out tap_early tap_late hasvel_ring
 Cwire_p inp 0 4f
 Cwire_n inn 0 4f
 
@@ -46,9 +46,9 @@ XMbuffer_p buffer_input tap_out vdd_drive vdd_drive sky130_fd_pr__pfet_01v8_hvt 
 
 * SAMPLING PHASES
 * s_track falls about 0.25 ns after each 20 ns reference edge, s_hold is high from about 0.4 ns to
-* 10.45 ns and s_track rises again at about 10.65 ns, all moved by sample_shift.
-Vtrack track_source 0 pulse(0 {vdd} {10.5n+sample_shift} 100p 100p 9.55n 20n)
-Vhold hold_source 0 pulse(0 {vdd} {0.3n+sample_shift} 100p 100p 9.95n 20n)
+* 10.45 ns and s_track rises again at about 10.65 ns. The control section moves all three sources.
+Vtrack track_source 0 pulse(0 {vdd} 10.5n 100p 100p 9.55n 20n)
+Vhold hold_source 0 pulse(0 {vdd} 0.3n 100p 100p 9.95n 20n)
 Xtrack track_source 0 0 vdd_drive vdd_drive s_track sky130_fd_sc_hd__buf_2
 Xhold hold_source 0 0 vdd_drive vdd_drive s_hold sky130_fd_sc_hd__buf_2
 
@@ -74,22 +74,15 @@ Xsspd vdd 0 inp inn s_track s_hold sspd_en nsel1 nsel0 ib_sspd vsp vsn vctrl has
 * detector under test sees the same edges, and takes the helper pump's bias output.
 Xtrack_step track_source 0 0 vdd_drive vdd_drive step_track sky130_fd_sc_hd__buf_2
 Xhold_step hold_source 0 0 vdd_drive vdd_drive step_hold sky130_fd_sc_hd__buf_2
-Vstep_p step_p_source 0 pwl(0 0.83 {125n+sample_shift} 0.83 {125.1n+sample_shift} 0.93)
-Vstep_n step_n_source 0 pwl(0 0.93 {125n+sample_shift} 0.93 {125.1n+sample_shift} 0.83)
+Vstep_p step_p_source 0 pwl(0 0.83 125n 0.83 125.1n 0.93)
+Vstep_n step_n_source 0 pwl(0 0.93 125n 0.93 125.1n 0.83)
 XRstep_p step_p_source step_p 0 sky130_fd_pr__res_high_po_0p69 l=4 $ about 2 kOhm of source impedance
 XRstep_n step_n_source step_n 0 sky130_fd_pr__res_high_po_0p69 l=4 $ matches XRstep_p
 XCstep_p step_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, a ring node's size
 XCstep_n step_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches XCstep_p
 Xstep vdd_drive 0 step_p step_n step_track step_hold sspd_en nsel1 nsel0 ib_cp step_vsp step_vsn step_vctrl hasvel_sspd
-XMstep_slip_p 0 step_vsp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slip comparator inputs
-XMstep_slip_n 0 step_vsn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slip comparator inputs
 Vstep_sense step_vctrl step_filter 0
 Xstep_filter vdd_drive 0 step_filter preset vpreset hasvel_filter
-
-* SLIP COMPARATORS
-Vcompare compare_source 0 pulse(0 {vdd} {10.1n+sample_shift} 100p 100p 9.8n 20n)
-Xcompare compare_source 0 0 vdd_drive vdd_drive clk_cmp sky130_fd_sc_hd__buf_2
-Xslip vdd_drive 0 vsp vsn clk_cmp phase_hi phase_lo hasvel_slip
 
 * LOOP FILTER
 * The loop's filter, preset off and started at 0.9 V. The pump's net charge moves it by millivolts only.
@@ -106,10 +99,44 @@ Xfilter vdd_drive 0 filter preset vpreset hasvel_filter
 
 .control
 
+* RING PERIOD AND PHASE
+* The ring does not see the sampling phases, so its edges in this run are those of the runs below.
+* The period is taken from the divider tap, because the sampler's switching kicks its own buffer
+* outputs and can add a crossing.
+let walk_ps = 6
+tran 5p 62n
+let supply = v(vdd)[0]
+let mid = supply / 2
+meas tran ring_from when v(tap_div)=$&mid rise=8
+meas tran ring_to when v(tap_div)=$&mid rise=30
+meas tran ring_mark when v(inp)=v(inn) rise=1 td=39n
+meas tran first_edge when v(xsspd.trk)=$&mid fall=2
+let ring_period = (ring_to - ring_from) / 22
+let period = 14 * ring_period + walk_ps * 1e-12
+let offset = first_edge - 40.15e-9
+let nominal = 10.5e-9 + 9.65e-9 + period + offset
+let turns = floor((nominal + 5e-12 - ring_mark) / ring_period) + 1
+let shift = ring_mark + turns * ring_period - 5e-12 - nominal
+let track_delay = 10.5e-9 + shift
+let hold_delay = 0.3e-9 + shift
+let step_time = 10.5e-9 + shift + 9.65e-9 + 5 * period + 4.85e-9
+let step_end = step_time + 0.1e-9
+alter @vtrack[pulse] = [ 0 $&supply $&track_delay 100p 100p 9.55n $&period ]
+alter @vhold[pulse] = [ 0 $&supply $&hold_delay 100p 100p 9.95n $&period ]
+alter @vstep_p[pwl] = [ 0 0.83 $&step_time 0.83 $&step_end 0.93 ]
+alter @vstep_n[pwl] = [ 0 0.93 $&step_time 0.93 $&step_end 0.83 ]
+let ring_mhz = 1e-6 / ring_period
+echo "ring_mhz = $&ring_mhz"
+set ringv = "$&ring_period"
+let stop = track_delay + 9.65e-9 + 14 * period + 1e-9
+set stopv = "$&stop"
+
 * PHASE SWEEP AT N = 14
 * Phase is positive when the ring lags the falling mid-supply crossing of trk, the local switch
 * driver. Against the s_track pin it is larger by driver_delay_ps. The first cycle is the start-up.
-run
+* The switches and the dummy kick the sampler's buffer outputs within some 30 ps of the sampling
+* edge, which moves their crossing there, so the phase is read one ring period later and taken back.
+tran 5p $stopv 0 25p
 let supply = v(vdd)[0]
 let mid = supply / 2
 let cycles = 14
@@ -126,7 +153,7 @@ while k <= cycles
 end
 let k = 0
 while k < cycles
-  let start = edge[k] - 0.7e-9
+  let start = edge[k] - 0.7e-9 + $ringv
   let late = edge[k] + 5e-9
   let stop = edge[k + 1]
   let here = edge[k]
@@ -134,7 +161,7 @@ while k < cycles
   meas tran held_p find v(vsp) at=$&late
   meas tran held_n find v(vsn) at=$&late
   meas tran cycle_charge integ i(vsense) from=$&here to=$&stop
-  let phase[k] = (ring_edge - edge[k]) * 1e12
+  let phase[k] = (ring_edge - $ringv - edge[k]) * 1e12
   let held[k] = held_p - held_n
   let charge[k] = cycle_charge * 1e15
   let k = k + 1
@@ -218,10 +245,6 @@ echo "walk_ps_per_cycle = $&walk"
 * RING, DRIVER, HOLD AND POWER
 let first = edge[1]
 let last = edge[cycles]
-meas tran ring_first when v(inp)=v(inn) rise=1 td=$&first
-meas tran ring_last when v(inp)=v(inn) rise=1 td=$&last
-let ring_mhz = 14 * (cycles - 1) / (ring_last - ring_first) / 1e6
-echo "ring_mhz = $&ring_mhz"
 meas tran supply_current avg i(vdd) from=$&first to=$&last
 let power = -supply_current * supply * 1e6
 echo "power_uw = $&power"
@@ -256,7 +279,7 @@ foreach select 0 1 3
   end
   alter vnsel1 dc = $&top
   alter vnsel0 dc = $&low
-  tran 5p 303n 0 25p
+  tran 5p $stopv 0 25p
   let cycles = 14
   let held = vector(cycles)
   let charge = vector(cycles)

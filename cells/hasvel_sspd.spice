@@ -127,11 +127,12 @@ XM74 dgb dgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=
 
 * OUTPUT MIRRORS
 * Wide-swing cascoded mirrors built from one unit device. Each diode side has 11 units in parallel
-* and each output two in series, so both branches divide by 22 and their standing currents of
-* 200 nA cancel at vctrl over corners. The output pairs hold 4 um2 of gate for matching, because a
-* 1% mismatch between them is already 0.04 fC a cycle, or 1 ps. The two diode loads of the pair are
-* alike, so its drains sit at the same voltage and no offset comes from drain-induced barrier
-* lowering.
+* and each output three in series, so both branches divide by 33 and their standing currents of
+* 133 nA cancel at vctrl over corners. The division aims the charge gain at 0.0256 fC/ps at N = 14
+* on the ring, a 1.7 MHz closed loop with the hold delay. The output stacks hold 6 um2 of gate for
+* matching, because a 1% mismatch between them is already 0.03 fC a cycle, or 1 ps. The two diode
+* loads of the pair are alike, so its drains sit at the same voltage and no offset comes from
+* drain-induced barrier lowering.
 XM75 pas pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 4.4 uA at the W/L of XM83, short for a fast gate node
 XM76 pag vbpc pas vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM77 pa2s pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches XM75
@@ -139,12 +140,14 @@ XM78 na vbpc pa2s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XM79 nas na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=11 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4.4 uA, 11 units
 XM80 na vbnc nas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM81 nos na nom vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ upper unit of the stack
-XM81B nom na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, the stack sinks branch A from vctrl
-XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 22nd of XM80 in W/L
+XM81B nom na nom2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ middle unit
+XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, three in series divide by 33 for 0.0256 fC/ps at N = 14
+XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 33rd of XM80 in W/L
 XM83 pbs pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, 11 units
 XM84 pbg vbpc pbs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM76
 XM85 pos pbg pom vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.07 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower unit of the stack
-XM85B pom pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper unit, the stack sources branch B into vctrl
-XM86 vctrl vbpc pos vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 22nd of XM84 in W/L
+XM85B pom pbg pom2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ middle unit
+XM85C pom2 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper unit, the stack sources branch B into vctrl
+XM86 vctrl vbpc pos vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 33rd of XM84 in W/L
 Cw5 vctrl vss 5f $ wire to the filter
 .ends
