@@ -1,9 +1,4 @@
-"""Sampler and pump against a ring-like drive into the filter held at 0.9 V, one mismatch sample a run.
-
-Prints static_error_ps and spur_dbc. The phase is taken from the falling edge of the local switch
-driver (trk) crossing mid-supply; against the s_track pin it is larger by driver_delay_ps. Runs under signoff as a command bench, or by hand with
-`python3 benches/detector.py --corner tt`.
-"""
+"""Sampler and pump driven by hasvel_ring at 700 MHz, filter held at each end of the control range."""
 
 import argparse
 import os
@@ -14,140 +9,382 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hasvel import detector, spice  # noqa: E402
+from hasvel import detector, measure, spice  # noqa: E402
 
-# The plan's tuning gain at 700 MHz (22 %/V). The ring bench measures 166 MHz/V at band 6, which would
-# raise the spur figure by at most 0.7 dB.
-KVCO_HZ_PER_V = 154e6
-FREF = 50e6
 N = 14
+F_REF = 50e6
+F_TARGET = N * F_REF
+TRIM_MID = 64
+CENTRE = 0.9
+CONTROL_ENDS = (0.55, 1.25)
+STEP = 28e-12
 
-# The ring runs 0.857 ps a period slow, so it slips 12 ps against the sampling edge every reference
-# cycle. The first cycle starts about 58 ps early and is left out as the start-up, the next five span
-# the zero near -27 ps at tt with room for mismatch. The pump delivers about a tenth of a cycle's
-# charge in the next cycle, so at this slip the zero reads about 1 ps late.
-SLIP_PER_PERIOD = 0.857e-12
-START = 0.595e-9
-EDGE = 0.6e-9
-CYCLES = 6
+# Band search: each trial starts the ring from a kick and reads it once the edges are regular.
+TRIAL_STOP = 12e-9
+TRIAL_READ = 6e-9
 
-DECK = """\
-detector bench: sampler and pump against a ring-like drive, filter held at 0.9 V
-.include header.spice
-.include cells.spice
+# Tuning gain: one run holds the control below the estimate and then above it. The ring's bias lines
+# settle with a time constant of about 8 ns after a start or a step, so each segment is long and only its
+# last READ_SPAN is read.
+GAIN_SPAN = 0.05
+GAIN_SEGMENTS = (40e-9, 40e-9)
+READ_SPAN = 8e-9
+GUESS_GAIN = 150e6
 
-* SUPPLIES
-Vdd vdd 0 {{vdd}}
-Vdrive vdd_drive 0 {{vdd}}
-
-* RING-LIKE DRIVE
-Vring_p ring_p 0 pulse(0 {{vdd}} {start} {edge} {edge} {width} {period})
-Vring_n ring_n 0 pulse({{vdd}} 0 {start} {edge} {edge} {width} {period})
-XMdrive_pn inp ring_p 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdrive_pp inp ring_p vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMdrive_nn inn ring_n 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdrive_np inn ring_n vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMnext_pn next_p inp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMnext_pp next_p inp vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMnext_nn next_n inn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMnext_np next_n inn vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCbank_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCbank_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Cwire_p inp 0 10f
-Cwire_n inn 0 10f
-
-* SAMPLING PHASES AND CONTROLS
-Vtrack track_source 0 pulse(0 {{vdd}} 10.5n 100p 100p 9.55n 20n)
-Vhold hold_source 0 pulse(0 {{vdd}} 0.3n 100p 100p 9.95n 20n)
-Venable enable_source 0 {{vdd}}
-Vnsel1 nsel1_source 0 {{vdd}}
-Vnsel0 nsel0_source 0 0
-Xtrack track_source 0 0 vdd_drive vdd_drive s_track sky130_fd_sc_hd__buf_2
-Xhold hold_source 0 0 vdd_drive vdd_drive s_hold sky130_fd_sc_hd__buf_2
-Xenable enable_source 0 0 vdd_drive vdd_drive sspd_en sky130_fd_sc_hd__buf_2
-Xnsel1 nsel1_source 0 0 vdd_drive vdd_drive nsel1 sky130_fd_sc_hd__buf_2
-Xnsel0 nsel0_source 0 0 vdd_drive vdd_drive nsel0 sky130_fd_sc_hd__buf_2
-
-* BIAS
-Xbias vdd_drive 0 ib_sspd ib_cp ib_trim hasvel_bias
-XMcp_load ib_cp ib_cp vdd_drive vdd_drive sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMtrim_load ib_trim ib_trim vdd_drive vdd_drive sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* DEVICE UNDER TEST AND SLIP COMPARATOR INPUTS
-* The input devices of the two slip comparators stand in for hasvel_slip, whose latches would cost a
-* third of the run. The plain sspd bench carries the whole block.
-Xsspd vdd 0 inp inn s_track s_hold sspd_en nsel1 nsel0 ib_sspd vsp vsn vctrl hasvel_sspd
-XMslip_p 0 vsp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMslip_n 0 vsn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* LOOP FILTER
-Vpreset preset_source 0 0
-Xpreset preset_source 0 0 vdd_drive vdd_drive preset sky130_fd_sc_hd__buf_2
-Vcentre centre_source 0 0.9
-XRcentre centre_source vpreset 0 sky130_fd_pr__res_high_po_0p35 l=10
-Vsense vctrl filter 0
-Xfilter vdd_drive 0 filter preset vpreset hasvel_filter
-.ic v(xfilter.zero)=0.9 v(filter)=0.9
-
-.option method=trap
-.tran 5p {stop} 0 {step}
-
-.control
-run
-wrdata waves.txt v(vdd) v(xsspd.trk) v(inp) v(inn) i(vsense) v(filter) v(s_track)
-.endc
-.end
-"""
+# Phase sweeps: the ring runs fast, then slow, by WALK a reference cycle, so its phase against the sampling
+# edge passes the detector's zero in each direction. The first cycle is the start-up and the other six
+# span 50 ps to each side of the zero expected from SWEEP_CENTRE and a lag of LAG_GUESS cycles.
+WARM_UP = 20e-9
+WALK = 20e-12
+WALK_RANGE = (8e-12, 40e-12)
+CYCLES = 7
+SWEEP_CENTRE = -10e-12
+LAG_GUESS = 0.8
+CALIBRATIONS = 3
+SWEEPS = 3
+REF_MID = 50e-12  # the reference pulse crosses mid-supply halfway up its 100 ps edge
 
 
-def deck():
-    period = 1 / (N * FREF) + SLIP_PER_PERIOD
-    return DECK.format(start=f"{START:.4g}", edge=f"{EDGE:.4g}", width=f"{period / 2 - EDGE:.6g}",
-                       period=f"{period:.8g}", stop=f"{(CYCLES + 1) / FREF + 1e-9:.4g}",
-                       step=f"{period / 50:.3g}")
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def read_waves(path):
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[0] < 100 or rows.shape[1] != 14:
-        raise ValueError(f"{path}: not the seven waveforms the deck writes")
-    return rows[:, 0], [rows[:, 2 * k + 1] for k in range(7)]
+# DECKS
+
+def ring_lines(vdd, band, control, start):
+    """Supplies, levels, bias, trim and the ring, identical in every deck of a run so that a mismatch
+    sample draws the same devices for them."""
+    lines = [
+        "* SUPPLIES",
+        "vsupply vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "",
+        "* LEVELS",
+        "vhigh set_high 0 {vdd}",
+        "vlow set_low 0 0",
+        "xhigh set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2",
+        "xlow set_low 0 0 vbench vbench low sky130_fd_sc_hd__buf_2",
+    ]
+    for name, level in zip(["band3", "band2", "band1", "band0"], bits(band, 4)):
+        lines.append(f"v{name} set_{name} 0 {level * vdd}")
+        lines.append(f"x{name} set_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    trim = " ".join("high" if level else "low" for level in bits(TRIM_MID, 7))
+    lines += [
+        "",
+        "* BIAS AND TRIM",
+        "xbias vdd 0 ib_sspd ib_cp ib_trim hasvel_bias",
+        f"xtrim vdd 0 {trim} low ib_trim vtrim hasvel_trim",
+        "xcp_bias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58"
+        " $ helper pump's bias diode",
+        "cw_ibsspd ib_sspd 0 10f $ wire estimate",
+        "cw_ibtrim ib_trim 0 10f $ wire estimate",
+        "cw_vtrim vtrim 0 8f $ wire estimate",
+        "",
+        "* RING",
+        "* The control is forced through a low resistance, so that a step settles in about a nanosecond.",
+        f"vcontrol set_control 0 {control}",
+        "xr_control set_control ring_vctrl 0 sky130_fd_pr__res_high_po_5p73 l=2",
+        "xc_control ring_vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35 $ the filter's ripple capacitor",
+        "xring vdd 0 ring_vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late"
+        " hasvel_ring",
+        "cw_outp outp 0 4f $ wire estimate",
+        "cw_outn outn 0 4f $ wire estimate",
+        "",
+        "* TAP LOADS",
+        "* The divider is replaced by the clock gates of its four TSPC flip-flops, which are all that",
+        "* tap_div sees of it.",
+        "cw_tapdiv tap_div 0 9f $ wire estimate, tap and the divider's clock spine",
+        "xdiv_head vdd tap_div vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=4 ad=0.348 as=0.348 pd=2.98 ps=2.98",
+        "xdiv_precharge vdd tap_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xdiv_foot 0 tap_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cw_tapout tap_out 0 5f $ wire estimate",
+        "xout vdd 0 tap_out clk_out hasvel_outbuf",
+        "xc_out clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ the clock output's 110 fF",
+        "cw_tapearly tap_early 0 5f $ wire estimate",
+        "cw_taplate tap_late 0 5f $ wire estimate",
+        "xearly sample_clk tap_early 0 0 vdd vdd early sky130_fd_sc_hd__dfxtp_1",
+        "xlate sample_clk tap_late 0 0 vdd vdd late sky130_fd_sc_hd__dfxtp_1",
+    ]
+    ics = [f"v(xring.a1)=0 v(xring.b1)={vdd}"]
+    if start:
+        ics.append(f"v(xring.vbp)={start['vbp']:.6f} v(xring.vbn)={start['vbn']:.6f}")
+    return lines, ics
 
 
-def measure(path):
-    time, (supply, track, inp, inn, current, control, pin) = read_waves(path)
-    mid = float(np.median(supply)) / 2
-    table = detector.cycles(time, track, inp, inn, current, control, 2 * mid)[1:]
-    gate_edges = detector.crossings(time, track, mid, rising=False)
-    pin_edges = detector.crossings(time, pin, mid, rising=False)
-    delay = float(np.median(gate_edges[1:] - pin_edges[1:gate_edges.size]))
-    phase, charge, ripple, kick = table.T
-    static = detector.zero(phase, charge)
-    nearest = int(np.argmin(abs(phase - static)))
-    order = np.argsort(phase)
-    v1 = float(np.interp(static, phase[order], ripple[order]))
-    return {
-        "static_error_ps": static * 1e12,
-        "spur_dbc": detector.spur_dbc(KVCO_HZ_PER_V, v1, FREF, kick[nearest]),
-        "charge_gain_fc_ps": detector.slope_at(phase, charge, static) * 1e3,
-        "ripple_mv": v1 * 1e3,
-        "kick_mrad": kick[nearest] * 1e3,
-        "driver_delay_ps": delay * 1e12,
-    }
+def search_deck(vdd, band, control, name, start=None):
+    """The ring and its tap loads alone, the slip flip-flops' clock idle as while tracking."""
+    lines, ics = ring_lines(vdd, band, control, start)
+    stop = TRIAL_STOP if isinstance(control, float) else sum(GAIN_SEGMENTS)
+    lines += [
+        "xsample_clock high 0 0 vdd vdd sample_clk sky130_fd_sc_hd__inv_1",
+        f".ic {' '.join(ics)}",
+        ".option method=trap",
+        ".control",
+        "save outp outn xring.vbp xring.vbn",
+        f"tran {STEP} {stop:.6e} 0 {STEP}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(outp) v(outn) v(xring.vbp) v(xring.vbn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(["hasvel detector bench, ring search", ".include header.spice", ".include cells.spice"]
+                     + lines + [""])
+
+
+def sweep_deck(vdd, band, control, start, held, ref_delay, stop, name):
+    """Ring, reference buffer, sampler and pump, the pump into the filter held at held."""
+    lines, ics = ring_lines(vdd, band, control, start)
+    lines += [
+        "xsample_clock s_track 0 0 vdd vdd sample_clk sky130_fd_sc_hd__inv_1",
+        "",
+        "* REFERENCE",
+        f"vref ref_pulse 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p 9.9n 20n)",
+        "xref_driver ref_pulse 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
+        "xrefbuf vdd 0 ref s_track s_hold clk_cmp clk_ref hasvel_refbuf",
+        "cw_strack s_track 0 12f $ wire estimate",
+        "cw_shold s_hold 0 12f $ wire estimate",
+        "cw_clkcmp clk_cmp 0 15f $ wire estimate",
+        "cw_clkref clk_ref 0 12f $ wire estimate",
+        "xc_cmp_load clk_cmp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ the comparators' clock gates, 40 fF",
+        "xc_ref_load clk_ref 0 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ the flip-flops' clock pins, 25 fF",
+        "",
+        "* DETECTOR AND FILTER",
+        "xsspd vdd 0 outp outn s_track s_hold high high low ib_sspd vsp vsn vctrl hasvel_sspd",
+        "vsense vctrl filter 0",
+        "cw_vctrl filter 0 25f $ wire estimate",
+        f"vcentre set_centre 0 {CENTRE}",
+        "xr_centre set_centre vpreset 0 sky130_fd_pr__res_high_po_0p35 l=10 $ the window ladder's tap",
+        "xfilter vdd 0 filter low vpreset hasvel_filter",
+        f".ic {' '.join(ics)} v(xfilter.zero)={held} v(filter)={held}",
+        ".option method=trap",
+        ".control",
+        "save outp outn xring.a1 xring.b1 xsspd.trk vsense#branch filter",
+        f"tran {STEP} {stop:.6e} 0 {STEP}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(outp) v(outn) v(xring.a1) v(xring.b1) v(xsspd.trk) i(vsense) v(filter)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(["hasvel detector bench, phase sweep", ".include header.spice", ".include cells.spice"]
+                     + lines + [""])
+
+
+# STEPS
+
+def ring_edges(path):
+    data = measure.read_wrdata(path)
+    return data, detector.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
+
+
+def settled_rails(data, start, stop):
+    """Mean bias lines of the ring between start and stop, or their values at start if both are equal."""
+    time = data["time"]
+    if start == stop:
+        return {name: float(np.interp(start, time, data[f"v(xring.{name})"])) for name in ("vbp", "vbn")}
+    grid = np.linspace(start, stop, 200)
+    return {name: float(np.mean(np.interp(grid, time, data[f"v(xring.{name})"]))) for name in ("vbp", "vbn")}
+
+
+def search(folder, vdd):
+    """Band nearest 700 MHz at the centre control by bisection, then the tuning gain around 700 MHz."""
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            name = f"band{band}"
+            spice.run(search_deck(vdd, band, CENTRE, name), folder, name)
+            _, edges = ring_edges(Path(folder, f"{name}.txt"))
+            found[band] = detector.frequency(edges, TRIAL_READ, TRIAL_STOP)
+        return found[band]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        low, high = (middle + 1, high) if frequency(middle) > F_TARGET else (low, middle)
+    band = min({low, max(low - 1, 0)}, key=lambda candidate: abs(frequency(candidate) - F_TARGET))
+
+    estimate = float(np.clip(CENTRE + (F_TARGET - frequency(band)) / GUESS_GAIN, 0.3, 1.5))
+    lower, upper = estimate - GAIN_SPAN, estimate + GAIN_SPAN
+    ends = np.cumsum(GAIN_SEGMENTS)
+    points = [(0, lower), (ends[0], lower), (ends[0] + 0.2e-9, upper)]
+    control = "pwl(" + " ".join(f"{time:.4e} {value:.5f}" for time, value in points) + ")"
+    spice.run(search_deck(vdd, band, control, "gain"), folder, "gain")
+    data, edges = ring_edges(Path(folder, "gain.txt"))
+    f_lower = detector.frequency(edges, ends[0] - READ_SPAN, ends[0])
+    f_upper = detector.frequency(edges, ends[1] - READ_SPAN, ends[1])
+    gain = (f_upper - f_lower) / (upper - lower)
+    if not gain > 0:
+        raise ValueError(f"the ring's tuning gain in band {band} is not positive ({gain / 1e6:.4g} MHz/V)")
+    # A ring started from rest pulls its bias lines by several millivolts in its first period, which then
+    # take tens of nanoseconds to return. The later decks start the lines that far beyond their settled
+    # values, so the start-up pull brings them to rest at once.
+    first = edges[1]
+    pull = {name: start - value for (name, start), value in
+            zip(settled_rails(data, 0.0, 0.0).items(), settled_rails(data, edges[0], first).values())}
+    rails = [{name: value + pull[name] for name, value in settled_rails(data, end - READ_SPAN, end).items()}
+             for end in ends]
+    return {"band": band, "f_centre": frequency(band), "kvco": gain, "lower": lower, "upper": upper,
+            "control": lower + (F_TARGET - f_lower) / gain, "rails": rails}
+
+
+def rails_at(ring, control):
+    """Bias rails of the running ring at a control voltage, between the two that the gain run settled."""
+    share = (control - ring["lower"]) / (ring["upper"] - ring["lower"])
+    low, high = ring["rails"]
+    return {name: low[name] + share * (high[name] - low[name]) for name in low}
+
+
+def calibrate(folder, vdd, ring, held, target, tag):
+    """The whole deck with the reference idle until WARM_UP: ring frequency, its last edges and the
+    delay from a reference edge to the sampling edge. The control is corrected until the walk is in range."""
+    wanted = F_TARGET / (1 + target * F_REF)
+    control = ring["control"] + (wanted - F_TARGET) / ring["kvco"]
+    for attempt in range(CALIBRATIONS):
+        name = f"calibrate_{tag}{attempt}"
+        spice.run(sweep_deck(vdd, ring["band"], f"{control:.6f}", rails_at(ring, control), held, WARM_UP,
+                             WARM_UP + 2e-9, name), folder, name)
+        data, edges = ring_edges(Path(folder, f"{name}.txt"))
+        f_ring = detector.frequency(edges, WARM_UP - 8e-9, WARM_UP)
+        walk = detector.walk(f_ring, N, F_REF)
+        if WALK_RANGE[0] <= abs(walk) <= WALK_RANGE[1] and walk * target > 0:
+            track = detector.crossings(data["time"], data["v(xsspd.trk)"], vdd / 2, rising=False)
+            if track.size != 1:
+                raise ValueError(f"{name}: {track.size} sampling edges after the reference edge, expected 1")
+            return {"control": control, "edges": edges[edges < WARM_UP], "walk": walk, "tag": tag,
+                    "delay": float(track[0] - (WARM_UP + REF_MID)), "frequency": f_ring}
+        control += (wanted - f_ring) / ring["kvco"]
+    raise ValueError(f"the ring's walk stays outside {WALK_RANGE} after {CALIBRATIONS} corrections")
+
+
+def sweep(folder, vdd, ring, timing, held, centre, attempt):
+    """One phase sweep with the filter held at held: phase, charge, ripple and kicks of each cycle."""
+    first_phase = centre - CYCLES / 2 * timing["walk"]
+    earliest = WARM_UP + REF_MID + timing["delay"] + first_phase
+    sample = detector.next_edge(timing["edges"], earliest) - first_phase
+    ref_delay = sample - timing["delay"] - REF_MID
+    stop = ref_delay + CYCLES / F_REF + 1e-9
+    name = f"sweep_{round(held * 100)}_{timing['tag']}{attempt}"
+    rails = rails_at(ring, timing["control"])
+    spice.run(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", rails, held, ref_delay, stop, name),
+              folder, name)
+    data, edges = ring_edges(Path(folder, f"{name}.txt"))
+    time, track = data["time"], data["v(xsspd.trk)"]
+    table = detector.cycles(time, track, data["v(outp)"], data["v(outn)"], data["i(vsense)"],
+                            data["v(filter)"], vdd)[1:]
+    samples = detector.crossings(time, track, vdd / 2, rising=False)
+    reconnects = detector.crossings(time, track, vdd / 2, rising=True)
+    phase = detector.undisturbed_phases(edges, samples[1:-1])
+    inner = detector.crossings(time, data["v(xring.a1)"] - data["v(xring.b1)"], 0.0)
+    kicks = detector.cycle_kicks(inner, samples, reconnects, 1 / F_TARGET)[1:]
+    _, charge, ripple, _ = table.T
+    return phase, charge, ripple, kicks
+
+
+def zero_crossing(folder, vdd, ring, timing, held):
+    """Phase sweep and the zero of its charge, with a further sweep beyond the end of one that does not
+    reach the zero."""
+    centre = SWEEP_CENTRE + LAG_GUESS * timing["walk"]
+    for attempt in range(SWEEPS):
+        phase, charge, ripple, kicks = sweep(folder, vdd, ring, timing, held, centre, attempt)
+        try:
+            zero = detector.zero(phase, charge)
+        except ValueError:
+            centre = detector.next_centre(phase, charge)
+            continue
+        return {"zero": zero, "walk": float(np.mean(np.diff(phase))), "phase": phase, "charge": charge,
+                "ripple": ripple, "kicks": kicks}
+    raise ValueError(f"no zero of the pump's charge within {SWEEPS} sweeps at {held} V")
+
+
+def measure_end(folder, vdd, ring, timings, held):
+    """Static error at one end of the control range from a falling and a rising sweep.
+
+    The pump delivers part of a cycle's charge in later cycles, so a sweep's zero is displaced by its walk
+    times that lag. Sweeps in both directions give the lag and the zero at no walk.
+    """
+    sweeps = [zero_crossing(folder, vdd, ring, timing, held) for timing in timings]
+    static, lag = detector.unlagged_zero([item["zero"] for item in sweeps], [item["walk"] for item in sweeps])
+    figures = {"static": static, "lag": lag, "gain": [], "ripple": [], "kick": [], "kick_gain": []}
+    for item in sweeps:
+        order = np.argsort(item["phase"])
+        modulation, kick_gain = detector.kick_figures(item["phase"], item["kicks"], 1 / F_TARGET, static)
+        figures["gain"].append(detector.slope_at(item["phase"], item["charge"], item["zero"]))
+        figures["ripple"].append(float(np.interp(static, item["phase"][order], item["ripple"][order])))
+        figures["kick"].append(modulation)
+        figures["kick_gain"].append(kick_gain)
+    figures["gain"] = float(np.mean(figures["gain"]))
+    for name in ("ripple", "kick", "kick_gain"):
+        figures[name] = float(max(figures[name], key=abs))
+    return figures
+
+
+def alone(folder):
+    """Static error from the two sweeps that benches/sspd_alone.sp writes, for its post script."""
+    zeros, walks = [], []
+    for name in ("sspd_rise", "sspd_fall"):
+        data = measure.read_wrdata(Path(folder, f"{name}.txt"))
+        time, track = data["time"], data["v(xdut.trk)"]
+        vdd = float(np.max(track))
+        table = detector.cycles(time, track, data["v(inp)"], data["v(inn)"], data["i(vsense)"], data["v(filter)"],
+                                vdd)[1:]
+        samples = detector.crossings(time, track, vdd / 2, rising=False)
+        edges = detector.crossings(time, data["v(inp)"] - data["v(inn)"], 0.0)
+        phase = detector.undisturbed_phases(edges, samples[1:-1])
+        zeros.append(detector.zero(phase, table[:, 1]))
+        walks.append(float(np.mean(np.diff(phase))))
+    static, lag = detector.unlagged_zero(zeros, walks)
+    return {"static_error_ps": static * 1e12, "lag_cycles": lag}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--alone", action="store_true", help="read the sspd_alone deck's sweeps in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
+    if args.alone:
+        try:
+            figures = alone(Path(os.environ.get("SIGNOFF_DIR", ".")))
+        except (ValueError, OSError) as error:
+            print(f"detector: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    vdd = float(spice.corner(args.corner)["vdd"])
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / "detector" / args.corner)
     spice.prepare(folder, args.corner)
     try:
-        spice.run(deck(), folder, "detector")
-        figures = measure(folder / "waves.txt")
+        ring = search(folder, vdd)
+        timings = [calibrate(folder, vdd, ring, CONTROL_ENDS[0], sign * WALK, tag)
+                   for sign, tag in ((-1, "fall"), (1, "rise"))]
+        ends = {held: measure_end(folder, vdd, ring, timings, held) for held in CONTROL_ENDS}
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
+
+    # Both ends of the control range are run in every sample, and the end with the larger static error is
+    # the one reported.
+    worst = detector.worst({held: result["static"] for held, result in ends.items()})
+    spurs = {held: detector.spur_dbc(ring["kvco"], result["ripple"], F_REF, result["kick"])
+             for held, result in ends.items()}
+    figures = {
+        "static_error_ps": ends[worst]["static"] * 1e12,
+        "control_v": worst,
+        "spur_dbc": max(spurs.values()),
+        "kick_mrad": max(result["kick"] for result in ends.values()) * 1e3,
+        "kick_gain": max((result["kick_gain"] for result in ends.values()), key=abs),
+        "charge_gain_fc_ps": ends[worst]["gain"] * 1e3,
+        "ripple_mv": max(result["ripple"] for result in ends.values()) * 1e3,
+        "kvco_mhz_per_v": ring["kvco"] / 1e6,
+        "band": ring["band"],
+        "lag_cycles": ends[worst]["lag"],
+        "ring_control_v": timings[0]["control"],
+        "reference_delay_ps": timings[0]["delay"] * 1e12,
+    }
+    for held in CONTROL_ENDS:
+        figures[f"static_error_{round(held * 100)}_ps"] = ends[held]["static"] * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

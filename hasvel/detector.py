@@ -126,3 +126,145 @@ def cycles(time, track, inp, inn, current, control, supply):
         rows.append((nearest - start, integral(time, current, start, stop),
                      fundamental(time, control, start, stop - start), phase_kick(inside, ring_period)))
     return np.array(rows)
+
+
+def frequency(edges, start, stop):
+    """Mean frequency of the rising edges that fall between start and stop."""
+    (edges,) = _series(edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} ring edges between {start:.4g} and {stop:.4g} s, need at least 3")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def walk(f_ring, n, f_ref):
+    """Change of the ring's phase against the sampling edge each reference cycle, negative when the ring is fast."""
+    if not (math.isfinite(f_ring) and f_ring > 0 and f_ref > 0 and n > 0):
+        raise ValueError("frequencies and n must be positive")
+    return n / f_ring - 1 / f_ref
+
+
+def next_edge(edges, after, count=6):
+    """First edge after the given time, extrapolated from the mean period of the last count edges."""
+    (edges,) = _series(edges)
+    if edges.size < count + 1:
+        raise ValueError(f"{edges.size} ring edges, need at least {count + 1} to extrapolate")
+    last = edges[-count - 1:]
+    period = float((last[-1] - last[0]) / count)
+    if period <= 0:
+        raise ValueError("edges do not increase")
+    steps = max(0, math.ceil((after - last[-1]) / period))
+    return float(last[-1] + steps * period)
+
+
+def worst(values):
+    """Key of the value with the largest magnitude."""
+    if not values:
+        raise ValueError("nothing to choose from")
+    for value in values.values():
+        if not math.isfinite(value):
+            raise ValueError("a value is not a number")
+    return max(values, key=lambda key: abs(values[key]))
+
+
+def step_at(edges, event, span):
+    """Displacement of the edges after an event against the line through the edges before it.
+
+    Rising edges within span on each side are fitted with one line each, and the later line is compared
+    with the earlier one at the event. Negative when the edges after the event come early.
+    """
+    (edges,) = _series(edges)
+    before = np.flatnonzero((edges >= event - span) & (edges < event))
+    after = np.flatnonzero((edges > event) & (edges <= event + span))
+    if before.size < 2 or after.size < 2:
+        raise ValueError(f"too few ring edges around the event at {event:.4g} s")
+    slope, intercept = np.polyfit(before, edges[before], 1)
+    position = (event - intercept) / slope
+    later_slope, later_intercept = np.polyfit(after, edges[after], 1)
+    return float(later_intercept + later_slope * position - event)
+
+
+def cycle_kicks(edges, samples, reconnects, period, span=4.5e-9):
+    """Phase advance in radians at each sampling edge and at the reconnection that follows it, and the
+    reconnection's place as a fraction of the cycle. One row for each sampling edge but the last."""
+    (samples,) = _series(samples)
+    reconnects = np.asarray(reconnects, dtype=float)
+    rows = []
+    for start, stop in zip(samples[:-1], samples[1:]):
+        inside = reconnects[(reconnects > start) & (reconnects < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} reconnections in the cycle from {start:.4g} s, expected 1")
+        rows.append((-2 * np.pi * step_at(edges, start, span) / period,
+                     -2 * np.pi * step_at(edges, inside[0], span) / period, (inside[0] - start) / (stop - start)))
+    return np.array(rows)
+
+
+def modulation(sample_kick, reconnect_kick, place):
+    """Peak-to-peak phase modulation of a cycle with two kicks, the net advance spread over the cycle."""
+    net = sample_kick + reconnect_kick
+    levels = [sample_kick, sample_kick - net * place, sample_kick - net * place + reconnect_kick, 0.0]
+    return float(max(levels) - min(levels))
+
+
+def kick_figures(phase, kicks, period, at):
+    """The phase modulation at phase at, and the share of the phase error that the kicks remove each cycle."""
+    phase = np.asarray(phase, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 2 or kicks.shape != (phase.size, 3) or phase.size < 2:
+        raise ValueError("one row of kicks for each cycle is needed")
+    if not (np.all(np.isfinite(kicks)) and np.all(np.isfinite(phase))):
+        raise ValueError("a kick or phase is not a number")
+    swing = np.array([modulation(*row) for row in kicks])
+    order = np.argsort(phase)
+    slope = np.polyfit(2 * np.pi * phase / period, kicks[:, 0] + kicks[:, 1], 1)[0]
+    return float(np.interp(at, phase[order], swing[order])), float(slope)
+
+
+def undisturbed_phases(edges, samples, span=4.5e-9, guard=0.2e-9):
+    """Phase of the ring at each sampling edge, from the line through the rising edges before it.
+
+    The sampler's switches load the buffered outputs as they open, which moves the crossing at the
+    sampling instant itself, so the phase is taken from where the earlier edges put that crossing.
+    Positive when the ring lags.
+    """
+    (edges,) = _series(edges)
+    phases = []
+    for sample in np.atleast_1d(np.asarray(samples, dtype=float)):
+        before = np.flatnonzero((edges >= sample - span) & (edges < sample - guard))
+        if before.size < 2:
+            raise ValueError(f"too few ring edges before the sampling edge at {sample:.4g} s")
+        slope, intercept = np.polyfit(before, edges[before], 1)
+        position = np.round((sample - intercept) / slope)
+        phases.append(intercept + slope * position - sample)
+    return np.array(phases, dtype=float)
+
+
+def unlagged_zero(zeros, walks):
+    """Zero at no walk, and the lag in cycles, from the zeros of two sweeps that walk in opposite directions.
+
+    Charge that arrives lag cycles late moves a sweep's zero by walk times lag.
+    """
+    if len(zeros) != 2 or len(walks) != 2:
+        raise ValueError("two sweeps are needed")
+    (first, second), (walk_first, walk_second) = zeros, walks
+    if not all(math.isfinite(value) for value in (first, second, walk_first, walk_second)):
+        raise ValueError("a zero or walk is not a number")
+    if walk_first * walk_second >= 0:
+        raise ValueError("the two sweeps must walk in opposite directions")
+    lag = (second - first) / (walk_second - walk_first)
+    return float(first - walk_first * lag), float(lag)
+
+
+def next_centre(phase, charge):
+    """Centre for a sweep that continues past the end of one that missed the zero.
+
+    The charge rises with the phase, so a sweep with only positive charge lies above the zero and the next
+    one covers the span just below it, and the other way round.
+    """
+    phase, charge = _series(phase, charge)
+    low, high = float(phase.min()), float(phase.max())
+    if np.all(charge > 0):
+        return low - (high - low) / 2
+    if np.all(charge < 0):
+        return high + (high - low) / 2
+    raise ValueError("the charge changes sign inside the sweep")

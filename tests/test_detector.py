@@ -116,3 +116,118 @@ def test_garbled_or_missing_waveforms_raise():
         detector.cycles([], [], [], [], [], [], VDD)
     with pytest.raises(ValueError):
         detector.cycles(time, np.full_like(time, VDD), inp, inn, flat, flat, VDD)
+
+
+# RING EDGES AND PLACEMENT
+
+def test_frequency_and_walk_of_a_fast_ring():
+    edges = np.arange(30) * (T_RING * 0.999)
+    f_ring = detector.frequency(edges, 0.0, edges[-1])
+    assert f_ring == pytest.approx(1 / (T_RING * 0.999), rel=1e-9)
+    assert detector.walk(f_ring, 14, F_REF) == pytest.approx(-14 * T_RING * 0.001, rel=1e-6)
+    assert detector.walk(1 / (T_RING * 1.001), 14, F_REF) == pytest.approx(14 * T_RING * 0.001, rel=1e-6)
+
+
+def test_frequency_needs_edges_in_the_window():
+    with pytest.raises(ValueError):
+        detector.frequency(np.arange(10) * T_RING, 20 * T_RING, 30 * T_RING)
+    with pytest.raises(ValueError):
+        detector.walk(float("nan"), 14, F_REF)
+
+
+def test_next_edge_extrapolates_the_last_period():
+    edges = 3e-9 + np.arange(10) * T_RING
+    assert detector.next_edge(edges, edges[-1] + 0.3 * T_RING) == pytest.approx(edges[-1] + T_RING)
+    assert detector.next_edge(edges, edges[-1] + 2.5 * T_RING) == pytest.approx(edges[-1] + 3 * T_RING)
+    with pytest.raises(ValueError):
+        detector.next_edge(edges[:3], edges[-1])
+
+
+@pytest.mark.parametrize("values, expected", [({0.55: -24.0, 1.25: -12.0}, 0.55), ({0.55: -12.0, 1.25: -24.0}, 1.25),
+                                              ({0.55: 5.0, 1.25: -4.0}, 0.55), ({0.55: -4.0, 1.25: 5.0}, 1.25)])
+def test_worst_takes_the_largest_magnitude(values, expected):
+    assert detector.worst(values) == expected
+
+
+def test_worst_refuses_nothing_or_nan():
+    with pytest.raises(ValueError):
+        detector.worst({})
+    with pytest.raises(ValueError):
+        detector.worst({0.55: float("nan"), 1.25: 1.0})
+
+
+# KICKS AND PHASE
+
+@pytest.mark.parametrize("step", [3 * PS, -3 * PS])
+def test_step_at_an_event(step):
+    edges = np.arange(40) * T_RING
+    edges[edges > 20e-9] += step
+    assert detector.step_at(edges, 20.3e-9, 4.5e-9) == pytest.approx(step, abs=1e-3 * PS)
+
+
+def test_cycle_kicks_give_each_event_its_advance():
+    edges = np.arange(80) * T_RING
+    samples = np.array([2e-9, 22e-9, 42e-9, 62e-9])
+    reconnects = samples[:-1] + 10.5e-9
+    edges[edges > reconnects[0]] -= 2 * PS
+    edges[edges > samples[1]] += 1 * PS
+    kicks = detector.cycle_kicks(edges, samples, reconnects, T_RING)
+    assert kicks.shape == (3, 3)
+    assert kicks[0, 1] == pytest.approx(2 * np.pi * 2 * PS / T_RING, rel=1e-3)
+    assert kicks[1, 0] == pytest.approx(-2 * np.pi * 1 * PS / T_RING, rel=1e-3)
+    assert kicks[0, 2] == pytest.approx(0.525, rel=1e-3)
+    with pytest.raises(ValueError):
+        detector.cycle_kicks(edges, samples, reconnects[:1], T_RING)
+
+
+def test_modulation_of_one_kick_is_the_kick():
+    assert detector.modulation(0.02, 0.0, 0.5) == pytest.approx(0.02)
+    assert detector.modulation(0.0, -0.02, 0.5) == pytest.approx(0.02)
+    assert detector.modulation(0.02, -0.02, 0.5) == pytest.approx(0.02)
+    assert detector.modulation(0.02, 0.02, 0.5) == pytest.approx(0.02)
+    assert detector.modulation(0.02, 0.02, 0.25) == pytest.approx(0.03)
+
+
+def test_kick_gain_sign_follows_the_correction():
+    phase = np.array([40, 20, 0, -20, -40]) * PS
+    angle = 2 * np.pi * phase / T_RING
+    pulling = np.c_[0.05 * angle, np.zeros(5), np.full(5, 0.5)]
+    swing, gain = detector.kick_figures(phase, pulling, T_RING, 0.0)
+    assert gain == pytest.approx(0.05)
+    assert swing == pytest.approx(0.0, abs=1e-12)
+    _, gain = detector.kick_figures(phase, -pulling, T_RING, 0.0)
+    assert gain == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        detector.kick_figures(phase, pulling[:3], T_RING, 0.0)
+
+
+@pytest.mark.parametrize("lag", [30 * PS, -30 * PS])
+def test_undisturbed_phase_ignores_the_edge_at_the_sample(lag):
+    samples = np.array([20e-9, 40e-9])
+    edges = np.sort(np.concatenate([sample + lag + np.arange(-6, 4) * T_RING for sample in samples]))
+    disturbed = edges.copy()
+    disturbed[np.argmin(abs(disturbed - samples[0] - lag))] -= 40 * PS
+    assert detector.undisturbed_phases(disturbed, samples) == pytest.approx(np.full(2, lag), abs=1e-3 * PS)
+    with pytest.raises(ValueError):
+        detector.undisturbed_phases(edges[edges > 30e-9], samples)
+
+
+def test_unlagged_zero_from_two_directions():
+    zero, lag = detector.unlagged_zero([-5 * PS - 20 * PS * 0.8, -5 * PS + 15 * PS * 0.8], [-20 * PS, 15 * PS])
+    assert zero == pytest.approx(-5 * PS)
+    assert lag == pytest.approx(0.8)
+    zero, lag = detector.unlagged_zero([-5 * PS + 15 * PS * 0.8, -5 * PS - 20 * PS * 0.8], [15 * PS, -20 * PS])
+    assert zero == pytest.approx(-5 * PS)
+    assert lag == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        detector.unlagged_zero([1 * PS, 2 * PS], [10 * PS, 20 * PS])
+    with pytest.raises(ValueError):
+        detector.unlagged_zero([1 * PS], [10 * PS])
+
+
+def test_next_centre_moves_towards_the_zero():
+    phase = np.array([-40, -20, 0, 20, 40]) * PS
+    assert detector.next_centre(phase, np.full(5, 1e-15)) == pytest.approx(-80 * PS)
+    assert detector.next_centre(phase[::-1], np.full(5, -1e-15)) == pytest.approx(80 * PS)
+    with pytest.raises(ValueError):
+        detector.next_centre(phase, np.array([-1, -1, 1, 1, 1]) * 1e-15)
