@@ -48,7 +48,7 @@ xrcontrol control_in vctrl vss sky130_fd_pr__res_high_po_0p69 l=2
 xccontrol vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * RING
-xring vddring vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out hasvel_ring
+xring vddring vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring
 cwoutp outp vss 4f
 cwoutn outn vss 4f
 
@@ -81,8 +81,8 @@ cwclkout clk_out vss 100f
 .option method=trap
 * A small kick starts the ring. A full-swing one jolts the starvers' gate lines, which then take some
 * 30 ns to settle and hold the frequency 1% off while they do.
-.ic v(outp)=0.95 v(outn)=0.85
-.save v(outp) v(outn) i(vring) v(tap_div) v(clk_out)
+.ic v(xring.a1)=0.95 v(xring.b1)=0.85
+.save v(outp) v(outn) i(vring) v(tap_div) v(clk_out) v(tap_early) v(tap_late)
 
 .control
 * The band used for power, gain and trim is the one that runs at 700 MHz at vctrl = 0.9 V.
@@ -110,8 +110,11 @@ foreach band 0 5 10 15
     meas tran tbegin when diff=0 rise=6 > /dev/null
     meas tran tend when diff=0 rise=16 > /dev/null
     let mhz = 10/(tend - tbegin)/1e6
+    set mhz$tenths = "$&mhz"
     echo "f_band{$band}_vctrl{$tenths}_mhz = $&mhz"
   end
+  let span_pct = 100*($mhz13 - $mhz5)/$mhz9
+  echo "span_band{$band}_pct = $&span_pct"
 end
 
 * CENTRE BAND
@@ -144,6 +147,17 @@ echo "f_centre_mhz = $&mhz"
 echo "power_mw = $&power_mw"
 echo "diff_slope_v_per_ns = $&slope_v_per_ns"
 echo "diff_peak_v = $&peak"
+
+* slip taps against the sampled edge, in degrees, positive when the tap rises after it
+let middle = rail/2
+meas tran sampled when diff=0 rise=20 > /dev/null
+let from = sampled - 0.5/fcentre
+meas tran early_rise when v(tap_early)=$&middle rise=1 td=$&from > /dev/null
+meas tran late_rise when v(tap_late)=$&middle rise=1 td=$&from > /dev/null
+let early_deg = 360*(early_rise - sampled)*fcentre
+let late_deg = 360*(late_rise - sampled)*fcentre
+echo "tap_early_deg = $&early_deg"
+echo "tap_late_deg = $&late_deg"
 
 * control gain from vctrl = 0.85 and 0.95 V
 foreach millivolts 850 950

@@ -49,7 +49,7 @@ xccontrol vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 {trim}
 * RING
-xring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out hasvel_ring
+xring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring
 cwoutp outp vss 4f
 cwoutn outn vss 4f
 
@@ -84,7 +84,7 @@ cwclkout clk_out vss 100f
 .option method=trap
 * A small kick starts the ring. A full-swing one jolts the starvers' gate lines, which then take some
 * 30 ns to settle and hold the frequency 1% off while they do.
-.ic v(outp)=0.95 v(outn)=0.85
+.ic v(xring.a1)=0.95 v(xring.b1)=0.85
 .save v(outp) v(outn)
 
 .control

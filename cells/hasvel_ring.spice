@@ -1,4 +1,4 @@
-.subckt hasvel_ring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out
+.subckt hasvel_ring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late
 
 * TUNING CURRENT
 * vtrim and vctrl each drive a source-degenerated follower. Their currents add in one PMOS diode, so the
@@ -17,22 +17,29 @@ XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 XCBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * RING
-* Chain a runs outp, a2, a3 and chain b runs outn, b2, b3. Each half-stage also drives its partner node
+* Chain a runs a1, a2, a3 and chain b runs b1, b2, b3. Each half-stage also drives its partner node
 * on the other chain through a latch inverter, which holds the chains in antiphase.
-xa1 vdd vss vbp vbn a3 outp outn band3 band2 band1 band0 hasvel_ring_half
-xb1 vdd vss vbp vbn b3 outn outp band3 band2 band1 band0 hasvel_ring_half
-xa2 vdd vss vbp vbn outp a2 b2 band3 band2 band1 band0 hasvel_ring_half
-xb2 vdd vss vbp vbn outn b2 a2 band3 band2 band1 band0 hasvel_ring_half
+xa1 vdd vss vbp vbn a3 a1 b1 band3 band2 band1 band0 hasvel_ring_half
+xb1 vdd vss vbp vbn b3 b1 a1 band3 band2 band1 band0 hasvel_ring_half
+xa2 vdd vss vbp vbn a1 a2 b2 band3 band2 band1 band0 hasvel_ring_half
+xb2 vdd vss vbp vbn b1 b2 a2 band3 band2 band1 band0 hasvel_ring_half
 xa3 vdd vss vbp vbn a2 a3 b3 band3 band2 band1 band0 hasvel_ring_half
 xb3 vdd vss vbp vbn b2 b3 a3 band3 band2 band1 band0 hasvel_ring_half
 
+* SAMPLER BUFFERS
+* The sampler's switches and hold capacitors kick and pull any node they sit on, so they see stage 1
+* only through a buffer whose input is the same as a tap's.
+xdrivep vdd vss a1 outp hasvel_ring_drive
+xdriven vdd vss b1 outn hasvel_ring_drive
+
 * TAPS
-* The sampler has stage 1 to itself. The divider and output taps sit on stages 2 and 3, each with a
-* dummy on the partner node.
+* Every stage node carries one buffer input. b3 rises 60 degrees before a1 and b2 60 degrees after it.
+* The sampler buffer ramps into a far larger load than a tap, so at 700 MHz tap_early rises about 93
+* degrees before the crossing of outp - outn and tap_late about 27 degrees after it.
 xtapdiv vdd vss a2 tap_div hasvel_ring_tap
-xdummydiv vdd vss b2 dummy_div hasvel_ring_tap
+xtaplate vdd vss b2 tap_late hasvel_ring_tap
 xtapout vdd vss a3 tap_out hasvel_ring_tap
-xdummyout vdd vss b3 dummy_out hasvel_ring_tap
+xtapearly vdd vss b3 tap_early hasvel_ring_tap
 .ends hasvel_ring
 
 .subckt hasvel_ring_half vdd vss vbp vbn in out partner band3 band2 band1 band0
@@ -50,6 +57,9 @@ XMPB ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=74 l=0.5 ad=21.46 as=21.46 pd=
 * LATCH
 XMNL partner out vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2x min length, 30% of the fixed inverter
 XMPL partner out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the NMOS
+
+* FIXED LOAD
+XCF out vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 29 fF, takes the place of the sampler load that stage 1 no longer carries and sets the fastest band
 
 * BAND BANK
 * An open switch leaves its node floating, so it follows the stage output through the MIM capacitor and
@@ -77,3 +87,10 @@ XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of two, drives the divider or output buffer
 XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
 .ends hasvel_ring_tap
+
+.subckt hasvel_ring_drive vdd vss in out
+XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same input as a tap, so stage 1 is loaded like stages 2 and 3
+XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for a mid-rail threshold
+XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ into the sampler's switches and hold capacitors, about 5.7 V/ns a side at the crossing, so the edge is a ramp and not a step
+XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
+.ends hasvel_ring_drive
