@@ -1,36 +1,43 @@
 # Ring oscillator
 
-hasvel_ring is two three-inverter chains (a: outp, a2, a3 and b: outn, b2, b3) held in antiphase by a latch inverter from each node to its partner. Every half-stage has two inverters in parallel on the same input and output:
+hasvel_ring is two three-inverter chains (a: a1, a2, a3 and b: b1, b2, b3) held in antiphase by a latch inverter from each node to its partner. Every half-stage has two inverters in parallel on the same input and output:
 
 - a fixed inverter (2.5/5 um, 2x minimum length for the NMOS, lvt PMOS at 0.35 um), which alone runs the ring at 59% of its mid-trim frequency;
 - a starved inverter with wide switches (8/16 um at minimum length) and its own NMOS and PMOS starvers (37/74 um, 0.5 um long), whose current sets the rest.
 
 vtrim and vctrl each drive a source-degenerated lvt follower (11.5 kOhm and 33.5 kOhm of res_high_po). Their currents add in one PMOS diode, which the starvers mirror at 9.25:1 directly and through an NMOS diode. The degeneration makes the starving current, and so the frequency, close to linear in either voltage, and the trim path is three times as strong as the control path. Both gate lines carry 0.5 pF of MIM against the kickback from the starvers.
 
-Each stage output carries a 4-bit MIM bank switched to ground by NMOS switches (code 0 fastest), 10 fF of wire and 5 fF on each switch node. An open switch leaves its node floating, so an off bit still adds its MIM in series with the switch node's capacitance. The MIM sizes make the on-minus-off steps binary (15.7, 31.4, 62.8, 125.6 fF). The sampler loads stage 1. The divider and output taps are small two-inverter buffers on a2 and a3, with identical dummies on b2 and b3.
+Each stage output carries a 4-bit MIM bank switched to ground by NMOS switches (code 0 fastest), 10 fF of wire and 5 fF on each switch node. An open switch leaves its node floating, so an off bit still adds its MIM in series with the switch node's capacitance. The MIM sizes make the on-minus-off steps binary (15.7, 31.4, 62.8, 125.6 fF). Every half-stage also carries a fixed 29 fF MIM, which sets the band plan now that the sampler no longer loads stage 1. The sampler sees stage 1 only through the sampler buffers (two inverters, 1/2 um then 2/4 um), whose outputs are outp and outn, so its switches and hold capacitors no longer kick the ring (`ring-sampler-buffers.md`). The divider, output and slip taps are small two-inverter buffers on a2, a3, b2 and b3, so every stage node carries one buffer input of the same size.
 
 ## Results at tt
 
-All figures come from the schematic (transistors) at tt, 1.8 V, 27 C. The ring bench (benches/ring.sp) loads the ring with hasvel_sspd tracking, hasvel_div at N = 14, and hasvel_outbuf into a clkbuf_16 with 100 fF, and sets vtrim with hasvel_trim and hasvel_bias at mid code (64) unless stated.
+All figures come from the schematic (transistors) at tt, 1.8 V, 27 C, from
+`python3 -m hasvel.bench benches/ring.sp --corner tt` with the sampler buffers in place. The ring bench
+loads the ring with hasvel_sspd tracking, hasvel_div at N = 14, and hasvel_outbuf into a clkbuf_16 with
+100 fF, and sets vtrim with hasvel_trim and hasvel_bias at mid code (64) unless stated.
 
 | Band | vctrl 0.5 V | 0.9 V | 1.3 V | Span over f(0.9 V) |
 |---|---|---|---|---|
-| 0 | 1082 MHz | 1175 MHz | 1273 MHz | 16.3% |
-| 5 | 690 MHz | 756 MHz | 829 MHz | 18.4% |
-| 10 | 492 MHz | 538 MHz | 588 MHz | 17.8% |
-| 15 | 383 MHz | 418 MHz | 456 MHz | 17.5% |
+| 0 | 1064 MHz | 1154 MHz | 1248 MHz | 16.0% |
+| 5 | 691 MHz | 756 MHz | 827 MHz | 18.0% |
+| 10 | 496 MHz | 541 MHz | 591 MHz | 17.7% |
+| 15 | 386 MHz | 421 MHz | 459 MHz | 17.4% |
 
 | Figure (band 6, vctrl 0.9 V) | Value |
 |---|---|
-| Frequency | 701 MHz |
-| K_vco at 0.9 V | 23.7%/V, 166 MHz/V |
-| Trim step, code 63 and 65 against 64 | -0.50% and +0.48% |
-| Trim range, code 0 and 127 | -29.3% and +29.3% |
-| Ring power, taps and tuning bias included | 3.87 mW |
-| Slope of outp - outn at its rising zero crossing | 6.5 V/ns |
-| Peak of outp - outn | 1.65 V |
+| Frequency | 702.2 MHz |
+| K_vco at 0.9 V | 23.2%/V, 163 MHz/V |
+| Trim step, code 63 and 65 against 64 | -0.50% and +0.46% |
+| Trim range, code 0 and 127 | -28.9% and +28.8% |
+| Ring power, taps, sampler buffers and tuning bias included | 4.40 mW |
+| Slope of outp - outn at its rising zero crossing | 11.3 mV/ps |
+| tap_early and tap_late against the rising crossing of outp - outn | 93 degrees before, 27 degrees after |
 
-The vco bench (benches/vco.py) runs all 16 bands at vctrl 0.5 and 1.3 V. It gives fmin 381 MHz, fmax 1260 MHz and a least overlap of 49%, between the fastest bands, where the band steps are largest. Its sampler load is the sampler's switches and hold capacitors with static gates, which runs the ring 0.5% (band 15) to 1.0% (band 0) slower than hasvel_sspd itself does in the ring bench.
+The taps sit on the stage nodes while outp and outn come through the slower sampler buffers, so the taps
+lead outp by about 130 ps more than the 60 degrees of their stages. `signoff sim signoff/hasvel.toml vco
+--corner tt` gives fmin 386.9 MHz, fmax 1267.9 MHz and a least overlap of 44.3 % at -40 C, and 385.2 MHz,
+1219.6 MHz and 53.1 % at 105 C. The tables below are from the ring before the sampler buffers and the
+fixed MIMs were added, and have not been run again.
 
 K_vco at vctrl = 0.9 V, from short runs of the ring bench's circuit with inverter loads in place of the divider and the clock tree:
 
