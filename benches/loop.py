@@ -24,7 +24,7 @@ START_ERROR = 200e-12
 TRIM_MID = 64
 HELPER_CYCLES = 1
 OPEN_CYCLES = 10
-SETTLING_CYCLES = 60  # reference cycles after the hand-over, the last SETTLED_CYCLES judged
+SETTLING_CYCLES = 100  # reference cycles after the hand-over, the last SETTLED_CYCLES judged
 SETTLED_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 RESET_RELEASE = 25e-9
@@ -106,7 +106,25 @@ def ring_figures(path, vdd=1.8):
                "vtrim": float(data["v(vtrim)"][-1])}
     if "v(div)" in data:
         figures["divider_delay"] = divider_delay(time, ring, data["v(div)"], vdd)
+    if "v(tap_early)" in data and "v(tap_late)" in data:
+        figures["early_phase"] = tap_phase(time, ring, data["v(tap_early)"], vdd, frequency, leads=True)
+        figures["late_phase"] = tap_phase(time, ring, data["v(tap_late)"], vdd, frequency, leads=False)
     return figures
+
+
+def tap_phase(time, ring, tap, vdd, frequency, leads):
+    """Median share of a ring period by which a tap's rising edge leads (or lags) the rising zero crossing."""
+    crossings = measure.crossings(time, ring, 0.0, rising=True, hysteresis=0.1)
+    crossings = crossings[crossings > RING_SETTLE]
+    edges = measure.crossings(time, tap, vdd / 2, rising=True, hysteresis=0.1 * vdd)
+    gaps = []
+    for crossing in crossings:
+        side = edges[edges < crossing] if leads else edges[edges > crossing]
+        if side.size:
+            gaps.append(crossing - side[-1] if leads else side[0] - crossing)
+    if not gaps:
+        raise spice.SimulationError("a slip tap gives no edge beside the ring's crossings")
+    return float(np.median(gaps) * frequency)
 
 
 def divider_delay(time, ring, divided, vdd):
@@ -180,7 +198,8 @@ def fitted_ring(ring):
     # through the point measured at the operating point.
     at_nominal = ring["f0"] - ring["gain"] * (ring["vctrl"] - 0.9)
     values = {"fastest_ghz": at_nominal / 1e9, "band_step": 0, "vco_gain": ring["gain"] / at_nominal,
-              "trim_mid": ring["vtrim"], "swing": swing, "shape": shape, "tap_shape": 3}
+              "trim_mid": ring["vtrim"], "swing": swing, "shape": shape, "tap_shape": 3,
+              "early_phase": ring["early_phase"], "late_phase": ring["late_phase"]}
     text = (BEHAVIOURAL / "hasvel_ring_beh.spice").read_text()
     for name, value in values.items():
         text, count = re.subn(rf"\b{name}=[^ \n]+", f"{name}={value:.9g}", text, count=1)

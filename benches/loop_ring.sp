@@ -49,10 +49,10 @@ cw_div div 0 5f
 cw_vtrim vtrim 0 8f
 
 .control
-save outp outn vtrim tap_div div
+save outp outn vtrim tap_div div tap_early tap_late
 tran $&step $&stop 0 $&step
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(outp) v(outn) v(vtrim) v(tap_div) v(div)
+wrdata ring.txt v(outp) v(outn) v(vtrim) v(tap_div) v(div) v(tap_early) v(tap_late)
 .endc
 .end

@@ -1,6 +1,7 @@
 """Run a plain bench deck at one corner and print its figures."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -10,11 +11,12 @@ from hasvel import spice
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path)
     args = parser.parse_args(argv)
     spice.corner(args.corner)
-    folder = args.folder or spice.ROOT / "build" / "bench" / args.deck.stem / args.corner
+    given = os.environ.get("SIGNOFF_DIR")
+    folder = args.folder or (Path(given) if given else spice.ROOT / "build" / "bench" / args.deck.stem / args.corner)
     spice.prepare(folder, args.corner)
     try:
         output = spice.run(args.deck.read_text(), folder, args.deck.stem)

@@ -54,7 +54,7 @@ def test_ring_figures_fail_without_oscillation(tmp_path):
 
 def fitted(ratio, peak=1.6, vctrl=0.9):
     ring = {"f0": FREQUENCY, "gain": 0.23 * FREQUENCY, "peak": peak, "vtrim": 0.8988, "vctrl": vctrl,
-            "slope": ratio * peak * 2 * np.pi * FREQUENCY}
+            "slope": ratio * peak * 2 * np.pi * FREQUENCY, "early_phase": 0.26, "late_phase": 0.075}
     return loop.fitted_ring(ring)
 
 
@@ -65,6 +65,7 @@ def test_fitted_ring_matches_a_square_edge():
     assert values["swing"] == pytest.approx(1.6)
     assert ".subckt hasvel_ring_fit " in text
     assert re.search(r"vco_gain=0\.23\b", text)
+    assert re.search(r"early_phase=0\.26\b", text) and re.search(r"late_phase=0\.075\b", text)
 
 
 def test_fitted_ring_keeps_the_edge_rate_of_a_round_ring():
@@ -109,3 +110,29 @@ def test_steady_start_fails_on_a_ring_still_starting():
     crossings = np.cumsum(np.linspace(2e-9, 1.4e-9, 12))
     with pytest.raises(spice.SimulationError):
         loop.steady_start(crossings)
+
+
+def tap_waves(lead_cycles, frequency=FREQUENCY):
+    time = np.arange(0, 50e-9, 2e-12)
+    ring = 0.8 * np.sin(2 * np.pi * frequency * time)
+    tap = 0.9 + 0.9 * np.tanh(8 * np.sin(2 * np.pi * (frequency * time + lead_cycles)))
+    return time, ring, tap
+
+
+@pytest.mark.parametrize("lead", [0.26, 0.075])
+def test_tap_phase_of_a_leading_tap(lead):
+    time, ring, tap = tap_waves(lead)
+    assert loop.tap_phase(time, ring, tap, 1.8, FREQUENCY, leads=True) == pytest.approx(lead, abs=2e-3)
+    # the same tap read as a lagging one sits a whole period less its lead behind
+    assert loop.tap_phase(time, ring, tap, 1.8, FREQUENCY, leads=False) == pytest.approx(1 - lead, abs=2e-3)
+
+
+def test_tap_phase_of_a_lagging_tap():
+    time, ring, tap = tap_waves(-0.075)
+    assert loop.tap_phase(time, ring, tap, 1.8, FREQUENCY, leads=False) == pytest.approx(0.075, abs=2e-3)
+
+
+def test_tap_phase_without_tap_edges_fails():
+    time, ring, _ = tap_waves(0.2)
+    with pytest.raises(spice.SimulationError):
+        loop.tap_phase(time, ring, np.zeros_like(time), 1.8, FREQUENCY, leads=True)

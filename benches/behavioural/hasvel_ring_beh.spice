@@ -1,6 +1,7 @@
-.subckt hasvel_ring_beh vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out
+.subckt hasvel_ring_beh vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early
++ tap_late
 .param fastest_ghz=1.15 band_step=0.12 vco_gain=0.22 trim_gain={0.005/0.007} trim_mid=0.898 swing=0.9 shape=1
-+ start=0.75 tap_shape=8
++ start=0.75 tap_shape=8 early_phase=0.1667 late_phase=0.1667
 
 * FREQUENCY IN GHZ
 Bband band vss V = 8*(v(band3,vss) > v(vdd,vss)/2) + 4*(v(band2,vss) > v(vdd,vss)/2)
@@ -22,5 +23,7 @@ Boutp outp vss V = v(vdd,vss)/2 + swing/2*v(wave,vss)
 Boutn outn vss V = v(vdd,vss)/2 - swing/2*v(wave,vss)
 Btap_div tap_div vss V = v(vdd,vss)/2*(1 + tanh(tap_shape*sin(2*pi*v(phase,vss))))
 Btap_out tap_out vss V = v(vdd,vss)/2*(1 + tanh(tap_shape*sin(2*pi*v(phase,vss))))
+Btap_early tap_early vss V = v(vdd,vss)/2*(1 + tanh(tap_shape*sin(2*pi*(v(phase,vss) + early_phase))))
+Btap_late tap_late vss V = v(vdd,vss)/2*(1 + tanh(tap_shape*sin(2*pi*(v(phase,vss) - late_phase))))
 
 .ends
