@@ -8,6 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 EDGE_HYSTERESIS = 0.1  # of vdd, on the sampling clock
+PREDICT_PERIODS = 4  # ring periods before a sampling edge that set the predicted crossing after it
 
 
 @dataclass(frozen=True)
@@ -129,8 +130,12 @@ def sampled_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
     The phase error is the time from the sampling edge (s_track falling through vdd/2) to the nearest
     rising zero crossing of outp - outn. The count is the number of ring periods between the crossings
     nearest two consecutive edges, so it is n in every cycle without a slip, even while the error moves
-    back and forth across zero. The first edge has no count and reads -1. Edges without a ring crossing on
-    both sides are dropped.
+    back and forth across zero. The first edge has no count and reads -1. Edges without two ring crossings
+    before them and one after are dropped.
+
+    The crossing after an edge is taken as the last crossing before it plus the mean period before that. The
+    sampler's switches disturb the buffered outputs for some 100 ps after the sampling instant and move the
+    crossing there, while the ring itself runs on undisturbed.
     """
     time, s_track = _pair(time, s_track)
     edges = crossings(time, s_track, vdd / 2, rising=False, hysteresis=EDGE_HYSTERESIS * vdd)
@@ -143,9 +148,17 @@ def sampled_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
     if edges.size < 2:
         raise ValueError(f"{edges.size} sampling edges with ring crossings on both sides, need at least 2")
 
-    after = np.searchsorted(ring, edges)
-    nearest = np.where(edges - ring[after - 1] <= ring[after] - edges, after - 1, after)
-    return Cycles(edge=edges, error=ring[nearest] - edges, count=np.concatenate(([-1], np.diff(nearest))))
+    # mean period over up to PREDICT_PERIODS periods before the edge, the first period after it where
+    # there is none before
+    before = np.searchsorted(ring, edges) - 1
+    span = np.minimum(before, PREDICT_PERIODS)
+    period = np.where(span > 0, (ring[before] - ring[before - span]) / np.maximum(span, 1),
+                      ring[np.minimum(before + 1, ring.size - 1)] - ring[before])
+    predicted = ring[before] + period
+    early = edges - ring[before] <= predicted - edges
+    nearest = np.where(early, before, before + 1)
+    error = np.where(early, ring[before], predicted) - edges
+    return Cycles(edge=edges, error=error, count=np.concatenate(([-1], np.diff(nearest))))
 
 
 def phase_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):

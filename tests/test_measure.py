@@ -139,8 +139,10 @@ def test_phase_error_sign_and_scale(square, lag):
 
     result = measure.phase_errors(time, sampling_clock(time, cycles), outp, outn, VDD)
 
+    # the crossing after an edge is predicted from the periods before it, which doubles the interpolation
+    # error of the steep square edges on this coarse grid
     assert result.error.size >= cycles - 1
-    assert np.allclose(result.error, lag, atol=0.5 * PS)
+    assert np.allclose(result.error, lag, atol=(1.0 if square else 0.5) * PS)
     assert np.all(result.count == N)
 
 
@@ -197,7 +199,9 @@ def test_slip_counted_and_unwrapped(direction):
 def test_error_across_zero_is_no_slip():
     cycles = 10
     time = time_grid(cycles)
-    wobble = 5 * PS * np.cos(np.pi * (time - FIRST_EDGE) / T_REF)
+    # the phase moves only while the pump conducts, between the sampling edges, as in the loop
+    since = (time - FIRST_EDGE) / T_REF
+    wobble = 5 * PS * np.cos(np.pi * (np.floor(since) + smooth_step(since % 1, 0.2, 0.5)))
     outp, outn = ring_outputs((time - FIRST_EDGE - wobble) / T_RING)
 
     result = measure.phase_errors(time, sampling_clock(time, cycles), outp, outn, VDD)
@@ -205,6 +209,24 @@ def test_error_across_zero_is_no_slip():
     assert np.allclose(np.abs(result.error), 5 * PS, atol=0.5 * PS)
     assert set(np.sign(result.error)) == {-1.0, 1.0}
     assert measure.slips(result.count, N).size == 0
+
+
+@pytest.mark.parametrize("lag", [37 * PS, 80 * PS, -37 * PS], ids=["lags", "lags more", "leads"])
+def test_phase_error_ignores_the_kick_after_the_edge(lag):
+    cycles = 10
+    time = time_grid(cycles)
+    clock = sampling_clock(time, cycles)
+    outp, outn = ring_outputs((time - FIRST_EDGE - lag) / T_RING)
+    # The sampler pulls the buffered outputs apart for 100 ps after each sampling edge, which moves a
+    # crossing that falls there by tens of ps.
+    since = (time - FIRST_EDGE) % T_REF
+    kick = np.where(since < 100 * PS, 0.3 * np.sin(np.pi * since / (100 * PS)), 0.0)
+    outp, outn = outp + kick / 2, outn - kick / 2
+
+    result = measure.phase_errors(time, clock, outp, outn, VDD)
+
+    assert np.allclose(result.error, lag, atol=0.5 * PS)
+    assert np.all(result.count == N)
 
 
 def test_phase_errors_needs_ring():
