@@ -1,170 +1,338 @@
-Hasvel slip comparators: decisions at 60 and 119 ps of phase, thresholds, kickback on the hold capacitors
+Slip detector on the ring taps: trip points against the phase error at N = 15 and N = 12
 .include header.spice
 .include cells.spice
 .option method=trap
-.param amp=0.9 period={1/700meg}
-.param d60={amp*sin(2*3.14159265*60p/period)} d119={amp*sin(2*3.14159265*119p/period)}
-.csparam amplitude={amp} ringperiod={period}
 
-* SUPPLY AND CLOCKS
-* The sampler tracks from 10.6 ns after each reference edge until 0.3 ns after the next, and the comparators
-* are clocked 10.15 ns after it, as the reference buffer will do.
+* SUPPLIES
+* The drivers and loads have their own supply, so the blocks' currents can be read apart.
 Vdd vdd 0 {vdd}
-Vtrack trackin 0 pulse(0 {vdd} 11.5n 100p 100p 9.55n 20n)
-Xtrack trackin 0 0 vdd vdd track sky130_fd_sc_hd__buf_4
-Xtrackb track 0 0 vdd vdd trackb sky130_fd_sc_hd__inv_4
-Vcmp cmpin 0 pulse(0 {vdd} 11n 100p 100p 9.9n 20n)
-Xcmp cmpin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-Cclk clk 0 30f $ wire to three slip blocks
+Vdrive vdd_drive 0 {vdd}
 
-* HELD SAMPLE
-* Each side is fed from its source through 1 kOhm and a small transmission gate onto a 30 fF MIM hold
-* capacitor. The gate is small so that its own charge injection leaves the held difference close to the
-* source difference.
-* Samples 1 to 5 are 0, +60, +119, -60 and -119 ps of phase. Samples 6 to 35 ramp the held difference from
-* +0.30 to +0.50 V and samples 36 to 65 from -0.30 to -0.50 V, 6.9 mV a sample.
-.subckt slipcase vdd clk track trackb hi lo cm=0.9
-Vsupply vdds vdd 0
-Vp sp 0 pwl(0 {cm} 25n {cm} 25.1n {cm+d60/2} 45n {cm+d60/2} 45.1n {cm+d119/2} 65n {cm+d119/2}
-+ 65.1n {cm-d60/2} 85n {cm-d60/2} 85.1n {cm-d119/2} 105n {cm-d119/2} 105.1n {cm+0.15} 121.3n {cm+0.15}
-+ 701.3n {cm+0.25} 710n {cm+0.25} 710.1n {cm-0.15} 721.3n {cm-0.15} 1301.3n {cm-0.25})
-Vn sn 0 pwl(0 {cm} 25n {cm} 25.1n {cm-d60/2} 45n {cm-d60/2} 45.1n {cm-d119/2} 65n {cm-d119/2}
-+ 65.1n {cm+d60/2} 85n {cm+d60/2} 85.1n {cm+d119/2} 105n {cm+d119/2} 105.1n {cm-0.15} 121.3n {cm-0.15}
-+ 701.3n {cm-0.25} 710n {cm-0.25} 710.1n {cm+0.15} 721.3n {cm+0.15} 1301.3n {cm+0.25})
-XRp sp ap 0 sky130_fd_pr__res_high_po_0p35 l=0.04
-XRn sn an 0 sky130_fd_pr__res_high_po_0p35 l=0.04
-XSpn ap track vsp 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSpp ap trackb vsp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSnn an track vsn 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSnp an trackb vsn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XChp vsp 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XChn vsn 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-Xs vdds 0 vsp vsn clk hi lo hasvel_slip
-Chi hi 0 20f $ wire to the logic
-Clo lo 0 20f $ wire to the logic
-Xfhi clk hi 0 0 vdd vdd qhi sky130_fd_sc_hd__dfxtp_1
-Xflo clk lo 0 0 vdd vdd qlo sky130_fd_sc_hd__dfxtp_1
-.ends
+* RING
+* The band is set for each N below, and the trim level tunes the ring near N x 50 MHz at the corner.
+Vcontrol control_source 0 0.9
+XRcontrol control_source ring_control 0 sky130_fd_pr__res_high_po_0p69 l=2 $ source impedance of the forced control
+XCcontrol ring_control 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ the filter's ripple capacitor
+Vtrim trim_source 0 0.898
+XRtrim trim_source vtrim 0 sky130_fd_pr__res_high_po_0p69 l=20 $ the trim DAC's output resistance
+Ctrim vtrim 0 8f $ wire estimate
+Vband3 band3_source 0 0
+Vband2 band2_source 0 0
+Vband1 band1_source 0 0
+Vband0 band0_source 0 0
+Xband3 band3_source 0 0 vdd_drive vdd_drive band3 sky130_fd_sc_hd__buf_2
+Xband2 band2_source 0 0 vdd_drive vdd_drive band2 sky130_fd_sc_hd__buf_2
+Xband1 band1_source 0 0 vdd_drive vdd_drive band1 sky130_fd_sc_hd__buf_2
+Xband0 band0_source 0 0 vdd_drive vdd_drive band0 sky130_fd_sc_hd__buf_2
+Xring vdd 0 ring_control vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring
+Cwire_p outp 0 4f $ wire estimate
+Cwire_n outn 0 4f $ wire estimate
+.ic v(xring.a1)=0.95 v(xring.b1)=0.85
 
-* The thresholds are also taken with the sample centred 50 mV either side of the ladder's centre, because they
-* depend on the held common mode.
-Xmid vdd clk track trackb mid_hi mid_lo slipcase cm=0.9
-Xlow vdd clk track trackb low_hi low_lo slipcase cm=0.85
-Xhigh vdd clk track trackb high_hi high_lo slipcase cm=0.95
+* BIAS
+Xbias vdd_drive 0 ib_sspd ib_cp ib_trim hasvel_bias
+XMtrim_load ib_trim ib_trim vdd_drive vdd_drive sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ trim DAC's diode
+XMcp_load ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helper pump's mirror
+Cbias_sspd ib_sspd 0 10f $ wire estimate
+Cbias_cp ib_cp 0 10f $ wire estimate
+Cbias_trim ib_trim 0 10f $ wire estimate
+
+* TAP LOADS
+* Inverters with the input devices of a kit inv_4 stand in for the divider's clock input and the
+* output buffer.
+Cwire_div tap_div 0 5f $ wire estimate
+XMdivider_n divider_clock tap_div 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ inv_4 input
+XMdivider_p divider_clock tap_div vdd_drive vdd_drive sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inv_4 input
+Cwire_out tap_out 0 5f $ wire estimate
+XMbuffer_n buffer_input tap_out 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ inv_4 input
+XMbuffer_p buffer_input tap_out vdd_drive vdd_drive sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inv_4 input
+Cwire_early tap_early 0 5f $ wire estimate
+Cwire_late tap_late 0 5f $ wire estimate
+
+* REFERENCE
+* Every run sets the edges again, from the ring's measured period.
+Vref ref_source 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)
+Xref ref_source 0 0 vdd_drive vdd_drive ref sky130_fd_sc_hd__clkbuf_4
+Xrefbuf vdd 0 ref s_track s_hold clk_cmp clk_ref hasvel_refbuf
+Cwire_track s_track 0 12f $ wire estimate
+Cwire_hold s_hold 0 12f $ wire estimate
+Cwire_compare clk_cmp 0 15f $ wire estimate
+Cwire_clock clk_ref 0 12f $ wire estimate
+XMcompare_n compare_load clk_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four comparator clocks
+XMcompare_p compare_load clk_cmp vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four comparator clocks
+Xpfd_clock clk_ref ref_toggle 0 0 vdd_drive vdd_drive pfd_state sky130_fd_sc_hd__dfxtp_1
+Xpfd_toggle pfd_state 0 0 vdd_drive vdd_drive ref_toggle sky130_fd_sc_hd__inv_1
+
+* DETECTOR
+* The sampler is the real load on outp, outn and s_track. Its pump drives a held node.
+Venable enable_source 0 {vdd}
+Vnsel1 nsel1_source 0 {vdd}
+Vnsel0 nsel0_source 0 {vdd}
+Xenable enable_source 0 0 vdd_drive vdd_drive sspd_en sky130_fd_sc_hd__buf_2
+Xnsel1 nsel1_source 0 0 vdd_drive vdd_drive nsel1 sky130_fd_sc_hd__buf_2
+Xnsel0 nsel0_source 0 0 vdd_drive vdd_drive nsel0 sky130_fd_sc_hd__buf_2
+Vheld pump_out 0 0.9
+Xsspd vdd 0 outp outn s_track s_hold sspd_en nsel1 nsel0 ib_sspd vsp vsn pump_out hasvel_sspd
+
+* DEVICE UNDER TEST
+Xslip vdd 0 tap_early tap_late s_track clk_ref phase_hi phase_lo hasvel_slip
+Cwire_hi phase_hi 0 20f $ wire estimate
+Cwire_lo phase_lo 0 20f $ wire estimate
+Xlogic_hi clk_ref phase_hi 0 0 vdd_drive vdd_drive read_hi sky130_fd_sc_hd__dfxtp_1
+Xlogic_lo clk_ref phase_lo 0 0 vdd_drive vdd_drive read_lo sky130_fd_sc_hd__dfxtp_1
 
 .control
-save v(vdd) v(clk) v(mid_hi) v(mid_lo) v(low_hi) v(low_lo) v(high_hi) v(high_lo) i(v.xmid.vsupply)
-save v(xmid.vsp) v(xmid.vsn) v(xlow.vsp) v(xlow.vsn) v(xhigh.vsp) v(xhigh.vsn)
-tran 20p 1320n
-let half = v(vdd)[0] / 2
+* The walk is the ring's lag gained each reference cycle. The sampler pulls the ring towards its own null
+* by up to about 10 ps a cycle, so a smaller walk stalls short of the trips. The trips are expected near
+* the taps' own timing plus capture_ps, and the walk starts walk_margin_ps beyond the lead trip.
+* Vectors that outlive a run are kept in the constant plot. Every PWL handed to alter has the same
+* length, padded with points after the run, because ngspice crashed when a second alter lengthened one.
+let points = 400
+setplot const
+let capture_ps = -120
+let walk_ps = 25
+let walk_margin_ps = 80
+let trim_gain = 0.65
+let supply = @vdd[dc]
+let mid = supply / 2
+let trip_lag_all = vector(2)
+let trip_lead_all = vector(2)
+let quarter_all = vector(2)
+let flagged = 0
+let near_zero = 0
+let missed = 0
+let case = 0
+let code = 0
+let select = 0
+let target = 0
+let trim = 0
+let tries = 0
+let settled = 0
+let period = 0
+let first_crossing = 0
+let first_edge = 0
+let driver = 0
+let advance_early = 0
+let delay_late = 0
+let cycles = 0
+let quarter = 0
+save v(outp) v(outn) v(xsspd.trk) v(tap_early) v(tap_late) v(read_hi) v(read_lo)
 
-* DECISIONS AT FIXED PHASES
-compose wantlo values 0 0 1 0 0
-compose wanthi values 0 0 0 0 1
-let wrong = 0
-let held = v(xmid.vsp) - v(xmid.vsn)
-let j = 0
-foreach name zero plus60 plus119 minus60 minus119
-  let j = j + 1
-  let tread = j * 20n + 19n
-  let tedge = j * 20n + 11n
-  meas tran outlo find v(mid_lo) at=$&tread > /dev/null
-  meas tran outhi find v(mid_hi) at=$&tread > /dev/null
-  meas tran sample find held at=$&tedge > /dev/null
-  let bitlo = outlo gt half
-  let bithi = outhi gt half
-  let sample_mv = sample * 1e3
-  if (bitlo <> wantlo[j - 1]) | (bithi <> wanthi[j - 1])
-    let wrong = wrong + 1
+* N = 15 in band 5 and N = 12 in band 8
+foreach divide 15 12
+  let code = 5
+  let select = 3
+  if $divide = 12
+    let code = 8
+    let select = 0
   end
-  echo "held_{$name}_mv = $&sample_mv"
-  echo "phase_lo_{$name} = $&bitlo"
-  echo "phase_hi_{$name} = $&bithi"
-end
-meas tran tdecide trig v(clk) val=$&half rise=1 td=70n targ v(mid_lo) val=$&half rise=1 td=70n > /dev/null
-let decision_ps = tdecide * 1e12
-echo "decision_119_ps = $&decision_ps"
+  let bit3 = supply * floor(code / 8)
+  let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let bit0 = supply * (code - 2 * floor(code / 2))
+  alter vband3 dc = $&bit3
+  alter vband2 dc = $&bit2
+  alter vband1 dc = $&bit1
+  alter vband0 dc = $&bit0
+  let high = supply * floor(select / 2)
+  let low = supply * (select - 2 * floor(select / 2))
+  alter vnsel1 dc = $&high
+  alter vnsel0 dc = $&low
+  let target = $divide * 50e6
+  let trim = 0.898
 
-* THRESHOLDS
-* The first sample of each ramp that trips its comparator marks the crossing; the threshold is the mean of
-* the held difference at that clock edge and the one before. The other comparator must stay low.
-foreach case mid low high
-  let held = v(x{$case}.vsp) - v(x{$case}.vsn)
-  let found_lo = 0
-  let found_hi = 0
-  foreach j 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65
-    let tread = $j * 20n + 19n
-    meas tran outlo find v({$case}_lo) at=$&tread > /dev/null
-    meas tran outhi find v({$case}_hi) at=$&tread > /dev/null
-    if $j < 36
-      if outhi > half
-        let wrong = wrong + 1
+  * CALIBRATION
+  * The netlist's own reference waveform: one edge, then the ring's period over 20 periods once it has settled. A ring more than 1%
+  * off N x 50 MHz has its trim level moved and is measured again.
+  let tries = 0
+  let settled = 0
+  while settled = 0
+    alter vtrim dc = $&trim
+    if (case > 0) | (tries > 0)
+      let cal_points = vector(points) * 0
+      let cal_points[2] = 2n
+      let cal_points[4] = 2.1n
+      let cal_points[5] = supply
+      let cal_points[6] = 12n
+      let cal_points[7] = supply
+      let cal_points[8] = 12.1n
+      let k = 10
+      while k < points
+        let cal_points[k] = 10u + k * 1p
+        let k = k + 2
       end
-      if (found_lo = 0) & (outlo > half)
-        let found_lo = $j
-      end
+      alter @vref[pwl] = cal_points
+    end
+    let stop = 30n + 24 / target
+    tran 25p $&stop
+    let diff = v(outp) - v(outn)
+    meas tran ring_a when diff=0 rise=1 td=30n > /dev/null
+    meas tran ring_b when diff=0 rise=21 td=30n > /dev/null
+    let first_crossing = ring_a
+    let period = (ring_b - ring_a) / 20
+    let error = 1 / period / target - 1
+    let tries = tries + 1
+    if abs(error) < 0.01
+      let settled = 1
     else
-      if outlo > half
-        let wrong = wrong + 1
+      if tries > 2
+        echo "error: the ring cannot be tuned to $&target Hz"
+        quit 1
       end
-      if (found_hi = 0) & (outhi > half)
-        let found_hi = $j
-      end
+      let trim = trim - error / trim_gain
     end
   end
-  let tedge = found_lo * 20n + 11n
-  let tprev = tedge - 20n
-  meas tran tripa find held at=$&tedge > /dev/null
-  meas tran tripb find held at=$&tprev > /dev/null
-  let threshold_lo_mv = (tripa + tripb) / 2 * 1e3
-  let ratio = threshold_lo_mv / 1e3 / amplitude
-  let threshold_lo_ps = atan(ratio / sqrt(1 - ratio^2)) / (2 * pi) * ringperiod * 1e12
-  let tedge = found_hi * 20n + 11n
-  let tprev = tedge - 20n
-  meas tran tripa find held at=$&tedge > /dev/null
-  meas tran tripb find held at=$&tprev > /dev/null
-  let threshold_hi_mv = (tripa + tripb) / 2 * 1e3
-  let ratio = threshold_hi_mv / 1e3 / amplitude
-  let threshold_hi_ps = atan(ratio / sqrt(1 - ratio^2)) / (2 * pi) * ringperiod * 1e12
-  echo "threshold_lo_{$case}_mv = $&threshold_lo_mv"
-  echo "threshold_hi_{$case}_mv = $&threshold_hi_mv"
-  echo "threshold_lo_{$case}_ps = $&threshold_lo_ps"
-  echo "threshold_hi_{$case}_ps = $&threshold_hi_ps"
+  meas tran sample_cal when v(xsspd.trk)=$&mid fall=1 td=1.5n > /dev/null
+  let driver = sample_cal - 2.05n
+  let search = ring_a - period / 2
+  meas tran early_rise when v(tap_early)=$&mid rise=1 td=$&search > /dev/null
+  meas tran late_rise when v(tap_late)=$&mid rise=1 td=$&ring_a > /dev/null
+  let advance_early = (ring_a - early_rise) * 1e12
+  let delay_late = (late_rise - ring_a) * 1e12
+  let mhz = 1 / period / 1e6
+  echo "ring_mhz_n$divide = $&mhz"
+  echo "tap_early_advance_ps_n$divide = $&advance_early"
+  echo "tap_late_delay_ps_n$divide = $&delay_late"
+
+  * REFERENCE EDGES
+  * The reference period is N ring periods less the walk, so the ring lags walk_ps more every cycle. The
+  * first edge is placed from the calibration's crossings, with one extra edge to read the last flags.
+  let lead_centre = delay_late - capture_ps
+  let lag_centre = advance_early + capture_ps
+  let start = -lead_centre - walk_margin_ps
+  let cycles = floor((lead_centre + lag_centre + 2 * walk_margin_ps) / (0.8 * walk_ps)) + 1
+  let reference = $divide * period - walk_ps * 1e-12
+  let wanted = 4n + driver + start * 1e-12
+  let count = floor((wanted - first_crossing) / period + 0.5)
+  let first_edge = first_crossing + count * period - start * 1e-12 - driver
+  if 4 * cycles + 10 > points
+    echo "error: the walk at N = $divide needs more reference edges than the deck holds"
+    quit 1
+  end
+  let ref_points = vector(points) * 0
+  let k = 0
+  while k <= cycles
+    let rising = first_edge + k * reference
+    let ref_points[4 * k + 2] = rising
+    let ref_points[4 * k + 3] = 0
+    let ref_points[4 * k + 4] = rising + 100p
+    let ref_points[4 * k + 5] = supply
+    let ref_points[4 * k + 6] = rising + 10n
+    let ref_points[4 * k + 7] = supply
+    let ref_points[4 * k + 8] = rising + 10.1n
+    let ref_points[4 * k + 9] = 0
+    let k = k + 1
+  end
+  let k = 4 * cycles + 10
+  while k < points
+    let ref_points[k] = 10u + k * 1p
+    let k = k + 2
+  end
+  alter @vref[pwl] = ref_points
+  let stop = rising + 4n
+  tran 25p $&stop
+
+  * PHASE AND FLAGS OF EACH CYCLE
+  * The flags are read from the logic's flip-flops 2 ns after the next sampling edge.
+  let diff = v(outp) - v(outn)
+  let phase = vector(cycles)
+  let hi = vector(cycles)
+  let lo = vector(cycles)
+  let first_read = first_edge - 1n
+  let k = 0
+  while k < cycles
+    let count = k + 1
+    meas tran sample when v(xsspd.trk)=$&mid fall=$&count td=$&first_read > /dev/null
+    let search = sample - period / 2
+    meas tran crossing when diff=0 rise=1 td=$&search > /dev/null
+    let phase[k] = (crossing - sample) * 1e12
+    let count = k + 2
+    meas tran next_sample when v(xsspd.trk)=$&mid fall=$&count td=$&first_read > /dev/null
+    let read = next_sample + 2n
+    meas tran read_hi_level find v(read_hi) at=$&read > /dev/null
+    meas tran read_lo_level find v(read_lo) at=$&read > /dev/null
+    let hi[k] = read_hi_level gt mid
+    let lo[k] = read_lo_level gt mid
+    let cycle_phase = phase[k]
+    let cycle_hi = hi[k]
+    let cycle_lo = lo[k]
+    echo "cycle $&k: phase $&cycle_phase ps, phase_hi $&cycle_hi, phase_lo $&cycle_lo"
+    let k = k + 1
+  end
+
+  * TRIP POINTS
+  * Each trip is the least phase magnitude that raised its flag. The walk must also hold a cycle without
+  * the flag less than two walks below it, and every cycle past the trip and short of T/4 must raise it.
+  let quarter = period * 1e12 / 4
+  let trip_lag = quarter * 10
+  let trip_lead = quarter * 10
+  let k = 0
+  while k < cycles
+    if abs(phase[k]) <= 60
+      let flagged = flagged + hi[k] + lo[k]
+      let near_zero = near_zero + 1
+    end
+    if (phase[k] > 0) & (hi[k] > 0) & (phase[k] < trip_lag)
+      let trip_lag = phase[k]
+    end
+    if (phase[k] < 0) & (lo[k] > 0) & (-phase[k] < trip_lead)
+      let trip_lead = -phase[k]
+    end
+    let k = k + 1
+  end
+  let below_lag = 0
+  let below_lead = 0
+  let k = 0
+  while k < cycles
+    if (phase[k] > 0) & (phase[k] < trip_lag) & (phase[k] > trip_lag - 2 * walk_ps)
+      let below_lag = below_lag + 1
+    end
+    if (phase[k] < 0) & (-phase[k] < trip_lead) & (-phase[k] > trip_lead - 2 * walk_ps)
+      let below_lead = below_lead + 1
+    end
+    if (phase[k] > trip_lag) & (phase[k] < quarter) & (hi[k] = 0)
+      let missed = missed + 1
+    end
+    if (-phase[k] > trip_lead) & (-phase[k] < quarter) & (lo[k] = 0)
+      let missed = missed + 1
+    end
+    let k = k + 1
+  end
+  if (trip_lag > quarter * 5) | (below_lag = 0)
+    echo "error: the walk at N = $divide does not bracket the lag trip"
+  end
+  if (trip_lead > quarter * 5) | (below_lead = 0)
+    echo "error: the walk at N = $divide does not bracket the lead trip"
+  end
+  echo "trip_lag_ps_n$divide = $&trip_lag"
+  echo "trip_lead_ps_n$divide = $&trip_lead"
+  let trip_lag_all[case] = trip_lag
+  let trip_lead_all[case] = trip_lead
+  let quarter_all[case] = trip_lag / quarter
+  if trip_lead > trip_lag
+    let quarter_all[case] = trip_lead / quarter
+  end
+  let case = case + 1
 end
-echo "wrong_decisions = $&wrong"
 
-* KICKBACK ON THE HOLD CAPACITORS
-* Taken across the comparator clock edge of the 0 ps and +119 ps samples, up to the moment tracking resumes.
-let held = v(xmid.vsp) - v(xmid.vsn)
-let common = (v(xmid.vsp) + v(xmid.vsn)) / 2
-let t0 = 31n
-let t1 = t0 + 0.5n
-meas tran cmbefore find common at=$&t0 > /dev/null
-meas tran cmlow min common from=$&t0 to=$&t1 > /dev/null
-meas tran cmhigh max common from=$&t0 to=$&t1 > /dev/null
-meas tran dbefore find held at=$&t0 > /dev/null
-meas tran dlow min held from=$&t0 to=$&t1 > /dev/null
-meas tran dhigh max held from=$&t0 to=$&t1 > /dev/null
-let kickback_cm_zero_mv = max(cmbefore - cmlow, cmhigh - cmbefore) * 1e3
-let kickback_diff_zero_mv = max(dbefore - dlow, dhigh - dbefore) * 1e3
-echo "kickback_cm_zero_mv = $&kickback_cm_zero_mv"
-echo "kickback_diff_zero_mv = $&kickback_diff_zero_mv"
-let t0 = 71n
-let t1 = t0 + 0.5n
-meas tran cmbefore find common at=$&t0 > /dev/null
-meas tran cmlow min common from=$&t0 to=$&t1 > /dev/null
-meas tran cmhigh max common from=$&t0 to=$&t1 > /dev/null
-meas tran dbefore find held at=$&t0 > /dev/null
-meas tran dlow min held from=$&t0 to=$&t1 > /dev/null
-meas tran dhigh max held from=$&t0 to=$&t1 > /dev/null
-let kickback_cm_plus119_mv = max(cmbefore - cmlow, cmhigh - cmbefore) * 1e3
-let kickback_diff_plus119_mv = max(dbefore - dlow, dhigh - dbefore) * 1e3
-echo "kickback_cm_plus119_mv = $&kickback_cm_plus119_mv"
-echo "kickback_diff_plus119_mv = $&kickback_diff_plus119_mv"
-
-* POWER
-meas tran iavg avg i(v.xmid.vsupply) from=21n to=121n > /dev/null
-let power_uw = -iavg * 2 * half * 1e6
-echo "power_uw = $&power_uw"
+* FIGURES
+if near_zero = 0
+  echo "error: no cycle came within 60 ps of zero"
+end
+let trip_lag_ps = vecmin(trip_lag_all)
+let trip_lead_ps = vecmin(trip_lead_all)
+let trip_min_ps = vecmin(trip_lag_all)
+if trip_lead_ps < trip_min_ps
+  let trip_min_ps = trip_lead_ps
+end
+let trip_quarter_ratio = vecmax(quarter_all)
+echo "trip_lag_ps = $&trip_lag_ps"
+echo "trip_lead_ps = $&trip_lead_ps"
+echo "trip_min_ps = $&trip_min_ps"
+echo "trip_quarter_ratio = $&trip_quarter_ratio"
+echo "flags_at_60ps = $&flagged"
+echo "cycles_within_60ps = $&near_zero"
+echo "missed_flags = $&missed"
+rusage time
 .endc
 .end

@@ -8,14 +8,14 @@ xbias vdd vss ib_sspd ib_cp ib_trim hasvel_bias
 xtrim vdd vss trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast ib_trim vtrim hasvel_trim
 
 * OSCILLATOR
-xring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out hasvel_ring
+xring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring
 xout vdd vss tap_out clk_out hasvel_outbuf
 
 * SAMPLING LOOP
 xrefbuf vdd vss ref s_track s_hold clk_cmp clk_ref hasvel_refbuf
 xsspd vdd vss outp outn s_track s_hold sspd_en nsel1 nsel0 ib_sspd vsp vsn vctrl hasvel_sspd
 xfilter vdd vss vctrl preset vpreset hasvel_filter
-xslip vdd vss vsp vsn clk_cmp phase_hi phase_lo hasvel_slip
+xslip vdd vss tap_early tap_late s_track clk_ref phase_hi phase_lo hasvel_slip
 
 * HELPER LOOP
 xdiv vdd vss tap_div nsel1 nsel0 div hasvel_div
@@ -39,6 +39,8 @@ cw_clkref clk_ref vss 12f
 * divider and output taps leave the ring core, 40 um each
 cw_tapdiv tap_div vss 5f
 cw_tapout tap_out vss 5f
+cw_tapearly tap_early vss 5f
+cw_taplate tap_late vss 5f
 cw_div div vss 5f
 cw_updn1 up vss 4f
 cw_updn2 dn vss 4f

@@ -1,30 +1,34 @@
-# Slip comparators
+# Slip detector on the ring taps
 
-hasvel_slip holds two threshold comparators on the held sample, a reference ladder and a pulse generator for their clock. Each comparator is hasvel_cmp's latch, buffers and SR latch behind four equal nfet_01v8_lvt input devices (W = 2 um, L = 0.5 um). One side pulls with a sample input and refn, the other with the other sample input and refp, so the comparator trips when the held difference exceeds refp - refn. Each input device has 10 kOhm of res_high_po to the tail. The ladder (36 units of 10 kOhm, 5 uA) puts refp at 1.1 V and refn at 0.7 V, so the threshold is 0.4 V at 1.8 V and scales with vdd.
+hasvel_slip decides a slip from the ring's own edges, not from the held voltage. Two kit flip-flops (dfxtp_1) sample tap_early and tap_late, buffered copies of ring nodes b3 and b2 that rise about 60 degrees before and after the edge the sampler takes. They are clocked by one kit inverter on s_track, so they capture close to the sampling instant. A slip of more than about T/6 carries one tap's edge across that instant. The trip point is then a time set by the ring's own stage delay, independent of the held common mode and of the edge rate.
 
 | Output | Asserted when |
 |---|---|
-| phase_lo | vsp - vsn above the threshold |
-| phase_hi | vsn - vsp above the threshold |
+| phase_hi | tap_early was still low at the sampling instant (the ring lags) |
+| phase_lo | tap_late was already high at the sampling instant (the ring leads) |
 
-The comparators evaluate for a 2.4 ns pulse from the rise of clk and then reset while the sampler tracks, so the reset does not disturb the next sample. The hold capacitors see only gates, two input devices on each. The four input devices give about 11 mV sigma of offset by the kit's matching constant (5.456 mV um), before the latch and the degeneration resistors are counted.
+Each decision is registered again by a dfrtn_1 on the falling edge of clk_ref, half a reference cycle later. A tap edge that sits on the sampling instant can leave the first flip-flop metastable, and the second stage gives it 10 ns to resolve. phase_hi and phase_lo are therefore levels that are steady across the logic's rising clk_ref edge, and the logic reads at edge k+1 the decision taken at edge k.
 
-The threshold depends on the held common mode (see the note on it), and the reference nodes carry 30 fF so that the kickback moves them like the hold nodes.
+outp and outn reach the sampler through the ring's sampler buffers, which lag stage 1 by 110 to 180 ps against some 40 ps for a tap buffer, so the taps are not centred on the sampled edge (see the note on the sampler buffers). Both taps pass through the same kit buf_1 before their flip-flops, which brings the trips closer to equal. The delay must follow the sampler buffers if they change.
 
-## Results
+Each tap sees one buf_1 input, equal on both, and s_track sees one inv_1.
 
-The slip bench at tt, 27 °C (schematic) drives each side from a source through 1 kOhm and a small transmission gate onto 30 fF of MIM, tracks from 10.6 ns after each reference edge to 0.3 ns after the next, and clocks the comparators 10.15 ns after the edge from a clkbuf_4. Each output drives a dfxtp_1 and 20 fF. Phases are for A = 0.9 V at 700 MHz.
+## Testbench
 
-| Figure | Value |
-|---|---|
-| Held difference at 0, 60 and 119 ps | 0, 241 and 460 mV |
-| phase_lo, phase_hi at 0, +60, +119, -60, -119 ps | 0 0, 0 0, 1 0, 0 0, 0 1 |
-| Threshold at 0.9 V common mode | ±416 mV (±109 ps) |
-| Threshold at 0.85 and 0.95 V common mode | ±465 mV (123 ps) and ±382 mV (100 ps) |
-| Wrong or missing decisions over all samples | 0 |
-| clk to phase_lo at vdd/2, +119 ps sample | 1.13 ns |
-| Kickback on the hold capacitors within 0.5 ns of clk, common mode | 74 mV |
-| Kickback, differential, at 0 and +119 ps | 0 and 32 mV |
-| Supply power at 50 MHz, ladder included | 39 uW |
+benches/slip.sp runs hasvel_ring with hasvel_bias, the trim level through a res_high_po and the band controls through kit buffers, hasvel_refbuf from a clkbuf_4, hasvel_sspd as the load on outp, outn and s_track (pump into a held 0.9 V node), and hasvel_slip, whose outputs feed two dfxtp_1 clocked by clk_ref. For each N (15 in band 5, 12 in band 8) a short run measures the ring's period and moves the trim level if the ring is more than 1% off N x 50 MHz. The first reference edge of the main run is placed from that period some 80 ps beyond the expected lead trip, and the phase then walks across zero and past the lag trip. Each cycle's phase error (trk falling at mid-supply to the nearest rising zero crossing of outp - outn) and the flags read from the logic's flip-flops after the next edge are measured, and a window that does not hold its trip fails the run.
 
-The thresholds carry the ramp's resolution of ±3.5 mV. The common-mode kickback lands in the last 0.4 ns of the hold, while the pump still conducts.
+The reference period is N ring periods less 25 ps, so the phase walks towards lag by 10 to 35 ps a cycle (the sampler's pull slows it near zero). A walk of a few ps a cycle stalls against that pull, see the note on the bench walk. A uniform walk of a few ps a cycle across a whole period would take some 150 reference cycles for each N. At about 0.4 s of one thread per ns of this deck that is far beyond a few minutes,, so the walk is coarser and starts near the lead trip.
+
+## Results at tt
+
+Schematic, tt, 1.8 V, 27 C, from benches/slip.sp. The trip lies between the last cycle without the flag and the first with it.
+
+| Figure | N = 15 (754 MHz) | N = 12 (600 MHz) |
+|---|---|---|
+| Lag trip (phase_hi) | 101 to 126 ps | 164 to 201 ps |
+| Lead trip (phase_lo) | 235 to 258 ps | 287 to 311 ps |
+| Larger trip over T/4 | 0.78 | 0.75 |
+| Flags in cycles within ±60 ps | 0 of 9 | 0 of 8 |
+| tap_early ahead of the sampled edge, tap_late behind it (tracking) | 335 ps, 107 ps | 396 ps, 160 ps |
+
+The deck takes 445 s of one thread at tt. The slow and fast corners have not been run yet.
