@@ -108,6 +108,7 @@ let target = 0
 let trim = 0
 let tries = 0
 let settled = 0
+let steps = 0
 let period = 0
 let first_crossing = 0
 let first_edge = 0
@@ -126,14 +127,6 @@ foreach divide 15 12
     let code = 8
     let select = 0
   end
-  let bit3 = supply * floor(code / 8)
-  let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
-  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
-  let bit0 = supply * (code - 2 * floor(code / 2))
-  alter vband3 dc = $&bit3
-  alter vband2 dc = $&bit2
-  alter vband1 dc = $&bit1
-  alter vband0 dc = $&bit0
   let high = supply * floor(select / 2)
   let low = supply * (select - 2 * floor(select / 2))
   alter vnsel1 dc = $&high
@@ -142,11 +135,20 @@ foreach divide 15 12
   let trim = 0.898
 
   * CALIBRATION
-  * The netlist's own reference waveform: one edge, then the ring's period over 20 periods once it has settled. A ring more than 1%
-  * off N x 50 MHz has its trim level moved and is measured again.
+  * The netlist's own reference waveform: one edge, then the ring's period over 10 periods once it has settled. A ring more than 7%
+  * off N x 50 MHz moves to the band that its error asks for, at about 6.8% a band, and one more than 1% off has its trim level
+  * moved, and is measured again. The bands above are the typical corner's.
   let tries = 0
   let settled = 0
   while settled = 0
+    let bit3 = supply * floor(code / 8)
+    let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+    let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+    let bit0 = supply * (code - 2 * floor(code / 2))
+    alter vband3 dc = $&bit3
+    alter vband2 dc = $&bit2
+    alter vband1 dc = $&bit1
+    alter vband0 dc = $&bit0
     alter vtrim dc = $&trim
     if (case > 0) | (tries > 0)
       let cal_points = vector(points) * 0
@@ -163,23 +165,35 @@ foreach divide 15 12
       end
       alter @vref[pwl] = cal_points
     end
-    let stop = 30n + 24 / target
+    let stop = 30n + 18 / target
     tran 25p $&stop
     let diff = v(outp) - v(outn)
     meas tran ring_a when diff=0 rise=1 td=30n > /dev/null
-    meas tran ring_b when diff=0 rise=21 td=30n > /dev/null
+    meas tran ring_b when diff=0 rise=11 td=30n > /dev/null
     let first_crossing = ring_a
-    let period = (ring_b - ring_a) / 20
+    let period = (ring_b - ring_a) / 10
     let error = 1 / period / target - 1
+    echo "calibration at N = $divide: band $&code, trim $&trim V, frequency error $&error"
     let tries = tries + 1
     if abs(error) < 0.01
       let settled = 1
     else
-      if tries > 2
+      if tries > 4
         echo "error: the ring cannot be tuned to $&target Hz"
         quit 1
       end
-      let trim = trim - error / trim_gain
+      if abs(error) > 0.07
+        let steps = floor(error / 0.068 + 0.5)
+        let code = code + steps
+        if code < 0
+          let code = 0
+        end
+        if code > 15
+          let code = 15
+        end
+      else
+        let trim = trim - error / trim_gain
+      end
     end
   end
   meas tran sample_cal when v(xsspd.trk)=$&mid fall=1 td=1.5n > /dev/null

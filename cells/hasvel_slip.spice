@@ -4,19 +4,15 @@
 * One small inverter is all that s_track sees, because s_track also sets the sampler's instant.
 Xclock s_track vss vss vdd vdd sample_clk sky130_fd_sc_hd__inv_1 $ about 2.5 fF on s_track
 
-* TAP DELAYS
-* outp and outn reach the sampler through the ring's sampler buffers, which lag the stage nodes far more
-* than a tap buffer does. Both taps are delayed alike by a kit buffer, which puts the two trips about equally
-* far either side of the sampled edge at tt.
-Xdelay_early tap_early vss vss vdd vdd early_tap sky130_fd_sc_hd__buf_1 $ about 60 ps, centres the trips
-Xdelay_late tap_late vss vss vdd vdd late_tap sky130_fd_sc_hd__buf_1 $ matches Xdelay_early
-
 * TAP SAMPLES
-* tap_early rises 60 degrees before the ring's sampled edge and tap_late 60 degrees after it, so either
-* one crosses the sampling instant only when the phase error passes T/6. Both flip-flops are the same cell,
-* which keeps the two taps' loads equal.
-Xearly sample_clk early_tap vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1 $ same cell on both taps
-Xlate sample_clk late_tap vss vss vdd vdd late sky130_fd_sc_hd__dfxtp_1 $ matches Xearly
+* outp and outn reach the sampler through the ring's sampler buffers, which lag the stage nodes more than a
+* tap buffer does, so at tt tap_early rises about 93 degrees before the sampled edge and tap_late about 27
+* degrees after it. The flip-flops capture one inverter and their own clock path after the falling s_track,
+* close to the middle of the two, so each trip lies some 190 ps from the sampled edge at N = 15. A kit
+* buffer in front of each D input moved both trips by 60 to 100 ps towards the late tap and put the lag trip
+* under 90 ps at ss. Both flip-flops are the same cell, which keeps the two taps' loads equal.
+Xearly sample_clk tap_early vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1 $ same cell on both taps
+Xlate sample_clk tap_late vss vss vdd vdd late sky130_fd_sc_hd__dfxtp_1 $ matches Xearly
 
 * FALLING-EDGE REGISTERS
 * A sample can be metastable when a tap edge sits on the sampling instant. Half a reference cycle later it
