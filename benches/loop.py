@@ -90,7 +90,7 @@ def compile_logic(folder, band):
 
 # START POINT ON THE TRANSISTOR RING
 
-def ring_figures(path, vdd=1.8):
+def ring_figures(path, vdd=1.8, divider=True):
     """Frequency, differential peak and edge rate of one ring run, the trim level and the divider's delay."""
     data = measure.read_wrdata(path)
     time, ring = data["time"], data["v(outp)"] - data["v(outn)"]
@@ -104,7 +104,7 @@ def ring_figures(path, vdd=1.8):
     slope = 0.4 / np.mean([high - low for low, high in pairs])
     figures = {"f0": frequency, "peak": float(np.max(ring[late])), "slope": float(slope),
                "vtrim": float(data["v(vtrim)"][-1])}
-    if "v(div)" in data:
+    if divider and "v(div)" in data:
         figures["divider_delay"] = divider_delay(time, ring, data["v(div)"], vdd)
     if "v(tap_early)" in data and "v(tap_late)" in data:
         figures["early_phase"] = tap_phase(time, ring, data["v(tap_early)"], vdd, frequency, leads=True)
@@ -142,12 +142,12 @@ def divider_delay(time, ring, divided, vdd):
     return float(np.median(edges - crossings[before]))
 
 
-def ring_point(folder, band, vctrl, vdd):
+def ring_point(folder, band, vctrl, vdd, divider=True):
     params = {"stop": RING_TIME, "step": STEP, "vctrl": vctrl}
     params.update(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
     name = f"ring_band{band}_{vctrl * 1e3:.0f}mv"
     run_folder, _ = run_deck("loop_ring.sp", folder, name, params)
-    return ring_figures(run_folder / "ring.txt", vdd)
+    return ring_figures(run_folder / "ring.txt", vdd, divider)
 
 
 def start_point(folder, vdd, pool):

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,9 +26,9 @@ def main(argv=None):
     spice.prepare(folder, args.corner)
     points = [(band, vctrl) for band in BANDS for vctrl in CONTROLS]
     try:
-        spice.run(loop.ring_deck(points, vdd), folder, "tuning")
-        rows = [(band, vctrl, loop.ring_figures(folder / f"ring_{index}.txt")["f0"])
-                for index, (band, vctrl) in enumerate(points)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = list(pool.map(lambda point: loop.ring_point(folder, *point, vdd, divider=False)["f0"], points))
+        rows = [(band, vctrl, frequency) for (band, vctrl), frequency in zip(points, found)]
     except (spice.SimulationError, ValueError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1

@@ -22,7 +22,7 @@ def lock_transient(run, corner):
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("phase error (ps), slips unwrapped")
-    axis.set_title(f"Settling run at {corner}, N = 14: fitted ring, other blocks mostly schematic "
+    axis.set_title(f"Settling run at {corner}, N = 14: fitted ring and divider, other blocks schematic "
                    "(benches/loop.py)", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -54,12 +54,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", choices=["lock", "tuning"])
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", type=Path, help="the bench's run folder, if not the default under build/")
     args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
     if args.plot == "lock":
-        path = lock_transient(ROOT / "build" / "loop" / args.corner, args.corner)
+        path = lock_transient(args.run or ROOT / "build" / "loop" / args.corner, args.corner)
     else:
-        path = tuning_curves(ROOT / "build" / "tuning" / args.corner, args.corner)
+        path = tuning_curves(args.run or ROOT / "build" / "tuning" / args.corner, args.corner)
     print(path)
     return 0
 
