@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := bias trim filter ring sspd div pfd cp cmp window slip refbuf outbuf
+BENCHES := bias trim filter ring kick sspd div pfd cp cmp window slip refbuf outbuf
 
 .PHONY: run check test rtl cosim benches signoff plots clean
 

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hasvel import detector, measure, spice  # noqa: E402
+from hasvel import detector, measure, spice, vco  # noqa: E402
 
 N = 14
 F_REF = 50e6
@@ -199,11 +199,7 @@ def search(folder, vdd):
             found[band] = detector.frequency(edges, TRIAL_READ, TRIAL_STOP)
         return found[band]
 
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high) // 2
-        low, high = (middle + 1, high) if frequency(middle) > F_TARGET else (low, middle)
-    band = min({low, max(low - 1, 0)}, key=lambda candidate: abs(frequency(candidate) - F_TARGET))
+    band = vco.nearest_band(frequency, F_TARGET)
 
     estimate = float(np.clip(CENTRE + (F_TARGET - frequency(band)) / GUESS_GAIN, 0.3, 1.5))
     lower, upper = estimate - GAIN_SPAN, estimate + GAIN_SPAN

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hasvel import measure, spice  # noqa: E402
+from hasvel import measure, spice, vco  # noqa: E402
 
 N = 14
 F_REF = 50e6
@@ -159,11 +159,7 @@ def start_point(folder, vdd, pool):
             found[band] = ring_point(folder, band, 0.9, vdd)["f0"]
         return found[band]
 
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high) // 2
-        low, high = (middle + 1, high) if frequency(middle) > F_TARGET else (low, middle)
-    band = min({low, max(low - 1, 0)}, key=lambda candidate: abs(frequency(candidate) - F_TARGET))
+    band = vco.nearest_band(frequency, F_TARGET)
 
     # A line through 0.5 and 1.3 V misses a curved law, so the gain is taken around the operating point.
     guess = float(np.clip(0.9 + (F_TARGET - frequency(band)) / (0.22 * F_TARGET), 0.5, 1.3))

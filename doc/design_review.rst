@@ -66,8 +66,9 @@ First review
      - Breaks lock detection
      - A kit flip-flop inside hasvel_pfd registers the slip on the falling reference edge and clears the
        latch. Every flag the logic reads is steady across its rising edge.
-     - ``benches/pfd.sp``: a pulse beyond the dead zone gives slip high across the next rising edge, one
-       inside gives none. Run at the typical corner only so far.
+     - ``benches/pfd.sp`` at every corner under sign-off (rows pfd_slip_beyond, pfd_slip_inside and
+       pfd_slip_covers of ``signoff/hasvel.toml``): a pulse beyond the dead zone gives slip high across the
+       next rising edge, one inside gives none.
    * - 7
      - A 2.5 mV preset error already gives a 47 ps difference between model and transistors over the step
        response, and a straight-line tuning law misses by up to 50 mV.
@@ -128,7 +129,8 @@ Second review
      - Misses static error
      - At each corner, the control voltage between 0.55 and 1.25 V with the largest nominal static error is
        found first, and the mismatch samples run there.
-     - Not covered yet. The detector bench with mismatch samples is pending.
+     - ``benches/detector.py`` runs every sample at both ends of the control range (0.55 and 1.25 V) and
+       reports the worse one, so the 30 mismatch samples of static_error_mismatch are judged there.
    * - 4
      - No configuration checks the drawn detector. A layout that couples a sampling clock to vctrl through
        1 fF more than its complement adds about 45 ps of static error and passes every schematic row.
@@ -136,3 +138,84 @@ Second review
      - A configuration of kind analog for hasvel_sspd with the detector rows on its extracted netlist, and
        the transistor loop with that netlist at every corner.
      - Not covered yet. The drawn detector is not built.
+
+Review of the first transistor loop
+-----------------------------------
+
+After the first loop was simulated, its netlists, benches, logic and failure notes were read again with
+the sign-off run of that loop, two short runs at the typical corner and a loop calculation from the
+measured block figures. The findings are numbered on from the first two reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The sampler sat on the ring's stage-1 nodes. It kicked the ring by about 105 mrad a cycle and,
+       with no pump path, pulled the error in by 0.3 to 0.55 of itself each cycle, a second detector
+       stronger than the pump.
+     - Misses bandwidth, spur and model agreement
+     - outp and outn are now buffered copies of stage 1 inside hasvel_ring (two inverters, the first the
+       size of a tap's input), and every stage node carries one buffer input of the same size.
+     - ``benches/kick.sp`` at every corner under sign-off (rows sampler_kick and sampler_pull). Its own
+       runs gave 0.03, 0.14 and below 0.06 mrad with pulls under 1e-4 at tt, ss and ff. The fitted ring of
+       the settling run carries no kick term yet, and the sampled model is not built.
+   * - 11
+     - The slip comparators on the held voltage tripped 25 to 50 ps from lock, because the held
+       difference moves about 13 mV/ps and their threshold followed the held common mode.
+     - Breaks lock, cold lock and the drift rows
+     - hasvel_slip now samples the ring's slip taps (stage nodes about 60 degrees either side of the
+       sampled edge, each behind a tap buffer) with kit flip-flops at the sampling edge and registers the
+       result again on the falling reference edge. The trip point no longer depends on the held voltage.
+     - ``benches/slip.sp`` on hasvel_ring at N = 12 and 15 and at every corner under sign-off (rows
+       slip_trip_min, slip_trip_quarter, slip_flags_at_60ps and slip_missed). Its own runs put the least
+       trip at 201, 118 and 200 ps at tt, ss and ff, with no flag within 60 ps of lock.
+   * - 12
+     - The detector bench drove the sampler from an inverter stand-in 1.9 times steeper than the ring,
+       which kicked less and understated the mismatch.
+     - False pass of reference_spur, understated static_error_mismatch
+     - The detector bench runs hasvel_ring with bias and trim in the band that gives 700 MHz at the
+       corner, takes K_vco from that ring and runs each sample at both ends of the control range.
+     - reference_spur and static_error_mismatch in ``signoff/hasvel.toml``. On the ring the spur is
+       -70.1 dBc at tt, and the 3 sigma of 30 samples reaches -41.4 ps, which stays pending.
+   * - 13
+     - The charge gain of 0.039 fC/ps gave a closed-loop bandwidth near 2.8 MHz against 1.7 MHz planned.
+     - Misses the bandwidth row
+     - The pump's output mirrors now divide by 33, for 0.0238 fC/ps at N = 14 on the buffered ring
+       (about 1.6 MHz with the hold delay, ``doc/notes/sspd-loop-gain.md``).
+     - Not covered by a row yet. The model bench that judges bandwidth and peaking is not built.
+   * - 14
+     - The settling run took the helper's PFD and pump as behavioural models and started the helper on a
+       random divider state, so it dumped charge at the hand-over and slipped.
+     - Breaks lock_typical and lock
+     - Only the ring and the divider are behavioural. The divider's start count puts the divided edge
+       inside the dead zone, and the run prints the helper pulses that survive after the hand-over.
+     - lock_typical and lock in ``signoff/hasvel.toml``, with helper_pulses_after_handover printed.
+   * - 15
+     - The ten transistor cycles judged the sign of the correction from vctrl at the sampling edges,
+       which the ripple capacitor's relaxation dominates, and did not start in lock.
+     - The second run of the two-run form showed nothing
+     - The cycles start from the settling run's end state, and each cycle's net charge into the filter
+       (C1 times the zero node's step plus C2 times vctrl's) is judged against the phase error less the
+       settling run's static error.
+     - transistor_count and transistor_sign in ``signoff/hasvel.toml``.
+   * - 16
+     - The detector's static error was -27 ps nominal at tt and -45 ps at ss, the whole margin of the
+       drift budget.
+     - Misses static_error and drift_error
+     - The cause is the sampler's tracking lag (the hold nodes trail the inputs by 10 to 30 ps near
+       mid-rail), not the pump, whose offset is about 1 ps over the control range
+       (``doc/notes/sspd-static-error.md``). It is not removed yet.
+     - static_error_mismatch and static_error, both pending.
+   * - 17
+     - The dead zone was made of kit delay cells only and shrank to about 1.05 ns at ff.
+     - Helper fires in lock at ff
+     - The dead-zone line starts with a res_high_po and MIM stage followed by three delay cells, which
+       holds 1.25 to 1.75 ns at tt, ss and ff.
+     - ``benches/pfd.sp`` at every corner under sign-off (rows dead_zone_up and dead_zone_dn).
+

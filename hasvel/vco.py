@@ -109,3 +109,17 @@ def overlap(bands):
     if len(bands) < 2:
         raise MeasurementError("at least two bands are needed for an overlap")
     return min(pair_overlap(first, second) for first, second in zip(bands, bands[1:]))
+
+
+# BAND SEARCH
+
+def nearest_band(frequency_of, target, bands=16):
+    """Band whose frequency is nearest target, by bisection over a plan that slows as the code rises.
+
+    frequency_of(band) runs or looks up one band, and is called for about log2(bands) + 1 bands.
+    """
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        low, high = (middle + 1, high) if frequency_of(middle) > target else (low, middle)
+    return min({low, max(low - 1, 0)}, key=lambda band: abs(frequency_of(band) - target))

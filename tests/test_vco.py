@@ -99,3 +99,36 @@ def test_gap_is_negative():
 def test_missing_or_garbled_band_raises(bands):
     with pytest.raises(vco.MeasurementError):
         vco.overlap(bands)
+
+
+# BAND SEARCH
+
+PLAN = [1150e6 / (1 + 0.068 * band) for band in range(16)]
+
+
+@pytest.mark.parametrize("target", [700e6, 600e6, 750e6, 1200e6, 300e6])
+def test_nearest_band_matches_a_full_scan(target):
+    asked = []
+
+    def frequency_of(band):
+        asked.append(band)
+        return PLAN[band]
+
+    found = vco.nearest_band(frequency_of, target)
+    assert found == min(range(16), key=lambda band: abs(PLAN[band] - target))
+    assert len(set(asked)) <= 6
+
+
+def test_nearest_band_picks_the_nearer_neighbour_either_side():
+    # 700 MHz lies between bands 6 and 7; moving the target across the midpoint swaps the answer
+    middle = (PLAN[6] + PLAN[7]) / 2
+    assert vco.nearest_band(PLAN.__getitem__, middle + 1e6) == 6
+    assert vco.nearest_band(PLAN.__getitem__, middle - 1e6) == 7
+
+
+def test_nearest_band_passes_a_failed_run_on():
+    def frequency_of(band):
+        raise vco.MeasurementError("no oscillation")
+
+    with pytest.raises(vco.MeasurementError):
+        vco.nearest_band(frequency_of, 700e6)
