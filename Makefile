@@ -31,10 +31,11 @@ benches:
 	  $(PYTHON) -m hasvel.bench benches/$$bench.sp --corner $(CORNER) || exit 1; done
 
 # SIGN-OFF
+# One core is left to the loop bench, which runs two ngspice at a time in its start-point search.
 signoff:
 	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
 	@echo "== pending"; cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j 7 $$config || exit 1; done
 
 clean:
 	rm -rf build

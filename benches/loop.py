@@ -38,6 +38,9 @@ C2 = 1.2e-12
 # Cycles closer than this to the static point are not judged for sign. At 0.024 fC/ps the pump moves
 # about 0.07 fC here, above the cycle-to-cycle spread of the parasitic charge in the transistor cycles.
 SIGN_THRESHOLD = 3e-12
+# The settling run takes about 66 minutes of one thread at tt, so a run's own time-out lies beyond the
+# sign-off bench's, which then governs.
+RUN_TIMEOUT = 3 * 3600
 
 BENCHES = Path(__file__).resolve().parent
 BEHAVIOURAL = BENCHES / "behavioural"
@@ -65,7 +68,7 @@ def run_deck(deck, corner_folder, name, params, files=None):
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
-    output = spice.run((BENCHES / deck).read_text(), folder, name)
+    output = spice.run((BENCHES / deck).read_text(), folder, name, timeout=RUN_TIMEOUT)
     return folder, output
 
 

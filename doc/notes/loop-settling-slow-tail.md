@@ -1,0 +1,16 @@
+# Loop: the settling run ended on the slow tail of the step
+
+The first settling run with the helper on transistors ended 60 reference cycles after the hand-over
+(1.2 us). The phase error fell from +187 ps to an undershoot of -64 ps at about 0.9 us and then crept back
+towards its static point by about 0.7 ps a cycle, so the wander over the last 20 cycles was 14.4 ps against
+the 10 ps of lock_typical, with no slip.
+
+The loop is overdamped. With 0.0238 fC/ps, 164 MHz/V, 25 kOhm and 40 pF, the natural frequency is about
+2.6 Mrad/s and the damping about 1.3, so the closed loop has poles near 5.8 and 1.2 Mrad/s. The slower one
+(about 190 kHz, a time constant of 0.83 us) carries roughly a quarter of the initial error with the
+opposite sign, which is the undershoot and the creep. Cutting the run at 1.2 us caught that tail.
+
+The settling run now ends 100 reference cycles (2 us) after the hand-over, as the architecture's loop run
+does, by which the tail has fallen by another factor of about 2.6. That run takes about 66 minutes of one
+thread at tt. Its first attempt was stopped by the runner's one-hour time-out while the machine was loaded,
+so the loop bench's runs now take a three-hour time-out and the sign-off bench's own limit governs.
