@@ -31,49 +31,55 @@ are in `benches/`. Design notes, one for each block and one for each failure met
 ## Results
 
 Every figure below comes from the schematic (transistors, junction areas and estimated wire loads) unless
-marked otherwise, at the typical corner (tt, 1.8 V, 27 °C) unless another corner is named. No layout exists
-yet, and the sampled loop model is not built yet, so nothing here comes from an extracted layout or from the
-model.
+marked otherwise. No layout exists yet, and the sampled loop model is not built yet, so nothing here comes
+from an extracted layout or from the model. Corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V,
+105 °C, high passives) and ff (1.89 V, -40 °C, low passives).
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Ring range over 16 bands, vctrl 0.5 to 1.3 V, trim mid | 380.8 to 1259.8 MHz | 600 to 750 covered | `benches/vco.py` | schematic |
-| Ring range at ss / ff, both temperature ends | 270.3 to 1015.1 / 512.1 to 1613.6 MHz | 600 to 750 covered | `signoff sim signoff/hasvel.toml vco --corner ss` (ff) `--at temp=-40` (105) | schematic |
-| Least overlap of adjacent bands, all corners and ends | 36.8 % (ss, -40 °C) | 20 % | same | schematic |
-| Ring at band 6, vctrl 0.9 V | 700.9 MHz | | `benches/ring.sp` | schematic |
-| K_vco at 700 MHz | 166 MHz/V (23.7 %/V) | | `benches/ring.sp` | schematic |
-| Span over vctrl 0.5 to 1.3 V, bands 0 / 5 / 10 / 15 | 16.3 / 18.4 / 17.8 / 17.5 % | 15 % | `benches/ring.sp` | schematic |
-| Trim step at mid code, trim range | 0.5 %, -29.3 to +29.3 % | 0.5 %, +-32 % | `benches/ring.sp` | schematic |
-| Detector charge gain, N = 12 / 13 / 14 / 15, real ring | 0.0447 / 0.0419 / 0.0394 / 0.0372 fC/ps | | `benches/sspd.sp` | schematic |
-| Detector static error, nominal / 3 sigma of 30 samples | -26.8 / -40.4 ps | +-40 ps | `benches/detector.py` under `signoff sim ... --samples 30` | schematic |
-| Reference spur, tt / ss / ff | -50.9 / -55.8 / -48.3 dBc | -35 dBc | `benches/detector.py` | schematic (inverter-driven ring stand-in; -35.5 dBc with the ring in `benches/sspd.sp`) |
-| Settling run: start phase error before the hand-over | +205 ps | | `make run` | fitted ring, see below |
-| Settling run: wander over the last 20 cycles | 109 ps, not settled | 10 ps | `make run` | fitted ring, see below |
-| Ten transistor cycles: cycles with other than 14 periods | 1 of 10 | | `make run` | schematic |
-| Supply power in the ten transistor cycles | 5.02 mW | 14 mW | `make run` | schematic |
+| Ring range over 16 bands, vctrl 0.5 to 1.3 V, trim mid, -40 / 105 °C at tt | 386.9 to 1267.9 / 385.2 to 1219.6 MHz | 600 to 750 covered | `signoff sim signoff/hasvel.toml vco --corner tt` | schematic |
+| Ring range at ss / ff, both temperature ends | 269.3 to 970.3 / 527.5 to 1638.8 MHz | 600 to 750 covered | same, `--corner ss` and `--corner ff` | schematic |
+| Least overlap of adjacent bands, tt / ss / ff | 44.3 / 38.9 / 49.9 % | 20 % | same | schematic |
+| Ring at band 6, vctrl 0.9 V, tt | 702.2 MHz | | `benches/ring.sp` | schematic |
+| K_vco at 700 MHz, tt | 163 MHz/V (23.2 %/V) | | `benches/ring.sp` | schematic |
+| Span over vctrl 0.5 to 1.3 V, bands 0 / 5 / 10 / 15, tt | 16.0 / 18.0 / 17.7 / 17.4 % | 15 % | `benches/ring.sp` | schematic |
+| Trim step at mid code, trim range, tt | 0.5 %, -28.9 to +28.8 % | 0.5 %, +-32 % | `benches/ring.sp` | schematic |
+| Ring power with taps, sampler buffers and tuning bias, tt | 4.40 mW | | `benches/ring.sp` | schematic |
+| Sampler kick on the ring, tt / ss / ff | 0.03 / 0.14 / below 0.06 mrad a cycle | 20 mrad | `benches/kick.sp` | schematic |
+| Share of the phase error pulled in by the sampler alone, tt / ss / ff | 8e-5 / 9e-5 / below 2e-4 | 0.05 | `benches/kick.sp` | schematic |
+| Detector charge gain at N = 12 / 13 / 14 / 15, tt | 0.0267 / 0.0253 / 0.0238 / 0.0227 fC/ps | | `benches/sspd.sp` | schematic |
+| Detector static error, tt | -21.4 ps | | `benches/sspd.sp` | schematic |
+| Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `benches/pfd.sp` | schematic |
+| Slip trip points, tt, N = 15 / N = 12 (lag, lead) | 126 / 258, 201 / 311 ps | 90 ps to T/4 | `benches/slip.sp` | schematic |
 | Unknown logic outputs after reset | 0 | 0 | `benches/logic.py` | RTL in Icarus |
 
-The loop does not settle yet. In the settling run the helper's behavioural PFD held its down output high
-during the two helper cycles before the hand-over, so vctrl fell to 0.41 V and the ring slipped about 16
-periods before the detector took over (`doc/notes/behavioural-pfd-stuck-down.md`). The phase was still
-moving by a few ps a cycle at 2 µs. The ten transistor cycles, started at the settling run's final vctrl,
-moved from -63 to +246 ps (about 34 ps a cycle, so the transistor ring ran about 0.17 % slow there), and the
-pump's correction had the sign of the phase error in 5 of the 9 cycles judged. That `make run` took 2,733 s
-of CPU at tt. The bench now starts the transistor cycles from the start point's vctrl and runs them beside
-the settling run, so a later run's transistor figures will differ slightly.
+| Detector bench on the ring, tt: static error at the worse end of the control range, spur, kick | -25.4 ps, -70.1 dBc, 1.26 mrad | +-40 ps, -35 dBc | `signoff sim signoff/hasvel.toml detector --corner tt` | schematic |
+| Detector static error, 3 sigma of 30 mismatch samples, tt | -41.4 ps (mean -25.1, sigma 5.4) | +-40 ps | same, 30 samples | schematic |
+| Detector static error, sampler and pump alone, tt / ss / ff | -24.6 / -42.2 / -8.6 ps | +-40 ps | `signoff run signoff/hasvel_sspd.toml` | schematic |
+| Slip trip points, ss and ff, least / largest over T/4 | 117.5 ps, 0.69 / 200.3 ps, 0.84 | 90 ps, 1 | `benches/slip.sp` | schematic |
+| Settling run, 60 cycles past the hand-over, tt: start phase, wander over the last 20 cycles, static error, slips | +187 ps, 14.4 ps, -52.2 ps, 0 | 10 ps, +-40 ps | `python3 benches/loop.py --corner tt` | fitted ring and divider, other blocks schematic |
+| Ten transistor cycles after that run, tt: cycles with other than 14 periods, wrong signs, supply power | 0 of 10, 0 of 9 judged, 5.62 mW | 0, 0, 14 mW | same | schematic |
+
+The 60-cycle settling run above was made while the ring's sampler buffers were being sized, so its
+start point and its ten transistor cycles saw different versions of the ring (the transistor ring ran at
+708 MHz against 700 MHz fitted, and its phase walked from -52 to -506 ps). The settling run now ends 100
+cycles past the hand-over (`doc/notes/loop-settling-slow-tail.md`). That run is made by CI, and the figures
+of the latest one are given with its landing.
 
 ![Ring tuning](doc/plots/ring_tuning_tt.png)
 
 ![Settling run](doc/plots/lock_transient_tt.png)
 
 The transistor loop uses the two-run form that the specification allows for a loop longer than 30 minutes a
-corner. The settling run starts from a 200 ps phase error and runs 2 µs past the hand-over, with the ring as a
-behavioural oscillator fitted at the corner to the transistor ring (frequency, tuning gain, trim level and
-differential edge rate), and the divider, helper PFD, helper pump and output buffer as behavioural models.
-The detector, pump, loop filter, reference buffer, bias, trim DAC, window and slip comparators are
-transistors, and the logic runs in d_cosim. Ten reference cycles with every block on transistors then show the
-period count, the sign of the detector's correction and the supply power. The helper PFD and pump in the
-settling run go beyond what the two-run form allows, and that item stays open in `signoff/pending`.
+corner. The settling run starts from a 200 ps phase error and runs 100 reference cycles past the hand-over.
+Only the ring and the divider are behavioural there: the ring is fitted at the corner to the transistor
+ring (frequency and tuning gain at the operating point, trim level, differential edge rate and the phases of
+its slip taps), and the divider takes the transistor divider's delay and a start count that puts its edge
+inside the dead zone. The detector, pump, loop filter, reference buffer, bias, trim DAC, window and slip
+comparators, helper PFD and pump and the output buffer are transistors, and the logic runs in d_cosim. Ten
+reference cycles with every block on transistors then start from the settling run's end state and show the
+period count, the sign of each cycle's net charge into the filter against the phase error less the static
+error, and the supply power.
 
 ## Use
 
@@ -92,4 +98,6 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 failed is on the pending list in `signoff/pending`, which CI prints in full before the run.
 
 The plots in `doc/plots/` are drawn by `python3 -m hasvel.plots lock` and `python3 -m hasvel.plots tuning`
-from the files that `make run` and `python3 benches/tuning.py` leave in `build/`.
+from the files that `make run` and `python3 benches/tuning.py` leave in `build/` (`--run FOLDER` names
+another run folder). The lock transient in `doc/plots/lock_transient_tt.png` is the 60-cycle settling run of
+the table above.
