@@ -62,16 +62,20 @@ from an extracted layout or from the model. Corners are the specification's: tt 
 
 The 60-cycle settling run above was made while the ring's sampler buffers were being sized, so its
 start point and its ten transistor cycles saw different versions of the ring (the transistor ring ran at
-708 MHz against 700 MHz fitted, and its phase walked from -52 to -506 ps). The settling run now ends 100
-cycles past the hand-over (`doc/notes/loop-settling-slow-tail.md`). That run is made by CI, and the figures
-of the latest one are given with its landing.
+708 MHz against 700 MHz fitted, and its phase walked from -52 to -506 ps). A settling run of 100 cycles
+past the hand-over, on the blocks as committed, was made by the loop bench under `signoff run` in a CI run
+(its `phase_error.txt`, read after the bench's 75-minute limit of that configuration stopped its ten
+transistor cycles). Over its last 20 cycles the phase error stayed between -30.8 and -28.1 ps (wander 2.7
+ps, mean -29.6 ps, no slip), and over cycles 61 to 80 past the hand-over between -33.1 and -29.9 ps. The
+bench now ends the settling run 80 cycles past the hand-over (`doc/notes/loop-settling-slow-tail.md`) and
+has a 110-minute limit.
 
 ![Ring tuning](doc/plots/ring_tuning_tt.png)
 
 ![Settling run](doc/plots/lock_transient_tt.png)
 
 The transistor loop uses the two-run form that the specification allows for a loop longer than 30 minutes a
-corner. The settling run starts from a 200 ps phase error and runs 100 reference cycles past the hand-over.
+corner. The settling run starts from a 200 ps phase error and runs 80 reference cycles past the hand-over.
 Only the ring and the divider are behavioural there: the ring is fitted at the corner to the transistor
 ring (frequency and tuning gain at the operating point, trim level, differential edge rate and the phases of
 its slip taps), and the divider takes the transistor divider's delay and a start count that puts its edge

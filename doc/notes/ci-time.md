@@ -17,9 +17,11 @@ corners, the detector bench nominal at three corners and 30 mismatch samples at 
 With the helper's PFD and pump and the output buffer on transistors, the settling run costs about 1.8 s of
 one thread a nanosecond, as much as the whole transistor deck (`loop-settling-cpu.md`). The loop is
 overdamped (its slow pole lies near 190 kHz), so the last part of the phase step decays with a time
-constant of about 0.8 us and the settling run needs 100 reference cycles past the hand-over, not 60, before
-its last 20 cycles stand still. That puts the loop bench at about 75 minutes of one thread, over the 45
-minutes planned for it, and keeps the loop bench at ss and ff out of CI for now.
+constant of about 0.8 us and the settling run needs 80 reference cycles past the hand-over, not 60, before
+its last 20 cycles stand still. That puts the loop bench at about 70 minutes of one thread, over the 45
+minutes planned for it, and keeps the loop bench at ss and ff out of CI for now. In a full sign-off run the
+loop bench started some 20 minutes after the others, once the detector's mismatch samples had left it a
+slot, which the CI time must allow for.
 
 The slip bench at ff was stopped by its 20-minute limit in a full sign-off run, because its calibration
 steps through bands and its ring runs fastest there. Its limit is now 45 minutes and the kick bench's 30.

@@ -10,7 +10,10 @@ The loop is overdamped. With 0.0238 fC/ps, 164 MHz/V, 25 kOhm and 40 pF, the nat
 (about 190 kHz, a time constant of 0.83 us) carries roughly a quarter of the initial error with the
 opposite sign, which is the undershoot and the creep. Cutting the run at 1.2 us caught that tail.
 
-The settling run now ends 100 reference cycles (2 us) after the hand-over, as the architecture's loop run
-does, by which the tail has fallen by another factor of about 2.6. That run takes about 66 minutes of one
-thread at tt. Its first attempt was stopped by the runner's one-hour time-out while the machine was loaded,
-so the loop bench's runs now take a three-hour time-out and the sign-off bench's own limit governs.
+A settling run of 100 reference cycles (2 us) past the hand-over, on the blocks as committed, gave a
+wander of 2.7 ps over its last 20 cycles (mean -29.6 ps, no slip), and 3.2 ps over cycles 61 to 80. That run
+takes about 66 minutes of one thread at tt, and the whole loop bench about 85, which left too little of CI's
+time. The settling run therefore ends 80 cycles past the hand-over, which saves about 12 minutes.
+
+The first 100-cycle attempt was stopped by the runner's one-hour time-out while the machine was loaded, so
+the loop bench's runs now take a three-hour time-out and the sign-off bench's own limit governs.
