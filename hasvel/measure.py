@@ -130,8 +130,8 @@ def sampled_errors(time, s_track, outp, outn, vdd, hysteresis=0.1):
     The phase error is the time from the sampling edge (s_track falling through vdd/2) to the nearest
     rising zero crossing of outp - outn. The count is the number of ring periods between the crossings
     nearest two consecutive edges, so it is n in every cycle without a slip, even while the error moves
-    back and forth across zero. The first edge has no count and reads -1. Edges without two ring crossings
-    before them and one after are dropped.
+    back and forth across zero. The first edge has no count and reads -1. Edges without a ring crossing on
+    both sides are dropped.
 
     The crossing after an edge is taken as the last crossing before it plus the mean period before that. The
     sampler's switches disturb the buffered outputs for some 100 ps after the sampling instant and move the
