@@ -31,18 +31,18 @@ GAIN_SEGMENTS = (40e-9, 40e-9)
 READ_SPAN = 8e-9
 GUESS_GAIN = 150e6
 
-# Phase sweeps: the ring runs fast, then slow, by WALK a reference cycle, so its phase against the sampling
-# edge passes the detector's zero in each direction. The first cycle is the start-up and the other six
-# span 50 ps to each side of the zero expected from SWEEP_CENTRE and a lag of LAG_GUESS cycles.
-WARM_UP = 20e-9
-WALK = 20e-12
-WALK_RANGE = (8e-12, 40e-12)
-CYCLES = 7
-SWEEP_CENTRE = -10e-12
-LAG_GUESS = 0.8
-CALIBRATIONS = 3
-SWEEPS = 3
+# Phase levels: after WARM_UP the reference holds the ring's phase STEP_PS above the expected zero for three
+# cycles and then STEP_PS below it for three. Only the third cycle of each level is read, because part of a
+# cycle's charge arrives in the next two. The ring's bias lines settle for some 40 ns after a start, so the
+# ring is read over the last READ_RING of the warm-up only.
+WARM_UP = 45e-9
+READ_RING = 12e-9
+STEP_PS = 12e-12
+PATTERN = (1, 1, 1, -1, -1, -1)
+EXPECTED_ZERO = -10e-12
+RETRIES = 2
 REF_MID = 50e-12  # the reference pulse crosses mid-supply halfway up its 100 ps edge
+REF_HIGH = 9.9e-9
 
 
 def bits(value, width):
@@ -132,14 +132,15 @@ def search_deck(vdd, band, control, name, start=None):
                      + lines + [""])
 
 
-def sweep_deck(vdd, band, control, start, held, ref_delay, stop, name):
-    """Ring, reference buffer, sampler and pump, the pump into the filter held at held."""
+def sweep_deck(vdd, band, control, start, held, reference, stop, name):
+    """Ring, reference buffer, sampler and pump, the pump into the filter held at held. reference is the
+    list of times at which the reference pulse starts to rise."""
     lines, ics = ring_lines(vdd, band, control, start)
     lines += [
         "xsample_clock s_track 0 0 vdd vdd sample_clk sky130_fd_sc_hd__inv_1",
         "",
         "* REFERENCE",
-        f"vref ref_pulse 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p 9.9n 20n)",
+        f"vref ref_pulse 0 {reference_pwl(reference, vdd)}",
         "xref_driver ref_pulse 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
         "xrefbuf vdd 0 ref s_track s_hold clk_cmp clk_ref hasvel_refbuf",
         "cw_strack s_track 0 12f $ wire estimate",
@@ -232,88 +233,83 @@ def rails_at(ring, control):
     return {name: low[name] + share * (high[name] - low[name]) for name in low}
 
 
-def calibrate(folder, vdd, ring, held, target, tag):
-    """The whole deck with the reference idle until WARM_UP: ring frequency, its last edges and the
-    delay from a reference edge to the sampling edge. The control is corrected until the walk is in range."""
-    wanted = F_TARGET / (1 + target * F_REF)
-    control = ring["control"] + (wanted - F_TARGET) / ring["kvco"]
-    for attempt in range(CALIBRATIONS):
-        name = f"calibrate_{tag}{attempt}"
-        spice.run(sweep_deck(vdd, ring["band"], f"{control:.6f}", rails_at(ring, control), held, WARM_UP,
-                             WARM_UP + 2e-9, name), folder, name)
-        data, edges = ring_edges(Path(folder, f"{name}.txt"))
-        f_ring = detector.frequency(edges, WARM_UP - 8e-9, WARM_UP)
-        walk = detector.walk(f_ring, N, F_REF)
-        if WALK_RANGE[0] <= abs(walk) <= WALK_RANGE[1] and walk * target > 0:
-            track = detector.crossings(data["time"], data["v(xsspd.trk)"], vdd / 2, rising=False)
-            if track.size != 1:
-                raise ValueError(f"{name}: {track.size} sampling edges after the reference edge, expected 1")
-            return {"control": control, "edges": edges[edges < WARM_UP], "walk": walk, "tag": tag,
-                    "delay": float(track[0] - (WARM_UP + REF_MID)), "frequency": f_ring}
-        control += (wanted - f_ring) / ring["kvco"]
-    raise ValueError(f"the ring's walk stays outside {WALK_RANGE} after {CALIBRATIONS} corrections")
+def reference_pwl(starts, vdd):
+    """A pwl source of 100 ps edges that rises at each start and stays high for REF_HIGH."""
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + 100e-12, vdd), (start + 100e-12 + REF_HIGH, vdd),
+                   (start + 200e-12 + REF_HIGH, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 
 
-def sweep(folder, vdd, ring, timing, held, centre, attempt):
-    """One phase sweep with the filter held at held: phase, charge, ripple and kicks of each cycle."""
-    first_phase = centre - CYCLES / 2 * timing["walk"]
-    earliest = WARM_UP + REF_MID + timing["delay"] + first_phase
-    sample = detector.next_edge(timing["edges"], earliest) - first_phase
-    ref_delay = sample - timing["delay"] - REF_MID
-    stop = ref_delay + CYCLES / F_REF + 1e-9
-    name = f"sweep_{round(held * 100)}_{timing['tag']}{attempt}"
+def calibrate(folder, vdd, ring):
+    """The whole deck with the sampler tracking until one reference edge at WARM_UP: the ring's last edges
+    and the delay from a reference edge to the sampling edge."""
+    control = f"{ring['control']:.6f}"
+    spice.run(sweep_deck(vdd, ring["band"], control, rails_at(ring, ring["control"]), CONTROL_ENDS[0],
+                         [WARM_UP], WARM_UP + 2e-9, "calibrate"), folder, "calibrate")
+    data, edges = ring_edges(Path(folder, "calibrate.txt"))
+    track = detector.crossings(data["time"], data["v(xsspd.trk)"], vdd / 2, rising=False)
+    if track.size != 1:
+        raise ValueError(f"calibrate: {track.size} sampling edges after the reference edge, expected 1")
+    return {"control": ring["control"], "edges": edges[(edges > WARM_UP - READ_RING) & (edges < WARM_UP)],
+            "delay": float(track[0] - (WARM_UP + REF_MID)),
+            "frequency": detector.frequency(edges, WARM_UP - READ_RING, WARM_UP), "offset": 0.0, "drift": 0.0}
+
+
+def level_run(folder, vdd, ring, timing, held, centre, attempt):
+    """One run of the phase levels around centre with the filter held at held: phase, charge, ripple and
+    kicks of each cycle."""
+    targets = centre + STEP_PS * np.array(PATTERN)
+    samples = detector.sample_times(timing["edges"], WARM_UP + REF_MID + timing["delay"], targets, N)
+    cycle = np.arange(len(PATTERN))
+    samples[1:] += timing["offset"] + timing["drift"] * cycle[1:]
+    reference = samples - timing["delay"] - REF_MID
+    # One more sampling edge closes the last cycle.
+    reference = np.append(reference, reference[-1] + 1 / F_REF)
+    stop = reference[-1] + 1e-9
+    name = f"levels_{round(held * 100)}_{attempt}"
     rails = rails_at(ring, timing["control"])
-    spice.run(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", rails, held, ref_delay, stop, name),
+    spice.run(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", rails, held, reference, stop, name),
               folder, name)
     data, edges = ring_edges(Path(folder, f"{name}.txt"))
     time, track = data["time"], data["v(xsspd.trk)"]
     table = detector.cycles(time, track, data["v(outp)"], data["v(outn)"], data["i(vsense)"],
-                            data["v(filter)"], vdd)[1:]
-    samples = detector.crossings(time, track, vdd / 2, rising=False)
+                            data["v(filter)"], vdd)
+    found = detector.crossings(time, track, vdd / 2, rising=False)
+    if found.size != len(PATTERN) + 1:
+        raise ValueError(f"{name}: {found.size} sampling edges, expected {len(PATTERN) + 1}")
     reconnects = detector.crossings(time, track, vdd / 2, rising=True)
-    phase = detector.undisturbed_phases(edges, samples[1:-1])
+    phase = detector.undisturbed_phases(edges, found[:-1])
     inner = detector.crossings(time, data["v(xring.a1)"] - data["v(xring.b1)"], 0.0)
-    kicks = detector.cycle_kicks(inner, samples, reconnects, 1 / F_TARGET)[1:]
+    kicks = detector.cycle_kicks(inner, found, reconnects, 1 / F_TARGET)
     _, charge, ripple, _ = table.T
+    # Every run starts the ring alike, so the later runs place their cycles by the offset and drift from the
+    # targets that this run found. The start-up cycle moves the ring's phase once, by some 8 ps at tt, and
+    # the ring still drifts by a few ps a cycle after the warm-up.
+    offset, drift = detector.placement(phase, targets)
+    timing["offset"] += offset
+    timing["drift"] += drift
     return phase, charge, ripple, kicks
 
 
-def zero_crossing(folder, vdd, ring, timing, held):
-    """Phase sweep and the zero of its charge, with a further sweep beyond the end of one that does not
-    reach the zero."""
-    centre = SWEEP_CENTRE + LAG_GUESS * timing["walk"]
-    for attempt in range(SWEEPS):
-        phase, charge, ripple, kicks = sweep(folder, vdd, ring, timing, held, centre, attempt)
-        try:
-            zero = detector.zero(phase, charge)
-        except ValueError:
-            centre = detector.next_centre(phase, charge)
-            continue
-        return {"zero": zero, "walk": float(np.mean(np.diff(phase))), "phase": phase, "charge": charge,
-                "ripple": ripple, "kicks": kicks}
-    raise ValueError(f"no zero of the pump's charge within {SWEEPS} sweeps at {held} V")
-
-
-def measure_end(folder, vdd, ring, timings, held):
-    """Static error at one end of the control range from a falling and a rising sweep.
-
-    The pump delivers part of a cycle's charge in later cycles, so a sweep's zero is displaced by its walk
-    times that lag. Sweeps in both directions give the lag and the zero at no walk.
-    """
-    sweeps = [zero_crossing(folder, vdd, ring, timing, held) for timing in timings]
-    static, lag = detector.unlagged_zero([item["zero"] for item in sweeps], [item["walk"] for item in sweeps])
-    figures = {"static": static, "lag": lag, "gain": [], "ripple": [], "kick": [], "kick_gain": []}
-    for item in sweeps:
-        order = np.argsort(item["phase"])
-        modulation, kick_gain = detector.kick_figures(item["phase"], item["kicks"], 1 / F_TARGET, static)
-        figures["gain"].append(detector.slope_at(item["phase"], item["charge"], item["zero"]))
-        figures["ripple"].append(float(np.interp(static, item["phase"][order], item["ripple"][order])))
-        figures["kick"].append(modulation)
-        figures["kick_gain"].append(kick_gain)
-    figures["gain"] = float(np.mean(figures["gain"]))
-    for name in ("ripple", "kick", "kick_gain"):
-        figures[name] = float(max(figures[name], key=abs))
-    return figures
+def measure_end(folder, vdd, ring, timing, held, centre):
+    """Static error at one end of the control range, with a further run about the zero found when it lies
+    outside the levels of the run that found it, since the pump compresses beyond some 20 ps."""
+    for attempt in range(1 + RETRIES):
+        phase, charge, ripple, kicks = level_run(folder, vdd, ring, timing, held, centre, attempt)
+        levels = detector.held_levels(phase, charge, PATTERN)
+        low, high = levels["phases"]
+        if low <= levels["zero"] <= high:
+            break
+        centre = levels["zero"]
+    else:
+        raise ValueError(f"the zero at {held} V stays beyond the phase levels after {1 + RETRIES} runs "
+                         f"(last {levels['zero'] * 1e12:.1f} ps)")
+    # The first cycle follows the whole warm-up of tracking, so its kicks and ripple are left out.
+    modulation, kick_gain = detector.kick_figures(phase[1:], kicks[1:], 1 / F_TARGET, levels["zero"])
+    return {"static": levels["zero"], "gain": levels["gain"], "settling": levels["settling"],
+            "ripple": float(np.mean(ripple[1:])), "kick": modulation, "kick_gain": kick_gain}
 
 
 def alone(folder):
@@ -353,9 +349,12 @@ def main(argv=None):
     spice.prepare(folder, args.corner)
     try:
         ring = search(folder, vdd)
-        timings = [calibrate(folder, vdd, ring, CONTROL_ENDS[0], sign * WALK, tag)
-                   for sign, tag in ((-1, "fall"), (1, "rise"))]
-        ends = {held: measure_end(folder, vdd, ring, timings, held) for held in CONTROL_ENDS}
+        timing = calibrate(folder, vdd, ring)
+        ends = {}
+        centre = EXPECTED_ZERO
+        for held in CONTROL_ENDS:
+            ends[held] = measure_end(folder, vdd, ring, timing, held, centre)
+            centre = ends[held]["static"]
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
@@ -375,9 +374,10 @@ def main(argv=None):
         "ripple_mv": max(result["ripple"] for result in ends.values()) * 1e3,
         "kvco_mhz_per_v": ring["kvco"] / 1e6,
         "band": ring["band"],
-        "lag_cycles": ends[worst]["lag"],
-        "ring_control_v": timings[0]["control"],
-        "reference_delay_ps": timings[0]["delay"] * 1e12,
+        "settling_fc": max(result["settling"] for result in ends.values()) * 1e15,
+        "ring_control_v": timing["control"],
+        "ring_mhz": timing["frequency"] / 1e6,
+        "reference_delay_ps": timing["delay"] * 1e12,
     }
     for held in CONTROL_ENDS:
         figures[f"static_error_{round(held * 100)}_ps"] = ends[held]["static"] * 1e12

@@ -75,8 +75,8 @@ XRpump_lead centre_source pump_lead 0 sky130_fd_pr__res_high_po_0p69 l=2 $ as th
 XCpump_lead pump_lead 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ as the lag copy
 
 * TWIN
-* s_track is held high and s_hold low, so the main switches stay closed and the dummy stays open, which
-* is the load the sampling copies present while they track.
+* s_track is held high and s_hold low, so the switches stay closed, which is the load the sampling
+* copies present while they track.
 XRcontrol_twin control_source control_twin 0 sky130_fd_pr__res_high_po_0p69 l=2 $ as the lag copy
 XCcontrol_twin control_twin 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ as the lag copy
 XRtrim_twin trim_source vtrim_twin 0 sky130_fd_pr__res_high_po_0p69 l=20 $ as the lag copy

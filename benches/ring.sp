@@ -53,8 +53,8 @@ cwoutp outp vss 4f
 cwoutn outn vss 4f
 
 * SAMPLER
-* The sampler tracks and its dummy holds, which is the load the ring sees in either phase. The pump is
-* off, so vctrl takes no charge from it.
+* The sampler tracks, which is the load the ring's buffers see while the switches are closed. The pump
+* is off, so vctrl takes no charge from it.
 vtrack track_in 0 {vdd}
 vhold hold_in 0 0
 venable enable_in 0 0

@@ -6,8 +6,8 @@ Sub-sampling phase detector and pump against the ring at 700 MHz, filter held at
 * own buffers, so it runs free. A short first run measures its period and the phase of its edges, and
 * the sampling phases are then moved and given a period of 14 ring periods plus walk_ps. The ring's
 * frequency still drifts by a few tenths of a percent over the run, so the phase does not walk evenly.
-* It starts some 20 ps early at tt, moves late for a few cycles and then back, which keeps most
-* cycles inside the linear range, and fit_cycles below 6 says when it does not.
+* At tt it starts near the zero and moves earlier by 1 to 6 ps a cycle, which keeps most cycles
+* inside the linear range, and fit_cycles below 6 says when it does not.
 .param ring_control=0.888
 
 * SUPPLIES
@@ -134,8 +134,9 @@ set stopv = "$&stop"
 * PHASE SWEEP AT N = 14
 * Phase is positive when the ring lags the falling mid-supply crossing of trk, the local switch
 * driver. Against the s_track pin it is larger by driver_delay_ps. The first cycle is the start-up.
-* The switches and the dummy kick the sampler's buffer outputs within some 30 ps of the sampling
-* edge, which moves their crossing there, so the phase is read one ring period later and taken back.
+* The switches kick the sampler's buffer outputs within some 30 ps of the sampling edge, which moves
+* their crossing there, so the phase is read one ring period earlier and the period added back. The
+* buffers carry less load while the sampler holds, so a crossing in the hold phase reads early.
 tran 5p $stopv 0 25p
 let supply = v(vdd)[0]
 let mid = supply / 2
@@ -153,7 +154,7 @@ while k <= cycles
 end
 let k = 0
 while k < cycles
-  let start = edge[k] - 0.7e-9 + $ringv
+  let start = edge[k] - 0.7e-9 - $ringv
   let late = edge[k] + 5e-9
   let stop = edge[k + 1]
   let here = edge[k]
@@ -161,7 +162,7 @@ while k < cycles
   meas tran held_p find v(vsp) at=$&late
   meas tran held_n find v(vsn) at=$&late
   meas tran cycle_charge integ i(vsense) from=$&here to=$&stop
-  let phase[k] = (ring_edge - $ringv - edge[k]) * 1e12
+  let phase[k] = (ring_edge + $ringv - edge[k]) * 1e12
   let held[k] = held_p - held_n
   let charge[k] = cycle_charge * 1e15
   let k = k + 1

@@ -3,10 +3,11 @@ Hasvel sampler and pump alone, driven as the ring drives them, filter held at 0.
 * The drive runs slow, then fast, by slip a ring period, so the phase walks 14 slip a reference cycle
 * through the detector's zero, up from about -100 ps in the first run and down from about +100 ps in the
 * second. The pump's lag moves the two zeros to opposite sides, and the post script takes it out.
-* drive_start puts the drive's crossing near the first sampling edge at 20.5 ns.
+* drive_start centres the sweeps on the sampling edge at tt (about -90 to +90 ps), which keeps the zero
+* inside both sweeps at ss and ff.
 .param slip=1p
 .param ring_period={1/700e6 + slip}
-.param drive_start={20n - 7.5 * 14 * slip}
+.param drive_start={20n + 90p - 7.5 * 14 * slip}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -1,9 +1,10 @@
 .subckt hasvel_sspd vdd vss inp inn s_track s_hold sspd_en nsel1 nsel0 bias vsp vsn vctrl
 
 * SWITCH DRIVERS
-* trk comes through an always-on transmission gate and two inverters, trkb through three inverters.
-* trkb rises a few picoseconds after trk falls, so the NMOS switches open first and set the sampling
-* instant. trk crossing mid-supply is the sampling edge.
+* trk comes through an always-on transmission gate and two inverters, trkb through three inverters,
+* and trk crossing mid-supply is the sampling edge. The ring's buffers cross near 1.0 V, where the NMOS
+* switches have about 0.1 V of overdrive and open while trk is still near 1.6 V. The PMOS switches carry
+* most of the tracking there and open as trkb passes 0.5 V, at tt within a picosecond of the sampling edge.
 XM1 trk1 vdd s_track vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay equal to XM3/XM4
 XM2 trk1 vss s_track vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, delay equal to XM3/XM4
 XM3 trkb1 s_track vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on s_track
@@ -16,33 +17,22 @@ XM9 trk trk2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 XM10 trk trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising edge only starts tracking
 XM11 trkb trkb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ falling edge only starts tracking
 XM12 trkb trkb2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ rising edge within a few ps of trk
-Cw1 trk vss 5f $ wire across both samplers
-Cw2 trkb vss 5f $ wire across both samplers
+Cw1 trk vss 5f $ wire across both switch pairs
+Cw2 trkb vss 5f $ wire across both switch pairs
 
-* MAIN SAMPLER
-XM13 inp trk vsp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low threshold for the mid-rail sample, minimum length for little channel charge
-XM14 inp trkb vsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ minimum length of the low-threshold PMOS, its channel charge cancels XM13's at mid-rail
-XM15 inn trk vsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM13
-XM16 inn trkb vsn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM14
-XC1 vsp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, the pump and slip gates and the junctions bring the node to about 35 fF
+* SAMPLER
+* Each hold node has the smallest MIM that is drawn as a device of its own, so part of the held charge
+* sits on a capacitor whose value layout does not move. The switches and the pump gate add most of the
+* hold capacitance beside it, and each femtofarad more lags the hold node further behind the ring's
+* crossing. The ring reaches the sampler only through its own buffers, so no dummy balances its load.
+XM13 inp trk vsp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=1.45 pd=11.16 ps=10.58 $ low threshold for the mid-rail sample, two fingers share the hold-side diffusion
+XM14 inp trkb vsp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=2.9 pd=21.16 ps=20.58 $ minimum length of the low-threshold PMOS, wide because it does most of the tracking near 1.0 V
+XM15 inn trk vsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=1.45 pd=11.16 ps=10.58 $ matches XM13
+XM16 inn trkb vsn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=2.9 pd=21.16 ps=20.58 $ matches XM14
+XC1 vsp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold capacitor, about 9 fF
 XC2 vsn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches XC1
-Cw3 vsp vss 3f $ wire to the pump and the slip comparators
-Cw4 vsn vss 3f $ wire to the pump and the slip comparators
-
-* DUMMY SAMPLER
-* The dummy tracks while the main sampler holds, so the ring sees the same load in both phases. Its
-* gates switch one inverter after the main ones. A dummy that closed before the main switches opened
-* dumped its stale charge onto the ring during the very edge being sampled.
-XM17 dtrkb trk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy NMOS gates
-XM18 dtrkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XM17
-XM19 dtrk trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy PMOS gates
-XM20 dtrk trkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XM19
-XM21 inp dtrkb dsp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM13
-XM22 inp dtrk dsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM14
-XM23 inn dtrkb dsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM13
-XM24 inn dtrk dsn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM14
-XC3 dsp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, XC1 plus the pump gate, the slip comparator gates and wire, set so that the ring period is the same in track and hold
-XC4 dsn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matches XC3
+Cw3 vsp vss 3f $ wire to the pump
+Cw4 vsn vss 3f $ wire to the pump
 
 * PUMP GATE AND GAIN SELECT
 * The pump starts about 1.6 ns after s_hold rises, once the pair has settled on the new sample, and
@@ -92,8 +82,8 @@ XC8 vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 * rail and the sources would follow the peaks, so they are clamped until the sampling edge.
 XM52 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.4 uA tail, long for output resistance, which adds to the gm without scaling with R
 XM53 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM52
-XM54 da vsp sa vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for headroom, small gate so the hold node is not pulled by the sources
-XM55 db vsn sb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XM54
+XM54 da vsp sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for headroom, small gate on the hold node, whose offset is under 1 ps of phase
+XM55 db vsn sb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM54
 XR1 sa r1 vss sky130_fd_pr__res_high_po_0p35 l=85.8 $ six units less the pair's own source resistance
 XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=16.89 $ one unit of 16.6 kOhm, in for nsel0 = 1
 XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=34.75 $ two units, in for nsel1 = 1
@@ -116,8 +106,8 @@ XM63 db henb pbg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 XM64 db hen dgb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM62
 XM65 fa0 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fill, matches the tails
 XM66 fb0 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fill, matches the tails
-XM67 fa vbnc fa0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of XM54 with its gate near the held common mode
-XM68 fb vbnc fb0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XM67
+XM67 fa vbnc fa0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM54 with its gate near the held common mode
+XM68 fb vbnc fb0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM67
 XM69 fa hen pag vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fill to mirror while tracking
 XM70 fa henb dga vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fill to dump while holding
 XM71 fb hen pbg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM69
@@ -126,28 +116,29 @@ XM73 dga dga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=
 XM74 dgb dgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches XM73
 
 * OUTPUT MIRRORS
-* Wide-swing cascoded mirrors built from one unit device. Each diode side has 11 units in parallel
-* and each output three in series, so both branches divide by 33 and their standing currents of
-* 133 nA cancel at vctrl over corners. The division aims the charge gain at 0.0256 fC/ps at N = 14
-* on the ring, a 1.7 MHz closed loop with the hold delay. The output stacks hold 6 um2 of gate for
-* matching, because a 1% mismatch between them is already 0.03 fC a cycle, or 1 ps. The two diode
-* loads of the pair are alike, so its drains sit at the same voltage and no offset comes from
-* drain-induced barrier lowering.
-XM75 pas pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 4.4 uA at the W/L of XM83, short for a fast gate node
+* Wide-swing cascoded mirrors built from one unit device. Each diode side has 26 units in parallel
+* and each output three in series, so both branches divide by 78 and their standing currents of
+* 56 nA cancel at vctrl over corners. The division sets the charge gain near 0.025 fC/ps at N = 14 on
+* the ring, a 1.7 MHz closed loop with the hold delay. Longer output stacks would divide further with
+* fewer diode units, but their slow channels spread a cycle's charge over the next cycles. The output
+* stacks hold 6 um2 of gate for matching, because a 1% mismatch between them is 0.01 fC a cycle, or
+* 0.4 ps. The pair's two diode loads differ in W/L (5.5 and 13), and the few tens of millivolts between
+* its drains move its offset by well under a millivolt, against some 20 mV of held voltage per ps.
+XM75 pas pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 4.4 uA, short for a fast gate node
 XM76 pag vbpc pas vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM77 pa2s pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches XM75
 XM78 na vbpc pa2s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM76
-XM79 nas na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=11 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4.4 uA, 11 units
+XM79 nas na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=26 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4.4 uA, 26 units
 XM80 na vbnc nas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM81 nos na nom vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ upper unit of the stack
 XM81B nom na nom2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ middle unit
-XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, three in series divide by 33 for 0.0256 fC/ps at N = 14
-XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 33rd of XM80 in W/L
-XM83 pbs pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, 11 units
+XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, three in series against 26 units divide by 78
+XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, so its source follows within a few ns at 56 nA
+XM83 pbs pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, 26 units
 XM84 pbg vbpc pbs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM76
 XM85 pos pbg pom vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.07 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower unit of the stack
 XM85B pom pbg pom2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ middle unit
 XM85C pom2 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper unit, the stack sources branch B into vctrl
-XM86 vctrl vbpc pos vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 33rd of XM84 in W/L
+XM86 vctrl vbpc pos vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XM82
 Cw5 vctrl vss 5f $ wire to the filter
 .ends

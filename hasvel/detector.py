@@ -68,14 +68,6 @@ def zero(x, y):
     raise ValueError("no zero crossing inside the sweep")
 
 
-def slope_at(x, y, where):
-    """Slope of y against x between the two points that bracket where."""
-    x, y = _series(x, y)
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    k = int(np.clip(np.searchsorted(x, where) - 1, 0, x.size - 2))
-    return float((y[k + 1] - y[k]) / (x[k + 1] - x[k]))
-
 
 def phase_kick(edges, period):
     """Largest displacement of one edge against a straight line through all of them, in radians.
@@ -137,24 +129,6 @@ def frequency(edges, start, stop):
     return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
-def walk(f_ring, n, f_ref):
-    """Change of the ring's phase against the sampling edge each reference cycle, negative when the ring is fast."""
-    if not (math.isfinite(f_ring) and f_ring > 0 and f_ref > 0 and n > 0):
-        raise ValueError("frequencies and n must be positive")
-    return n / f_ring - 1 / f_ref
-
-
-def next_edge(edges, after, count=6):
-    """First edge after the given time, extrapolated from the mean period of the last count edges."""
-    (edges,) = _series(edges)
-    if edges.size < count + 1:
-        raise ValueError(f"{edges.size} ring edges, need at least {count + 1} to extrapolate")
-    last = edges[-count - 1:]
-    period = float((last[-1] - last[0]) / count)
-    if period <= 0:
-        raise ValueError("edges do not increase")
-    steps = max(0, math.ceil((after - last[-1]) / period))
-    return float(last[-1] + steps * period)
 
 
 def worst(values):
@@ -255,16 +229,59 @@ def unlagged_zero(zeros, walks):
     return float(first - walk_first * lag), float(lag)
 
 
-def next_centre(phase, charge):
-    """Centre for a sweep that continues past the end of one that missed the zero.
+def sample_times(edges, after, phases, n, count=6):
+    """Sampling instants that put the ring's rising edges at the given phases, one every n ring periods.
 
-    The charge rises with the phase, so a sweep with only positive charge lies above the zero and the next
-    one covers the span just below it, and the other way round.
+    The ring's period and phase come from its last count edges, so the ring must run steadily from there on.
+    The first instant is the earliest one after the given time.
+    """
+    (edges,) = _series(edges)
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 1 or not np.all(np.isfinite(phases)):
+        raise ValueError("phases must be a list of numbers")
+    if edges.size < count + 1:
+        raise ValueError(f"{edges.size} ring edges, need at least {count + 1} to extrapolate")
+    last = edges[-count - 1:]
+    period = float((last[-1] - last[0]) / count)
+    if period <= 0:
+        raise ValueError("edges do not increase")
+    first = last[-1] + max(0, math.ceil((after + phases[0] - last[-1]) / period)) * period
+    return first + n * period * np.arange(phases.size) - phases
+
+
+def placement(phase, targets):
+    """Offset and drift per cycle of the phases that a run reached against its targets, from the second
+    cycle on, since the first one is placed before the ring has seen any sampling."""
+    phase, targets = _series(phase, targets)
+    if phase.size < 3:
+        raise ValueError(f"{phase.size} cycles, need at least 3")
+    drift, offset = np.polyfit(np.arange(1, phase.size), phase[1:] - targets[1:], 1)
+    return float(offset), float(drift)
+
+
+def held_levels(phase, charge, pattern):
+    """Zero and slope of the charge per cycle against the phase, from a path that holds two phase levels.
+
+    pattern gives each cycle's level (+1 or -1), and each level lasts several cycles. Part of a cycle's
+    charge arrives in later cycles, so only the last cycle of each level is read, and the change of its
+    charge from the cycle before says how far it still was from settling.
     """
     phase, charge = _series(phase, charge)
-    low, high = float(phase.min()), float(phase.max())
-    if np.all(charge > 0):
-        return low - (high - low) / 2
-    if np.all(charge < 0):
-        return high + (high - low) / 2
-    raise ValueError("the charge changes sign inside the sweep")
+    pattern = np.asarray(pattern)
+    if pattern.shape != phase.shape:
+        raise ValueError("one level is needed for each cycle")
+    read = {}
+    for level in (1, -1):
+        cycles = np.flatnonzero(pattern == level)
+        if cycles.size < 2 or np.any(np.diff(cycles) != 1):
+            raise ValueError(f"level {level:+d} must hold for at least two cycles in a row")
+        read[level] = cycles[-1]
+    high, low = read[1], read[-1]
+    if not phase[high] - phase[low] > 0:
+        raise ValueError("the high level's phase is not above the low level's")
+    gain = (charge[high] - charge[low]) / (phase[high] - phase[low])
+    if not gain > 0:
+        raise ValueError("the charge does not rise with the phase")
+    settling = max(abs(charge[cycle] - charge[cycle - 1]) for cycle in read.values())
+    return {"zero": float(phase[low] - charge[low] / gain), "gain": float(gain), "settling": float(settling),
+            "phases": (float(phase[low]), float(phase[high]))}

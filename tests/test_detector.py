@@ -61,11 +61,11 @@ def test_fundamental_ignores_a_ramp_and_keeps_the_amplitude():
 # ZERO, SLOPE, KICK AND SPUR
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_zero_and_slope_of_a_line(sign):
+def test_zero_of_a_line(sign):
     phase = np.array([-50, -38, -26, -14, -2]) * PS
     charge = sign * 0.2e-15 / PS * (phase + 27 * PS)
     assert detector.zero(phase, charge) == pytest.approx(-27 * PS, abs=1e-3 * PS)
-    assert detector.slope_at(phase, charge, -27 * PS) == pytest.approx(sign * 0.2e-15 / PS)
+    assert detector.zero(phase[::-1], charge[::-1]) == pytest.approx(-27 * PS, abs=1e-3 * PS)
 
 
 def test_zero_outside_the_sweep_raises():
@@ -120,27 +120,39 @@ def test_garbled_or_missing_waveforms_raise():
 
 # RING EDGES AND PLACEMENT
 
-def test_frequency_and_walk_of_a_fast_ring():
+
+def test_frequency_of_a_fast_ring():
     edges = np.arange(30) * (T_RING * 0.999)
-    f_ring = detector.frequency(edges, 0.0, edges[-1])
-    assert f_ring == pytest.approx(1 / (T_RING * 0.999), rel=1e-9)
-    assert detector.walk(f_ring, 14, F_REF) == pytest.approx(-14 * T_RING * 0.001, rel=1e-6)
-    assert detector.walk(1 / (T_RING * 1.001), 14, F_REF) == pytest.approx(14 * T_RING * 0.001, rel=1e-6)
+    assert detector.frequency(edges, 0.0, edges[-1]) == pytest.approx(1 / (T_RING * 0.999), rel=1e-9)
+    assert detector.frequency(edges, 10 * T_RING, edges[-1]) == pytest.approx(1 / (T_RING * 0.999), rel=1e-9)
 
 
 def test_frequency_needs_edges_in_the_window():
     with pytest.raises(ValueError):
         detector.frequency(np.arange(10) * T_RING, 20 * T_RING, 30 * T_RING)
-    with pytest.raises(ValueError):
-        detector.walk(float("nan"), 14, F_REF)
 
 
-def test_next_edge_extrapolates_the_last_period():
+@pytest.mark.parametrize("shift", [0.3 * T_RING, 2.5 * T_RING])
+def test_sample_times_put_the_edges_at_the_phases(shift):
     edges = 3e-9 + np.arange(10) * T_RING
-    assert detector.next_edge(edges, edges[-1] + 0.3 * T_RING) == pytest.approx(edges[-1] + T_RING)
-    assert detector.next_edge(edges, edges[-1] + 2.5 * T_RING) == pytest.approx(edges[-1] + 3 * T_RING)
+    phases = np.array([0, 12, 12, -12, -12]) * PS
+    samples = detector.sample_times(edges, edges[-1] + shift, phases, 14)
+    ring = edges[0] + T_RING * np.round((samples + phases - edges[0]) / T_RING)
+    assert ring - samples == pytest.approx(phases, abs=1e-3 * PS)
+    assert np.diff(samples) == pytest.approx(14 * T_RING - np.diff(phases), abs=1e-3 * PS)
+    assert samples[0] >= edges[-1] + shift
+    assert samples[0] < edges[-1] + shift + T_RING
+
+
+def test_sample_times_refuse_too_few_edges_or_no_phases():
+    edges = 3e-9 + np.arange(10) * T_RING
     with pytest.raises(ValueError):
-        detector.next_edge(edges[:3], edges[-1])
+        detector.sample_times(edges[:4], edges[-1], [0.0], 14)
+    with pytest.raises(ValueError):
+        detector.sample_times(edges, edges[-1], [], 14)
+    with pytest.raises(ValueError):
+        detector.sample_times(edges, edges[-1], [float("nan")], 14)
+
 
 
 @pytest.mark.parametrize("values, expected", [({0.55: -24.0, 1.25: -12.0}, 0.55), ({0.55: -12.0, 1.25: -24.0}, 1.25),
@@ -225,9 +237,63 @@ def test_unlagged_zero_from_two_directions():
         detector.unlagged_zero([1 * PS], [10 * PS])
 
 
-def test_next_centre_moves_towards_the_zero():
-    phase = np.array([-40, -20, 0, 20, 40]) * PS
-    assert detector.next_centre(phase, np.full(5, 1e-15)) == pytest.approx(-80 * PS)
-    assert detector.next_centre(phase[::-1], np.full(5, -1e-15)) == pytest.approx(80 * PS)
+@pytest.mark.parametrize("offset, drift", [(8 * PS, 2 * PS), (-3 * PS, -5 * PS)])
+def test_placement_finds_offset_and_drift(offset, drift):
+    targets = np.array([12, 12, 12, -12, -12, -12]) * PS
+    phase = targets + offset + drift * np.arange(6)
+    phase[0] = targets[0] + 40 * PS
+    found = detector.placement(phase, targets)
+    assert found == pytest.approx((offset, drift), abs=1e-4 * PS)
+
+
+def test_placement_refuses_too_few_cycles_or_nan():
     with pytest.raises(ValueError):
-        detector.next_centre(phase, np.array([-1, -1, 1, 1, 1]) * 1e-15)
+        detector.placement([1 * PS, 2 * PS], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        detector.placement([1 * PS, float("nan"), 3 * PS], [0.0, 0.0, 0.0])
+
+
+# HELD PHASE LEVELS
+
+PATTERN = (1, 1, 1, -1, -1, -1)
+
+
+def held(zero, gain, share=0.3, levels=(12, -12)):
+    """Charge of a pump that delivers share of a level change one cycle late."""
+    phase = np.array([levels[0]] * 3 + [levels[1]] * 3, dtype=float) * PS
+    steady = gain * (phase - zero)
+    charge = steady.copy()
+    charge[1:] = (1 - share) * steady[1:] + share * steady[:-1]
+    return phase, charge
+
+
+@pytest.mark.parametrize("zero", [-9 * PS, 14 * PS])
+def test_held_levels_give_zero_and_gain(zero):
+    phase, charge = held(zero, 0.03e-15 / PS)
+    found = detector.held_levels(phase, charge, PATTERN)
+    assert found["zero"] == pytest.approx(zero, abs=1e-3 * PS)
+    assert found["gain"] == pytest.approx(0.03e-15 / PS, rel=1e-6)
+    assert found["settling"] == pytest.approx(0.0, abs=1e-21)
+
+
+def test_held_levels_in_either_order_and_unsettled():
+    phase, charge = held(-5 * PS, 0.025e-15 / PS, levels=(-12, 12))
+    found = detector.held_levels(phase, charge, PATTERN[::-1])
+    assert found["zero"] == pytest.approx(-5 * PS, abs=1e-3 * PS)
+    assert found["gain"] == pytest.approx(0.025e-15 / PS, rel=1e-6)
+    charge[-1] += 0.1e-15
+    assert detector.held_levels(phase, charge, PATTERN[::-1])["settling"] == pytest.approx(0.1e-15)
+
+
+def test_held_levels_refuse_a_falling_charge_or_a_bad_pattern():
+    phase, charge = held(-9 * PS, 0.03e-15 / PS)
+    with pytest.raises(ValueError):
+        detector.held_levels(phase, -charge, PATTERN)
+    with pytest.raises(ValueError):
+        detector.held_levels(phase, charge, PATTERN[::-1])
+    with pytest.raises(ValueError):
+        detector.held_levels(phase, charge, (1, -1, 1, -1, 1, -1))
+    with pytest.raises(ValueError):
+        detector.held_levels(phase[:5], charge[:5], PATTERN)
+    with pytest.raises(ValueError):
+        detector.held_levels(phase, np.where(np.arange(6) == 2, np.nan, charge), PATTERN)

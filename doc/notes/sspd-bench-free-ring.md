@@ -7,3 +7,5 @@ The crossing at the sampler's inputs is also moved by the sampler itself. The sw
 The ring's frequency still moves by a few tenths of a percent over a run (10-period windows between 706.8 and 707.6 MHz at tt), so the phase path is curved rather than an even walk. The start is placed so that most cycles lie in the linear range, and fit_cycles below 6 flags a sweep that misses it.
 
 At ss and ff the sweep does not yet fit. The control is forced at one value, so band 6 runs at 549 MHz at ss and 920 MHz at ff, the phase there walks 15 to 20 ps a cycle or stays outside the linear range, and the runs end with fit_cycles of 3 and 0. The control (or the band) and the start phase must be set for each corner.
+
+Without the dummy sampler the buffer outputs carry less load while the sampler holds and cross earlier, so a crossing one period after the sampling edge read the static error as −79 ps against −10 ps (schematic, tt). The bench now reads the crossing one ring period before the sampling edge, while the sampler still tracks, and adds the period back.

@@ -14,6 +14,4 @@ We used R = 25 kOhm, C1 = 40 pF, C2 = 1.2 pF, f_ref = 50 MHz, f_out = 700 MHz an
 | 0.0256 fC/ps | 1.70 MHz | 0.92 dB | 1.14 MHz |
 | 0.024 fC/ps | 1.58 MHz | 0.96 dB | 1.07 MHz |
 
-The target is therefore 0.0256 fC/ps at N = 14, with the nsel steps scaling it as 14/N. We cut the gain in the output mirrors, which now put three unit devices in series on each output (division by 33 instead of 22), so the standing currents still cancel and the degeneration resistor, which sets the nsel steps, is unchanged. The cascodes are lengthened to one 33rd of the diode-side cascode.
-
-On the buffered ring at tt the sspd bench gives 0.0238 fC/ps at N = 14 (slope 11.2 mV/ps, 2.11 fC per held volt), which puts the bandwidth near 1.6 MHz. The other steps give 0.0267, 0.0253 and 0.0227 fC/ps at N = 12, 13 and 15, within −3.6% to +2.4% of 14/N. The step response's lag rose from 0.11 to 0.60 cycles with the three-unit stacks and the longer cascodes, so more of a cycle's charge now arrives in the next one. That extra delay is not in the arithmetic above and must be carried into the loop model.
+The target is therefore 0.0256 fC/ps at N = 14, with the nsel steps scaling it as 14/N. The gain is cut in the output mirrors, so the degeneration resistor, which sets the nsel steps, is unchanged. After the ring gained its sampler buffers the pump measured 0.046 fC/ps on the ring (detector bench, schematic, tt), and the mirrors now divide by 78 (26 diode units against three output units in series), which gives 0.024 fC/ps at tt, 0.014 fC/ps at ss and 0.037 fC/ps at ff (detector bench, schematic, N = 14) and 0.0257 fC/ps at tt on benches/sspd.sp. The charge gain note says how that figure is measured. About 0.6 cycles of each cycle's charge arrive in the next two cycles, a delay that is not in the arithmetic above and must be carried into the loop model.
