@@ -1,0 +1,306 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from hasvel import fit, model
+
+F_RING = 700e6
+KVCO = 160e6  # Hz/V at 700 MHz
+GAIN = 0.024e-15 / 1e-12  # C per s of phase
+R, C1, C2 = 25e3, 40e-12, 1.2e-12
+
+
+def ring_rows(kvco=KVCO):
+    controls = (0.5, 0.7, 0.9, 1.1, 1.3)
+    temperatures, bands, grids, frequencies = [], [], [], []
+    for band in range(16):
+        centre = 1 / (1 / 1250e6 + band * (1 / 400e6 - 1 / 1250e6) / 15)
+        temperatures.append(27.0)
+        bands.append(band)
+        grids.append(controls)
+        frequencies.append(tuple(centre * (1 + kvco / F_RING * (v - 0.9)) for v in controls))
+    return tuple(temperatures), tuple(bands), tuple(grids), tuple(frequencies)
+
+
+def parameters(gain=GAIN, kvco=KVCO, r=R, c1=C1, c2=C2, shares=(1.0, 0.0, 0.0), width=300e-12):
+    phases = tuple(np.linspace(-700e-12, 700e-12, 281))
+    row = tuple(float(gain * width * math.tanh(x / width)) for x in phases)
+    temperatures, bands, grids, frequencies = ring_rows(kvco)
+    return model.Parameters(
+        corner="tt", vdd=1.8, ring_temperatures=temperatures, ring_bands=bands, ring_controls=grids,
+        ring_frequencies=frequencies, trim_codes=(0, 64, 127), trim_voltages=(0.45, 0.9, 1.35),
+        trim_factors=(0.7, 1.0, 1.3), trim_tau=58e-6, kick=0.0, pull=0.0, detector_temperatures=(27.0,),
+        detector_frequencies=(F_RING,), detector_phases=(phases,), detector_charges=((row,) * 4,),
+        pump_shares=shares, pump_start=1.9e-9, pump_width=8.4e-9, resistance=r, c1=c1, c2=c2,
+        preset_voltage=0.9, preset_tau=150e-9, divider_top=4e9, divider_overrun=0.5, divider_delay=0.3e-9,
+        dead_zone_up=1.65e-9, dead_zone_dn=1.62e-9, helper_up=30e-6, helper_dn=30e-6,
+        slip_lag=(250e-12,) * 4, slip_lead=(300e-12,) * 4, window_high=(1.05, 0.9, 1.25, 1.05),
+        window_low=(0.75, 0.9, 0.55, 0.75))
+
+
+def continuous(gain, kvco_over_f, r=R, c1=C1, c2=C2):
+    """Bandwidth (Hz) and peaking (dB) of the continuous-time type-II loop with a series RC and a ripple cap."""
+    frequencies = np.geomspace(1e3, 25e6, 20000)
+    s = 2j * np.pi * frequencies
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    loop = gain * model.F_REF * impedance * kvco_over_f / s
+    closed = 20 * np.log10(np.abs(loop / (1 + loop)))
+    return frequencies[np.argmax(closed < -3)], closed.max()
+
+
+# LOOP RESPONSE
+
+def test_bandwidth_and_peaking_match_continuous_loop():
+    p = parameters()
+    bandwidth, peaking, _ = model.response(p, 6, 2, 27.0)
+    expected_bandwidth, expected_peaking = continuous(GAIN, KVCO / F_RING)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.04)
+    assert peaking == pytest.approx(expected_peaking, abs=0.15)
+
+
+def test_factor_two_in_charge_gain_is_seen():
+    doubled = parameters(gain=2 * GAIN)
+    bandwidth, _, _ = model.response(doubled, 6, 2, 27.0)
+    nominal, _ = continuous(GAIN, KVCO / F_RING)
+    assert abs(bandwidth / nominal - 1) > 0.3
+    # at 3 MHz the hold delay already adds some 5 %
+    assert bandwidth == pytest.approx(continuous(2 * GAIN, KVCO / F_RING)[0], rel=0.07)
+
+
+def test_factor_two_in_filter_resistor_is_seen():
+    halved = parameters(r=R / 2)
+    bandwidth, peaking, _ = model.response(halved, 6, 2, 27.0)
+    assert abs(bandwidth / continuous(GAIN, KVCO / F_RING)[0] - 1) > 0.2
+    assert peaking == pytest.approx(continuous(GAIN, KVCO / F_RING, r=R / 2)[1], abs=0.2)
+
+
+def test_pump_lag_adds_peaking():
+    prompt = model.response(parameters(), 6, 2, 27.0)[1]
+    lagging = model.response(parameters(shares=(0.4, 0.6, 0.0)), 6, 2, 27.0)[1]
+    assert lagging > prompt + 0.03
+
+
+def test_phase_step_decays_at_known_rate():
+    # C1 so large that the zero node stands still and C2 so small that vctrl follows the pump at once: each
+    # cycle the ring then loses gain x R x K/f of its phase error.
+    p = parameters(c1=1.0, c2=1e-16)
+    band, nsel, temperature = 6, 2, 27.0
+    vctrl, null = model.operating_point(p, band, nsel, temperature)
+    frequency, kvco = model.ring(p, band, 0.9, vctrl, temperature)
+    rate = 1 - GAIN * R * kvco / frequency
+    controls = model.locked_controls(band, nsel, temperature, helper=False)
+    loop = model.Loop(p, controls, vctrl, phase_error=null + 20e-12)
+    errors = [loop.cycle(controls).phase_error - null for _ in range(6)]
+    ratios = np.array(errors[1:]) / np.array(errors[:-1])
+    assert 0.5 < rate < 0.95
+    assert np.allclose(ratios, rate, rtol=0.02)
+
+
+def test_ring_lag_is_positive_phase_error():
+    p = parameters()
+    vctrl, null = model.operating_point(p, 6, 2, 27.0)
+    controls = model.locked_controls(6, 2, 27.0, helper=False)
+    controls.sspd_en = False
+    slow = model.Loop(p, controls, vctrl - 0.01, phase_error=0.0)
+    errors = [slow.cycle(controls).phase_error for _ in range(3)]
+    assert errors[0] > 0 and errors[1] > errors[0]
+
+
+def test_slow_pole_and_settling():
+    p = parameters()
+    _, _, matrix = model.response(p, 6, 2, 27.0)
+    pole = model.slow_pole(matrix)
+    cycles, errors = model.settling(p, 6, 2, 27.0)
+    assert 0 < cycles < 200
+    assert abs(errors[0]) > 100e-12 and np.ptp(errors[cycles:cycles + 20]) <= 10e-12
+    assert pole * model.F_REF > 5
+
+
+# FILTER UPDATE
+
+def fine_integration(p, vctrl, zero, current, duration, steps=200000):
+    dt = duration / steps
+    area = 0.0
+    for _ in range(steps):
+        flow = (vctrl - zero) / p.resistance
+        area += vctrl * dt
+        vctrl += (current - flow) / p.c2 * dt
+        zero += flow / p.c1 * dt
+    return vctrl, zero, area
+
+
+@pytest.mark.parametrize("current", [2e-6, -3e-6, 0.0])
+def test_exact_filter_update_matches_fine_integration(current):
+    p = parameters()
+    exact = model.filter_step(p, 0.93, 0.9, current, 8.4e-9)
+    fine = fine_integration(p, 0.93, 0.9, current, 8.4e-9)
+    assert exact[0] == pytest.approx(fine[0], abs=2e-5)
+    assert exact[1] == pytest.approx(fine[1], abs=2e-6)
+    assert exact[2] == pytest.approx(fine[2], rel=1e-4)
+
+
+def test_filter_update_keeps_charge():
+    p = parameters()
+    vctrl, zero, _ = model.filter_step(p, 0.9, 0.9, 5e-6, 4e-9)
+    assert p.c1 * (zero - 0.9) + p.c2 * (vctrl - 0.9) == pytest.approx(5e-6 * 4e-9, rel=1e-9)
+
+
+# WORST CASE
+
+def test_worst_picks_case_nearest_either_limit_in_both_orders():
+    wide = {"bandwidth": 2.9e6, "peaking": 0.5}
+    narrow = {"bandwidth": 1.2e6, "peaking": 1.5}
+    for order in ([wide, narrow], [narrow, wide]):
+        bandwidth, peaking = model.worst(order)
+        assert bandwidth is wide and peaking is narrow
+    outside = {"bandwidth": 3.4e6, "peaking": 0.1}
+    for order in ([narrow, outside], [outside, narrow]):
+        assert model.worst(order)[0] is outside
+
+
+# BENCH FIGURES
+
+def test_missing_figure_fails():
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.figure({"r_kohm": 25.0}, "c1_pf", "filter")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_garbled_figure_fails(value):
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.figure({"c1_pf": value}, "c1_pf", "filter")
+
+
+def test_figures_of_reads_echo_and_measure_lines():
+    found = fit.figures_of("q0_3                =  -4.97558e-16 from=  1.003e-07 to=  1.203e-07\n"
+                           "up_ua = 30.1\nno figure here\nbad = 1.2.3x\n")
+    assert found == {"q0_3": -4.97558e-16, "up_ua": 30.1}
+
+
+def test_parameters_refuse_garbled_values():
+    p = parameters()
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(p, c1=math.nan)
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(p, resistance=-25e3)
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(p, pump_shares=(0.5, 0.2, 0.1))
+
+
+def test_json_round_trip_and_missing_field():
+    p = parameters()
+    assert model.Parameters.from_json(p.to_json()) == p
+    text = p.to_json().replace('"c2"', '"c_two"')
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(text)
+
+
+def test_filter_figures_recover_known_network():
+    omega = 2 * math.pi * 50e6
+    admittance = 1j * omega * C2 + 1j * omega * C1 / (1 + 1j * omega * R * C1)
+    figures = {"c_total_pf": (C1 + C2) * 1e12, "g_us": admittance.real * 1e6, "b_us": admittance.imag * 1e6,
+               "preset_v": 0.9, "preset_tau_ns": 150.0}
+    for wsel, (high, low) in enumerate([(1.05, 0.75), (0.9, 0.9), (1.25, 0.55), (1.05, 0.75)]):
+        figures[f"high{wsel}_v"], figures[f"low{wsel}_v"] = high, low
+    found = fit.filter_figures(figures, "filter")
+    assert found["resistance"] == pytest.approx(R, rel=1e-6)
+    assert found["c1"] == pytest.approx(C1, rel=1e-6)
+    assert found["c2"] == pytest.approx(C2, rel=1e-6)
+    assert found["window_high"][2] == 1.25 and found["window_low"][2] == 0.55
+    del figures["g_us"]
+    with pytest.raises(fit.FitError):
+        fit.filter_figures(figures, "filter")
+
+
+def helper_run(up_zone=1.65e-9, dn_zone=1.60e-9, vdd=1.8, counts=None):
+    figures = {"up_ua": 30.0, "dn_ua": 31.0, "divider_delay_ps": 240.0}
+    for cycle, lag in enumerate(fit.PFD_LAGS):
+        up = max(lag - up_zone, 0) if lag > 0 else 0.0
+        dn = max(-lag - dn_zone, 0) if lag < 0 else 0.0
+        figures[f"upw_{cycle}"], figures[f"dnw_{cycle}"] = up * vdd, dn * vdd
+    for index, ghz in enumerate(fit.DIVIDER_GHZ):
+        for n in range(12, 16):
+            figures[f"count{index}_n{n}"] = (counts or {}).get((ghz, n), 1.0)
+    return figures
+
+
+def test_helper_figures_known_dead_zones_and_currents():
+    found = fit.helper_figures(helper_run(), 1.8, "helper")
+    assert found["dead_zone_up"] == pytest.approx(1.65e-9, abs=1e-13)
+    assert found["dead_zone_dn"] == pytest.approx(1.60e-9, abs=1e-13)
+    assert found["helper_up"] == pytest.approx(30e-6) and found["helper_dn"] == pytest.approx(31e-6)
+    swapped = fit.helper_figures(helper_run(up_zone=1.60e-9, dn_zone=1.65e-9), 1.8, "helper")
+    assert swapped["dead_zone_up"] < swapped["dead_zone_dn"]
+
+
+def test_divider_top_count_is_last_frequency_before_a_miscount():
+    counts = {(3.2, 15): 0.5, (4.0, 12): 0.0}
+    found = fit.helper_figures(helper_run(counts=counts), 1.8, "helper")
+    assert found["divider_top"] == pytest.approx(2.5e9)
+    assert found["divider_overrun"] == pytest.approx(0.5)
+
+
+def test_pulse_inside_dead_zone_reaching_pump_fails():
+    figures = helper_run()
+    inside = fit.PFD_LAGS.index(0.8e-9)
+    figures[f"upw_{inside}"] = 0.3e-9 * 1.8
+    with pytest.raises(fit.FitError, match="inside"):
+        fit.helper_figures(figures, 1.8, "helper")
+
+
+def test_detector_table_slope_and_null():
+    period = 1 / F_RING
+    offsets = np.linspace(-period / 2, period / 2, 401)
+    edge = {"period": period, "offsets": offsets, "shape": np.clip(12e9 * offsets, -0.9, 0.9)}
+    pump = {"held_zero": -20e-12, "inputs": (-1.0, 0.0, 1.0), "curves": ((2e-15, 0.0, -2e-15),) * 4}
+    phases, rows = fit.detector_table(edge, pump)
+    # a lagging ring holds a negative difference and the pump then charges vctrl up
+    slope = np.interp(-15e-12, phases, rows[0]) - np.interp(-25e-12, phases, rows[0])
+    assert slope / 10e-12 == pytest.approx(2e-15 * 12e9, rel=1e-3)
+    assert np.interp(-20e-12, phases, rows[0]) == pytest.approx(0.0, abs=1e-20)
+    assert np.interp(100e-12, phases, rows[0]) > 0 > np.interp(-100e-12, phases, rows[0])
+
+
+def pump_run(shares=(0.45, 0.7, -0.15), held_zero=-30e-12, capture=-90e-12):
+    levels = fit.pump_schedule()
+    curve = {level: -2.6e-15 * 0.3 * math.tanh(level / 0.3) + 0.01e-15 for level in set(levels)}
+    figures = {"pump_on": 21.7e-9, "pump_off": 30.0e-9}
+    for k in range(4):
+        scale = 12 / (12 + k)
+        for cycle in range(len(levels)):
+            charge = sum(share * curve[levels[max(cycle - lag, 0)]] for lag, share in enumerate(shares))
+            figures[f"q{k}_{cycle}"] = scale * charge
+    for cycle in range(1, len(levels)):
+        edge = cycle * 20e-9 + 0.5e-9
+        offset = fit.RAMP_OFFSETS[cycle % len(fit.RAMP_OFFSETS)] + 120e-12
+        figures[f"trk_{cycle}"] = edge
+        figures[f"cross_{cycle}"] = edge + offset
+        figures[f"rp_{cycle}"], figures[f"rn_{cycle}"] = 0.9 - 0.01e12 * (offset - held_zero), 0.9
+        taken = fit.TAP_OFFSETS[cycle % len(fit.TAP_OFFSETS)] - 150e-12
+        figures[f"tapat_{cycle}"] = edge + taken
+        late = taken > capture
+        figures[f"hi_{cycle}"], figures[f"lo_{cycle}"] = (1.8, 0.0) if late else (0.0, 1.8)
+    figures["trk_1"] = 20.5e-9
+    return figures, curve
+
+
+def test_pump_figures_recover_shares_curves_zero_and_capture():
+    figures, curve = pump_run()
+    found = fit.pump_figures(figures, "pump")
+    assert found["shares"] == pytest.approx((0.45, 0.7, -0.15), abs=1e-6)
+    for k, row in enumerate(found["curves"]):
+        expected = [12 / (12 + k) * curve[level] for level in found["inputs"]]
+        assert row == pytest.approx(expected, abs=1e-20)
+    assert found["held_zero"] == pytest.approx(-30e-12, abs=1e-13)
+    assert found["capture"] == pytest.approx(-90e-12, abs=9e-12)
+    assert found["start"] == pytest.approx(1.2e-9) and found["width"] == pytest.approx(8.3e-9)
+
+
+def test_pump_figures_refuse_flags_that_do_not_switch_once():
+    figures, _ = pump_run()
+    for cycle in range(1, len(fit.pump_schedule())):
+        figures[f"hi_{cycle}"], figures[f"lo_{cycle}"] = 0.0, 1.8
+    with pytest.raises(fit.FitError, match="slip"):
+        fit.pump_figures(figures, "pump")
