@@ -5,12 +5,19 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := bias trim filter ring kick sspd div pfd cp cmp window slip refbuf outbuf
 
-.PHONY: run check test rtl cosim benches signoff plots clean
+.PHONY: run check test firmware rtl cosim benches signoff plots clean
 
 run:
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
-check: rtl test signoff
+check: firmware rtl test signoff
+
+# FIRMWARE
+firmware: build/firmware/libhasvel.so
+
+build/firmware/libhasvel.so: firmware/hasvel.c firmware/hasvel.h
+	mkdir -p build/firmware
+	g++ -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ firmware/hasvel.c
 
 # LOGIC
 rtl: build

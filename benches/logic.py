@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reset test of the logic in Icarus, printed as a sign-off figure."""
+"""Logic bench: the reset test in Icarus, then cocotb with the RTL and the C code around the model at tt."""
 
 import os
 import re
@@ -8,26 +8,60 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hasvel import cocotb_bench  # noqa: E402
+
+CORNER = "tt"
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    folder.mkdir(parents=True, exist_ok=True)
+def reset_unknowns(folder):
     image = folder / "tb_hasvel_reset.vvp"
     sources = [*sorted(map(str, (ROOT / "rtl").glob("*.sv"))), str(ROOT / "tests/logic/pll_standin.sv"),
                str(ROOT / "tests/logic/tb_hasvel_reset.sv")]
     done = subprocess.run(["iverilog", "-g2012", "-s", "tb_hasvel_reset", "-o", str(image), *sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
-        print(done.stdout + done.stderr, file=sys.stderr)
-        return 1
+        raise cocotb_bench.BenchError(done.stdout + done.stderr)
     done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=600)
     found = re.search(r"^reset_unknowns = (\d+)$", done.stdout, re.M)
     if done.returncode != 0 or not found:
-        print(done.stdout + done.stderr, file=sys.stderr)
-        return 1
-    print(f"reset_unknowns = {found[1]}")
-    return 0
+        raise cocotb_bench.BenchError(done.stdout + done.stderr)
+    return int(found[1])
+
+
+def model_failures(folder):
+    from hasvel import model
+
+    parameters = model.fit(CORNER, folder / "fit", jobs=1)
+    results = cocotb_bench.simulate("logic_cases", folder / "cocotb", parameters)
+    misses = [item for item in results["checks"] if not item["passed"]]
+    for item in misses:
+        print(f"miss: {item['name']}: {item['detail']}".replace("=", ":"))
+    for crash in results["crashed"]:
+        print(f"crashed: {crash}".replace("=", ":"))
+    print(f"checks: {len(results['checks'])} run, {len(misses)} missed")
+    return len(misses) + len(results["crashed"]), bool(results["crashed"])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    code = 0
+
+    try:
+        print(f"reset_unknowns = {reset_unknowns(folder)}")
+    except (cocotb_bench.BenchError, subprocess.TimeoutExpired) as error:
+        code = cocotb_bench.report(error)
+
+    try:
+        failures, crashed = model_failures(folder)
+        print(f"failures = {failures}")
+        if crashed:
+            code = 1
+    except Exception as error:  # noqa: BLE001
+        code = cocotb_bench.report(f"logic bench around the model did not run: {error!r}")
+    return code
 
 
 if __name__ == "__main__":
