@@ -2,6 +2,7 @@
 """Transistor loop at one corner in the two-run form: start point, settling run, ten transistor cycles."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -27,10 +28,11 @@ OPEN_CYCLES = 10
 SETTLING_CYCLES = 80  # reference cycles after the hand-over, the last SETTLED_CYCLES judged
 SETTLED_CYCLES = 20
 TRANSISTOR_CYCLES = 10
-RESET_RELEASE = 25e-9
+RESET_RELEASE = 5e-9  # after the first reference edge, which the logic spends in reset
 STEP = 25e-12
-RING_TIME = 40e-9
-RING_SETTLE = 15e-9
+# The ring's frequency still rises by about 0.1 % from 15 to 40 ns after its start, so it is read from 40 ns on.
+RING_TIME = 80e-9
+RING_SETTLE = 40e-9
 GAIN_SPAN = 0.05  # V either side of the operating point
 PROBE_TIME = 35e-9
 C1 = 40e-12
@@ -38,12 +40,14 @@ C2 = 1.2e-12
 # Cycles closer than this to the static point are not judged for sign. At 0.024 fC/ps the pump moves
 # about 0.07 fC here, above the cycle-to-cycle spread of the parasitic charge in the transistor cycles.
 SIGN_THRESHOLD = 3e-12
-# The settling run takes about 66 minutes of one thread at tt, so a run's own time-out lies beyond the
-# sign-off bench's, which then governs.
+# A run's own time-out lies beyond the sign-off bench's limit, which then governs.
 RUN_TIMEOUT = 3 * 3600
+RUSAGE = {"cpu_s": "Total analysis time (seconds)", "steps": "Accepted timepoints",
+          "iterations": "Transient iterations"}
 
 BENCHES = Path(__file__).resolve().parent
 BEHAVIOURAL = BENCHES / "behavioural"
+COSTS = {}
 CONTROLS = ["band3", "band2", "band1", "band0", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
             "wsel1", "wsel0"]
 
@@ -69,7 +73,26 @@ def run_deck(deck, corner_folder, name, params, files=None):
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
     output = spice.run((BENCHES / deck).read_text(), folder, name, timeout=RUN_TIMEOUT)
+    COSTS[name] = run_cost(output, params.get("stop"))
     return folder, output
+
+
+def run_cost(output, stop=None):
+    """CPU seconds of one run from ngspice's rusage lines, with its mean time step and iterations a step."""
+    found = {}
+    for key, label in RUSAGE.items():
+        match = re.search(rf"^\s*{re.escape(label)}\s*=\s*([0-9.eE+-]+)\s*$", output, re.M)
+        if match:
+            found[key] = float(match[1])
+    if "cpu_s" not in found:
+        raise spice.SimulationError("a run printed no analysis time")
+    cost = {"cpu_s": found["cpu_s"]}
+    if found.get("steps"):
+        if "iterations" in found:
+            cost["iterations_per_step"] = found["iterations"] / found["steps"]
+        if stop:
+            cost["mean_step_ps"] = stop / found["steps"] * 1e12
+    return cost
 
 
 def logic_model(vvp, band, enable):
@@ -181,7 +204,13 @@ def start_point(folder, vdd, pool):
 # SETTLING RUN, FITTED RING AND BEHAVIOURAL DIVIDER
 
 def fitted_ring(ring):
-    """The behavioural ring, fitted to the transistor ring around its operating point at this corner."""
+    """Parameters of the behavioural ring, fitted to the transistor ring around its operating point.
+
+    The sampler's kick is left out while the kick bench finds it under 0.2 mrad a cycle with a pull under
+    1e-4 of the error (at most 0.14 mrad, at ss). 0.2 mrad is 45 fs a cycle, an offset of 2.3 ppm that the
+    loop's integrator takes up. Measuring it here would need a sampling ring and a twin for eight reference
+    cycles, and would still resolve only about 0.06 mrad.
+    """
     ratio = ring["slope"] / (ring["peak"] * 2 * np.pi * ring["f0"])
     shape = 0.05
     if ratio > 1.0005:
@@ -196,28 +225,12 @@ def fitted_ring(ring):
     # The model's law is linear about 0.9 V, so its 0.9 V frequency is moved to put the fitted line
     # through the point measured at the operating point.
     at_nominal = ring["f0"] - ring["gain"] * (ring["vctrl"] - 0.9)
-    values = {"fastest_ghz": at_nominal / 1e9, "band_step": 0, "vco_gain": ring["gain"] / at_nominal,
-              "trim_mid": ring["vtrim"], "swing": swing, "shape": shape, "tap_shape": 3,
-              "early_phase": ring["early_phase"], "late_phase": ring["late_phase"]}
-    text = (BEHAVIOURAL / "hasvel_ring_beh.spice").read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"\b{name}=[^ \n]+", f"{name}={value:.9g}", text, count=1)
-        if count != 1:
-            raise spice.SimulationError(f"the behavioural ring has no parameter {name}")
-    return text.replace(".subckt hasvel_ring_beh ", ".subckt hasvel_ring_fit "), values
+    return {"fastest_ghz": at_nominal / 1e9, "vco_gain": ring["gain"] / at_nominal, "trim_mid": ring["vtrim"],
+            "swing": swing, "shape": shape, "early_phase": ring["early_phase"], "late_phase": ring["late_phase"]}
 
 
-def settling_top():
-    """The analog top with the fitted ring and the behavioural divider, every other block as drawn."""
-    text = (spice.CELLS / "hasvel_analog.spice").read_text()
-    swaps = [(" hasvel_ring\n", " hasvel_ring_fit\n"),
-             (" hasvel_div\n", " hasvel_div_beh count={divider_count} delay={divider_delay}\n")]
-    for old, new in swaps:
-        text, count = re.subn(re.escape(old), new, text)
-        if count != 1:
-            raise spice.SimulationError(f"the analog top has no single{old.rstrip()}")
-    text = text.replace(".subckt hasvel_analog ", ".subckt hasvel_analog_settling ")
-    return f".include {BEHAVIOURAL / 'hasvel_div_beh.spice'}\n" + text
+def behavioural_files():
+    return {name: (BEHAVIOURAL / name).read_text() for name in ("hasvel_ring_beh.spice", "hasvel_div_beh.spice")}
 
 
 def settling_data(path, vdd):
@@ -288,11 +301,11 @@ def plan_closed_run(data, vdd, open_frequency, handover_edge, count_open):
 
 def settling_run(folder, vdd, band, vctrl0, ring, pool):
     """Open loop, frequency correction, then the closed loop from a START_ERROR phase error."""
-    fit_text, fit = fitted_ring(ring)
+    fit = fitted_ring(ring)
     vvp = compile_logic(folder, band)
     # The behavioural divider adds about 13 ps of bridges and edges to its counter's delay.
     counter_delay = max(ring["divider_delay"] - 13e-12, 1e-12)
-    files = {"ring_fit.spice": fit_text, "analog_settling.spice": settling_top()}
+    files = behavioural_files()
     delay0 = 2e-9
     count_open = 0
 
@@ -300,9 +313,10 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool):
     open_stop = delay0 + RESET_RELEASE + OPEN_CYCLES * T_REF
     params = {"delay": delay0, "release": RESET_RELEASE, "stop": open_stop, "step": STEP, "vctrl": vctrl0,
               "vtrim": ring["vtrim"], "divider_count": count_open, "divider_delay": counter_delay}
+    params.update({f"fit_{key}": value for key, value in fit.items()})
     opened = pool.submit(run_deck, "loop_settling.sp", folder, "open", params,
                          dict(files, **{"logic.spice": logic_model(vvp, band, 0)}))
-    handover_edge = handover_probe(folder, band, delay0, vvp)
+    handover_edge = pool.submit(handover_probe, folder, band, delay0, vvp).result()
     open_folder, _ = opened.result()
     data = settling_data(open_folder / "settling.txt", vdd)
     window = data["time"] > delay0 + RESET_RELEASE
@@ -481,19 +495,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)
     vdd = float(corner["vdd"])
-    if os.environ.get("SIGNOFF_CORNER") and args.corner != "tt":
-        # Each corner costs about 40 minutes of one thread and only the typical corner is brought up, so
-        # sign-off runs no other. The rows that need them stay failed and on the pending list.
-        print(f"loop: the transistor loop is brought up at tt only; run 'make run CORNER={args.corner}' by hand",
-              file=sys.stderr)
-        return 1
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / args.corner)
     try:
         spice.prepare(folder, args.corner)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             band, vctrl0, ring = start_point(folder, vdd, pool)
             settling, state = settling_run(folder, vdd, band, vctrl0, ring, pool)
             transistor = transistor_run(folder, vdd, state)
@@ -515,12 +524,25 @@ def main(argv=None):
     print(f"ring_peak_v = {ring['peak']:.4f}")
     print(f"ring_slope_v_per_ns = {ring['slope'] * 1e-9:.3f}")
     print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.1f}")
+
     # SETTLING RUN, FITTED RING AND BEHAVIOURAL DIVIDER
     for name, value in settling.items():
         print(f"{name} = {value:.4f}")
+
     # TEN CYCLES ON TRANSISTORS ALONE
     for name, value in transistor.items():
         print(f"{name} = {value:.4f}")
+
+    # COST
+    start_cpu = sum(cost["cpu_s"] for name, cost in COSTS.items() if name.startswith("ring_"))
+    print(f"cpu_start_point_s = {start_cpu:.0f}")
+    for name in ("open", "closed", "transistor_probe", "transistor"):
+        cost = COSTS[name]
+        print(f"cpu_{name}_s = {cost['cpu_s']:.0f}")
+        if "mean_step_ps" in cost:
+            print(f"mean_step_{name}_ps = {cost['mean_step_ps']:.2f}")
+        if "iterations_per_step" in cost:
+            print(f"iterations_per_step_{name} = {cost['iterations_per_step']:.2f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
     return 0
 

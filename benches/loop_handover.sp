@@ -25,6 +25,7 @@ rload sspd_en 0 1meg
 
 .control
 tran 100p $&stop
+rusage all
 meas tran handover when v(sspd_en)=$&half rise=1
 echo "handover = $&handover"
 .endc

@@ -2,7 +2,9 @@ hasvel ring start point for the loop bench, one band and control voltage
 .include header.spice
 .include cells.spice
 .include params.spice
-.option method=trap
+* KLU finds no operating point at ff unless every node has 1 TOhm to ground, which moves no edge by more
+* than 0.1 ps.
+.option method=trap klu rshunt=1e12
 .csparam stop={stop}
 .csparam step={step}
 
@@ -51,6 +53,7 @@ cw_vtrim vtrim 0 8f
 .control
 save outp outn vtrim tap_div div tap_early tap_late
 tran $&step $&stop 0 $&step
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata ring.txt v(outp) v(outn) v(vtrim) v(tap_div) v(div) v(tap_early) v(tap_late)

@@ -1,11 +1,26 @@
 hasvel settling run, fitted ring and behavioural divider, the other blocks on transistors, logic in d_cosim
 .include header.spice
-.include cells.spice
 .include params.spice
-.include ring_fit.spice
-.include analog_settling.spice
+.include hasvel_ring_beh.spice
+.include hasvel_div_beh.spice
+
+* RING AND DIVIDER, BEHAVIOURAL
+* ngspice keeps the first definition of a subcircuit and ignores later ones, so these two stand in for the
+* cells' own ring and divider inside hasvel_analog as long as they come before cells.spice.
+.subckt hasvel_ring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late
+xfit vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring_beh
++ fastest_ghz={fit_fastest_ghz} band_step=0 vco_gain={fit_vco_gain} trim_mid={fit_trim_mid} swing={fit_swing}
++ shape={fit_shape} tap_shape=3 early_phase={fit_early_phase} late_phase={fit_late_phase}
+.ends
+.subckt hasvel_div vdd vss clk nsel1 nsel0 div
+xbeh vdd vss clk nsel1 nsel0 div hasvel_div_beh count={divider_count} delay={divider_delay}
+.ends
+
+.include cells.spice
 .include logic.spice
-.option method=trap
+* KLU finds no operating point at ff unless every node has 1 TOhm to ground, which moves no edge by more
+* than 0.1 ps.
+.option method=trap klu rshunt=1e12
 .csparam stop={stop}
 .csparam step={step}
 
@@ -21,7 +36,7 @@ vreset rst_n 0 pwl(0 0 {delay + release} 0 {delay + release + 100p} {vdd})
 * ANALOG
 xana vdd 0 ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast nsel1 nsel0
 + wsel1 wsel0 fll_en sspd_en dz_en preset win_hi win_lo slip phase_hi phase_lo clk_ref clk_out
-+ hasvel_analog_settling
++ hasvel_analog
 xload clk_out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 100f
 
@@ -70,6 +85,7 @@ xbuf_loss_of_lock a_loss_of_lock 0 0 vbench vbench loss_of_lock sky130_fd_sc_hd_
 .control
 save xana.xsspd.trk xana.outp xana.outn clk_ref xana.div xana.up xana.dn xana.vctrl xana.xfilter.zero xana.vtrim sspd_en fll_en locked trim_fast band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 wsel1 wsel0 dz_en vsupply#branch
 tran $&step $&stop 0 $&step
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(clk_ref) v(xana.div) v(xana.up) v(xana.dn) v(xana.vctrl) v(xana.xfilter.zero) v(xana.vtrim) v(sspd_en) v(fll_en) v(locked) v(trim_fast) v(band3) v(band2) v(band1) v(band0) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(wsel1) v(wsel0) v(dz_en) i(vsupply)

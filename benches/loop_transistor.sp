@@ -2,6 +2,7 @@ hasvel transistor cycles, every block on transistors, controls held in the locke
 .include header.spice
 .include cells.spice
 .include params.spice
+* Sparse rather than KLU, because the shunt that KLU needs at ff changes the divider's start state.
 .option method=trap
 .csparam stop={stop}
 .csparam step={step}
@@ -78,6 +79,7 @@ cflag_phase_lo phase_lo 0 5f
 .control
 save xana.xsspd.trk xana.outp xana.outn clk_ref xana.div xana.up xana.dn xana.vctrl xana.xfilter.zero vsupply#branch
 tran $&step $&stop 0 $&step
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata transistor.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(clk_ref) v(xana.div) v(xana.up) v(xana.dn) v(xana.vctrl) v(xana.xfilter.zero) i(vsupply)

@@ -59,28 +59,60 @@ def fitted(ratio, peak=1.6, vctrl=0.9):
 
 
 def test_fitted_ring_matches_a_square_edge():
-    text, values = fitted(2.0)
+    values = fitted(2.0)
     shape = values["shape"]
     assert shape / np.tanh(shape) == pytest.approx(2.0, rel=1e-4)
     assert values["swing"] == pytest.approx(1.6)
-    assert ".subckt hasvel_ring_fit " in text
-    assert re.search(r"vco_gain=0\.23\b", text)
-    assert re.search(r"early_phase=0\.26\b", text) and re.search(r"late_phase=0\.075\b", text)
+    assert values["vco_gain"] == pytest.approx(0.23)
+    assert (values["early_phase"], values["late_phase"]) == (0.26, 0.075)
 
 
 def test_fitted_ring_keeps_the_edge_rate_of_a_round_ring():
-    _, values = fitted(0.9)
+    values = fitted(0.9)
     assert values["swing"] == pytest.approx(0.9 * 1.6, rel=1e-6)
     assert values["shape"] < 0.1
 
 
 @pytest.mark.parametrize("vctrl", [0.8, 1.05])
 def test_fitted_ring_passes_through_the_operating_point(vctrl):
-    _, values = fitted(2.0, vctrl=vctrl)
+    values = fitted(2.0, vctrl=vctrl)
     law = values["fastest_ghz"] * 1e9 * (1 + values["vco_gain"] * (vctrl - 0.9))
     slope = values["fastest_ghz"] * 1e9 * values["vco_gain"]
     assert law == pytest.approx(FREQUENCY, rel=1e-9)
     assert slope == pytest.approx(0.23 * FREQUENCY, rel=1e-9)
+
+
+def test_settling_deck_passes_every_fitted_parameter():
+    deck = (loop.BENCHES / "loop_settling.sp").read_text()
+    ring = loop.behavioural_files()["hasvel_ring_beh.spice"]
+    for name in fitted(2.0):
+        assert re.search(rf"\b{name}={{fit_{name}}}", deck), name
+        assert re.search(rf"\b{name}=", ring), name
+
+
+RUSAGE_LINES = """Total elapsed time (seconds) = 268.227
+Total iterations = 42028
+Transient iterations = 41686
+Transient timepoints = 10545
+Accepted timepoints = 8315
+Rejected timepoints = 2230
+Total analysis time (seconds) = 265.492
+"""
+
+
+def test_run_cost_from_rusage():
+    cost = loop.run_cost(RUSAGE_LINES, stop=140e-9)
+    assert cost["cpu_s"] == pytest.approx(265.492)
+    # accepted steps, not every step tried
+    assert cost["mean_step_ps"] == pytest.approx(140e3 / 8315)
+    assert cost["iterations_per_step"] == pytest.approx(41686 / 8315)
+
+
+def test_run_cost_needs_the_analysis_time():
+    with pytest.raises(spice.SimulationError):
+        loop.run_cost(RUSAGE_LINES.replace("Total analysis time", "Total analysis"))
+    with pytest.raises(spice.SimulationError):
+        loop.run_cost("")
 
 
 def test_divider_delay_from_the_ring_crossing():
