@@ -113,16 +113,18 @@ Second review
      - Breaks start-up at slow corners
      - The divider must count correctly for every N up to the fastest ring frequency any trial can reach,
        with vctrl at its upper rail. The model's divider gets the measured limit.
-     - ``benches/div.sp`` sweeps the highest correct count for each N at the typical corner. The other
-       corners and the model's divider limit are pending.
+     - ``benches/div.sp`` sweeps the highest correct count for each N at the typical corner. The model
+       bench measures the transistor divider's top count at every corner (at least 4.0 GHz at tt and ff,
+       3.2 GHz at ss, against a fastest ring of 1.64 GHz at ff and 0.97 GHz at ss), and the model's divider
+       miscounts beyond it.
    * - 2
      - Software changes nsel while the loop is locked. STATUS still reads locked = 1 at the old frequency
        until a slip is seen, and with relock off no search follows.
      - Wrong lock report
      - Any nsel change while enabled clears locked in the same cycle and restarts acquisition from the
        band search, whatever relock says.
-     - The nsel case of the logic test in ``tests/logic``. The case with the C code around the model waits
-       for the cocotb bench.
+     - The nsel case of the logic test in ``tests/logic``, and the logic bench's case with the C code
+       around the model, where N changed from 12 to 15 without reset relocks at 750 MHz.
    * - 3
      - The detector's mismatch samples run at 0.9 V, where the pump's output currents balance best, but
        before trim the loop may sit anywhere from 0.55 to 1.25 V, where the imbalance adds about 10 ps.
@@ -146,6 +148,10 @@ After the first loop was simulated, its netlists, benches, logic and failure not
 the sign-off run of that loop, two short runs at the typical corner and a loop calculation from the
 measured block figures. The findings are numbered on from the first two reviews.
 
+The repair of finding 16 departs from the plan's block table, which gives hasvel_sspd a dummy sampler. The
+ring now reaches the sampler only through its own buffers, so the dummy no longer balanced any load, and
+its stale charge moved the static error by about 2 ps. This change has not been through a review of its own.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 26 28
@@ -163,8 +169,9 @@ measured block figures. The findings are numbered on from the first two reviews.
      - outp and outn are now buffered copies of stage 1 inside hasvel_ring (two inverters, the first the
        size of a tap's input), and every stage node carries one buffer input of the same size.
      - ``benches/kick.sp`` at every corner under sign-off (rows sampler_kick and sampler_pull). Its own
-       runs gave 0.03, 0.14 and below 0.06 mrad with pulls under 1e-4 at tt, ss and ff. The fitted ring of
-       the settling run carries no kick term yet, and the sampled model is not built.
+       runs gave 0.03, 0.14 and below 0.06 mrad with pulls under 1e-4 at tt, ss and ff, and 0.17 mrad at tt
+       on the reworked detector. The sampled model carries the kick from ``benches/kick.sp`` at the
+       corner. The fitted ring of the settling run carries none, because 0.2 mrad is about 45 fs a cycle.
    * - 11
      - The slip comparators on the held voltage tripped 25 to 50 ps from lock, because the held
        difference moves about 13 mV/ps and their threshold followed the held common mode.
@@ -186,16 +193,19 @@ measured block figures. The findings are numbered on from the first two reviews.
    * - 13
      - The charge gain of 0.039 fC/ps gave a closed-loop bandwidth near 2.8 MHz against 1.7 MHz planned.
      - Misses the bandwidth row
-     - The pump's output mirrors now divide by 33, for 0.0238 fC/ps at N = 14 on the buffered ring
-       (about 1.6 MHz with the hold delay, ``doc/notes/sspd-loop-gain.md``).
-     - Not covered by a row yet. The model bench that judges bandwidth and peaking is not built.
+     - The pump's output mirrors divide by 78, since the detector bench's old chord read the gain 25% low
+       (``doc/notes/detector-charge-gain.md``). The detector bench gives 0.0175 fC/ps at N = 14 and tt.
+     - bandwidth and peaking from ``benches/model.py`` at every corner: 2.94, 1.20 and 2.12 MHz, 1.00,
+       1.03 and 1.19 dB at tt, ss and ff (model). The model's fitted charge gain of 0.034 fC/ps at tt
+       disagrees with the detector bench, which stays open as review-charge-gain-agreement.
    * - 14
      - The settling run took the helper's PFD and pump as behavioural models and started the helper on a
        random divider state, so it dumped charge at the hand-over and slipped.
      - Breaks lock_typical and lock
      - Only the ring and the divider are behavioural. The divider's start count puts the divided edge
        inside the dead zone, and the run prints the helper pulses that survive after the hand-over.
-     - lock_typical and lock in ``signoff/hasvel.toml``, with helper_pulses_after_handover printed.
+     - lock_typical and lock in ``signoff/hasvel.toml`` at every corner, with
+       helper_pulses_after_handover printed. lock misses at ss (pending).
    * - 15
      - The ten transistor cycles judged the sign of the correction from vctrl at the sampling edges,
        which the ripple capacitor's relaxation dominates, and did not start in lock.
@@ -203,15 +213,18 @@ measured block figures. The findings are numbered on from the first two reviews.
      - The cycles start from the settling run's end state, and each cycle's net charge into the filter
        (C1 times the zero node's step plus C2 times vctrl's) is judged against the phase error less the
        settling run's static error.
-     - transistor_count and transistor_sign in ``signoff/hasvel.toml``.
+     - transistor_count and transistor_sign in ``signoff/hasvel.toml`` at every corner. transistor_sign
+       misses on the reworked detector, whose first cycles charge the filter whatever the phase (pending).
    * - 16
      - The detector's static error was -27 ps nominal at tt and -45 ps at ss, the whole margin of the
        drift budget.
      - Misses static_error and drift_error
      - The cause is the sampler's tracking lag (the hold nodes trail the inputs by 10 to 30 ps near
-       mid-rail), not the pump, whose offset is about 1 ps over the control range
-       (``doc/notes/sspd-static-error.md``). It is not removed yet.
-     - static_error_mismatch and static_error, both pending.
+       mid-rail). The hold nodes lost capacitance (pump pair 2 um, fingered switches, the smallest MIM)
+       and the dummy sampler, which the ring's buffers made unneeded
+       (``doc/notes/sspd-static-error.md``). The detector bench gives -13 ps at tt and -22 ps at ss.
+     - static_error_mismatch (3 sigma -25.5 ps at tt, met) and static_error, which the loop bench still
+       misses at every corner (pending).
    * - 17
      - The dead zone was made of kit delay cells only and shrank to about 1.05 ns at ff.
      - Helper fires in lock at ff

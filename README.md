@@ -31,9 +31,9 @@ are in `benches/`. Design notes, one for each block and one for each failure met
 ## Results
 
 Every figure below comes from the schematic (transistors, junction areas and estimated wire loads) unless
-marked otherwise. No layout exists yet, and the sampled loop model is not built yet, so nothing here comes
-from an extracted layout or from the model. Corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V,
-105 °C, high passives) and ff (1.89 V, -40 °C, low passives).
+marked as the model's. No layout exists yet, so nothing here comes from an extracted layout. Corners are the
+specification's: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high passives) and ff (1.89 V, -40 °C, low passives).
+The rows still open are listed with their reasons in `signoff/pending`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -45,30 +45,31 @@ from an extracted layout or from the model. Corners are the specification's: tt 
 | Span over vctrl 0.5 to 1.3 V, bands 0 / 5 / 10 / 15, tt | 16.0 / 18.0 / 17.7 / 17.4 % | 15 % | `benches/ring.sp` | schematic |
 | Trim step at mid code, trim range, tt | 0.5 %, -28.9 to +28.8 % | 0.5 %, +-32 % | `benches/ring.sp` | schematic |
 | Ring power with taps, sampler buffers and tuning bias, tt | 4.40 mW | | `benches/ring.sp` | schematic |
-| Sampler kick on the ring, tt / ss / ff | 0.03 / 0.14 / below 0.06 mrad a cycle | 20 mrad | `benches/kick.sp` | schematic |
-| Share of the phase error pulled in by the sampler alone, tt / ss / ff | 8e-5 / 9e-5 / below 2e-4 | 0.05 | `benches/kick.sp` | schematic |
-| Detector charge gain at N = 12 / 13 / 14 / 15, tt | 0.0267 / 0.0253 / 0.0238 / 0.0227 fC/ps | | `benches/sspd.sp` | schematic |
-| Detector static error, tt | -21.4 ps | | `benches/sspd.sp` | schematic |
+| Sampler kick on the ring and share of the error it pulls in, tt | 0.17 mrad, 6.8e-5 | 20 mrad, 0.05 | `signoff sim signoff/hasvel.toml kick --corner tt`, detector without its hold MIM | schematic |
+| Detector static error at 0.55 / 1.25 V, tt | -12.7 / -13.2 ps | +-40 ps | `signoff sim signoff/hasvel.toml detector --corner tt --samples 0` | schematic |
+| Detector charge gain at N = 14 and spur, tt | 0.0175 fC/ps, -75.1 dBc | -35 dBc | same | schematic |
+| Detector static error at 0.55 V, ss / ff | -22.1 / +4.9 ps | +-40 ps | same, `--corner ss` and `--corner ff`, detector without its hold MIM | schematic |
+| Detector static error, 30 mismatch samples, tt | mean -11.1 ps, sigma 4.8 ps, 3 sigma -25.5 ps | +-40 ps | same, 30 samples, detector without its hold MIM | schematic |
+| Sampler and pump alone, tt / ss / ff | -8.7 / -26.4 / +5.7 ps | +-40 ps | `signoff sim signoff/hasvel_sspd.toml sspd`, detector without its hold MIM | schematic |
 | Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `benches/pfd.sp` | schematic |
 | Slip trip points, tt, N = 15 / N = 12 (lag, lead) | 126 / 258, 201 / 311 ps | 90 ps to T/4 | `benches/slip.sp` | schematic |
+| Slip trip points, ss and ff, least / largest over T/4 | 117.5 ps, 0.69 / 200.3 ps, 0.84 | 90 ps, 1 | `benches/slip.sp` | schematic |
+| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 2.94 / 1.20 / 2.12 MHz | 1 to 3 MHz | `signoff sim signoff/hasvel.toml model --corner tt` (and ss, ff) | model |
+| Closed-loop peaking, same cases, tt / ss / ff | 1.00 / 1.03 / 1.19 dB | 2 dB | same | model |
+| Settling run, 60 cycles past the hand-over, tt / ss / ff: wander over the last 20 cycles | 5.4 / 71.5 / 8.4 ps | 10 ps | `python3 benches/loop.py --corner tt` (and ss, ff), detector without its hold MIM | fitted ring and divider, other blocks schematic |
+| Same runs: static error | -40.9 / +63.2 / -90.7 ps | +-40 ps | same | same |
+| Ten transistor cycles after those runs: count errors, wrong signs, supply power | 0, 5 of 9, 5.33 mW / 0, 10 of 10, 4.32 mW / 0, 4 of 9, 6.80 mW | 0, 0, 14 mW at tt | same | schematic |
+| Cold lock with band search, worst over N, tt | 23.2 us | 25 us | `signoff sim signoff/hasvel.toml calibration --corner tt` | model and RTL |
+| Trim reach, least over N and start temperature, tt | 3.15 | 1 | same | model and RTL |
+| Logic bench around the model with the C bring-up code | 1 miss of 32 checks (N = 13 holds 650 MHz) | 0 | `signoff sim signoff/hasvel.toml logic` | model, RTL and C |
 | Unknown logic outputs after reset | 0 | 0 | `benches/logic.py` | RTL in Icarus |
 
-| Detector bench on the ring, tt: static error at the worse end of the control range, spur, kick | -25.4 ps, -70.1 dBc, 1.26 mrad | +-40 ps, -35 dBc | `signoff sim signoff/hasvel.toml detector --corner tt` | schematic |
-| Detector static error, 3 sigma of 30 mismatch samples, tt | -41.4 ps (mean -25.1, sigma 5.4) | +-40 ps | same, 30 samples | schematic |
-| Detector static error, sampler and pump alone, tt / ss / ff | -24.6 / -42.2 / -8.6 ps | +-40 ps | `signoff run signoff/hasvel_sspd.toml` | schematic |
-| Slip trip points, ss and ff, least / largest over T/4 | 117.5 ps, 0.69 / 200.3 ps, 0.84 | 90 ps, 1 | `benches/slip.sp` | schematic |
-| Settling run, 60 cycles past the hand-over, tt: start phase, wander over the last 20 cycles, static error, slips | +187 ps, 14.4 ps, -52.2 ps, 0 | 10 ps, +-40 ps | `python3 benches/loop.py --corner tt` | fitted ring and divider, other blocks schematic |
-| Ten transistor cycles after that run, tt: cycles with other than 14 periods, wrong signs, supply power | 0 of 10, 0 of 9 judged, 5.62 mW | 0, 0, 14 mW | same | schematic |
-
-The 60-cycle settling run above was made while the ring's sampler buffers were being sized, so its
-start point and its ten transistor cycles saw different versions of the ring (the transistor ring ran at
-708 MHz against 700 MHz fitted, and its phase walked from -52 to -506 ps). A settling run of 100 cycles
-past the hand-over, on the blocks as committed, was made by the loop bench under `signoff run` in a CI run
-(its `phase_error.txt`, read after the bench's 75-minute limit of that configuration stopped its ten
-transistor cycles). Over its last 20 cycles the phase error stayed between -30.8 and -28.1 ps (wander 2.7
-ps, mean -29.6 ps, no slip), and over cycles 61 to 80 past the hand-over between -33.1 and -29.9 ps. The
-bench now ends the settling run 80 cycles past the hand-over (`doc/notes/loop-settling-slow-tail.md`) and
-has a 110-minute limit.
+The detector was reworked to remove its static error at the sampler (`doc/notes/sspd-static-error.md`), and
+the loop figures above ran on that detector before its hold capacitors were put back. The loop's static
+error and the sign of the first transistor cycles moved with it, and the cause is still open. The model's
+charge gain disagrees with the detector bench's by a factor of about 1.9 on the same cell, so the model's
+bandwidth is not yet borne out by the transistors. Each sign-off run writes every row on the committed
+cells to `build/signoff/hasvel/report.json`.
 
 ![Ring tuning](doc/plots/ring_tuning_tt.png)
 
@@ -76,6 +77,7 @@ has a 110-minute limit.
 
 The transistor loop uses the two-run form that the specification allows for a loop longer than 30 minutes a
 corner. The settling run starts from a 200 ps phase error and runs 80 reference cycles past the hand-over.
+The lock transient plot above is the 60-cycle settling run at tt on the cells before the detector's rework.
 Only the ring and the divider are behavioural there: the ring is fitted at the corner to the transistor
 ring (frequency and tuning gain at the operating point, trim level, differential edge rate and the phases of
 its slip taps), and the divider takes the transistor divider's delay and a start count that puts its edge
@@ -95,8 +97,10 @@ error, and the supply power.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, the SKY130 kit in
-`$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, g++ for the C
+bring-up code in `firmware/`, the SKY130 kit in `$PDK_ROOT`, Python 3.11 with the packages in
+`requirements.txt` (cocotb among them, for the logic and calibration benches around the sampled model in
+`hasvel/model.py`), and the `signoff` command. `signoff` is the
 project's sign-off: it runs the benches at the specification's corners and holds each figure to its limit. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`, which CI prints in full before the run.
