@@ -205,7 +205,8 @@ its stale charge moved the static error by about 2 ps. This change has not been 
      - Only the ring and the divider are behavioural. The divider's start count puts the divided edge
        inside the dead zone, and the run prints the helper pulses that survive after the hand-over.
      - lock_typical and lock in ``signoff/hasvel.toml`` at every corner, with
-       helper_pulses_after_handover printed. lock misses at ss (pending).
+       helper_pulses_after_handover printed. lock_typical is met at tt (7.9 ps), and lock misses at ss
+       and ff (pending).
    * - 15
      - The ten transistor cycles judged the sign of the correction from vctrl at the sampling edges,
        which the ripple capacitor's relaxation dominates, and did not start in lock.
@@ -222,9 +223,9 @@ its stale charge moved the static error by about 2 ps. This change has not been 
      - The cause is the sampler's tracking lag (the hold nodes trail the inputs by 10 to 30 ps near
        mid-rail). The hold nodes lost capacitance (pump pair 2 um, fingered switches, the smallest MIM)
        and the dummy sampler, which the ring's buffers made unneeded
-       (``doc/notes/sspd-static-error.md``). The detector bench gives -13 ps at tt and -22 ps at ss.
-     - static_error_mismatch (3 sigma -25.5 ps at tt, met) and static_error, which the loop bench still
-       misses at every corner (pending).
+       (``doc/notes/sspd-static-error.md``). The detector bench gives -13 ps at tt and -31 ps at ss.
+     - static_error_mismatch (3 sigma -38.4 ps at tt, met) and static_error, which the loop bench misses
+       at ff with -75 ps (pending).
    * - 17
      - The dead zone was made of kit delay cells only and shrank to about 1.05 ns at ff.
      - Helper fires in lock at ff

@@ -45,30 +45,29 @@ The rows still open are listed with their reasons in `signoff/pending`.
 | Span over vctrl 0.5 to 1.3 V, bands 0 / 5 / 10 / 15, tt | 16.0 / 18.0 / 17.7 / 17.4 % | 15 % | `benches/ring.sp` | schematic |
 | Trim step at mid code, trim range, tt | 0.5 %, -28.9 to +28.8 % | 0.5 %, +-32 % | `benches/ring.sp` | schematic |
 | Ring power with taps, sampler buffers and tuning bias, tt | 4.40 mW | | `benches/ring.sp` | schematic |
-| Sampler kick on the ring and share of the error it pulls in, tt | 0.17 mrad, 6.8e-5 | 20 mrad, 0.05 | `signoff sim signoff/hasvel.toml kick --corner tt`, detector without its hold MIM | schematic |
-| Detector static error at 0.55 / 1.25 V, tt | -12.7 / -13.2 ps | +-40 ps | `signoff sim signoff/hasvel.toml detector --corner tt --samples 0` | schematic |
-| Detector charge gain at N = 14 and spur, tt | 0.0175 fC/ps, -75.1 dBc | -35 dBc | same | schematic |
-| Detector static error at 0.55 V, ss / ff | -22.1 / +4.9 ps | +-40 ps | same, `--corner ss` and `--corner ff`, detector without its hold MIM | schematic |
-| Detector static error, 30 mismatch samples, tt | mean -11.1 ps, sigma 4.8 ps, 3 sigma -25.5 ps | +-40 ps | same, 30 samples, detector without its hold MIM | schematic |
-| Sampler and pump alone, tt / ss / ff | -8.7 / -26.4 / +5.7 ps | +-40 ps | `signoff sim signoff/hasvel_sspd.toml sspd`, detector without its hold MIM | schematic |
-| Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `benches/pfd.sp` | schematic |
-| Slip trip points, tt, N = 15 / N = 12 (lag, lead) | 126 / 258, 201 / 311 ps | 90 ps to T/4 | `benches/slip.sp` | schematic |
-| Slip trip points, ss and ff, least / largest over T/4 | 117.5 ps, 0.69 / 200.3 ps, 0.84 | 90 ps, 1 | `benches/slip.sp` | schematic |
-| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 2.94 / 1.20 / 2.12 MHz | 1 to 3 MHz | `signoff sim signoff/hasvel.toml model --corner tt` (and ss, ff) | model |
+| Sampler kick on the ring and share of the error it pulls in, worst of tt / ss / ff | 0.17 mrad, 7.2e-5 | 20 mrad, 0.05 | `make check` (CI run of the committed cells), kick bench | schematic |
+| Detector static error at the worse end of the control range, tt / ss / ff | -13.2 / -31.2 / -0.2 ps | +-40 ps | `make check` (CI run of the committed cells), detector bench | schematic |
+| Detector charge gain at N = 14, tt / ss / ff | 0.0175 / 0.0105 / 0.0346 fC/ps | | same | schematic |
+| Reference spur, worst over corners | -75.1 dBc (tt) | -35 dBc | same | schematic |
+| Detector static error, 30 mismatch samples, tt | mean -16.3 ps, sigma 7.4 ps, 3 sigma -38.4 ps | +-40 ps | same, 30 samples | schematic |
+| Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `make check` (CI run of the committed cells), pfd bench | schematic |
+| Slip trip points, least / largest over T/4, worst over corners | 149 ps (ss), 0.74 (ss) | 90 ps, 1 | `make check` (CI run of the committed cells), slip bench | schematic |
+| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 2.94 / 1.20 / 2.12 MHz | 1 to 3 MHz | `make check` (CI run of the committed cells), model bench | model |
 | Closed-loop peaking, same cases, tt / ss / ff | 1.00 / 1.03 / 1.19 dB | 2 dB | same | model |
-| Settling run, 60 cycles past the hand-over, tt / ss / ff: wander over the last 20 cycles | 5.4 / 71.5 / 8.4 ps | 10 ps | `python3 benches/loop.py --corner tt` (and ss, ff), detector without its hold MIM | fitted ring and divider, other blocks schematic |
-| Same runs: static error | -40.9 / +63.2 / -90.7 ps | +-40 ps | same | same |
-| Ten transistor cycles after those runs: count errors, wrong signs, supply power | 0, 5 of 9, 5.33 mW / 0, 10 of 10, 4.32 mW / 0, 4 of 9, 6.80 mW | 0, 0, 14 mW at tt | same | schematic |
-| Cold lock with band search, worst over N, tt | 23.2 us | 25 us | `signoff sim signoff/hasvel.toml calibration --corner tt` | model and RTL |
+| Settling run, 80 cycles past the hand-over, tt / ss / ff: wander over the last 20 cycles | 7.9 / 43.8 / 33.7 ps | 10 ps | `make check` (CI run of the committed cells), loop bench | fitted ring and divider, other blocks schematic |
+| Same runs: static error | -34.9 / -24.5 / -75.4 ps | +-40 ps | same | same |
+| Ten transistor cycles after those runs: count errors, wrong signs | 0, 5 / 0, 7 / 0, 4 | 0, 0 | same | schematic |
+| Supply power in the ten transistor cycles, tt | 5.33 mW | 14 mW | same | schematic |
+| Cold lock with band search, N = 13 / 14 / 15, tt | 20.2 / 20.4 / 19.3 us, N = 12 does not lock | 25 us | `make check` (CI run of the committed cells), calibration bench | model and RTL |
 | Trim reach, least over N and start temperature, tt | 3.15 | 1 | same | model and RTL |
-| Logic bench around the model with the C bring-up code | 1 miss of 32 checks (N = 13 holds 650 MHz) | 0 | `signoff sim signoff/hasvel.toml logic` | model, RTL and C |
+| Logic bench around the model with the C bring-up code | 0 misses of 32 checks | 0 | `make check` (CI run of the committed cells), logic bench | model, RTL and C |
 | Unknown logic outputs after reset | 0 | 0 | `benches/logic.py` | RTL in Icarus |
 
-The detector was reworked to remove its static error at the sampler (`doc/notes/sspd-static-error.md`), and
-the loop figures above ran on that detector before its hold capacitors were put back. The loop's static
-error and the sign of the first transistor cycles moved with it, and the cause is still open. The model's
-charge gain disagrees with the detector bench's by a factor of about 1.9 on the same cell, so the model's
-bandwidth is not yet borne out by the transistors. Each sign-off run writes every row on the committed
+The detector was reworked to remove its static error at the sampler (`doc/notes/sspd-static-error.md`). The
+loop's static error at ff and the sign of the first transistor cycles moved with it, and the cause is still
+open. The model's charge gain disagrees with the
+detector bench's by a factor of about 1.9 on the same cell, so the model's bandwidth is not yet borne out by
+the transistors. Each sign-off run writes every row on the committed
 cells to `build/signoff/hasvel/report.json`.
 
 ![Ring tuning](doc/plots/ring_tuning_tt.png)

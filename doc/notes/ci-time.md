@@ -27,5 +27,15 @@ is 90 minutes, to leave room for a loaded machine.
 The slip bench at ff was stopped by its 20-minute limit in a full sign-off run, because its calibration
 steps through bands and its ring runs fastest there. Its limit is now 45 minutes and the kick bench's 30.
 
-The wall time of each CI run is given in the closing note of the session that ran it, since this file is
-committed before the run.
+## Measured in a whole sign-off run
+
+`.ci/run` in a clean clone took 5,315 s of wall time on eight cores, against the 60 minutes aimed at. The
+loop benches started about 10 minutes after sign-off began and took 2,867, 2,271 and 3,338 s of CPU at tt, ss
+and ff (80 cycles past the hand-over), so tt and ff stay over 40 minutes of one thread. The calibration bench
+took 1,382 s at tt and 1,971 s at ff, most of it the model's fit (850 and 1,314 s), and the model bench 736,
+757 and 1,095 s. The faults check ran after the rows and took 1,116 s, most of it the model bench at three
+corners for the filter fault and the logic bench's fit for the loss-of-lock fault. The detector's 30 mismatch
+samples now cost about 125 s of one thread each.
+
+We must cut the loop's settling run, the model's fit and the faults' reruns before CI can meet 60 minutes.
+The later figures of each run are read from its `build/signoff/hasvel/report.json`.

@@ -65,6 +65,8 @@ The specification asks for a cap_mim_m3_1 hold capacitor, so the sampler cannot 
 parasitics. Each hold node now carries the smallest MIM drawn as a device (2 x 2 um, about 9 fF). At
 tt the detector bench then gives −12.7 ps at 0.55 V and −13.2 ps at 1.25 V, with a charge gain of
 0.0175 fC/ps and a spur of −75.1 dBc (`signoff sim signoff/hasvel.toml detector --corner tt --samples 0`,
-schematic). This is 3 ps over the 10 ps aim at tt. The ss and ff corners and the mismatch samples were
-not run again on this cell before the sign-off run.
+schematic). This is 3 ps over the 10 ps aim at tt. In the sign-off run of `make check` on this cell the
+detector bench gave -31.2 ps at ss and -0.2 ps at ff, with charge gains of 0.0105 and 0.0346 fC/ps, and
+the 30 mismatch samples at tt a mean of -16.3 ps and a sigma of 7.4 ps, so 3 sigma reaches -38.4 ps
+(schematic). The hold capacitors cost about 9 ps at ss and most of the margin of the mismatch row.
 
