@@ -207,8 +207,8 @@ def fitted_ring(ring):
     """Parameters of the behavioural ring, fitted to the transistor ring around its operating point.
 
     The sampler's kick is left out while the kick bench finds it under 0.2 mrad a cycle with a pull under
-    1e-4 of the error (at most 0.14 mrad, at ss). 0.2 mrad is 45 fs a cycle, an offset of 2.3 ppm that the
-    loop's integrator takes up. Measuring it here would need a sampling ring and a twin for eight reference
+    1e-4 of the error (0.17 mrad at tt, its worst corner in the last sign-off run). 0.2 mrad is 45 fs a
+    cycle, an offset of 2.3 ppm that the loop's integrator takes up. Measuring it here would need a sampling ring and a twin for eight reference
     cycles, and would still resolve only about 0.06 mrad.
     """
     ratio = ring["slope"] / (ring["peak"] * 2 * np.pi * ring["f0"])
