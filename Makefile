@@ -38,11 +38,12 @@ benches:
 	  $(PYTHON) -m hasvel.bench benches/$$bench.sp --corner $(CORNER) || exit 1; done
 
 # SIGN-OFF
-# One core is left to the loop bench, which runs two ngspice at a time in its start-point search.
+# One core is left to the loop bench, which runs two ngspice at a time. Every configuration runs, and any
+# failure fails the target.
 signoff:
 	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
 	@echo "== pending"; cat signoff/pending
-	@for config in $(CONFIGS); do signoff run -j 7 $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run -j 7 $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

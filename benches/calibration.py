@@ -23,12 +23,14 @@ def cpu_seconds():
 
 
 def figure(name, value):
-    print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = inf")
+    print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = {'-inf' if value < 0 else 'inf'}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--parameters", type=Path, help="saved model parameters to use instead of a fit, "
+                        "for work on the logic and the model only")
     args = parser.parse_args(argv)
     given = os.environ.get("SIGNOFF_DIR")
     folder = (Path(given) if given else ROOT / "build" / "calibration" / args.corner).resolve()
@@ -37,8 +39,15 @@ def main(argv=None):
     try:
         from hasvel import model
 
-        parameters = model.fit(args.corner, folder / "fit", temperatures=TEMPERATURES, jobs=1)
-        fitted = cpu_seconds()
+        if args.parameters:
+            parameters = model.load(args.parameters)
+            if parameters.corner != args.corner:
+                raise model.ModelError(f"{args.parameters} holds corner {parameters.corner}, not {args.corner}")
+            print(f"parameters read from {args.parameters}, no fit run")
+            fitted = None
+        else:
+            parameters = model.fit(args.corner, folder / "fit", temperatures=TEMPERATURES, jobs=1)
+            fitted = cpu_seconds()
         results = cocotb_bench.simulate("calibration_cases", folder / "cocotb", parameters)
     except Exception as error:  # noqa: BLE001
         return cocotb_bench.report(f"calibration bench did not run: {error!r}")
@@ -59,7 +68,8 @@ def main(argv=None):
         figure(f"loss_of_lock_n{entry['n']}", entry["loss_of_lock"])
     for n in sorted({entry["n"] for entry in reach}):
         figure(f"trim_reach_n{n}", min(entry["reach"] for entry in reach if entry["n"] == n))
-    figure("fit_cpu_s", fitted)
+    if fitted is not None:
+        figure("fit_cpu_s", fitted)
     figure("cpu_s", cpu_seconds())
     return 0
 

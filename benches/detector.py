@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hasvel import detector, measure, spice, vco  # noqa: E402
+from hasvel import detector, measure, spice  # noqa: E402
 
 N = 14
 F_REF = 50e6
@@ -19,9 +19,12 @@ CENTRE = 0.9
 CONTROL_ENDS = (0.55, 1.25)
 STEP = 28e-12
 
-# Band search: each trial starts the ring from a kick and reads it once the edges are regular.
+# Band search: each trial starts the ring from a kick and reads it once the edges are regular. The search
+# starts from the corner's band and walks to the nearest, which mismatch moves by one step at most.
 TRIAL_STOP = 12e-9
 TRIAL_READ = 6e-9
+BAND_GUESS = {"tt": 6, "ss": 3, "ff": 11}
+MIDDLE_BAND = 7
 
 # Tuning gain: one run holds the control below the estimate and then above it. The ring's bias lines
 # settle with a time constant of about 8 ns after a start or a step, so each segment is long and only its
@@ -34,9 +37,12 @@ GUESS_GAIN = 150e6
 # Phase levels: after WARM_UP the reference holds the ring's phase STEP_PS above the expected zero for three
 # cycles and then STEP_PS below it for three. Only the third cycle of each level is read, because part of a
 # cycle's charge arrives in the next two. The ring's bias lines settle for some 40 ns after a start, so the
-# ring is read over the last READ_RING of the warm-up only.
+# ring is read over the last READ_RING of the warm-up only. The level runs start from the calibration's
+# state LEAD_IN before the end of its warm-up, which leaves the sampler about 10 ns to settle from its
+# operating point.
 WARM_UP = 45e-9
 READ_RING = 12e-9
+LEAD_IN = 12e-9
 STEP_PS = 12e-12
 PATTERN = (1, 1, 1, -1, -1, -1)
 EXPECTED_ZERO = -10e-12
@@ -132,10 +138,29 @@ def search_deck(vdd, band, control, name, start=None):
                      + lines + [""])
 
 
-def sweep_deck(vdd, band, control, start, held, reference, stop, name):
+def carried(node):
+    """Nodes that a level run takes from the calibration's state: the ring, its bias, trim and loads and the
+    reference path. The sampler, pump and filter start from their operating point at the held end, as in a
+    fresh run."""
+    free = {"vsp", "vsn", "vctrl", "filter", "vpreset", "ref_pulse", "vdd", "vbench"}
+    return not (node in free or node.startswith(("xsspd.", "xfilter.", "xr_centre.", "set_", "m.")))
+
+
+def ic_lines(values):
+    """.ic lines for a list of 'v(node)=value' entries, eight to a line."""
+    rows = [" ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+    return [f".ic {rows[0]}"] + [f"+ {row}" for row in rows[1:]]
+
+
+def sweep_deck(vdd, band, control, start, held, reference, stop, name, keep_from=0.0, state=None, keep=(),
+               names_only=False):
     """Ring, reference buffer, sampler and pump, the pump into the filter held at held. reference is the
-    list of times at which the reference pulse starts to rise."""
+    list of times at which the reference pulse starts to rise. A run given a state starts the nodes it
+    holds there, and a run given nodes to keep writes them from keep_from on. A names_only run writes
+    every node at the operating point and nothing else."""
     lines, ics = ring_lines(vdd, band, control, start)
+    if state:
+        ics = [f"v({node})={value:.9g}" for node, value in state.items()]
     lines += [
         "xsample_clock s_track 0 0 vdd vdd sample_clk sky130_fd_sc_hd__inv_1",
         "",
@@ -157,14 +182,25 @@ def sweep_deck(vdd, band, control, start, held, reference, stop, name):
         f"vcentre set_centre 0 {CENTRE}",
         "xr_centre set_centre vpreset 0 sky130_fd_pr__res_high_po_0p35 l=10 $ the window ladder's tap",
         "xfilter vdd 0 filter low vpreset hasvel_filter",
-        f".ic {' '.join(ics)} v(xfilter.zero)={held} v(filter)={held}",
+        *ic_lines(ics + [f"v(xfilter.zero)={held}", f"v(filter)={held}"]),
         ".option method=trap",
         ".control",
+    ]
+    if names_only:
+        lines += ["op", "set filetype=binary", f"write {name}.raw", ".endc", ".end"]
+        return "\n".join(["hasvel detector bench, phase sweep", ".include header.spice", ".include cells.spice"]
+                         + lines + [""])
+    lines += [
         "save outp outn xring.a1 xring.b1 xsspd.trk vsense#branch filter",
-        f"tran {STEP} {stop:.6e} 0 {STEP}",
+        *[f"save {' '.join(keep[k:k + 10])}" for k in range(0, len(keep), 10)],
+        f"tran {STEP} {stop:.6e} {keep_from:.6e} {STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt v(outp) v(outn) v(xring.a1) v(xring.b1) v(xsspd.trk) i(vsense) v(filter)",
+    ]
+    if keep:
+        lines += ["set filetype=binary", f"write {name}.raw"]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -188,8 +224,8 @@ def settled_rails(data, start, stop):
     return {name: float(np.mean(np.interp(grid, time, data[f"v(xring.{name})"]))) for name in ("vbp", "vbn")}
 
 
-def search(folder, vdd):
-    """Band nearest 700 MHz at the centre control by bisection, then the tuning gain around 700 MHz."""
+def search(folder, vdd, corner):
+    """Band nearest 700 MHz at the centre control, then the tuning gain around 700 MHz."""
     found = {}
 
     def frequency(band):
@@ -200,7 +236,7 @@ def search(folder, vdd):
             found[band] = detector.frequency(edges, TRIAL_READ, TRIAL_STOP)
         return found[band]
 
-    band = vco.nearest_band(frequency, F_TARGET)
+    band = detector.band_from(frequency, F_TARGET, BAND_GUESS.get(corner, MIDDLE_BAND))
 
     estimate = float(np.clip(CENTRE + (F_TARGET - frequency(band)) / GUESS_GAIN, 0.3, 1.5))
     lower, upper = estimate - GAIN_SPAN, estimate + GAIN_SPAN
@@ -243,18 +279,31 @@ def reference_pwl(starts, vdd):
 
 
 def calibrate(folder, vdd, ring):
-    """The whole deck with the sampler tracking until one reference edge at WARM_UP: the ring's last edges
-    and the delay from a reference edge to the sampling edge."""
+    """The whole deck with the sampler tracking until one reference edge at WARM_UP: the ring's last edges,
+    the delay from a reference edge to the sampling edge, and the carried nodes' state LEAD_IN before it."""
     control = f"{ring['control']:.6f}"
-    spice.run(sweep_deck(vdd, ring["band"], control, rails_at(ring, ring["control"]), CONTROL_ENDS[0],
-                         [WARM_UP], WARM_UP + 2e-9, "calibrate"), folder, "calibrate")
+    rails = rails_at(ring, ring["control"])
+    # Saving every node made the calibration 1.7 times slower, so the names come from an operating point alone.
+    spice.run(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP, "nodes",
+                         names_only=True), folder, "nodes")
+    raw = Path(folder, "nodes.raw")
+    names, _ = detector.read_raw(raw)
+    raw.unlink()
+    keep = [name[2:-1] for name in names if name.startswith("v(") and carried(name[2:-1])]
+    first = WARM_UP - max(READ_RING, LEAD_IN) - 1e-9
+    spice.run(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP + 2e-9, "calibrate",
+                         keep_from=first, keep=keep), folder, "calibrate")
+    raw = Path(folder, "calibrate.raw")
+    state, begin = detector.state_at(*detector.read_raw(raw), WARM_UP - LEAD_IN, carried)
+    raw.unlink()
     data, edges = ring_edges(Path(folder, "calibrate.txt"))
     track = detector.crossings(data["time"], data["v(xsspd.trk)"], vdd / 2, rising=False)
     if track.size != 1:
         raise ValueError(f"calibrate: {track.size} sampling edges after the reference edge, expected 1")
     return {"control": ring["control"], "edges": edges[(edges > WARM_UP - READ_RING) & (edges < WARM_UP)],
             "delay": float(track[0] - (WARM_UP + REF_MID)),
-            "frequency": detector.frequency(edges, WARM_UP - READ_RING, WARM_UP), "offset": 0.0, "drift": 0.0}
+            "frequency": detector.frequency(edges, WARM_UP - READ_RING, WARM_UP), "offset": 0.0, "drift": 0.0,
+            "state": state, "begin": begin}
 
 
 def level_run(folder, vdd, ring, timing, held, centre, attempt):
@@ -269,10 +318,12 @@ def level_run(folder, vdd, ring, timing, held, centre, attempt):
     reference = np.append(reference, reference[-1] + 1 / F_REF)
     stop = reference[-1] + 1e-9
     name = f"levels_{round(held * 100)}_{attempt}"
-    rails = rails_at(ring, timing["control"])
-    spice.run(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", rails, held, reference, stop, name),
-              folder, name)
-    data, edges = ring_edges(Path(folder, f"{name}.txt"))
+    begin = timing["begin"]
+    spice.run(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", None, held, reference - begin,
+                         stop - begin, name, state=timing["state"]), folder, name)
+    data = measure.read_wrdata(Path(folder, f"{name}.txt"))
+    data["time"] = data["time"] + begin
+    edges = detector.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
     time, track = data["time"], data["v(xsspd.trk)"]
     table = detector.cycles(time, track, data["v(outp)"], data["v(outn)"], data["i(vsense)"],
                             data["v(filter)"], vdd)
@@ -348,7 +399,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / "detector" / args.corner)
     spice.prepare(folder, args.corner)
     try:
-        ring = search(folder, vdd)
+        ring = search(folder, vdd, args.corner)
         timing = calibrate(folder, vdd, ring)
         ends = {}
         centre = EXPECTED_ZERO

@@ -122,7 +122,9 @@ Xnsel0 low_source 0 0 vdd vdd nsel0 sky130_fd_sc_hd__buf_2
 * within 1e-4, which keeps the phase error's walk near 2 ps a cycle. The frequency is read after the
 * starvers' gate lines have settled from the start. The band comes from the first run
 * at band 6, the control voltage from a Newton step and then secant steps. Every run opens a new plot,
-* so what the runs share is kept in variables.
+* so what the runs share is kept in variables. The runs after the first are near 700 MHz, so they stop
+* at 43 ns, once the frequency is read and the first sampling edge placed. The first keeps 55 ns for a
+* slow corner's band 6.
 tran 5p 55n 0 20p
 let supply = v(vdd)[0]
 let twin = v(inp_twin) - v(inn_twin)
@@ -147,7 +149,7 @@ alter vband0 dc = $&level0
 set band = "$&band"
 set fprevious = "$&frequency"
 if band <> 6
-  tran 5p 55n 0 20p
+  tran 5p 43n 0 20p
   let twin = v(inp_twin) - v(inn_twin)
   meas tran tbegin when twin=0 rise=14
   meas tran tend when twin=0 rise=27
@@ -162,7 +164,7 @@ repeat 5
   let miss = $miss
   if abs(miss) > 1e-4
     alter vcontrol dc = $volts
-    tran 5p 55n 0 20p
+    tran 5p 43n 0 20p
     let twin = v(inp_twin) - v(inn_twin)
     meas tran tbegin when twin=0 rise=14
     meas tran tend when twin=0 rise=27
@@ -200,25 +202,25 @@ alter @vref_lead[pulse] = [ 0 $&supply $&lead_delay 1e-10 1e-10 9.9e-9 2e-8 ]
 
 * MAIN RUN
 * The rings run 40 ns before the first reference edge, while their starvers' gate lines settle from
-* the start. The first sampling cycle is the sampler's own start-up, and nine further edges give eight
+* the start. The first sampling cycle is the sampler's own start-up, and six further edges give five
 * kicks.
-tran 5p 242n 0 20p
+tran 5p 170n 0 20p
 let supply = v(vdd)[0]
 let mid = supply / 2
 let twin = v(inp_twin) - v(inn_twin)
 let core_twin = v(xring_twin.a1) - v(xring_twin.b1)
 let skip = 1
-let cycles = 9
+let cycles = 6
 let used = cycles - 1
 
 * twin frequency and slope
 meas tran tbegin when twin=0 rise=40
-meas tran tend when twin=0 rise=160
-let period = (tend - tbegin) / 120
+meas tran tend when twin=0 rise=110
+let period = (tend - tbegin) / 70
 let half = period / 2
 let ring_mhz = 1e-6 / period
 let twin_slope = deriv(twin)
-meas tran slope_twin find twin_slope when twin=0 rise=120
+meas tran slope_twin find twin_slope when twin=0 rise=100
 let slope_mv_per_ps = slope_twin * 1e-9
 echo "ring_mhz = $&ring_mhz"
 echo "slope_mv_per_ps = $&slope_mv_per_ps"
@@ -255,7 +257,7 @@ end
 * KICK AND PULL
 * Each cycle's kick is the change of the ring's offset from the twin, set against the phase error at
 * the edge that starts the cycle. A positive kick delays the ring. A measured time keeps about seven
-* digits, 0.1 ps at 200 ns, so the mean over eight cycles resolves about 0.06 mrad.
+* digits, 0.1 ps at 200 ns, so the mean over five cycles resolves about 0.1 mrad.
 let kick_lag = (offset_lag[cycles - 1] - offset_lag[0]) / used
 let kick_lead = (offset_lead[cycles - 1] - offset_lead[0]) / used
 let error_lag_mean = 0

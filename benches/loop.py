@@ -2,6 +2,8 @@
 """Transistor loop at one corner in the two-run form: start point, settling run, ten transistor cycles."""
 
 import argparse
+import dataclasses
+import json
 import math
 import os
 import re
@@ -27,14 +29,24 @@ HELPER_CYCLES = 1
 OPEN_CYCLES = 10
 SETTLING_CYCLES = 80  # reference cycles after the hand-over, the last SETTLED_CYCLES judged
 SETTLED_CYCLES = 20
+# The settling run pauses every CHECK_CYCLES from 2 * SETTLED_CYCLES after the hand-over on, and ends once
+# the last SETTLED_SPAN cycles stay within SETTLED_LIMIT. The span is twice the judged window, because the
+# turning point of the undershoot holds still for some 20 cycles.
+CHECK_CYCLES = 5
+SETTLED_SPAN = 40
+SETTLED_LIMIT = 5e-12
 TRANSISTOR_CYCLES = 10
 RESET_RELEASE = 5e-9  # after the first reference edge, which the logic spends in reset
 STEP = 25e-12
 # The ring's frequency still rises by about 0.1 % from 15 to 40 ns after its start, so it is read from 40 ns on.
 RING_TIME = 80e-9
 RING_SETTLE = 40e-9
+# Bands lie some 6 % apart, so the search between them reads the ring from 15 to 40 ns.
+SEARCH_TIME = 40e-9
+SEARCH_SETTLE = 15e-9
 GAIN_SPAN = 0.05  # V either side of the operating point
 PROBE_TIME = 35e-9
+LOW_LEAD = 5e-9  # before a reference edge, with the reference low, for a transistor deck that starts later
 C1 = 40e-12
 C2 = 1.2e-12
 # Cycles closer than this to the static point are not judged for sign. At 0.024 fC/ps the pump moves
@@ -116,12 +128,12 @@ def compile_logic(folder, band):
 
 # START POINT ON THE TRANSISTOR RING
 
-def ring_figures(path, vdd=1.8, divider=True):
+def ring_figures(path, vdd=1.8, divider=True, settle=RING_SETTLE):
     """Frequency, differential peak and edge rate of one ring run, the trim level and the divider's delay."""
     data = measure.read_wrdata(path)
     time, ring = data["time"], data["v(outp)"] - data["v(outn)"]
-    late = time > RING_SETTLE
-    frequency = measure.frequency(time, ring, 0.0, t0=RING_SETTLE, t1=time[-1], hysteresis=0.2)
+    late = time > settle
+    frequency = measure.frequency(time, ring, 0.0, t0=settle, t1=time[-1], hysteresis=0.2)
     below = measure.crossings(time[late], ring[late], -0.2, rising=True, hysteresis=0.1)
     above = measure.crossings(time[late], ring[late], 0.2, rising=True, hysteresis=0.1)
     pairs = [(low, above[above > low][0]) for low in below if np.any(above > low)]
@@ -131,17 +143,17 @@ def ring_figures(path, vdd=1.8, divider=True):
     figures = {"f0": frequency, "peak": float(np.max(ring[late])), "slope": float(slope),
                "vtrim": float(data["v(vtrim)"][-1])}
     if divider and "v(div)" in data:
-        figures["divider_delay"] = divider_delay(time, ring, data["v(div)"], vdd)
+        figures["divider_delay"] = divider_delay(time, ring, data["v(div)"], vdd, settle)
     if "v(tap_early)" in data and "v(tap_late)" in data:
-        figures["early_phase"] = tap_phase(time, ring, data["v(tap_early)"], vdd, frequency, leads=True)
-        figures["late_phase"] = tap_phase(time, ring, data["v(tap_late)"], vdd, frequency, leads=False)
+        figures["early_phase"] = tap_phase(time, ring, data["v(tap_early)"], vdd, frequency, True, settle)
+        figures["late_phase"] = tap_phase(time, ring, data["v(tap_late)"], vdd, frequency, False, settle)
     return figures
 
 
-def tap_phase(time, ring, tap, vdd, frequency, leads):
+def tap_phase(time, ring, tap, vdd, frequency, leads, settle=RING_SETTLE):
     """Median share of a ring period by which a tap's rising edge leads (or lags) the rising zero crossing."""
     crossings = measure.crossings(time, ring, 0.0, rising=True, hysteresis=0.1)
-    crossings = crossings[crossings > RING_SETTLE]
+    crossings = crossings[crossings > settle]
     edges = measure.crossings(time, tap, vdd / 2, rising=True, hysteresis=0.1 * vdd)
     gaps = []
     for crossing in crossings:
@@ -153,7 +165,7 @@ def tap_phase(time, ring, tap, vdd, frequency, leads):
     return float(np.median(gaps) * frequency)
 
 
-def divider_delay(time, ring, divided, vdd):
+def divider_delay(time, ring, divided, vdd, settle=RING_SETTLE):
     """Median delay from the ring's rising differential zero crossing to the divided edge that follows.
 
     Taken from the sampled crossing rather than from tap_div, so a behavioural divider with this delay puts
@@ -161,19 +173,41 @@ def divider_delay(time, ring, divided, vdd):
     """
     crossings = measure.crossings(time, ring, 0.0, rising=True, hysteresis=0.1)
     edges = measure.crossings(time, divided, vdd / 2, rising=True, hysteresis=0.1 * vdd)
-    edges = edges[edges > RING_SETTLE]
+    edges = edges[edges > settle]
     before = np.searchsorted(crossings, edges) - 1
     if edges.size == 0 or np.any(before < 0):
         raise spice.SimulationError("the divider gives no output edge after a ring edge")
     return float(np.median(edges - crossings[before]))
 
 
-def ring_point(folder, band, vctrl, vdd, divider=True):
-    params = {"stop": RING_TIME, "step": STEP, "vctrl": vctrl}
+def ring_point(folder, band, vctrl, vdd, divider=True, search=False):
+    stop, settle, prefix = (SEARCH_TIME, SEARCH_SETTLE, "search") if search else (RING_TIME, RING_SETTLE, "ring")
+    params = {"stop": stop, "step": STEP, "vctrl": vctrl}
     params.update(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
-    name = f"ring_band{band}_{vctrl * 1e3:.0f}mv"
-    run_folder, _ = run_deck("loop_ring.sp", folder, name, params)
-    return ring_figures(run_folder / "ring.txt", vdd, divider)
+    name = f"{prefix}_band{band}_{vctrl * 1e3:.0f}mv"
+    run_folder, output = run_deck("loop_ring.sp", folder, name, params)
+    figures = ring_figures(run_folder / "ring.txt", vdd, divider, settle)
+    figures["tuning"] = read_levels(output, "ringnode", RING_TUNING, "xana.xring.")
+    return figures
+
+
+def read_levels(output, tag, names, prefix):
+    """Node levels printed as 'tag name value' lines, every name once and each a plausible voltage."""
+    found = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == tag:
+            try:
+                found[fields[1]] = float(fields[2])
+            except ValueError:
+                raise spice.SimulationError(f"{tag} of {fields[1]} is not a number: {fields[2]}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError(f"no {tag} of {len(missing)} nodes, first {missing[0]}")
+    wild = [name for name in names if not math.isfinite(found[name]) or abs(found[name]) > 10]
+    if wild:
+        raise spice.SimulationError(f"{tag} of {wild[0]} is {found[wild[0]]}")
+    return {prefix + name: found[name] for name in names}
 
 
 def start_point(folder, vdd, pool):
@@ -182,7 +216,7 @@ def start_point(folder, vdd, pool):
 
     def frequency(band):
         if band not in found:
-            found[band] = ring_point(folder, band, 0.9, vdd)["f0"]
+            found[band] = ring_point(folder, band, 0.9, vdd, search=True)["f0"]
         return found[band]
 
     band = vco.nearest_band(frequency, F_TARGET)
@@ -199,6 +233,137 @@ def start_point(folder, vdd, pool):
         raise spice.SimulationError(f"band {band} needs vctrl {vctrl:.3f} V for {F_TARGET / 1e6:.0f} MHz")
     ring = dict(runs[1], gain=gain, vctrl=guess)
     return band, vctrl, ring
+
+
+# DETECTOR STATE AT THE END OF THE SETTLING RUN
+
+SNAPSHOT_BLOCKS = ("xsspd", "xcp", "xpfd", "xbias", "xrefbuf", "xfilter")
+SNAPSHOT_NETS = ("vctrl", "vsp", "vsn", "s_track", "s_hold", "clk_cmp", "up", "dn", "ib_sspd", "ib_cp", "ib_trim")
+BENCH_NETS = ("ref", "clk_ref")  # ports of hasvel_analog, named alike in both decks
+# set by the transistor deck itself, so that its probe starts the same way without a snapshot
+DECK_START = {"xana.xpfd.upraw", "xana.xpfd.dnraw", "xana.xpfd.xupff.a_1108_47#", "xana.xpfd.xdnff.a_1108_47#"}
+SNAPSHOT_GROUP = 16  # nodes a line in the snapshot script
+RING_TUNING = ("vbp", "vbn", "st", "sc")  # the ring's slow nodes, printed by loop_ring.sp
+
+
+def netlist_lines(text):
+    """Element and control lines of a netlist, continuations joined, comments dropped, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(texts):
+    """Ports and element nodes of every subcircuit, with the subcircuit each X line calls."""
+    found = {}
+    current = None
+    for text in texts:
+        for line in netlist_lines(text):
+            tokens = [token for token in line.split() if "=" not in token]
+            if tokens[0] == ".subckt":
+                current = tokens[1]
+                found[current] = {"ports": tokens[2:], "elements": []}
+            elif tokens[0] == ".ends":
+                current = None
+            elif current and tokens[0][0] == "x":
+                found[current]["elements"].append((tokens[0], tokens[1:-1], tokens[-1]))
+            elif current and tokens[0][0] in "rc":
+                found[current]["elements"].append((tokens[0], tokens[1:3], None))
+    return found
+
+
+def inner_nodes(found, name, prefix):
+    """Every node inside one instance of a subcircuit, by ngspice's dotted name, its ports left out."""
+    ports = set(found[name]["ports"])
+    nodes = set()
+    for instance, connections, called in found[name]["elements"]:
+        nodes.update(f"{prefix}.{node}" for node in connections if node not in ports and node != "0")
+        if called in found:
+            nodes.update(inner_nodes(found, called, f"{prefix}.{instance}"))
+    return nodes
+
+
+def snapshot_nodes():
+    """The detector's, pumps' and PFD's nodes, with the analog nets between them, that start the transistor deck."""
+    texts = [path.read_text() for path in sorted(spice.CELLS.glob("*.spice"))]
+    texts.append((spice.pdk_root() / spice.KIT_CELLS).read_text())
+    found = subcircuits(texts)
+    top = found.get("hasvel_analog")
+    if top is None:
+        raise spice.SimulationError("no hasvel_analog in cells/")
+    nodes = {f"xana.{net}" for net in SNAPSHOT_NETS} | set(BENCH_NETS)
+    for instance, _, called in top["elements"]:
+        if instance in SNAPSHOT_BLOCKS:
+            nodes.update(inner_nodes(found, called, f"xana.{instance}"))
+    missing = {f"xana.{block}" for block in SNAPSHOT_BLOCKS} - {f"xana.{i}" for i, _, _ in top["elements"]}
+    if missing:
+        raise spice.SimulationError(f"hasvel_analog has no {', '.join(sorted(missing))}")
+    return sorted(nodes - DECK_START)
+
+
+def snapshot_files(nodes):
+    """Save lines for the settling run and the script that reads every node at the snapshot time."""
+    saves = "".join(f".save v({node})\n" for node in nodes) or "* no snapshot\n"
+    script = ["* detector state at the snapshot time", ".control"]
+    for start in range(0, len(nodes), SNAPSHOT_GROUP):
+        script.append("foreach node " + " ".join(nodes[start:start + SNAPSHOT_GROUP]))
+        # A failed measure keeps its old value, so each starts from one no node can have.
+        script += ["  let snapshot = 1e30", "  meas tran snapshot find v($node) at=$&snap",
+                   '  echo "snapshot $node $&snapshot"', "end"]
+    script += [".endc", ""]
+    return {"snapshot.spice": saves, "snapshot.ctl": "\n".join(script)}
+
+
+def read_snapshot(output, nodes):
+    """Node voltages printed by the snapshot script, every node once and each a plausible voltage."""
+    return read_levels(output, "snapshot", nodes, "")
+
+
+def start_lines(snapshot):
+    if not snapshot:
+        return "* no snapshot, every other node from the operating point\n"
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in snapshot.items())
+
+
+# SETTLED TEST
+
+def judge_files(vdd):
+    """Shell script that runs the settled test on the run so far.
+
+    ngspice takes a '>' on its own command line as its own redirect, so the command sits in a script.
+    """
+    return {"judge.sh": f"{sys.executable} {Path(__file__).resolve()} --settled . --vdd {vdd:g} > judge.log 2>&1\n"}
+
+
+def settled_so_far(folder, vdd):
+    """Whether the settling run so far has held SETTLED_SPAN cycles after the hand-over within SETTLED_LIMIT."""
+    data = measure.read_wrdata(Path(folder, "judge.txt"))
+    enables = rising(data, "v(sspd_en)", vdd)
+    if enables.size == 0:
+        return False, 0
+    cycles = measure.sampled_errors(data["time"], data["v(xana.xsspd.trk)"], data["v(xana.outp)"],
+                                    data["v(xana.outn)"], vdd)
+    counts = np.where(cycles.count < 0, N, cycles.count)
+    errors = measure.unwrap(cycles.error, counts, N, 1 / F_TARGET)[cycles.edge > enables[0] - 1e-9]
+    return measure.held(errors, SETTLED_SPAN, SETTLED_LIMIT), errors.size
+
+
+def judge(folder, vdd):
+    """Write the verdict as a one-point ASCII rawfile, which the settling run loads as a plot of its own."""
+    settled, cycles = settled_so_far(folder, vdd)
+    lines = ["Title: settled test", "Date: none", f"Plotname: verdict after {cycles} cycles", "Flags: real",
+             "No. Variables: 1", "No. Points: 1", "Variables:", "\t0\tverdict\tnotype", "Values:",
+             f" 0\t{0 if settled else 1}", ""]
+    Path(folder, "verdict.raw").write_text("\n".join(lines))
+    print(f"settled = {int(settled)}")
+    print(f"cycles_after_handover = {cycles}")
 
 
 # SETTLING RUN, FITTED RING AND BEHAVIOURAL DIVIDER
@@ -299,8 +464,36 @@ def plan_closed_run(data, vdd, open_frequency, handover_edge, count_open):
     return shift, count, float(offset)
 
 
-def settling_run(folder, vdd, band, vctrl0, ring, pool):
-    """Open loop, frequency correction, then the closed loop from a START_ERROR phase error."""
+def probe_state(band, vctrl, vtrim):
+    """Locked controls and a filter at vctrl, for the transistor probe before the settling run has ended."""
+    return {"vctrl": vctrl, "zero": vctrl, "vtrim": vtrim, "band": band, "trim": TRIM_MID, "wsel": 0}
+
+
+def closed_schedule(delay, handover_edge, start_delay):
+    """End, first check and check interval of the closed run.
+
+    The transistor deck starts start_delay before its first reference edge, so every check and the end fall
+    at the matching instant of a cycle. The run reaches SETTLING_CYCLES past the hand-over unless it settles
+    before.
+    """
+    # A deck that starts more than a period before its first edge holds the reference low until then, so
+    # its start matches an instant late in the low half of a cycle.
+    lead = start_delay if start_delay < T_REF else LOW_LEAD
+    phase = (-lead) % T_REF
+    # The last sampling edge needs a ring crossing after it, so the run goes on 2 ns past it at least.
+    cycles = np.ceil((handover_edge + SETTLING_CYCLES * T_REF + 2e-9 - delay - phase) / T_REF)
+    stop = delay + phase + cycles * T_REF
+    interval = CHECK_CYCLES * T_REF
+    check = stop - np.floor((stop - handover_edge - 2 * SETTLED_CYCLES * T_REF) / interval) * interval
+    return float(stop), float(check), interval, lead
+
+
+def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None):
+    """Open loop, frequency correction, then the closed loop from a START_ERROR phase error.
+
+    The transistor probe runs beside the open loop, so the closed run can end at the instant of the cycle at
+    which the transistor deck starts. beside, if given, runs on the pool beside the closed run.
+    """
     fit = fitted_ring(ring)
     vvp = compile_logic(folder, band)
     # The behavioural divider adds about 13 ps of bridges and edges to its counter's delay.
@@ -309,29 +502,40 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool):
     delay0 = 2e-9
     count_open = 0
 
-    # OPEN LOOP, BOTH PUMPS OFF, AND THE HAND-OVER PROBE
+    # OPEN LOOP, BOTH PUMPS OFF, THE HAND-OVER PROBE AND THE TRANSISTOR PROBE
     open_stop = delay0 + RESET_RELEASE + OPEN_CYCLES * T_REF
     params = {"delay": delay0, "release": RESET_RELEASE, "stop": open_stop, "step": STEP, "vctrl": vctrl0,
-              "vtrim": ring["vtrim"], "divider_count": count_open, "divider_delay": counter_delay}
+              "vtrim": ring["vtrim"], "divider_count": count_open, "divider_delay": counter_delay,
+              "check": 1.0, "interval": 1.0}
     params.update({f"fit_{key}": value for key, value in fit.items()})
+    nodes = snapshot_nodes()
+    files.update(judge_files(vdd))
+    # The open loop keeps no snapshot, so it saves no more vectors than it reads.
     opened = pool.submit(run_deck, "loop_settling.sp", folder, "open", params,
-                         dict(files, **{"logic.spice": logic_model(vvp, band, 0)}))
+                         dict(files, **snapshot_files([]), **{"logic.spice": logic_model(vvp, band, 0)}))
+    files.update(snapshot_files(nodes))
     handover_edge = pool.submit(handover_probe, folder, band, delay0, vvp).result()
+    probed = pool.submit(transistor_probe, folder, vdd, probe_state(band, vctrl0, ring["vtrim"]))
     open_folder, _ = opened.result()
     data = settling_data(open_folder / "settling.txt", vdd)
     window = data["time"] > delay0 + RESET_RELEASE
     frequency = measure.frequency(data["time"], data["v(xana.outp)"] - data["v(xana.outn)"], 0.0,
                                   t0=data["time"][window][0] + T_REF, t1=open_stop, hysteresis=0.1)
     vctrl1 = vctrl0 + (F_TARGET - frequency) / ring["gain"]
-    shift, count, divider_offset = plan_closed_run(data, vdd, frequency, handover_edge, count_open)
+    shift, count, divider_offset = plan_closed_run(data, vdd, open_frequency=frequency,
+                                                   handover_edge=handover_edge, count_open=count_open)
     delay = delay0 + shift
     handover_edge += shift
+    probe = probed.result()
+    fitting = pool.submit(beside) if beside else None
 
     # CLOSED LOOP
-    stop = handover_edge + SETTLING_CYCLES * T_REF + 1e-9
-    params.update({"delay": delay, "stop": stop, "vctrl": vctrl1, "divider_count": count})
-    closed_folder, _ = run_deck("loop_settling.sp", folder, "closed", params,
-                                dict(files, **{"logic.spice": logic_model(vvp, band, 1)}))
+    stop, check, interval, lead = closed_schedule(delay, handover_edge, probe["delay"])
+    params.update({"delay": delay, "stop": stop, "vctrl": vctrl1, "divider_count": count, "check": check,
+                   "interval": interval})
+    closed_folder, output = run_deck("loop_settling.sp", folder, "closed", params,
+                                     dict(files, **{"logic.spice": logic_model(vvp, band, 1)}))
+    snapshot = read_snapshot(output, nodes)
     data = settling_data(closed_folder / "settling.txt", vdd)
     time = data["time"]
     enables = rising(data, "v(sspd_en)", vdd)
@@ -344,10 +548,18 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool):
     after = cycles.edge > handover - 1e-9
     if after.sum() < SETTLED_CYCLES + 1:
         raise spice.SimulationError(f"only {after.sum()} sampling edges after the hand-over")
-    before = (cycles.edge > delay + RESET_RELEASE + T_REF) & ~after
-    if before.sum() < 3:
-        raise spice.SimulationError(f"only {before.sum()} sampling edges before the hand-over")
-    start_frequency = F_TARGET * (1 - np.mean(np.diff(errors[before])) * F_REF)
+    if after.sum() <= SETTLING_CYCLES and not measure.held(errors[after], SETTLED_SPAN, SETTLED_LIMIT):
+        raise spice.SimulationError(f"the settling run ended {after.sum() - 1} cycles past the hand-over, "
+                                    "neither settled nor at its end")
+    # ring frequency and vctrl over the last cycles with both pumps off
+    helping = rising(data, "v(fll_en)", vdd)
+    if helping.size == 0:
+        raise spice.SimulationError("the logic never enabled the helper")
+    before = (cycles.edge > delay + RESET_RELEASE + T_REF) & (cycles.edge < helping[0])
+    if before.sum() < 4:
+        raise spice.SimulationError(f"only {before.sum()} sampling edges with both pumps off")
+    start_frequency = F_TARGET * (1 - np.mean(np.diff(errors[before][-4:])) * F_REF)
+    free = (time > cycles.edge[before][-4]) & (time < cycles.edge[before][-1])
     settled = measure.settled(errors[after], SETTLED_CYCLES)
     np.savetxt(Path(folder, "phase_error.txt"), np.column_stack([cycles.edge, errors, counts]),
                header="edge_s error_s ring_periods")
@@ -366,13 +578,19 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool):
     latency = float(np.median(sampling - np.floor(sampling / T_REF) * T_REF))
     clock_times = clocks - delay
     clock_latency = float(np.median(clock_times - np.floor(clock_times / T_REF) * T_REF))
+    first = np.flatnonzero(after)[0]
     state = {
-        "vctrl": float(data["v(xana.vctrl)"][-1]), "zero": float(data["v(xana.xfilter.zero)"][-1]),
+        "vctrl": snapshot["xana.vctrl"], "zero": snapshot["xana.xfilter.zero"],
         "vtrim": float(data["v(xana.vtrim)"][-1]), "band": code(levels, CONTROLS[:4], vdd),
         "trim": code(levels, CONTROLS[4:11], vdd), "wsel": code(levels, CONTROLS[11:], vdd),
         "static_error": settled.static_error, "sampling_latency": latency, "clock_latency": clock_latency,
-        "divider_offset": divided_end,
+        "divider_offset": divided_end, "snapshot": snapshot, "lead": lead,
     }
+    start = {"phase": float(errors[first]), "frequency": float(start_frequency),
+             "free_vctrl": float(np.mean(data["v(xana.vctrl)"][free])),
+             "vctrl": float(np.interp(cycles.edge[first], time, data["v(xana.vctrl)"])),
+             "zero": float(np.interp(cycles.edge[first], time, data["v(xana.xfilter.zero)"])),
+             "errors": errors[after]}
     figures = {
         "fit_shape": fit["shape"],
         "open_loop_freq_error_ppm": (frequency - F_TARGET) / F_TARGET * 1e6,
@@ -383,21 +601,32 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool):
         "vctrl_start_v": vctrl1,
         "helper_pulses_before_handover": acquiring,
         "helper_pulses_after_handover": surviving,
+        "settling_cycles": int(after.sum()) - 1,
         "settling_slips": len(measure.slips(cycles.count[after], N)),
         "settling_locked": int(data["v(locked)"][-1] > vdd / 2),
         "vctrl_end_v": state["vctrl"],
         "divider_offset_end_ps": divided_end * 1e12,
+        "snapshot_nodes": len(snapshot),
         "lock_wander_ps": settled.lock_wander * 1e12,
         "static_error_ps": settled.static_error * 1e12,
     }
-    return figures, state
+    return figures, state, start, fitting
 
 
 # TEN CYCLES ON TRANSISTORS ALONE
 
-def transistor_params(state, delay, stop):
-    params = {"delay": delay, "stop": stop, "step": STEP, "vctrl": state["vctrl"],
-              "zero": state["zero"], "vtrim": state["vtrim"]}
+def reference_start(delay, high):
+    """Start of the transistor deck's reference pulse, whose first rising edge after t = 0 is at delay.
+
+    If the settling run's reference was high at the instant the deck starts from, the pulse starts one period
+    early so that it is high at t = 0 as well. Otherwise it stays low until delay.
+    """
+    return delay - T_REF if high and delay < T_REF else delay
+
+
+def transistor_params(state, delay, stop, reference, period=T_REF):
+    params = {"delay": delay, "reference": reference, "period": period, "stop": stop, "step": STEP,
+              "vctrl": state["vctrl"], "zero": state["zero"], "vtrim": state["vtrim"]}
     params.update(zip(CONTROLS[:4], bits(state["band"], 4)))
     params.update(zip(CONTROLS[4:11], bits(state["trim"], 7)))
     params.update(zip(CONTROLS[11:], bits(state["wsel"], 2)))
@@ -435,7 +664,8 @@ def plan_transistor_run(data, vdd, state):
     # crossings before it are used, and extended at the steady period.
     ring = measure.crossings(time, data["v(xana.outp)"] - data["v(xana.outn)"], 0.0, rising=True, hysteresis=0.1)
     ring = ring[ring < divided[0]]
-    start, period = steady_start(ring)
+    # Where the deck starts in the hold phase, the sampler's first track stretches one ring period by 4 to 5 %.
+    start, period = steady_start(ring, 0.06)
     if divided[0] < start + 2e-9:
         raise spice.SimulationError(f"the transistor divider fires at {divided[0] * 1e9:.2f} ns, before the "
                                     f"ring is steady at {start * 1e9:.2f} ns")
@@ -449,17 +679,40 @@ def plan_transistor_run(data, vdd, state):
     return delay, divided[0] - (delay + state["clock_latency"]), 1 / period
 
 
-def transistor_run(folder, vdd, state):
-    """Ten reference cycles on transistors alone: period count, sign of the correction, supply power."""
+def transistor_probe(folder, vdd, state, name="transistor_probe", start=None, reference=None):
+    """Ring and divider from the transistor deck's start with no reference rising edge."""
     far = 1e-3
-    probe_folder, _ = run_deck("loop_transistor.sp", folder, "transistor_probe",
-                               transistor_params(state, far, PROBE_TIME))
-    probe = measure.read_wrdata(probe_folder / "transistor.txt")
-    delay, divider_offset, frequency = plan_transistor_run(probe, vdd, state)
+    params = transistor_params(state, far, PROBE_TIME, far if reference is None else reference, far)
+    probe_folder, _ = run_deck("loop_transistor.sp", folder, name, params, {"start.spice": start_lines(start or {})})
+    data = measure.read_wrdata(probe_folder / "transistor.txt")
+    # Only the delay's instant in the cycle is used from the first probe, to end the settling run there, so
+    # typical settled figures stand in for the settling run's own.
+    guess = {"divider_offset": -240e-12, "clock_latency": 0.0, "sampling_latency": 0.0, "static_error": 0.0}
+    delay, _, _ = plan_transistor_run(data, vdd, guess)
+    return {"data": data, "vctrl": state["vctrl"], "delay": delay}
+
+
+def transistor_run(folder, vdd, state):
+    """Ten reference cycles on transistors alone: period count, sign of the correction, supply power.
+
+    A second probe starts from the settled state and the snapshot, with the reference as it stood at the
+    snapshot but no rising edge, so the ring and the divider start exactly as in the run.
+    """
+    starting = {node: value for node, value in state["snapshot"].items()
+                if node not in ("xana.vctrl", "xana.xfilter.zero")}
+    # The settling run has no transistor ring, so its tuning nodes come from a start-point run at the
+    # settled vctrl.
+    starting.update(ring_point(folder, state["band"], state["vctrl"], vdd)["tuning"])
+    high = state["snapshot"]["ref"] > vdd / 2
+    probe = transistor_probe(folder, vdd, state, "transistor_start", starting,
+                             state["lead"] - T_REF if high else None)
+    delay, divider_offset, frequency = plan_transistor_run(probe["data"], vdd, state)
 
     first_edge = delay + state["sampling_latency"]
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 1.5e-9
-    run_folder, _ = run_deck("loop_transistor.sp", folder, "transistor", transistor_params(state, delay, stop))
+    run_folder, _ = run_deck("loop_transistor.sp", folder, "transistor",
+                             transistor_params(state, delay, stop, reference_start(delay, high)),
+                             {"start.spice": start_lines(starting)})
     data = measure.read_wrdata(run_folder / "transistor.txt")
     time = data["time"]
     cycles = measure.sampled_errors(time, data["v(xana.xsspd.trk)"], data["v(xana.outp)"],
@@ -486,9 +739,53 @@ def transistor_run(folder, vdd, state):
         "transistor_helper_pulses": helper,
         "transistor_phase_first_ps": errors[0] * 1e12,
         "transistor_phase_last_ps": cycles.error[-1] * 1e12,
+        "transistor_charge_first_fc": charges[0] * 1e15,
         "transistor_charge_rms_fc": float(np.sqrt(np.mean(charges ** 2))) * 1e15,
         "power_mw": power * 1e3,
     }
+
+
+# MODEL FROM THE SAME START
+
+def model_fit(corner, folder):
+    from hasvel import fit
+    temperature = float(spice.corner(corner)["temp"])
+    parameters, _ = fit.measure_all(corner, Path(folder, "model"), (temperature,), jobs=1, every_band=False)
+    return parameters
+
+
+def model_settling(parameters, band, temperature, start, cycles):
+    """Phase error of the model over the settling run's cycles, started as the transistors were at the hand-over.
+
+    The ring's offset from the model's table is taken where both pumps were still off, at the frequency and
+    vctrl measured there. The filter starts from vctrl and the zero node at the first sampling edge after the
+    hand-over, because the helper's last pulses leave charge on the ripple capacitor that has yet to settle.
+    """
+    from hasvel import model
+    controls = model.locked_controls(band, N - 12, temperature, trim=TRIM_MID)
+    vtrim = model.trim_voltage(parameters, TRIM_MID)
+    free, _ = model.ring(parameters, band, vtrim, start["free_vctrl"], temperature)
+    loop = model.Loop(parameters, controls, start["vctrl"], phase_error=start["phase"],
+                      frequency_error=start["frequency"] / free - 1)
+    loop.state = dataclasses.replace(loop.state, zero=start["zero"])
+    errors, counts = [start["phase"]], [N]
+    for _ in range(cycles - 1):
+        seen = loop.cycle(controls)
+        errors.append(seen.phase_error)
+        counts.append(seen.ring_periods)
+    return measure.unwrap(errors, counts, N, 1 / F_TARGET)
+
+
+def model_comparison(parameters, band, temperature, start):
+    measured = start["errors"]
+    modelled = model_settling(parameters, band, temperature, start, measured.size)
+    own = measure.settled(modelled, SETTLED_CYCLES)
+    return {
+        "model_start_freq_error_ppm": (start["frequency"] - F_TARGET) / F_TARGET * 1e6,
+        "model_lock_wander_ps": own.lock_wander * 1e12,
+        "model_static_error_ps": own.static_error * 1e12,
+        "model_error_pct": measure.model_error(modelled, measured) * 100,
+    }, modelled
 
 
 def main(argv=None):
@@ -496,21 +793,38 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at a time")
+    parser.add_argument("--settled", type=Path, help=argparse.SUPPRESS)
+    parser.add_argument("--vdd", type=float, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
+    if args.settled:
+        judge(args.settled, args.vdd)
+        return 0
     corner = spice.corner(args.corner)
     vdd = float(corner["vdd"])
+    temperature = float(corner["temp"])
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / args.corner)
     try:
         spice.prepare(folder, args.corner)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             band, vctrl0, ring = start_point(folder, vdd, pool)
-            settling, state = settling_run(folder, vdd, band, vctrl0, ring, pool)
+            fitting = lambda: model_fit(args.corner, folder)  # noqa: E731
+            settling, state, start, fitted = settling_run(folder, vdd, band, vctrl0, ring, pool,
+                                                          fitting if args.jobs > 1 else None)
+            # kept so that the transistor cycles can be run again from the same settling run
+            Path(folder, "state.json").write_text(json.dumps(
+                {"state": state, "band": band, "start": {key: value for key, value in start.items()
+                                                         if key != "errors"}}, indent=1))
             transistor = transistor_run(folder, vdd, state)
-    except (spice.SimulationError, ValueError) as error:
+            parameters = fitted.result() if fitted else fitting()
+        compared, modelled = model_comparison(parameters, band, temperature, start)
+        np.savetxt(Path(folder, "model_phase_error.txt"), np.column_stack([start["errors"], modelled]),
+                   header="transistor_s model_s, settling cycles from the hand-over")
+    except (RuntimeError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = [settling[name] for name in ("lock_wander_ps", "static_error_ps")] + list(transistor.values())
+    figures = ([settling[name] for name in ("lock_wander_ps", "static_error_ps")] + list(transistor.values())
+               + list(compared.values()))
     if not all(np.isfinite(figures)):
         print("loop: a figure is not finite", file=sys.stderr)
         return 1
@@ -533,17 +847,23 @@ def main(argv=None):
     for name, value in transistor.items():
         print(f"{name} = {value:.4f}")
 
+    # MODEL FROM THE SAME START
+    for name, value in compared.items():
+        print(f"{name} = {value:.4f}")
+
     # COST
-    start_cpu = sum(cost["cpu_s"] for name, cost in COSTS.items() if name.startswith("ring_"))
+    start_cpu = sum(cost["cpu_s"] for name, cost in COSTS.items() if name.startswith(("ring_", "search_")))
     print(f"cpu_start_point_s = {start_cpu:.0f}")
-    for name in ("open", "closed", "transistor_probe", "transistor"):
+    for name in ("open", "closed", "transistor_probe", "transistor_start", "transistor"):
         cost = COSTS[name]
         print(f"cpu_{name}_s = {cost['cpu_s']:.0f}")
         if "mean_step_ps" in cost:
             print(f"mean_step_{name}_ps = {cost['mean_step_ps']:.2f}")
         if "iterations_per_step" in cost:
             print(f"iterations_per_step_{name} = {cost['iterations_per_step']:.2f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    total = cpu.ru_utime + cpu.ru_stime
+    print(f"cpu_model_fit_s = {total - sum(cost['cpu_s'] for cost in COSTS.values()):.0f}")
+    print(f"cpu_s = {total:.0f}")
     return 0
 
 

@@ -51,9 +51,19 @@ cw_div div 0 5f
 cw_vtrim vtrim 0 8f
 
 .control
-save outp outn vtrim tap_div div tap_early tap_late
+save outp outn vtrim tap_div div tap_early tap_late xring.vbp xring.vbn xring.st xring.sc
 tran $&step $&stop 0 $&step
 rusage all
+
+* TUNING NODES
+* The starvers' gate lines and the followers' sources settle over some 30 ns, so the transistor deck starts
+* them at their mean over the last 20 ns.
+let from = stop - 20n
+foreach node vbp vbn st sc
+  let level = 1e30
+  meas tran level avg v(xring.$node) from=$&from to=$&stop
+  echo "ringnode $node $&level"
+end
 set wr_singlescale
 set wr_vecnames
 wrdata ring.txt v(outp) v(outn) v(vtrim) v(tap_div) v(div) v(tap_early) v(tap_late)

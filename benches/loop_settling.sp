@@ -18,11 +18,14 @@ xbeh vdd vss clk nsel1 nsel0 div hasvel_div_beh count={divider_count} delay={div
 
 .include cells.spice
 .include logic.spice
+.include snapshot.spice
 * KLU finds no operating point at ff unless every node has 1 TOhm to ground, which moves no edge by more
 * than 0.1 ps.
 .option method=trap klu rshunt=1e12
 .csparam stop={stop}
 .csparam step={step}
+.csparam check={check}
+.csparam interval={interval}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -84,10 +87,47 @@ xbuf_loss_of_lock a_loss_of_lock 0 0 vbench vbench loss_of_lock sky130_fd_sc_hd_
 
 .control
 save xana.xsspd.trk xana.outp xana.outn clk_ref xana.div xana.up xana.dn xana.vctrl xana.xfilter.zero xana.vtrim sspd_en fll_en locked trim_fast band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 wsel1 wsel0 dz_en vsupply#branch
-tran $&step $&stop 0 $&step
-rusage all
 set wr_singlescale
 set wr_vecnames
+let going = 1
+let snap = stop
+stop when time > $&check
+tran $&step $&stop 0 $&step
+
+* SETTLED TEST
+* The run pauses at every check, and the bench's settled test on the phase errors so far decides whether
+* it goes on. The verdict comes back as a plot, because a script read by source becomes a circuit, and
+* resume then crashes once it is removed. going lives in the const plot so that every plot sees it.
+set settling = $curplot
+while going
+  if check < stop - 1n
+    wrdata judge.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(sspd_en)
+    shell rm -f verdict.raw
+    shell sh judge.sh
+    load verdict.raw
+    if verdict < 0.5
+      setplot const
+      let going = 0
+    end
+    setplot $settling
+    if going
+      delete all
+      let check = check + interval
+      if check < stop - 1n
+        stop when time > $&check
+      end
+      resume
+    else
+      let snap = check
+    end
+  else
+    let going = 0
+  end
+end
+
+rusage all
 wrdata settling.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(clk_ref) v(xana.div) v(xana.up) v(xana.dn) v(xana.vctrl) v(xana.xfilter.zero) v(xana.vtrim) v(sspd_en) v(fll_en) v(locked) v(trim_fast) v(band3) v(band2) v(band1) v(band0) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(wsel1) v(wsel0) v(dz_en) i(vsupply)
+echo "snapshot_time = $&snap"
+source snapshot.ctl
 .endc
 .end

@@ -2,6 +2,7 @@ hasvel transistor cycles, every block on transistors, controls held in the locke
 .include header.spice
 .include cells.spice
 .include params.spice
+.include start.spice
 * Sparse rather than KLU, because the shunt that KLU needs at ff changes the divider's start state.
 .option method=trap
 .csparam stop={stop}
@@ -12,7 +13,9 @@ vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * REFERENCE THROUGH A KIT CLOCK BUFFER
-vref ref_pulse 0 pulse(0 {vdd} {delay} 100p 100p 9.9n 20n)
+* The first rising edge after the start is at delay, and the pulse starts at reference, which the bench sets
+* so that the reference stands as it stood at the settling run's instant in start.spice.
+vref ref_pulse 0 pulse(0 {vdd} {reference} 100p 100p 9.9n {period})
 xrefdrv ref_pulse 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
 * LOCKED CONTROLS THROUGH KIT BUFFERS
@@ -66,6 +69,8 @@ cflag_phase_hi phase_hi 0 5f
 cflag_phase_lo phase_lo 0 5f
 
 * LOCKED STATE FROM THE SETTLING RUN
+* start.spice holds the detector's, pumps' and PFD's nodes at the settling run's end, which falls at the
+* same instant of the reference cycle as this deck's start.
 .ic v(xana.vctrl)={vctrl} v(xana.xfilter.zero)={zero} v(xana.vtrim)={vtrim}
 * The PFD's flip-flops start cleared, as they are between edges in lock. The reference delay puts its
 * first edge at the divider's first edge, so the helper sees no wide pulse at the start. The slave latch

@@ -46,7 +46,9 @@ def main(argv=None):
     folder = Path(given) if given else spice.ROOT / "build" / "model" / f"bench_{args.corner}"
 
     try:
-        parameters, picked = fit.measure_all(args.corner, folder, TEMPERATURES, args.jobs, every_band=False)
+        # The sampler's kick moves bandwidth and peaking by under 0.1%, so this bench fits without it.
+        parameters, picked = fit.measure_all(args.corner, folder, TEMPERATURES, args.jobs, every_band=False,
+                                             with_kick=False)
         (folder / "parameters.json").write_text(parameters.to_json())
         results = []
         for temperature, nsel, band, vctrl in cases(parameters, picked):
@@ -86,8 +88,6 @@ def main(argv=None):
     print(f"r_kohm = {parameters.resistance / 1e3:.3f}")
     print(f"c1_pf = {parameters.c1 * 1e12:.3f}")
     print(f"c2_pf = {parameters.c2 * 1e12:.4f}")
-    print(f"kick_ps = {parameters.kick * 1e12:.5f}")
-    print(f"pull_fraction = {parameters.pull:.3g}")
     print(f"pump_lag_share = {parameters.pump_shares[1] + parameters.pump_shares[2]:.4f}")
     print(f"divider_top_ghz = {parameters.divider_top / 1e9:.2f}")
     print(f"dead_zone_up_ns = {parameters.dead_zone_up * 1e9:.4f}")

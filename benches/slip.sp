@@ -103,6 +103,7 @@ let near_zero = 0
 let missed = 0
 let case = 0
 let code = 0
+let code_n15 = 0
 let select = 0
 let target = 0
 let trim = 0
@@ -119,12 +120,15 @@ let cycles = 0
 let quarter = 0
 save v(outp) v(outn) v(xsspd.trk) v(tap_early) v(tap_late) v(read_hi) v(read_lo)
 
-* N = 15 in band 5 and N = 12 in band 8
+* N = 15 from band 5, and N = 12 three bands above the one that N = 15 settled in
 foreach divide 15 12
   let code = 5
   let select = 3
   if $divide = 12
-    let code = 8
+    let code = code_n15 + 3
+    if code > 15
+      let code = 15
+    end
     let select = 0
   end
   let high = supply * floor(select / 2)
@@ -137,7 +141,8 @@ foreach divide 15 12
   * CALIBRATION
   * The netlist's own reference waveform: one edge, then the ring's period over 10 periods once it has settled. A ring more than 7%
   * off N x 50 MHz moves to the band that its error asks for, at about 6.8% a band, and one more than 1% off has its trim level
-  * moved, and is measured again. The bands above are the typical corner's.
+  * moved, and is measured again. Band 5 is the typical corner's for N = 15. At N = 12 the ring runs 20% slower,
+  * which is three bands up at every corner, so a slow or fast corner does not step through the bands twice.
   let tries = 0
   let settled = 0
   while settled = 0
@@ -195,6 +200,9 @@ foreach divide 15 12
         let trim = trim - error / trim_gain
       end
     end
+  end
+  if $divide = 15
+    let code_n15 = code
   end
   meas tran sample_cal when v(xsspd.trk)=$&mid fall=1 td=1.5n > /dev/null
   let driver = sample_cal - 2.05n

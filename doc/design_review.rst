@@ -148,6 +148,13 @@ After the first loop was simulated, its netlists, benches, logic and failure not
 the sign-off run of that loop, two short runs at the typical corner and a loop calculation from the
 measured block figures. The findings are numbered on from the first two reviews.
 
+The logic's helper time departs from the plan's cold-lock budget, which gives the helper 4 us. At ss the
+helper had not pulled the divided edge in after 200 reference cycles, and the detector then slipped one
+period at the hand-over, which left the divided edge outside a dead zone shorter than the ring's period at
+N = 12 and 13. The helper now runs for 400 cycles, and cold lock takes 21.94 us at tt and ss in the model
+(``doc/notes/calibration-ss-dead-zone.md``). A slip after the hand-over can still park the divided edge
+outside the dead zone, which stays open as review-dead-zone-against-period.
+
 The repair of finding 16 departs from the plan's block table, which gives hasvel_sspd a dummy sampler. The
 ring now reaches the sampler only through its own buffers, so the dummy no longer balanced any load, and
 its stale charge moved the static error by about 2 ps. This change has not been through a review of its own.
@@ -195,9 +202,11 @@ its stale charge moved the static error by about 2 ps. This change has not been 
      - Misses the bandwidth row
      - The pump's output mirrors divide by 78, since the detector bench's old chord read the gain 25% low
        (``doc/notes/detector-charge-gain.md``). The detector bench gives 0.0175 fC/ps at N = 14 and tt.
-     - bandwidth and peaking from ``benches/model.py`` at every corner: 2.94, 1.20 and 2.12 MHz, 1.00,
-       1.03 and 1.19 dB at tt, ss and ff (model). The model's fitted charge gain of 0.034 fC/ps at tt
-       disagrees with the detector bench, which stays open as review-charge-gain-agreement.
+     - bandwidth and peaking from ``benches/model.py`` at every corner: 1.06, 1.18 and 1.11 MHz, 1.40,
+       1.12 and 1.65 dB at tt, ss and ff (model). The model's fit now samples the running ring with the
+       real sampler, and its charge gain agrees with the detector bench within 5 % at tt and ff. At ss it
+       reads 60 % high, which stays open as review-charge-gain-agreement. The bandwidth sits near 1.1 MHz
+       rather than the planned 1.7 MHz.
    * - 14
      - The settling run took the helper's PFD and pump as behavioural models and started the helper on a
        random divider state, so it dumped charge at the hand-over and slipped.
@@ -214,8 +223,10 @@ its stale charge moved the static error by about 2 ps. This change has not been 
      - The cycles start from the settling run's end state, and each cycle's net charge into the filter
        (C1 times the zero node's step plus C2 times vctrl's) is judged against the phase error less the
        settling run's static error.
-     - transistor_count and transistor_sign in ``signoff/hasvel.toml`` at every corner. transistor_sign
-       misses on the reworked detector, whose first cycles charge the filter whatever the phase (pending).
+     - transistor_count and transistor_sign in ``signoff/hasvel.toml`` at every corner. The transistor
+       deck now takes the detector's, pump's, PFD's and filter's nodes from the settling run's end state.
+       transistor_sign still misses at tt and ss, whose first cycles charge the filter by about 0.8 fC
+       whatever the phase, and is met at ff (pending, ``doc/notes/loop-transistor-sign.md``).
    * - 16
      - The detector's static error was -27 ps nominal at tt and -45 ps at ss, the whole margin of the
        drift budget.

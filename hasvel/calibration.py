@@ -25,18 +25,6 @@ def _flags(name, values, length):
     return [bool(value) for value in values]
 
 
-def crossing_periods(periods, error_before, error_after):
-    """Ring periods between the rising crossings nearest two sampling edges, from a count taken between the
-    edges themselves and the phase error at each edge. A positive error puts the nearest crossing after its
-    edge, so that crossing belongs to the next period of an edge count."""
-    for name, value in (("error_before", error_before), ("error_after", error_after)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{name}: {value!r} is not a finite number")
-    if isinstance(periods, bool) or not isinstance(periods, int):
-        raise ValueError(f"periods: {periods!r} is not a whole count")
-    return periods + (error_after > 0) - (error_before > 0)
-
-
 def cold_lock_time(times, phase_error, slips, locked, band=SETTLE_BAND):
     """Time from reset release to the later of the last rise of the lock status and the last exit of the
     phase error from +-band, a slip counting as outside. times[k] is the k-th sampling edge after release.

@@ -285,3 +285,68 @@ def held_levels(phase, charge, pattern):
     settling = max(abs(charge[cycle] - charge[cycle - 1]) for cycle in read.values())
     return {"zero": float(phase[low] - charge[low] / gain), "gain": float(gain), "settling": float(settling),
             "phases": (float(phase[low]), float(phase[high]))}
+
+
+def band_from(frequency_of, target, guess, bands=16):
+    """Band whose frequency is nearest target, walking from guess over a plan that slows as the code rises.
+
+    It returns what a bisection over every band returns, and needs two runs when the guess or its
+    neighbour is the answer.
+    """
+    if not 0 <= guess < bands:
+        raise ValueError(f"band {guess} outside 0 to {bands - 1}")
+    low = guess
+    if frequency_of(low) > target:
+        while low < bands - 1 and frequency_of(low) > target:
+            low += 1
+    else:
+        while low > 0 and frequency_of(low - 1) <= target:
+            low -= 1
+    candidates = sorted({max(low - 1, 0), low})
+    return min(candidates, key=lambda band: abs(frequency_of(band) - target))
+
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file of real vectors, one row for each time point."""
+    data = open(path, "rb").read()
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise ValueError(f"{path}: not a binary raw file")
+    at = data.index(marker)
+    lines = data[:at].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: garbled raw header") from error
+    if any("complex" in line for line in lines if line.startswith("Flags:")):
+        raise ValueError(f"{path}: complex vectors")
+    body = data[at + len(marker):]
+    if len(body) < 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    values = np.frombuffer(body, dtype=np.float64, count=count * points).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not a number")
+    return names, values
+
+
+def state_at(names, values, time, keep):
+    """Node voltages at the last time point not after time, for the nodes whose names keep accepts, and
+    that point's time."""
+    if not names or names[0] != "time":
+        raise ValueError("the first vector must be time")
+    times = values[:, 0]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("time must increase")
+    index = int(np.searchsorted(times, time, side="right")) - 1
+    if index < 0:
+        raise ValueError(f"no time point at or before {time:.4g} s")
+    state = {}
+    for column, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")") and keep(name[2:-1]):
+            state[name[2:-1]] = float(values[index, column])
+    if not state:
+        raise ValueError("no node kept")
+    return state, float(times[index])

@@ -3,12 +3,13 @@
 import math
 import re
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from hasvel import measure, model, spice, vco
+from hasvel import measure, model, spice
 
 BENCHES = spice.ROOT / "benches"
 CONTROL_GRID = (0.55, 0.9, 1.25)
@@ -16,7 +17,11 @@ SEARCH_CONTROL = 0.9
 TRIM_CODES = (0, 32, 64, 96, 127)
 TRIM_MID = 64
 RING_SETTLE = 8e-9
-RING_PERIODS = 8
+RING_PERIODS = 4
+RING_STEPS = 40  # time steps a ring period
+RING_RETRIES = 2  # longer runs for a band slower than its guess
+START_BAND = 7
+BAND_RATIO = 1.08  # frequency ratio of neighbouring bands, for first guesses only
 
 
 class FitError(RuntimeError):
@@ -48,6 +53,23 @@ def figures_of(output):
     return found
 
 
+def waveform(path, run):
+    """A wrdata file of a run, with its time and vectors checked."""
+    try:
+        return measure.read_wrdata(path)
+    except ValueError as error:
+        raise FitError(f"{run}: {error}") from error
+
+
+def crossings_of(run, time, signal, level, rising=True, hysteresis=0.0):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise FitError(f"{run}: a waveform holds a value that is not a finite number")
+    try:
+        return measure.crossings(time, signal, level, rising=rising, hysteresis=hysteresis)
+    except ValueError as error:
+        raise FitError(f"{run}: {error}") from error
+
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
@@ -55,9 +77,10 @@ def bits(value, width):
 # RUN FOLDERS
 
 class Runs:
-    """Header, cells and start-up file of the corner, copied into one folder per run."""
+    """Header, cells and start-up file of the corner, copied into one folder per run, with at most jobs
+    ngspice runs at a time."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, jobs=1):
         self.corner = corner
         self.folder = Path(folder)
         self.base = spice.prepare(self.folder / "base", corner)
@@ -67,8 +90,11 @@ class Runs:
         self.header = header
         self.vdd = float(spice.corner(corner)["vdd"])
         self.temperature = float(spice.corner(corner)["temp"])
+        self.slots = threading.Semaphore(max(1, jobs))
 
-    def run(self, name, deck, temperature=None):
+    def run(self, name, deck, params=None, temperature=None, files=None):
+        """Run one of the benches' decks in its own folder; params go to params.spice as .param and
+        .csparam lines, files are written beside it."""
         folder = self.folder / name
         if folder.exists():
             shutil.rmtree(folder)
@@ -79,141 +105,112 @@ class Runs:
         (folder / "header.spice").write_text(header)
         for shared in ("cells.spice", ".spiceinit"):
             shutil.copyfile(self.base / shared, folder / shared)
-        output = spice.run(deck.replace("{vdd}", f"{self.vdd:g}"), folder, name)
+        (folder / "params.spice").write_text(params_text(params or {}))
+        for file_name, text in (files or {}).items():
+            (folder / file_name).write_text(text)
+        with self.slots:
+            output = spice.run((BENCHES / deck).read_text(), folder, name)
         return folder, figures_of(output)
+
+
+def params_text(params):
+    lines = []
+    for key, value in params.items():
+        if not math.isfinite(value):
+            raise FitError(f"deck parameter {key} is not a finite number ({value!r})")
+        lines += [f".param {key}={value:.12g}", f".csparam {key}={value:.12g}"]
+    return "\n".join(lines) + "\n"
 
 
 # RING
 
-RING_DECK = """\
-model ring: ring with its sampler, divider and output buffer loads, one band over the control voltages
-.include header.spice
-.include cells.spice
-.option method=trap
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-* BAND THROUGH KIT BUFFERS
-{sources}
-* TRIM
-* The DAC's level at the code comes from the trim run, through the DAC's output resistance.
-vtrimming trim_in 0 {vtrim}
-xrtrim trim_in vtrim 0 sky130_fd_pr__res_high_po_0p69 l=20
-cw_vtrim vtrim 0 8f
-
-* CONTROL VOLTAGE
-* vctrl sees the loop filter's ripple capacitor through a small resistance.
-vcontrol control_in 0 0.9
-xrcontrol control_in vctrl 0 sky130_fd_pr__res_high_po_0p69 l=2
-xccontrol vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
-
-* RING
-xring vdd 0 vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring
-cw_outp outp 0 4f
-cw_outn outn 0 4f
-
-* SAMPLER LOAD
-* The sampler's switches and hold capacitors with their gates held in the track phase: one conducting
-* gate into the hold node and one open dummy gate on each side, as hasvel_sspd presents in either phase.
-xmnon_p outp vdd holdp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpon_p outp 0 holdp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xchold_p holdp 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xmnoff_p outp 0 dummyp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpoff_p outp vdd dummyp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcdummy_p dummyp 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xmnon_n outn vdd holdn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpon_n outn 0 holdn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xchold_n holdn 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xmnoff_n outn 0 dummyn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpoff_n outn vdd dummyn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcdummy_n dummyn 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-
-* TAP LOADS
-* Inverters with the input devices of a kit inv_4 and of a dfxtp_1 stand in for the divider's clock input
-* and the slip flip-flops, and the output buffer drives the input devices of a clkbuf_16.
-cw_tapdiv tap_div 0 5f
-xmndiv divider_clock tap_div 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xmpdiv divider_clock tap_div vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_tapearly tap_early 0 5f
-xmnearly early_load tap_early 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpearly early_load tap_early vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.94 ps=1.94
-cw_taplate tap_late 0 5f
-xmnlate late_load tap_late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmplate late_load tap_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.94 ps=1.94
-cw_tapout tap_out 0 5f
-xoutbuf vdd 0 tap_out clk_out hasvel_outbuf
-xmntree tree clk_out 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmptree tree clk_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_clkout clk_out 0 100f
-
-* A small kick starts the ring the same way in every run. A full-swing one jolts the starvers' gate lines.
-.ic v(xring.a1)=0.95 v(xring.b1)=0.85
-
-.control
-set wr_singlescale
-set wr_vecnames
-save outp outn
-{points}.endc
-.end
-"""
-
-RING_POINT = """\
-alter vcontrol dc = {vctrl:.6f}
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
-let diff = v(outp) - v(outn)
-meas tran first when diff=0 rise={first}
-meas tran last when diff=0 rise={last}
-let mhz = {periods} / (last - first) / 1e6
-echo "f{index}_mhz = $&mhz"
-{wave}"""
+def ring_params(band, vtrim, vctrl, period):
+    """Deck parameters of one ring point, with a window for RING_PERIODS periods after settling when the
+    ring runs within 20% of period."""
+    params = {f"band{bit}": float(level) for bit, level in enumerate(bits(band, 4))}
+    params.update(vtrim=vtrim, vctrl=vctrl, run_step=period / RING_STEPS,
+                  run_stop=RING_SETTLE + (RING_PERIODS + 1.5) * period * 1.25)
+    return params
 
 
-def ring_deck(vdd, band, vtrim, controls, period=1.4e-9, wave=None):
-    sources = ""
-    for bit, level in enumerate(bits(band, 4)):
-        sources += f"vset_band{bit} set_band{bit} 0 {level * vdd:g}\n"
-        sources += f"xbuf_band{bit} set_band{bit} 0 0 vbench vbench band{bit} sky130_fd_sc_hd__buf_2\n"
-    step = period / 40
-    stop = RING_SETTLE + (RING_PERIODS + 3) * period * 1.25
-    first = max(2, int(RING_SETTLE / period / 1.25))
-    points = ""
-    for index, vctrl in enumerate(controls):
-        write = ""
-        if wave is not None and index == wave:
-            write = "wrdata ring_wave.txt v(outp) v(outn) v(tap_early) v(tap_late)\n"
-        points += RING_POINT.format(vctrl=vctrl, step=step, stop=stop, first=first, last=first + RING_PERIODS,
-                                    periods=RING_PERIODS, index=index, wave=write)
-    deck = RING_DECK.replace("{sources}", sources).replace("{points}", points).replace("{vtrim}", f"{vtrim:.6f}")
-    if wave is not None:
-        deck = deck.replace("save outp outn", "save outp outn tap_early tap_late")
-    return deck
+def settled_crossings(time, diff, run):
+    """Rising zero crossings of the ring's differential output after RING_SETTLE."""
+    crossings = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
+    return crossings[crossings > RING_SETTLE]
+
+
+def ring_frequency(crossings, run):
+    """Frequency from the first RING_PERIODS whole periods after settling."""
+    if crossings.size < RING_PERIODS + 1:
+        raise FitError(f"{run}: {crossings.size} ring crossings after settling, {RING_PERIODS + 1} needed")
+    span = crossings[RING_PERIODS] - crossings[0]
+    if not span > 0:
+        raise FitError(f"{run}: the ring's crossings do not follow in time")
+    return RING_PERIODS / span
 
 
 class Ring:
     """Ring frequencies at one corner, measured on demand and kept for the fit."""
 
-    def __init__(self, runs, trim_voltages):
+    def __init__(self, runs, trim_voltages, jobs=1):
         self.runs = runs
         self.trim_voltages = trim_voltages
+        self.jobs = max(1, jobs)
         self.found = {}  # (temperature, band, trim, vctrl) -> Hz
         self.count = 0
+        self.lock = threading.Lock()
+
+    def guess(self, temperature, band, trim=TRIM_MID):
+        """A first frequency for the run window: the band's own points, then its nearest measured band at
+        this temperature, then at any temperature, at the same trim code."""
+        for same_temperature in (True, False):
+            known = {}
+            for (t, b, code, _), hertz in self.found.items():
+                if code == trim and (t == temperature or not same_temperature):
+                    known.setdefault(b, []).append(hertz)
+            if known:
+                nearest = min(known, key=lambda b: abs(b - band))
+                return float(np.mean(known[nearest])) * BAND_RATIO ** (nearest - band)
+        if trim != TRIM_MID:
+            # The lowest trim code runs the ring some 27% slower than the middle one.
+            return self.guess(temperature, band) * (0.7 if trim < TRIM_MID else 1.0)
+        return 700e6
+
+    def point(self, temperature, band, trim, vctrl):
+        """One ring run; a band slower than its guess is rerun over a longer window, RING_RETRIES times."""
+        with self.lock:
+            self.count += 1
+            name = f"ring_{temperature:g}c_band{band}_trim{trim}_{self.count}"
+            period = 1 / self.guess(temperature, band, trim)
+        params = ring_params(band, self.trim_voltages[trim], vctrl, period)
+        for attempt in range(1 + RING_RETRIES):
+            folder, _ = self.runs.run(name, "model_ring.sp", params, temperature)
+            data = waveform(folder / "ring.txt", name)
+            crossings = settled_crossings(data["time"], data["v(outp)"] - data["v(outn)"], name)
+            if crossings.size > RING_PERIODS:
+                return ring_frequency(crossings, name), folder
+            window = params["run_stop"] - RING_SETTLE
+            if crossings.size >= 2:
+                period = float(np.median(np.diff(crossings)))
+                params["run_stop"] = RING_SETTLE + max((RING_PERIODS + 1.5) * period * 1.25, 1.5 * window)
+                params["run_step"] = period / RING_STEPS
+            else:
+                params["run_stop"] = RING_SETTLE + 2 * window
+        raise FitError(f"{name}: band {band} at {temperature:g} C and {vctrl:g} V gives {crossings.size} ring "
+                       f"crossings in {window * 1e9:.1f} ns after settling, so it does not oscillate or runs below "
+                       f"{RING_PERIODS / window / 1e6:.0f} MHz")
 
     def measure(self, temperature, band, controls, trim=TRIM_MID, wave=False):
         wanted = [v for v in controls if (temperature, band, trim, v) not in self.found or wave]
-        folder = None
+        folders = []
         if wanted:
-            self.count += 1
-            name = f"ring_{temperature:g}c_band{band}_trim{trim}_{self.count}"
-            guess = self.found.get((temperature, band, TRIM_MID, SEARCH_CONTROL), 700e6)
-            deck = ring_deck(self.runs.vdd, band, self.trim_voltages[trim], wanted, 1 / guess,
-                             0 if wave else None)
-            folder, figures = self.runs.run(name, deck, temperature)
-            for index, vctrl in enumerate(wanted):
-                self.found[temperature, band, trim, vctrl] = figure(figures, f"f{index}_mhz", name) * 1e6
+            with ThreadPoolExecutor(max_workers=min(self.jobs, len(wanted))) as pool:
+                done = list(pool.map(lambda v: self.point(temperature, band, trim, v), wanted))
+            for vctrl, (hertz, folder) in zip(wanted, done):
+                self.found[temperature, band, trim, vctrl] = hertz
+                folders.append(folder)
         hertz = [self.found[temperature, band, trim, v] for v in controls]
-        return (hertz, folder) if wave else hertz
+        return (hertz, folders[0] if folders else None) if wave else hertz
 
     def frequency(self, temperature, band, vctrl=SEARCH_CONTROL):
         return self.measure(temperature, band, [vctrl])[0]
@@ -229,11 +226,42 @@ class Ring:
                 tuple(tuple(table[key][v] for v in sorted(table[key])) for key in keys))
 
 
+def nearest_band(frequency_of, target, start, bands=16):
+    """Band whose frequency is nearest target, found by stepping from start. The frequency falls as the code
+    rises, so the walk ends at the lowest code at or below target, and the code above it is the other
+    candidate, as a bisection over every code would find."""
+    band = min(max(int(start), 0), bands - 1)
+    if frequency_of(band) > target:
+        while band < bands - 1 and frequency_of(band) > target:
+            band += 1
+    else:
+        while band > 0 and frequency_of(band - 1) <= target:
+            band -= 1
+    return min({band, max(band - 1, 0)}, key=lambda b: abs(frequency_of(b) - target))
+
+
+def band_guess(known, target, bands=16):
+    """Start of the walk for target from frequencies already measured at 0.9 V, by band."""
+    if not known:
+        return START_BAND
+    band, hertz = min(known.items(), key=lambda item: abs(math.log(item[1] / target)))
+    return min(max(band + round(math.log(hertz / target) / math.log(BAND_RATIO)), 0), bands - 1)
+
+
 def search_bands(ring, temperature, targets):
     """Bands the band search can pick for each target: the pair around it at 0.9 V that reach it in range."""
     picked = {}
-    for target in targets:
-        nearest = vco.nearest_band(lambda band: ring.frequency(temperature, band), target)
+    for target in sorted(targets):
+        known = {b: hz for (t, b, trim, v), hz in ring.found.items()
+                 if t == temperature and trim == TRIM_MID and v == SEARCH_CONTROL}
+        if not known:
+            others = [t for (t, _, _, _) in ring.found if t != temperature]
+            if others:
+                nearest = min(others, key=lambda t: abs(t - temperature))
+                known = {b: hz for (t, b, trim, v), hz in ring.found.items()
+                         if t == nearest and trim == TRIM_MID and v == SEARCH_CONTROL}
+        start = band_guess(known, target)
+        nearest = nearest_band(lambda band: ring.frequency(temperature, band), target, start)
         pair = sorted({nearest, nearest + (1 if ring.frequency(temperature, nearest) > target else -1)})
         picked[target] = [band for band in pair if 0 <= band <= 15]
     return picked
@@ -241,142 +269,31 @@ def search_bands(ring, temperature, targets):
 
 # TRIM
 
-TRIM_DECK = """\
-model trim: DAC levels at several codes, and the slow low-pass from an AC run
-.include header.spice
-.include cells.spice
-
-* SUPPLIES
-* The DAC ladder runs from its own supply, so the AC run sees the ladder and low-pass alone.
-vsupply vdd 0 {vdd}
-vladder vdd_trim 0 {vdd} ac 1
-vbench vbench 0 {vdd}
-
-* CODE AND BYPASS THROUGH KIT BUFFERS
-{sources}
-xbias vdd 0 ib_sspd ib_cp ib_trim hasvel_bias
-xmsspd ib_sspd ib_sspd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim vdd_trim 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast ib_trim vtrim hasvel_trim
-* the ring's two tuning followers load vtrim with gates only
-cw_vtrim vtrim 0 8f
-
-.control
-{codes}alter vset_fast dc = 0
-op
-ac dec 20 10 100k
-let gain = mag(v(vtrim))
-let corner = gain[0] / sqrt(2)
-meas ac f3db when gain=$&corner fall=1
-let tau_us = 1e6 / (2 * pi * f3db)
-echo "tau_us = $&tau_us"
-.endc
-.end
-"""
-
-
-def trim_deck(vdd, codes):
-    sources = ""
-    for bit in range(7):
-        sources += f"vset_trim{bit} set_trim{bit} 0 0\n"
-        sources += f"xbuf_trim{bit} set_trim{bit} 0 0 vbench vbench trim{bit} sky130_fd_sc_hd__buf_2\n"
-    sources += f"vset_fast set_fast 0 {vdd:g}\nxbuf_fast set_fast 0 0 vbench vbench trim_fast sky130_fd_sc_hd__buf_2\n"
-    lines = ""
-    for code in codes:
-        for bit, level in enumerate(bits(code, 7)):
-            lines += f"alter vset_trim{bit} dc = {level * vdd:g}\n"
-        lines += f"op\nlet volts = v(vtrim)\necho \"code{code}_v = $&volts\"\n"
-    mid = ""
-    for bit, level in enumerate(bits(TRIM_MID, 7)):
-        mid += f"alter vset_trim{bit} dc = {level * vdd:g}\n"
-    return TRIM_DECK.replace("{sources}", sources).replace("{codes}", lines + mid)
+def trim_figures(figures, run):
+    voltages = {code: figure(figures, f"code{code}_v", run) for code in TRIM_CODES}
+    levels = [voltages[code] for code in TRIM_CODES]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise FitError(f"{run}: the DAC's level does not rise with the code: {levels}")
+    tau = figure(figures, "tau_us", run) * 1e-6
+    if not tau > 0:
+        raise FitError(f"{run}: the low-pass time constant is not positive")
+    return voltages, tau
 
 
 # PUMP AGAINST HELD VOLTAGE
 
-PUMP_DECK = """\
-model pump: four detectors, one for each nsel, sampling a staircase of differential levels
-.include header.spice
-.include cells.spice
-.option method=trap
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-* SAMPLING PHASES
-* Kit clock buffers give the reference buffer's timing: track ends 0.35 ns after each 20 ns edge, hold
-* runs from 0.5 ns to 10.45 ns and tracking resumes at 10.65 ns.
-vtrack track_source 0 pulse(0 {vdd} 10.5n 100p 100p 9.65n 20n)
-vhold hold_source 0 pulse(0 {vdd} 0.4n 100p 100p 9.85n 20n)
-xtrack track_source 0 0 vbench vbench s_track sky130_fd_sc_hd__clkbuf_4
-xhold hold_source 0 0 vbench vbench s_hold sky130_fd_sc_hd__clkbuf_4
-cw_track s_track 0 12f
-cw_hold s_hold 0 12f
-
-* CONTROLS
-* Each detector has its own bias cell, because one bias output feeds one consumer.
-vset_high set_high 0 {vdd}
-xbuf_high set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
-xbuf_low 0 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
-
-* HELD LEVELS
-* The differential level changes in the middle of each hold, so every sample sees a settled input. A
-* ring node's drive (about 2 kOhm) and load (about 100 fF) sit between the source and each sampler.
-vlevel_p level_p 0 pwl({plus})
-vlevel_n level_n 0 pwl({minus})
-{detectors}
-* SAMPLING INSTANT
-* A fifth detector samples a ring-like edge that crosses zero at a different offset from the sampling edge
-* in each cycle, which gives the phase at which the held difference is zero.
-vramp_p ramp_p 0 pwl({ramp_plus})
-vramp_n ramp_n 0 pwl({ramp_minus})
-xrrp ramp_p inrp 0 sky130_fd_pr__res_high_po_0p69 l=4
-xrrn ramp_n inrn 0 sky130_fd_pr__res_high_po_0p69 l=4
-xcrp inrp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcrn inrn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xbiasr vdd 0 ibr ib_cpr ib_trimr hasvel_bias
-xmcpr ib_cpr ib_cpr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtrimr ib_trimr ib_trimr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsspdr vdd 0 inrp inrn s_track s_hold high high low ibr vspr vsnr outr hasvel_sspd
-vsenser outr 0 0.9
-
-* SLIP FLIP-FLOPS
-* Both taps carry one edge that rises at a different offset from the sampling edge in each cycle, so
-* phase_lo shows it was caught high and phase_hi that it was caught low.
-vref ref_source 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-xref ref_source 0 0 vbench vbench clk_ref sky130_fd_sc_hd__clkbuf_4
-cw_ref clk_ref 0 12f
-vtap tap_source 0 pwl({tap})
-xtap tap_source 0 0 vbench vbench tap sky130_fd_sc_hd__buf_2
-cw_tap tap 0 5f
-xslip vdd 0 tap tap s_track clk_ref phase_hi phase_lo hasvel_slip
-
-.control
-tran 20p {stop} 0 40p
-{measures}.endc
-.end
-"""
-
-# The kit buffers move the sampling edge by some 250 ps between ss and ff, so both sweeps are wide.
-RAMP_OFFSETS = tuple(-250e-12 + 12e-12 * k for k in range(24))
+# The kit buffers move the sampling edge by some 250 ps between ss and ff, so the sweep is wide.
 TAP_OFFSETS = tuple(-100e-12 + 16e-12 * k for k in range(24))
+HELD_READ = 4e-9  # from each cycle's start to the read of its held difference, before the level moves
 
-
-PUMP_DETECTOR = """\
-xr{k}p level_p in{k}p 0 sky130_fd_pr__res_high_po_0p69 l=4
-xr{k}n level_n in{k}n 0 sky130_fd_pr__res_high_po_0p69 l=4
-xc{k}p in{k}p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc{k}n in{k}n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xsspd{k} vdd 0 in{k}p in{k}n s_track s_hold high {nsel1} {nsel0} ib{k} vsp{k} vsn{k} out{k} hasvel_sspd
-vsense{k} out{k} 0 0.9
-"""
-
-PUMP_LEVELS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 0.9, -0.9, 1.4, -1.4)
+# The pump saturates beyond 0.5 V, so one level pair at 1 V stands for the rest.
+PUMP_LEVELS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0)
 PUMP_REPEAT = 2  # cycles at each later level
-STEP_CYCLES = 4  # cycles at the first step, 0 to PUMP_LEVELS[1], for the shares of later cycles
-# At ss the bias takes some 40 ns to start, so the first cycles are left out and zero is held again last.
-PUMP_SETTLE = 3
+STEP_CYCLES = 3  # cycles at the first step, 0 to PUMP_LEVELS[1], for the shares of later cycles
+# At ss the bias takes some 40 ns to start and the pump's charge still creeps for some 60 ns after, so the
+# first cycles are left out and zero is held again last.
+PUMP_SETTLE = 5
+PUMP_ROUNDS = 20  # turns of the joint solve for levels and shares
 
 
 def pump_schedule():
@@ -387,59 +304,37 @@ def pump_schedule():
     return levels
 
 
-def pump_deck(vdd, slope):
-    """The pump deck; slope is the ring's differential edge rate at its crossing, V/s."""
+def pump_files(vdd):
+    """Parameters and included files of the pump deck."""
     levels = pump_schedule()
     centre = vdd / 2
-    detectors = ""
-    for k in range(4):
-        detectors += f"xbias{k} vdd 0 ib{k} ib_cp{k} ib_trim{k} hasvel_bias\n"
-        detectors += (f"xmcp{k} ib_cp{k} ib_cp{k} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 "
-                      f"ps=4.58\n")
-        detectors += (f"xmtrim{k} ib_trim{k} ib_trim{k} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 "
-                      f"pd=40.58 ps=40.58\n")
-        detectors += PUMP_DETECTOR.format(k=k, nsel1="high" if k & 2 else "low", nsel0="high" if k & 1 else "low")
-
-    # ring-like edges and tap edges
-    swing = 1.2
-    ramp_plus, ramp_minus, tap = [f"0 {centre - swing / 2:.5g}"], [f"0 {centre + swing / 2:.5g}"], ["0 0"]
-    half = swing / slope
-    for cycle in range(len(levels)):
+    tap = ["0 0"]
+    for cycle in range(1, len(levels)):
         base = cycle * 20e-9 + 0.5e-9
-        if cycle:
-            offset = RAMP_OFFSETS[cycle % len(RAMP_OFFSETS)]
-            for time, level in ((base + offset - half, -swing), (base + offset + half, swing),
-                                (base + 5e-9, swing), (base + 5.1e-9, -swing)):
-                ramp_plus.append(f"{time:.6g} {centre + level / 2:.5g}")
-                ramp_minus.append(f"{time:.6g} {centre - level / 2:.5g}")
-            edge = base + TAP_OFFSETS[cycle % len(TAP_OFFSETS)] - 0.1e-9
-            tap += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {vdd:g}", f"{base + 5e-9:.6g} {vdd:g}",
-                    f"{base + 5.05e-9:.6g} 0"]
+        edge = base + TAP_OFFSETS[cycle % len(TAP_OFFSETS)] - 0.1e-9
+        tap += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {vdd:g}", f"{base + 5e-9:.6g} {vdd:g}",
+                f"{base + 5.05e-9:.6g} 0"]
+    sources = "".join(f"{name} {node} 0 pwl({' '.join(points)})\n" for name, node, points in (
+        ("vlevel_p", "level_p", _steps(levels, centre, +1)), ("vlevel_n", "level_n", _steps(levels, centre, -1)),
+        ("vtap", "tap_source", tap)))
 
-    measures = f"let mid = {vdd / 2:g}\n"
+    mid = vdd / 2
+    measures = ""
     for cycle in range(len(levels)):
         start, stop = cycle * 20e-9 + 0.3e-9, (cycle + 1) * 20e-9 + 0.3e-9
         for k in range(4):
-            measures += f"meas tran q{k}_{cycle} integ i(vsense{k}) from={start:.4g} to={stop:.4g}\n"
+            measures += (f".meas tran q{k}_{cycle} integ i(vsense{k}) from={start:.4g} to={stop:.4g}\n"
+                         f".meas tran hp{k}_{cycle} find v(vsp{k}) at={start + HELD_READ:.4g}\n"
+                         f".meas tran hn{k}_{cycle} find v(vsn{k}) at={start + HELD_READ:.4g}\n")
         if cycle:
-            measures += f"meas tran trk_{cycle} when v(xsspdr.trk)=mid fall={cycle}\n"
-            measures += f"meas tran rp_{cycle} find v(vspr) at={start + 5e-9:.4g}\n"
-            measures += f"meas tran rn_{cycle} find v(vsnr) at={start + 5e-9:.4g}\n"
-            measures += f"meas tran cross_{cycle} when v(inrp)=v(inrn) rise=1 td={start - 1e-9:.4g}\n"
-            measures += f"meas tran tapat_{cycle} when v(tap)=mid rise=1 td={start - 1e-9:.4g}\n"
-            measures += f"meas tran hi_{cycle} find v(phase_hi) at={start + 15e-9:.4g}\n"
-            measures += f"meas tran lo_{cycle} find v(phase_lo) at={start + 15e-9:.4g}\n"
-    measures += "meas tran pump_on when v(xsspd0.henb)=mid fall=2\n"
-    measures += "meas tran pump_off when v(xsspd0.henb)=mid rise=2\n"
-    stop = len(levels) * 20e-9 + 0.5e-9
-    deck = PUMP_DECK
-    for key, text in (("{plus}", " ".join(_steps(levels, centre, +1))),
-                      ("{minus}", " ".join(_steps(levels, centre, -1))),
-                      ("{detectors}", detectors), ("{measures}", measures), ("{stop}", f"{stop:.4g}"),
-                      ("{ramp_plus}", " ".join(ramp_plus)), ("{ramp_minus}", " ".join(ramp_minus)),
-                      ("{tap}", " ".join(tap))):
-        deck = deck.replace(key, text)
-    return deck
+            measures += (f".meas tran trk_{cycle} when v(xsspd0.trk)={mid:g} fall={cycle}\n"
+                         f".meas tran tapat_{cycle} when v(tap)={mid:g} rise=1 td={start - 1e-9:.4g}\n"
+                         f".meas tran hi_{cycle} find v(phase_hi) at={start + 15e-9:.4g}\n"
+                         f".meas tran lo_{cycle} find v(phase_lo) at={start + 15e-9:.4g}\n")
+    measures += f".meas tran pump_on when v(xsspd0.henb)={mid:g} fall=2\n"
+    measures += f".meas tran pump_off when v(xsspd0.henb)={mid:g} rise=2\n"
+    params = {"run_stop": len(levels) * 20e-9 + 0.5e-9}
+    return params, {"pump_sources.spice": sources, "pump_measures.spice": measures}
 
 
 def _steps(levels, centre, sign):
@@ -454,143 +349,45 @@ def _steps(levels, centre, sign):
 
 # HELPER: PFD, PUMP AND DIVIDER
 
-HELPER_DECK = """\
-model helper: PFD dead zone, helper pump currents, divider count against clock frequency
-.include header.spice
-.include cells.spice
-.option method=trap noinit
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vset_high set_high 0 {vdd}
-xbuf_high set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
-xbuf_low 0 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
-
-* PFD
-* div lags ref by a set time in each 20 ns cycle, so positive lags ask for up pulses. The dead zone is
-* the lag less the width that reaches the pump.
-vref ref_source 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-vdiv div_source 0 pwl({divider})
-xrefbuf ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-xdivbuf div_source 0 0 vbench vbench div sky130_fd_sc_hd__clkbuf_4
-cref ref 0 10f
-cdiv div 0 10f
-xpfd vdd 0 ref div high up dn slip hasvel_pfd
-cup up 0 10f
-cdn dn 0 10f
-xupload up 0 0 vbench vbench upload sky130_fd_sc_hd__inv_2
-xdnload dn 0 0 vbench vbench dnload sky130_fd_sc_hd__inv_2
-
-* HELPER PUMP
-* The pump's switch inputs are held, and vctrl is held at 0.9 V through an ammeter.
-xbias vdd 0 ib_sspd ib_cp ib_trim hasvel_bias
-xmsspd ib_sspd ib_sspd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtrim ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vpump_up set_up 0 0
-vpump_dn set_dn 0 0
-xbuf_up set_up 0 0 vbench vbench pump_up sky130_fd_sc_hd__buf_2
-xbuf_dn set_dn 0 0 vbench vbench pump_dn sky130_fd_sc_hd__buf_2
-xcp vdd 0 pump_up pump_dn high ib_cp pump_out hasvel_cp
-vmeter pump_out 0 0.9
-
-.control
-alter vpump_up dc = {vdd}
-op
-let up_ua = i(vmeter) * 1e6
-echo "up_ua = $&up_ua"
-alter vpump_up dc = 0
-alter vpump_dn dc = {vdd}
-op
-let dn_ua = -i(vmeter) * 1e6
-echo "dn_ua = $&dn_ua"
-alter vpump_dn dc = 0
-
-tran 10p {pfd_stop} 0 20p
-{pfd_measures}
-.endc
-.end
-"""
-
-DIVIDER_DECK = """\
-model divider: count of each nsel against the clock frequency
-.include header.spice
-.include cells.spice
-.option method=trap noinit
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vset_high set_high 0 {vdd}
-xbuf_high set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
-xbuf_low 0 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
-
-* DIVIDERS
-* One divider for each nsel, each behind its own clkbuf_16, as the sweep of the divider bench drives it.
-vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 0.4n 1n)
-{dividers}
-.control
-let mid = {vdd} / 2
-{divider_runs}.endc
-.end
-"""
-
 PFD_LAGS = (0.0, 2.6e-9, 2.2e-9, -2.6e-9, -2.2e-9, 0.8e-9, -0.8e-9)
 DIVIDER_GHZ = (1.2, 1.6, 2.0, 2.5, 3.2, 4.0)
-DIVIDER_SETTLE = 2  # divided periods dropped
-DIVIDER_COUNTED = 3  # divided periods counted
+DIVIDER_SETTLE = 1  # divided periods dropped
+DIVIDER_COUNTED = 2  # divided periods counted, enough to tell a miscount
 
 
-def helper_decks(vdd):
-    """The PFD and pump deck, and the divider deck."""
+def helper_files(vdd):
+    """Parameters and the PFD's div source and pulse-width measures for the helper deck."""
     points = ["0 0"]
     for cycle, lag in enumerate(PFD_LAGS):
         rise = 2e-9 + cycle * 20e-9 + lag
         points += [f"{rise:.5g} 0", f"{rise + 0.1e-9:.5g} {vdd:g}", f"{rise + 10e-9:.5g} {vdd:g}",
                    f"{rise + 10.1e-9:.5g} 0"]
-    measures = f"let mid = {vdd / 2:g}\n"
+    text = f"vdiv div_source 0 pwl({' '.join(points)})\n"
     for cycle in range(len(PFD_LAGS)):
         start, stop = cycle * 20e-9 - 6e-9 if cycle else 0, cycle * 20e-9 + 12e-9
-        measures += f"meas tran upw_{cycle} integ v(up) from={start:.5g} to={stop:.5g}\n"
-        measures += f"meas tran dnw_{cycle} integ v(dn) from={start:.5g} to={stop:.5g}\n"
-    dividers = ""
-    for k in range(4):
-        dividers += (f"xclk{k} clock_source 0 0 vbench vbench clock{k} sky130_fd_sc_hd__clkbuf_16\n"
-                     f"cclk{k} clock{k} 0 10f\n"
-                     f"xdiv{k} vdd 0 clock{k} {'high' if k & 2 else 'low'} {'high' if k & 1 else 'low'} "
-                     f"divided{k} hasvel_div\ncdiv{k} divided{k} 0 10f\n"
-                     f"xdivload{k} divided{k} 0 0 vbench vbench divload{k} sky130_fd_sc_hd__clkbuf_4\n")
-    runs = ""
-    for index, ghz in enumerate(DIVIDER_GHZ):
-        period = 1e-9 / ghz
-        edge = min(50e-12, 0.2 * period)
-        stop = (DIVIDER_SETTLE + DIVIDER_COUNTED + 0.2) * 15 * period
-        runs += (f"alter @vclock[pulse] = [ 0 {vdd:g} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.4g} {period:.4g} ]\n"
-                 f"tran {period / 20:.4g} {stop:.4g}\n")
-        for k in range(4):
-            n = 12 + k
-            # A window of exactly DIVIDER_COUNTED divided periods holds that many rising edges wherever
-            # the divider's count started.
-            start = DIVIDER_SETTLE * n * period
-            end = start + DIVIDER_COUNTED * n * period
-            runs += (f"let high = v(divided{k}) gt mid\n"
-                     f"let inside = (time gt {start:.5g}) * (time le {end:.5g})\n"
-                     f"let last = length(high) - 1\n"
-                     f"let rises = mean(inside[1,last] * high[1,last] * (1 - high[0,last-1])) * last\n"
-                     f"let ratio = rises / {DIVIDER_COUNTED}\n"
-                     f"echo \"count{index}_n{n} = $&ratio\"\n")
-        if index == 0:
-            # clock to divided edge at nsel 2, from the divider's own clock input
-            runs += (f"meas tran divided_edge when v(divided2)=mid rise=2\n"
-                     f"let before = divided_edge - {period:.6g}\n"
-                     f"meas tran clock_edge when v(clock2)=mid rise=1 td=$&before\n"
-                     f"let delay_ps = (divided_edge - clock_edge) * 1e12\n"
-                     f"echo \"divider_delay_ps = $&delay_ps\"\n")
-        runs += "destroy all\n" if index < len(DIVIDER_GHZ) - 1 else ""
-    deck = HELPER_DECK.replace("{divider}", " ".join(points)).replace("{pfd_measures}", measures)
-    helper = deck.replace("{pfd_stop}", f"{len(PFD_LAGS) * 20e-9:.5g}").replace("{vdd}", f"{vdd:g}")
-    divider = DIVIDER_DECK.replace("{dividers}", dividers).replace("{divider_runs}", runs)
-    return helper, divider.replace("{vdd}", f"{vdd:g}")
+        text += f".meas tran upw_{cycle} integ v(up) from={start:.5g} to={stop:.5g}\n"
+        text += f".meas tran dnw_{cycle} integ v(dn) from={start:.5g} to={stop:.5g}\n"
+    return {"run_stop": len(PFD_LAGS) * 20e-9}, {"pfd.spice": text}
+
+
+def divider_params(index):
+    """Parameters of the divider deck at DIVIDER_GHZ[index]."""
+    period = 1e-9 / DIVIDER_GHZ[index]
+    edge = min(50e-12, 0.2 * period)
+    # The counts are digital, so only the run that reads the divider's delay takes the finer step.
+    params = {"clock_period": period, "clock_rise": edge, "run_step": period / (20 if index == 0 else 10),
+              "run_stop": (DIVIDER_SETTLE + DIVIDER_COUNTED + 0.2) * 15 * period,
+              "counted": float(DIVIDER_COUNTED), "delay_wanted": 1.0 if index == 0 else 0.0}
+    for n in range(12, 16):
+        # A window of exactly DIVIDER_COUNTED divided periods holds that many rising edges wherever the
+        # divider's count started.
+        params[f"from{n}"] = DIVIDER_SETTLE * n * period
+        params[f"to{n}"] = (DIVIDER_SETTLE + DIVIDER_COUNTED) * n * period
+    return params
+
+
+def counts_right(figures, index, run):
+    return all(abs(figure(figures, f"count{index}_n{12 + k}", run) - 1) < 0.05 for k in range(4))
 
 
 def helper_figures(figures, vdd, run):
@@ -609,92 +406,29 @@ def helper_figures(figures, vdd, run):
         if max(zones) - min(zones) > 0.1e-9 or min(zones) <= 0:
             raise FitError(f"{run}: {side} dead zone is not steady over the lags: {zones}")
 
+    helper_up, helper_dn = figure(figures, "up_ua", run) * 1e-6, figure(figures, "dn_ua", run) * 1e-6
+    if not (helper_up > 0 and helper_dn > 0):
+        raise FitError(f"{run}: a helper pump current does not flow into its side ({helper_up:.3g}, {helper_dn:.3g} A)")
+
+    # Counts above the first frequency that miscounts are not needed and may be missing.
     top, overrun = None, None
     for index, ghz in enumerate(DIVIDER_GHZ):
         ratios = [figure(figures, f"count{index}_n{12 + k}", run) for k in range(4)]
-        if all(abs(ratio - 1) < 0.05 for ratio in ratios):
-            if overrun is None:
-                top = ghz * 1e9
-        elif overrun is None:
+        if not all(abs(ratio - 1) < 0.05 for ratio in ratios):
             overrun = min(ratios)
+            break
+        top = ghz * 1e9
     if top is None:
         raise FitError(f"{run}: the divider does not count at {DIVIDER_GHZ[0]} GHz")
     if overrun is None:
         overrun = 1.0
     return {"dead_zone_up": float(np.mean(up_zone)), "dead_zone_dn": float(np.mean(dn_zone)),
-            "helper_up": figure(figures, "up_ua", run) * 1e-6, "helper_dn": figure(figures, "dn_ua", run) * 1e-6,
+            "helper_up": helper_up, "helper_dn": helper_dn,
             "divider_top": top, "divider_overrun": overrun,
             "divider_delay": figure(figures, "divider_delay_ps", run) * 1e-12}
 
 
 # FILTER AND WINDOW
-
-FILTER_DECK = """\
-model filter: R, C1 and C2 from the admittance, preset time constant, window thresholds
-.include header.spice
-.include cells.spice
-.option method=trap
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vset_high set_high 0 {vdd}
-xbuf_high set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
-xbuf_low 0 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
-
-* FILTER UNDER TEST
-* preset low, vctrl driven by a probe at 0.9 V
-vprobe probe 0 dc 0.9 ac 1
-xfilter vdd 0 probe low vpreset_probe hasvel_filter
-vpreset_probe vpreset_probe 0 0.9
-
-* PRESET
-* A second filter presets from the window ladder's centre tap, starting 0.4 V low.
-vpreset set_preset 0 pwl(0 0 0.2u 0 0.2001u {vdd})
-xbuf_preset set_preset 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2
-xpresetting vdd 0 vctrl_preset preset vpreset hasvel_filter
-vclock clock 0 0
-vw1 set_w1 0 0
-vw0 set_w0 0 0
-xbuf_w1 set_w1 0 0 vbench vbench wsel1 sky130_fd_sc_hd__buf_2
-xbuf_w0 set_w0 0 0 vbench vbench wsel0 sky130_fd_sc_hd__buf_2
-xwindow vdd 0 vctrl_window clock wsel1 wsel0 win_hi win_lo vpreset hasvel_window
-vwindow vctrl_window 0 0.9
-.ic v(vctrl_preset)=0.5 v(xpresetting.zero)=0.5
-
-.control
-ac lin 1 1k 1k
-let low_y = -i(vprobe)
-let c_total_pf = imag(low_y) / (2 * pi * 1k) * 1e12
-echo "c_total_pf = $&c_total_pf"
-ac lin 1 50meg 50meg
-let high_y = -i(vprobe)
-let g_us = real(high_y) * 1e6
-let b_us = imag(high_y) * 1e6
-echo "g_us = $&g_us"
-echo "b_us = $&b_us"
-{wsel}
-tran 2n 2.2u
-meas tran settled find v(vctrl_preset) at=2.2u
-let level = settled - (settled - 0.5) / exp(1)
-meas tran reach when v(vctrl_preset)=$&level rise=1
-let preset_tau_ns = (reach - 0.2u) * 1e9
-echo "preset_v = $&settled"
-echo "preset_tau_ns = $&preset_tau_ns"
-.endc
-.end
-"""
-
-
-def filter_deck(vdd):
-    lines = ""
-    for wsel in range(4):
-        lines += f"alter vw1 dc = {((wsel >> 1) & 1) * vdd:g}\nalter vw0 dc = {(wsel & 1) * vdd:g}\nop\n"
-        lines += f"let volts = v(xwindow.selhi)\necho \"high{wsel}_v = $&volts\"\n"
-        lines += f"let volts = v(xwindow.sello)\necho \"low{wsel}_v = $&volts\"\n"
-    lines += "alter vw1 dc = 0\nalter vw0 dc = 0\n"
-    return FILTER_DECK.replace("{wsel}", lines).replace("{vdd}", f"{vdd:g}")
-
 
 def filter_figures(figures, run):
     """R, C1 and C2 from the admittance at 1 kHz and 50 MHz, solved exactly for the series branch."""
@@ -730,10 +464,10 @@ def filter_figures(figures, run):
 
 def ring_edge(folder, run):
     """Differential waveform around one rising crossing, its edge rate and the slip taps' offsets from it."""
-    data = measure.read_wrdata(Path(folder) / "ring_wave.txt")
+    data = waveform(Path(folder) / "ring.txt", run)
     time = data["time"]
     diff = data["v(outp)"] - data["v(outn)"]
-    crossings = measure.crossings(time, diff, 0.0, rising=True, hysteresis=0.1)
+    crossings = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
     crossings = crossings[crossings > RING_SETTLE]
     if crossings.size < 4:
         raise FitError(f"{run}: the ring gives {crossings.size} crossings after settling, 4 needed")
@@ -743,23 +477,25 @@ def ring_edge(folder, run):
     shape = np.interp(centre + offsets, time, diff)
     slope = float(np.interp(centre + 2e-12, time, diff) - np.interp(centre - 2e-12, time, diff)) / 4e-12
     vdd = float(np.max(data["v(tap_early)"]))
-    early = measure.crossings(time, data["v(tap_early)"], vdd / 2, rising=True)
-    late = measure.crossings(time, data["v(tap_late)"], vdd / 2, rising=True)
+    early = crossings_of(run, time, data["v(tap_early)"], vdd / 2, rising=True)
+    late = crossings_of(run, time, data["v(tap_late)"], vdd / 2, rising=True)
     early, late = early[early < centre], late[late > centre]
     if early.size == 0 or late.size == 0:
         raise FitError(f"{run}: a slip tap has no edge beside the ring's crossing")
-    return {"period": period, "offsets": offsets, "shape": shape, "slope": slope,
+    return {"period": period, "offsets": offsets, "shape": shape, "slope": slope, "crossings": crossings,
             "early": float(centre - early[-1]), "late": float(late[0] - centre)}
 
 
 def pump_figures(figures, run):
-    """Steady charge against the held input for each nsel, the shares of later cycles, the sampling offset
-    at which the held difference is zero, and the slip flip-flops' capture instant."""
+    """Steady charge against the held input for each nsel with the held difference at each input, the shares
+    of later cycles, the slip flip-flops' capture instant, and the delay from a track source's falling edge
+    to the sampling edge."""
     levels = pump_schedule()
     charges = [[figure(figures, f"q{k}_{cycle}", run) for cycle in range(len(levels))] for k in range(4)]
     inputs = sorted(set(levels))
 
-    # shares of a sample's charge in its own cycle and the two after, from the step at the third cycle
+    # shares of a sample's charge in its own cycle and the two after, first from the step after the settling
+    # cycles
     before, step = PUMP_SETTLE - 1, PUMP_SETTLE
     shares_by_nsel = []
     for k in range(4):
@@ -769,47 +505,57 @@ def pump_figures(figures, run):
         share0 = (charges[k][step] - charges[k][before]) / change
         share1 = (charges[k][step + 1] - charges[k][step]) / change
         shares_by_nsel.append((share0, share1, 1 - share0 - share1))
-    shares = tuple(float(np.mean([row[j] for row in shares_by_nsel])) for j in range(3))
-    if min(shares) < -0.5 or max(shares) > 1.5:
-        raise FitError(f"{run}: the pump's step shares {shares} are not a spread of one charge")
+    shares = np.mean(shares_by_nsel, axis=0)
 
     # Every cycle's charge carries the tails of the two levels before it, so the charge of each level held
-    # steadily is solved from all cycles together.
-    curves = []
-    for k in range(4):
+    # steadily and the shares are solved from all cycles together, in turn, starting from the step's shares.
+    # The step alone comes right after the bias has started and moved the levels by up to 25% between
+    # otherwise equal runs.
+    cycles = range(PUMP_SETTLE, len(levels))
+    for _ in range(PUMP_ROUNDS):
+        solved = []
+        for k in range(4):
+            rows = np.zeros((len(cycles), len(inputs)))
+            for row, cycle in enumerate(cycles):
+                for lag, share in enumerate(shares):
+                    rows[row, inputs.index(levels[cycle - lag])] += share
+            found, _, rank, _ = np.linalg.lstsq(rows, [charges[k][c] for c in cycles], rcond=None)
+            if rank < len(inputs):
+                raise FitError(f"{run}: the staircase does not separate every held level")
+            solved.append(found)
+        # q - L(c-2) = s0 (L(c) - L(c-2)) + s1 (L(c-1) - L(c-2)), with s2 = 1 - s0 - s1
         rows, values = [], []
-        for cycle in range(PUMP_SETTLE, len(levels)):
-            row = np.zeros(len(inputs))
-            for lag, share in enumerate(shares_by_nsel[k]):
-                row[inputs.index(levels[cycle - lag])] += share
-            rows.append(row)
-            values.append(charges[k][cycle])
-        solved, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-        if rank < len(inputs):
-            raise FitError(f"{run}: the staircase does not separate every held level")
+        for k in range(4):
+            level = [solved[k][inputs.index(levels[c])] for c in range(len(levels))]
+            for cycle in cycles:
+                rows.append((level[cycle] - level[cycle - 2], level[cycle - 1] - level[cycle - 2]))
+                values.append(charges[k][cycle] - level[cycle - 2])
+        (share0, share1), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+        shares = np.array([share0, share1, 1 - share0 - share1])
+    shares = tuple(float(s) for s in shares)
+    if min(shares) < -0.5 or max(shares) > 1.5:
+        raise FitError(f"{run}: the pump's shares {shares} are not a spread of one charge")
+
+    curves = []
+    for found in solved:
         # The pump's slow tail leaves the zero level, read between two large levels, some 0.1 fC off at ss,
         # so zero takes the mean of the three smallest levels, which keeps the slope through it from +-0.1 V.
         centre = inputs.index(0.0)
-        solved[centre] = np.mean(solved[centre - 1:centre + 2])
-        curves.append(tuple(float(q) for q in solved))
+        found[centre] = np.mean(found[centre - 1:centre + 2])
+        curves.append(tuple(float(q) for q in found))
     curves = tuple(curves)
 
-    offsets, held = [], []
-    for cycle in range(1, len(levels)):
-        offsets.append(figure(figures, f"cross_{cycle}", run) - figure(figures, f"trk_{cycle}", run))
-        held.append(figure(figures, f"rp_{cycle}", run) - figure(figures, f"rn_{cycle}", run))
-    offsets, held = np.array(offsets), np.array(held)
-    # The held difference carries some 0.1 V of cycle-to-cycle scatter, so its zero comes from a line
-    # through the samples inside +-0.5 V rather than from the two around the sign change.
-    inside = np.abs(held) < 0.5
-    if inside.sum() < 5 or not (held.max() > 0 > held.min()):
-        raise FitError(f"{run}: the held difference does not pass through zero over the offsets")
-    slope, intercept = np.polyfit(offsets[inside], held[inside], 1)
-    if slope >= 0:
-        raise FitError(f"{run}: the held difference does not fall as the edge comes later")
-    held_zero = float(-intercept / slope)
-    if not offsets.min() < held_zero < offsets.max():
-        raise FitError(f"{run}: the held zero lies outside the offsets swept")
+    # held difference at each level, read in every cycle after the bias has started
+    held = []
+    for k in range(4):
+        row = []
+        for level in inputs:
+            cycles = [c for c in range(PUMP_SETTLE, len(levels)) if levels[c] == level]
+            row.append(float(np.mean([figure(figures, f"hp{k}_{c}", run) - figure(figures, f"hn{k}_{c}", run)
+                                       for c in cycles])))
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise FitError(f"{run}: the held difference at nsel {k} does not rise with the input: {row}")
+        held.append(tuple(row))
 
     caught = []
     for cycle in range(1, len(levels)):
@@ -824,31 +570,200 @@ def pump_figures(figures, run):
     capture = (caught[first - 1][0] + caught[first][0]) / 2
     start = figure(figures, "pump_on", run) - figure(figures, "trk_1", run)
     width = figure(figures, "pump_off", run) - figure(figures, "pump_on", run)
-    return {"inputs": tuple(inputs), "curves": curves, "shares": shares,
-            "held_zero": held_zero, "capture": capture, "start": start, "width": width}
+    return {"inputs": tuple(inputs), "curves": curves, "held": tuple(held), "shares": shares,
+            "capture": capture, "start": start, "width": width, "delay": figure(figures, "trk_1", run) - 20.25e-9}
 
 
-def detector_table(edge, pump, points=161):
-    """Charge against phase error for each nsel, the ring's own edge through the sampler and the pump."""
+def detector_table(edge, pump, law, points=161):
+    """Charge against phase error for each nsel: the ring's own edge, sampled by the law that the sampler
+    showed on the running ring, through the pump's charge against the held difference."""
     period = edge["period"]
     phases = np.linspace(-period / 2, period / 2, points)
-    # A lagging ring (positive phase) is sampled before its crossing, shifted by the sampler's own offset.
-    sampled = np.interp(pump["held_zero"] - phases, edge["offsets"], edge["shape"])
-    rows = tuple(tuple(float(q) for q in np.interp(sampled, pump["inputs"], curve)) for curve in pump["curves"])
+    # A lagging ring (positive phase) is sampled before its crossing.
+    held = law["gain"] * np.interp(law["zero"] - phases, edge["offsets"], edge["shape"])
+    rows = tuple(tuple(float(q) for q in np.interp(held, levels, curve))
+                 for levels, curve in zip(pump["held"], pump["curves"]))
     return tuple(float(p) for p in phases), rows
+
+
+# SAMPLER ON THE RING
+
+SAMPLE_CYCLES = 16
+SAMPLE_STEP = 8e-12  # each sampling edge this much later on the ring's edge than the one before
+SAMPLE_ZERO = -15e-12  # first guess of the held zero, the middle of the sweep
+SAMPLE_FIRST = 10e-9  # first sampling edge, once the ring runs steadily
+SAMPLE_CYCLE = 4.2e-9  # about, made a whole number of ring periods
+SAMPLE_HOLD = 1.2e-9
+SAMPLE_READ = 0.8e-9  # from each sampling edge to the read of the held difference
+SAMPLE_GUARD = 0.2e-9
+# The sampler compresses beyond some 1 V of held difference at ss and limits near 2.4 V.
+SAMPLE_SPAN = 1.0  # held difference, V, inside which the law is fitted
+SAMPLE_RETRIES = 2
+SAMPLE_GAIN = 2.0  # held over ring difference, for placing a further sweep only
+
+
+def sample_files(crossing, period, delay, vdd, centre, cycles=SAMPLE_CYCLES):
+    """Track and hold sources whose sampling edges walk SAMPLE_STEP at a time across centre on the ring's
+    edge, from the first ring crossing after SAMPLE_FIRST on a ring that crosses at crossing and runs at
+    period. delay runs from a track source's falling edge to the sampling edge. Returns the falling edges,
+    the run's stop and the file."""
+    count = max(2, round(SAMPLE_CYCLE / period))
+    first = crossing + math.ceil((SAMPLE_FIRST - crossing) / period) * period
+    track, hold, falls = [f"0 {vdd:g}"], ["0 0"], []
+    for cycle in range(cycles):
+        phase = centre + (cycle - (cycles - 1) / 2) * SAMPLE_STEP
+        fall = first + cycle * count * period - phase - delay
+        falls.append(fall)
+        track += [f"{fall:.7g} {vdd:g}", f"{fall + 0.1e-9:.7g} 0", f"{fall + SAMPLE_HOLD + 0.15e-9:.7g} 0",
+                  f"{fall + SAMPLE_HOLD + 0.25e-9:.7g} {vdd:g}"]
+        hold += [f"{fall + 0.15e-9:.7g} 0", f"{fall + 0.25e-9:.7g} {vdd:g}", f"{fall + SAMPLE_HOLD:.7g} {vdd:g}",
+                 f"{fall + SAMPLE_HOLD + 0.1e-9:.7g} 0"]
+    stop = falls[-1] + delay + SAMPLE_READ + 0.3e-9
+    text = f"vtrack track_source 0 pwl({' '.join(track)})\nvhold hold_source 0 pwl({' '.join(hold)})\n"
+    return falls, stop, {"sample_sources.spice": text}
+
+
+def pilot_timing(time, diff, track, vdd, fall, period, run):
+    """Delay from the pilot's track source edge to its sampling edge, and the ring's last crossing before
+    that edge, which the later run shares since it starts alike."""
+    edges = crossings_of(run, time, track, vdd / 2, rising=False)
+    if edges.size != 1:
+        raise FitError(f"{run}: {edges.size} sampling edges, 1 expected")
+    ring = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
+    before = ring[(ring < edges[0] - SAMPLE_GUARD) & (ring > RING_SETTLE)]
+    if before.size == 0 or edges[0] - before[-1] > 1.5 * period:
+        raise FitError(f"{run}: no ring crossing within a period before the sampling edge")
+    return float(edges[0] - fall), float(before[-1])
+
+
+def sample_points(time, diff, held, track, vdd, period, run):
+    """Phase of the ring at each sampling edge, from its last crossing before the edge, and the held
+    difference SAMPLE_READ after it."""
+    edges = crossings_of(run, time, track, vdd / 2, rising=False)
+    if edges.size != SAMPLE_CYCLES:
+        raise FitError(f"{run}: {edges.size} sampling edges, {SAMPLE_CYCLES} expected")
+    ring = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
+    phases, values = [], []
+    for edge in edges:
+        before = ring[ring < edge - SAMPLE_GUARD]
+        if before.size == 0 or edge - before[-1] > 1.5 * period:
+            raise FitError(f"{run}: no ring crossing within a period before the sampling edge at {edge:.4g} s")
+        last = before[-1]
+        phases.append(last - edge if edge - last < period / 2 else last + period - edge)
+        values.append(float(np.interp(edge + SAMPLE_READ, time, held)))
+    return np.array(phases), np.array(values)
+
+
+def held_law(phases, held, edge, run):
+    """Gain and zero of held = gain * shape(zero - phase), with the ring's own edge shape, fitted to the
+    samples within SAMPLE_SPAN of zero."""
+    phases, held = np.asarray(phases, dtype=float), np.asarray(held, dtype=float)
+    if phases.shape != held.shape or not (np.all(np.isfinite(phases)) and np.all(np.isfinite(held))):
+        raise FitError(f"{run}: the sampled phases and held differences are not matching finite series")
+    inside = np.abs(held) < SAMPLE_SPAN
+    if inside.sum() < 4 or not held[inside].max() > 0 > held[inside].min():
+        raise FitError(f"{run}: {inside.sum()} samples lie within {SAMPLE_SPAN} V of a zero held difference, "
+                       f"4 on both sides needed")
+    period = edge["period"]
+    best = None
+    for zero in np.linspace(-period / 4, period / 4, 2001):
+        shape = np.interp(zero - phases[inside], edge["offsets"], edge["shape"])
+        norm = float(shape @ shape)
+        if norm <= 0:
+            continue
+        gain = float(shape @ held[inside]) / norm
+        residual = float(np.sum((held[inside] - gain * shape) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, gain, float(zero))
+    residual, gain, zero = best
+    spread = math.sqrt(residual / inside.sum())
+    if not gain > 0:
+        raise FitError(f"{run}: the held difference does not fall as the ring lags")
+    # Each held sample scatters by some 0.05 V about the law, from cycle to cycle.
+    if spread > 0.12:
+        raise FitError(f"{run}: the held difference strays {spread:.3f} V from the ring's edge shape")
+    return {"gain": gain, "zero": zero, "spread": spread}
+
+
+def next_centre(phases, held, centre, edge, gain=SAMPLE_GAIN):
+    """Middle of a further sweep: the phase at which the sample nearest zero would hold zero, with a guessed
+    gain on the ring's edge, or a whole sweep further on if every sample is beyond the edge."""
+    phases, held = np.asarray(phases), np.asarray(held)
+    nearest = int(np.argmin(np.abs(held)))
+    offsets, shape = np.asarray(edge["offsets"]), np.asarray(edge["shape"])
+    middle = (offsets > -edge["period"] / 4) & (offsets < edge["period"] / 4)
+    low, high = shape[middle].min(), shape[middle].max()
+    span = SAMPLE_STEP * (phases.size - 1)
+    target = held[nearest] / gain
+    if not low < target < high:
+        return float(centre - span if held[nearest] < 0 else centre + span)
+    # held = gain * shape(zero - phase), and the shape rises through its middle
+    return float(phases[nearest] + np.interp(target, shape[middle], offsets[middle]))
 
 
 # KICK
 
-def kick(runs):
-    folder = runs.folder / "kick"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(runs.header)
-    for shared in ("cells.spice", ".spiceinit"):
-        shutil.copyfile(runs.base / shared, folder / shared)
-    figures = spice.figures(spice.run((BENCHES / "kick.sp").read_text(), folder, "kick"))
+KICK_SOURCE = "benches/model_kick_tune.sp and benches/model_kick.sp"
+KICK_PREROLL = 20e-9  # ring start to the first reference edge
+KICK_READ = 10e-9  # twin frequency from this time on
+KICK_CYCLES = 3  # sampling edges read, the start-up edge not counted
+KICK_START_BAND = 6
+KICK_BAND_RATIO = 1.075
+KICK_N = 14
+KICK_ERROR = 100e-12  # each copy's phase error, either side of the crossing
+
+
+def kick_timing(time, twin, track, vdd, run):
+    """Twin frequency over its last whole periods, and the first sampling edge after KICK_PREROLL with the
+    twin's next rising crossing."""
+    crossings = crossings_of(run, time, twin, 0.0, rising=True, hysteresis=0.1)
+    read = crossings[crossings > KICK_READ]
+    if read.size < 6:
+        raise FitError(f"{run}: {read.size} twin crossings after {KICK_READ * 1e9:g} ns, 6 needed")
+    hertz = (read.size - 1) / (read[-1] - read[0])
+    edges = crossings_of(run, time, track, vdd / 2, rising=False)
+    edges = edges[edges > KICK_PREROLL]
+    if edges.size == 0:
+        raise FitError(f"{run}: no sampling edge after the reference edge")
+    after = crossings[crossings > edges[0]]
+    if after.size == 0:
+        raise FitError(f"{run}: no twin crossing after the sampling edge")
+    return {"frequency": float(hertz), "edge": float(edges[0]), "crossing": float(after[0])}
+
+
+def kick_plan(timing, band):
+    """Reference period and the two copies' reference delays, so that each sampling edge falls KICK_ERROR
+    before (lag) or after (lead) a twin crossing."""
+    period = KICK_N / timing["frequency"]
+    lag = KICK_PREROLL + timing["crossing"] - timing["edge"] - KICK_ERROR
+    return {"band": band, "ref_period": period, "lag_delay": lag, "lead_delay": lag + 2 * KICK_ERROR}
+
+
+def kick(runs, vtrim):
+    """Kick and pull at the corner's temperature. A first tuning run at KICK_START_BAND picks the band
+    nearest N = 14 and a second one is made there if it differs."""
+    band, timing, measured = KICK_START_BAND, None, None
+    for attempt in range(2):
+        measured = band
+        params = {f"band{bit}": float(level) for bit, level in enumerate(bits(band, 4))}
+        params.update(vctrl=SEARCH_CONTROL, vtrim=vtrim, first_edge=KICK_PREROLL, run_stop=KICK_PREROLL + 10e-9)
+        name = f"kick_tune_{attempt}"
+        folder, _ = runs.run(name, "model_kick_tune.sp", params)
+        data = waveform(folder / "tune.txt", name)
+        timing = kick_timing(data["time"], data["v(inp_twin)"] - data["v(inn_twin)"], data["v(xsspd_lag.trk)"],
+                             runs.vdd, name)
+        nearest = band + math.floor(math.log(timing["frequency"] / (KICK_N * model.F_REF))
+                                    / math.log(KICK_BAND_RATIO) + 0.5)
+        nearest = min(max(nearest, 0), 15)
+        if nearest == band:
+            break
+        band = nearest
+    plan = kick_plan(timing, measured)
+    params = {f"band{bit}": float(level) for bit, level in enumerate(bits(measured, 4))}
+    params.update(vctrl=SEARCH_CONTROL, vtrim=vtrim, ref_period=plan["ref_period"], lag_delay=plan["lag_delay"],
+                  lead_delay=plan["lead_delay"], cycles=float(KICK_CYCLES),
+                  run_stop=plan["lag_delay"] + KICK_CYCLES * plan["ref_period"] + 6e-9)
+    _, figures = runs.run("kick", "model_kick.sp", params)
     return figure(figures, "kick_ps", "kick") * 1e-12, figure(figures, "pull_signed_fraction", "kick")
 
 
@@ -860,62 +775,108 @@ def targets():
 
 def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with_kick=True):
     """Every bench of the fit at one corner. Returns the parameters and the bands picked for each N."""
-    runs = Runs(corner, folder)
+    runs = Runs(corner, folder, jobs)
     temperatures = tuple(float(t) for t in (temperatures or (runs.temperature,)))
-    trim_run, trim = runs.run("trim", trim_deck(runs.vdd, TRIM_CODES))
-    trim_voltages = {code: figure(trim, f"code{code}_v", "trim") for code in TRIM_CODES}
-    ring = Ring(runs, trim_voltages)
+    _, trim = runs.run("trim", "model_trim.sp")
+    trim_voltages, trim_tau = trim_figures(trim, "trim")
+    ring = Ring(runs, trim_voltages, jobs)
     picked, edges = {}, {}
 
     def oscillator(temperature):
+        if every_band:
+            for band in range(16):
+                ring.frequency(temperature, band)
         bands = search_bands(ring, temperature, targets().values())
         picked[temperature] = bands
         chosen = sorted({band for pair in bands.values() for band in pair})
         if every_band:
-            for band in range(16):
-                ring.frequency(temperature, band)
             chosen = sorted(set(chosen) | {0, 5, 10, 15})
         for band in chosen:
             ring.measure(temperature, band, CONTROL_GRID)
-        detector_band = bands[targets()[2]][0]
-        vctrl = _crossing(ring, temperature, detector_band, targets()[2])
-        (_,), wave_folder = ring.measure(temperature, detector_band, [vctrl], wave=True)
+        band = bands[targets()[2]][0]
+        vctrl = _crossing(ring, temperature, band, targets()[2])
+        (_,), wave_folder = ring.measure(temperature, band, [vctrl], wave=True)
         edges[temperature] = ring_edge(wave_folder, f"ring wave at {temperature:g} C")
-        return detector_band
+        return band, vctrl
 
     def trim_law(band):
         temperature = temperatures[0]
         return [ring.measure(temperature, band, [SEARCH_CONTROL], trim=code)[0] for code in TRIM_CODES]
 
     def pump():
-        slope = next(iter(edges.values()))["slope"]
-        _, figures = runs.run("pump", pump_deck(runs.vdd, slope))
+        params, files = pump_files(runs.vdd)
+        _, figures = runs.run("pump", "model_pump.sp", params, files=files)
         return pump_figures(figures, "pump")
 
-    def helper():
-        helper_text, divider_text = helper_decks(runs.vdd)
-        _, figures = runs.run("helper", helper_text)
-        _, more = runs.run("divider", divider_text)
-        figures.update(more)
-        _, filtered = runs.run("filter", filter_deck(runs.vdd))
-        return helper_figures(figures, runs.vdd, "helper"), filter_figures(filtered, "filter")
+    def sampler(temperature, band, vctrl, delay):
+        edge = edges[temperature]
+        period = edge["period"]
+        params = ring_params(band, trim_voltages[TRIM_MID], vctrl, period)
 
-    # kick.sp is the longest run, so it takes the second thread while everything else runs in turn.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        kicked = pool.submit(kick, runs) if with_kick and jobs > 1 else None
-        detector_band = oscillator(temperatures[0])
-        pumped = pump()
-        for temperature in temperatures[1:]:
-            oscillator(temperature)
-        law = trim_law(detector_band)
-        helper_values, filter_values = helper()
-        if kicked:
-            kick_time, pull = kicked.result()
-        else:
-            kick_time, pull = kick(runs) if with_kick else (0.0, 0.0)
+        # A pilot edge gives this temperature's sampling delay and the ring's phase before any sampling.
+        falls, params["run_stop"], files = sample_files(edge["crossings"][0], period, delay, runs.vdd, SAMPLE_ZERO, 1)
+        name = f"sample_{temperature:g}c_pilot"
+        folder, _ = runs.run(name, "model_sample.sp", params, temperature, files)
+        data = waveform(folder / "sample.txt", name)
+        delay, crossing = pilot_timing(data["time"], data["v(outp)"] - data["v(outn)"], data["v(xsspd.trk)"],
+                                       runs.vdd, falls[0], period, name)
+
+        centre = SAMPLE_ZERO
+        for attempt in range(1 + SAMPLE_RETRIES):
+            _, params["run_stop"], files = sample_files(crossing, period, delay, runs.vdd, centre)
+            name = f"sample_{temperature:g}c_{attempt}"
+            folder, _ = runs.run(name, "model_sample.sp", params, temperature, files)
+            data = waveform(folder / "sample.txt", name)
+            phases, held = sample_points(data["time"], data["v(outp)"] - data["v(outn)"],
+                                         data["v(vsp)"] - data["v(vsn)"], data["v(xsspd.trk)"], runs.vdd, period, name)
+            try:
+                return held_law(phases, held, edge, name)
+            except FitError:
+                if attempt == SAMPLE_RETRIES:
+                    raise
+                centre = next_centre(phases, held, centre, edge)
+
+    def helper():
+        params, files = helper_files(runs.vdd)
+        _, figures = runs.run("helper", "model_helper.sp", params, files=files)
+        # Frequencies above the first that miscounts are not run.
+        for index in range(len(DIVIDER_GHZ)):
+            name = f"divider_{index}"
+            _, counted = runs.run(name, "model_divider.sp", divider_params(index))
+            figures.update({f"count{index}_n{n}": figure(counted, f"count_n{n}", name) for n in range(12, 16)})
+            if index == 0:
+                figures["divider_delay_ps"] = figure(counted, "divider_delay_ps", name)
+            if not counts_right(figures, index, name):
+                break
+        return helper_figures(figures, runs.vdd, "helper")
+
+    def filtering():
+        _, figures = runs.run("filter", "model_filter.sp")
+        return filter_figures(figures, "filter")
+
+    def oscillators():
+        laws = {}
+        for temperature in temperatures:
+            band, vctrl = oscillator(temperature)
+            laws[temperature] = pool.submit(lambda *point: sampler(*point, pumped.result()["delay"]),
+                                            temperature, band, vctrl)
+            if temperature == temperatures[0]:
+                detector_band = band
+        return trim_law(detector_band), {t: law.result() for t, law in laws.items()}
+
+    # Every group runs on its own thread, and the run slots hold the ngspice runs to jobs at a time.
+    with ThreadPoolExecutor(max_workers=6 + len(temperatures)) as pool:
+        kicked = pool.submit(kick, runs, trim_voltages[TRIM_MID]) if with_kick else None
+        pumped = pool.submit(pump)
+        rings = pool.submit(oscillators)
+        helped = pool.submit(helper)
+        filtered = pool.submit(filtering)
+        (law, sampled), pumped = rings.result(), pumped.result()
+        helper_values, filter_values = helped.result(), filtered.result()
+        kick_time, pull = kicked.result() if kicked else (0.0, 0.0)
 
     detector_temperatures = tuple(sorted(edges))
-    tables = [detector_table(edges[t], pumped) for t in detector_temperatures]
+    tables = [detector_table(edges[t], pumped, sampled[t]) for t in detector_temperatures]
     nearest = min(detector_temperatures, key=lambda t: abs(t - runs.temperature))
     edge = edges[nearest]
     scale = [edge["period"] * f for f in targets().values()]
@@ -925,7 +886,7 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
         corner=corner, vdd=runs.vdd,
         ring_temperatures=rings[0], ring_bands=rings[1], ring_controls=rings[2], ring_frequencies=rings[3],
         trim_codes=TRIM_CODES, trim_voltages=tuple(trim_voltages[c] for c in TRIM_CODES),
-        trim_factors=tuple(f / mid for f in law), trim_tau=figure(trim, "tau_us", "trim") * 1e-6,
+        trim_factors=tuple(f / mid for f in law), trim_tau=trim_tau,
         kick=kick_time, pull=pull,
         detector_temperatures=detector_temperatures,
         detector_frequencies=tuple(1 / edges[t]["period"] for t in detector_temperatures),
@@ -935,9 +896,10 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
         pump_start=pumped["start"], pump_width=pumped["width"],
         slip_lag=tuple(edge["early"] / s + pumped["capture"] for s in scale),
         slip_lead=tuple(edge["late"] / s - pumped["capture"] for s in scale),
-        sources={"ring": "model ring runs", "detector": "model pump run and ring waves",
-                 "helper": "model helper and divider runs", "filter": "model filter run",
-                 "kick": "benches/kick.sp" if with_kick else "not run"},
+        sources={"ring": "benches/model_ring.sp", "trim": "benches/model_trim.sp",
+                 "detector": "benches/model_pump.sp, benches/model_sample.sp and ring waves",
+                 "helper": "benches/model_helper.sp and benches/model_divider.sp",
+                 "filter": "benches/model_filter.sp", "kick": KICK_SOURCE if with_kick else "not run"},
         **helper_values, **filter_values)
     return parameters, picked
 

@@ -294,3 +294,42 @@ def frequency(time, signal, level, t0=None, t1=None, hysteresis=0.0):
     if edges.size < 2:
         raise ValueError(f"{edges.size} rising crossings in the window, need at least 2")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+# SETTLING AND MODEL AGREEMENT
+
+def held(errors, span, limit):
+    """Whether the last span phase errors stay within limit peak to peak.
+
+    Fewer than span errors are not yet held. Across the turning point of an undershoot a short window can
+    look still, so span should cover the loop's slow pole and not just the judged window.
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    if span < 2:
+        raise ValueError("span must be at least 2")
+    if limit <= 0:
+        raise ValueError("limit must be positive")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors must be finite")
+    if errors.size < span:
+        return False
+    tail = errors[-span:]
+    return bool(tail.max() - tail.min() <= limit)
+
+
+def model_error(model_errors, measured_errors):
+    """Largest difference between modelled and measured phase errors over the measured start error.
+
+    Both sequences start at the same sampling edge and go on cycle by cycle.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != measured_errors.shape:
+        raise ValueError("model and measured phase errors must be 1-D and of the same length")
+    if measured_errors.size < 2:
+        raise ValueError("need at least two cycles to compare")
+    if not np.all(np.isfinite(model_errors)) or not np.all(np.isfinite(measured_errors)):
+        raise ValueError("phase errors must be finite")
+    if measured_errors[0] == 0:
+        raise ValueError("the measured start error is zero")
+    return float(np.max(np.abs(model_errors - measured_errors)) / abs(measured_errors[0]))

@@ -2,6 +2,8 @@
 
 import json
 import math
+import weakref
+from bisect import bisect_left, bisect_right
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
@@ -70,6 +72,10 @@ class Parameters:
     sources: dict = field(default_factory=dict, compare=False)  # bench run of each group
 
     def __post_init__(self):
+        # numpy scalars from the fit are stored as plain numbers, which the cycle and the simulator's bus take
+        for item in fields(self):
+            if item.name not in ("corner", "sources"):
+                object.__setattr__(self, item.name, _plain(getattr(self, item.name)))
         check(self)
 
     def to_json(self):
@@ -86,6 +92,14 @@ class Parameters:
 
 def _tuples(value):
     return tuple(_tuples(item) for item in value) if isinstance(value, list) else value
+
+
+def _plain(value):
+    if isinstance(value, (tuple, list, np.ndarray)):
+        return tuple(_plain(item) for item in value)
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
 
 
 def _finite(name, value):
@@ -134,121 +148,207 @@ def check(parameters):
 
 # RING
 
-def _quadratic(x, y, at):
-    """Value and slope at `at` of the parabola through the three points of x nearest to it."""
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    if x.size == 1:
-        return float(y[0]), math.nan
-    if x.size == 2:
-        slope = (y[1] - y[0]) / (x[1] - x[0])
-        return float(y[0] + slope * (at - x[0])), float(slope)
-    start = int(np.clip(np.searchsorted(x, at) - 2, 0, x.size - 3))
-    if at - x[start] > x[start + 2] - at and start + 3 < x.size:
-        start += 1
-    a, b, c = np.polyfit(x[start:start + 3] - at, y[start:start + 3], 2)
-    return float(c), float(b)
+class _Curve:
+    """Value and slope of the parabola through the three points of a measured row nearest to a control voltage."""
+
+    def __init__(self, x, y):
+        self.x = [float(value) for value in x]
+        self.windows = []
+        for start in range(len(self.x) - 2):
+            x0, x1, x2 = self.x[start:start + 3]
+            y0, y1, y2 = (float(value) for value in y[start:start + 3])
+            self.windows.append((x0, x1, x2, y0 / ((x0 - x1) * (x0 - x2)), y1 / ((x1 - x0) * (x1 - x2)),
+                                 y2 / ((x2 - x0) * (x2 - x1))))
+
+    def __call__(self, at):
+        x = self.x
+        start = min(max(bisect_left(x, at) - 2, 0), len(x) - 3)
+        if start + 3 < len(x) and at - x[start] > x[start + 2] - at:
+            start += 1
+        x0, x1, x2, w0, w1, w2 = self.windows[start]
+        d0, d1, d2 = at - x0, at - x1, at - x2
+        return w0 * d1 * d2 + w1 * d0 * d2 + w2 * d0 * d1, w0 * (d1 + d2) + w1 * (d0 + d2) + w2 * (d0 + d1)
 
 
-def _band_row(p, temperature, band):
-    """Frequency and gain at trim mid for one measured temperature, against vctrl."""
-    rows = [index for index, (t, b) in enumerate(zip(p.ring_temperatures, p.ring_bands))
-            if t == temperature and b == band]
-    return rows[0] if rows else None
+def _scaled(curve, scale):
+    def evaluate(vctrl):
+        frequency, slope = curve(vctrl)
+        return frequency * scale, slope * scale
+    return evaluate
 
 
-def _at_temperature(p, temperature, band, vctrl):
-    """Frequency and df/dvctrl of one band at one measured temperature.
+def _between(low, high, share):
+    def evaluate(vctrl):
+        (f_low, k_low), (f_high, k_high) = low(vctrl), high(vctrl)
+        frequency = 1 / ((1 - share) / f_low + share / f_high)
+        return frequency, frequency ** 2 * ((1 - share) * k_low / f_low ** 2 + share * k_high / f_high ** 2)
+    return evaluate
+
+
+def _refused(message):
+    def evaluate(vctrl):
+        raise ModelError(message)
+    return evaluate
+
+
+def _band_curves(p, temperature):
+    """Frequency and df/dvctrl of every band at one measured temperature, as functions of vctrl.
 
     A band measured at 0.9 V alone takes its shape (f over f at its own points) from the nearest band measured
     over the control range. A band not measured at all follows 1/f linear in code between its neighbours,
     because the bank's capacitance is binary.
     """
-    bands = sorted({b for t, b in zip(p.ring_temperatures, p.ring_bands) if t == temperature})
-    shaped = [b for b in bands if len(p.ring_controls[_band_row(p, temperature, b)]) >= 3]
+    rows = {}
+    for index, (t, band) in enumerate(zip(p.ring_temperatures, p.ring_bands)):
+        if t == temperature:
+            rows.setdefault(band, index)
+    shaped = {band: _Curve(p.ring_controls[row], p.ring_frequencies[row]) for band, row in rows.items()
+              if len(p.ring_controls[row]) >= 3}
     if not shaped:
-        raise ModelError(f"no band at {temperature} C is measured over the control range")
+        return [_refused(f"no band at {temperature} C is measured over the control range")] * 16
 
-    def shape(band_code, at):
-        nearest = min(shaped, key=lambda b: (abs(b - band_code), b))
-        row = _band_row(p, temperature, nearest)
-        return _quadratic(p.ring_controls[row], p.ring_frequencies[row], at)
-
-    def measured(band_code):
-        row = _band_row(p, temperature, band_code)
+    measured = {}
+    for band, row in rows.items():
+        if band in shaped:
+            measured[band] = shaped[band]
+            continue
         controls, frequencies = p.ring_controls[row], p.ring_frequencies[row]
-        if len(controls) >= 3:
-            return _quadratic(controls, frequencies, vctrl)
-        anchor = controls[len(controls) // 2]
-        f_anchor = frequencies[len(controls) // 2]
-        f_shape, slope_shape = shape(band_code, vctrl)
-        reference, _ = shape(band_code, anchor)
-        scale = f_anchor / reference
-        return f_shape * scale, slope_shape * scale
+        nearest = shaped[min(shaped, key=lambda b: (abs(b - band), b))]
+        scale = frequencies[len(controls) // 2] / nearest(controls[len(controls) // 2])[0]
+        measured[band] = _scaled(nearest, scale)
 
-    if band in bands:
-        return measured(band)
-    below = [b for b in bands if b < band]
-    above = [b for b in bands if b > band]
-    if not below or not above:
-        raise ModelError(f"band {band} lies outside the bands measured at {temperature} C")
-    low, high = below[-1], above[0]
-    share = (band - low) / (high - low)
-    (f_low, k_low), (f_high, k_high) = measured(low), measured(high)
-    inverse = (1 - share) / f_low + share / f_high
-    frequency = 1 / inverse
-    gain = frequency ** 2 * ((1 - share) * k_low / f_low ** 2 + share * k_high / f_high ** 2)
-    return frequency, gain
+    curves = []
+    bands = sorted(measured)
+    for band in range(16):
+        if band in measured:
+            curves.append(measured[band])
+            continue
+        below = [b for b in bands if b < band]
+        above = [b for b in bands if b > band]
+        if not below or not above:
+            curves.append(_refused(f"band {band} lies outside the bands measured at {temperature} C"))
+            continue
+        low, high = below[-1], above[0]
+        curves.append(_between(measured[low], measured[high], (band - low) / (high - low)))
+    return curves
+
+
+def _interpolate(xp, fp, x):
+    """np.interp for one point, clamped at both ends."""
+    if x <= xp[0]:
+        return fp[0]
+    if x >= xp[-1]:
+        return fp[-1]
+    j = bisect_right(xp, x) - 1
+    return (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j]) * (x - xp[j]) + fp[j]
+
+
+def _null(phases, charges):
+    """Phase at which a detector row's charge rises through zero, nearest zero phase; zero if it never does."""
+    nulls = [phases[k] - charges[k] * (phases[k + 1] - phases[k]) / (charges[k + 1] - charges[k])
+             for k in range(len(phases) - 1) if charges[k] < 0 <= charges[k + 1]]
+    return min(nulls, key=abs) if nulls else 0.0
+
+
+class _Tables:
+    """Lookup tables of one parameter set, built once so that a cycle does no searching or fitting."""
+
+    def __init__(self, p):
+        self.temperatures = sorted(set(p.ring_temperatures))
+        self.curves = {t: _band_curves(p, t) for t in self.temperatures}
+        order = np.argsort(p.trim_voltages)
+        self.trim_voltages = [float(v) for v in np.asarray(p.trim_voltages)[order]]
+        self.trim_factors = [float(f) for f in np.asarray(p.trim_factors)[order]]
+        self.detector_rows = []
+        for phases, charges, frequency in zip(p.detector_phases, p.detector_charges, p.detector_frequencies):
+            phases = [float(x) for x in phases]
+            charges = [[float(q) for q in row] for row in charges]
+            self.detector_rows.append((phases, charges, [_null(phases, row) for row in charges], float(frequency)))
+        temperatures = list(p.detector_temperatures)
+        self.detector_temperatures = temperatures
+        self.detector_order = sorted(range(len(temperatures)), key=lambda index: temperatures[index])
+        self.coldest = int(np.argmin(temperatures))
+        self.hottest = int(np.argmax(temperatures))
+        self.trim_codes = ([float(code) for code in p.trim_codes], [float(v) for v in p.trim_voltages])
+        self.trim_decay = math.exp(-T_REF / p.trim_tau)
+
+    def trim_voltage(self, code):
+        return _interpolate(*self.trim_codes, code)
+
+    def band(self, band, vctrl, temperature):
+        measured = self.temperatures
+        if len(measured) == 1 or temperature <= measured[0]:
+            return self.curves[measured[0]][band](vctrl)
+        if temperature >= measured[-1]:
+            return self.curves[measured[-1]][band](vctrl)
+        upper = bisect_left(measured, temperature)
+        low, high = measured[upper - 1], measured[upper]
+        share = (temperature - low) / (high - low)
+        f0, k0 = self.curves[low][band](vctrl)
+        f1, k1 = self.curves[high][band](vctrl)
+        return (1 - share) * f0 + share * f1, (1 - share) * k0 + share * k1
+
+    def ring(self, band, vtrim, vctrl, temperature):
+        frequency, gain = self.band(band, vctrl, temperature)
+        factor = _interpolate(self.trim_voltages, self.trim_factors, vtrim)
+        return factor * frequency, factor * gain
+
+    def detector_row(self, row, nsel, phase_error, frequency):
+        # The ring's edge scales with its period, but the sampler's own offset, which sets the null, is a
+        # delay. The row is therefore stretched about its null, not about zero phase.
+        phases, charges, nulls, measured = self.detector_rows[row]
+        null = nulls[nsel]
+        return _interpolate(phases, charges[nsel], (phase_error - null) * frequency / measured + null)
+
+    def detector(self, nsel, phase_error, frequency, temperature):
+        temperatures = self.detector_temperatures
+        if len(temperatures) == 1 or temperature <= temperatures[self.coldest]:
+            return self.detector_row(self.coldest, nsel, phase_error, frequency)
+        if temperature >= temperatures[self.hottest]:
+            return self.detector_row(self.hottest, nsel, phase_error, frequency)
+        order = self.detector_order
+        upper = bisect_left([temperatures[index] for index in order], temperature)
+        low, high = order[upper - 1], order[upper]
+        share = (temperature - temperatures[low]) / (temperatures[high] - temperatures[low])
+        return ((1 - share) * self.detector_row(low, nsel, phase_error, frequency)
+                + share * self.detector_row(high, nsel, phase_error, frequency))
+
+
+_TABLES = {}
+
+
+def _tables(p):
+    # Keyed on the object itself, because hashing a whole parameter set costs more than a cycle.
+    found = _TABLES.get(id(p))
+    if found is None or found[0]() is not p:
+        found = (weakref.ref(p), _Tables(p))
+        _TABLES[id(p)] = found
+        weakref.finalize(p, _TABLES.pop, id(p), None)
+    return found[1]
 
 
 def trim_voltage(p, code):
     if not 0 <= code <= 127:
         raise ModelError(f"trim code {code} outside 0 to 127")
-    return float(np.interp(code, p.trim_codes, p.trim_voltages))
+    return _tables(p).trim_voltage(code)
 
 
 def trim_factor(p, vtrim):
-    order = np.argsort(p.trim_voltages)
-    return float(np.interp(vtrim, np.asarray(p.trim_voltages)[order], np.asarray(p.trim_factors)[order]))
+    tables = _tables(p)
+    return _interpolate(tables.trim_voltages, tables.trim_factors, vtrim)
 
 
 def ring(p, band, vtrim, vctrl, temperature):
     """Ring frequency (Hz) and tuning gain (Hz/V), interpolated in temperature between measured ends."""
-    measured = sorted(set(p.ring_temperatures))
-    if len(measured) == 1 or temperature <= measured[0]:
-        pair, share = (measured[0], measured[0]), 0.0
-    elif temperature >= measured[-1]:
-        pair, share = (measured[-1], measured[-1]), 0.0
-    else:
-        upper = int(np.searchsorted(measured, temperature))
-        pair = (measured[upper - 1], measured[upper])
-        share = (temperature - pair[0]) / (pair[1] - pair[0])
-    (f0, k0), (f1, k1) = (_at_temperature(p, t, band, vctrl) for t in pair)
-    factor = trim_factor(p, vtrim)
-    return factor * ((1 - share) * f0 + share * f1), factor * ((1 - share) * k0 + share * k1)
+    return _tables(p).ring(band, vtrim, vctrl, temperature)
 
 
 # DETECTOR
 
-def _detector_row(p, row, nsel, phase_error, frequency):
-    phase = phase_error * frequency / p.detector_frequencies[row]
-    phases = p.detector_phases[row]
-    return float(np.interp(min(max(phase, phases[0]), phases[-1]), phases, p.detector_charges[row][nsel]))
-
-
 def detector_charge(p, nsel, phase_error, frequency, temperature):
-    """Pump charge for one held sample (C). Phases scale with the ring period away from the fitted frequency."""
-    temperatures = p.detector_temperatures
-    if len(temperatures) == 1 or temperature <= min(temperatures):
-        return _detector_row(p, int(np.argmin(temperatures)), nsel, phase_error, frequency)
-    if temperature >= max(temperatures):
-        return _detector_row(p, int(np.argmax(temperatures)), nsel, phase_error, frequency)
-    order = np.argsort(temperatures)
-    ordered = np.asarray(temperatures)[order]
-    upper = int(np.searchsorted(ordered, temperature))
-    low, high = int(order[upper - 1]), int(order[upper])
-    share = (temperature - temperatures[low]) / (temperatures[high] - temperatures[low])
-    return ((1 - share) * _detector_row(p, low, nsel, phase_error, frequency)
-            + share * _detector_row(p, high, nsel, phase_error, frequency))
+    """Pump charge for one held sample (C). Away from the fitted frequency the phases scale with the ring period
+    about the null."""
+    return _tables(p).detector(nsel, phase_error, frequency, temperature)
 
 
 # FILTER
@@ -314,16 +414,22 @@ class State:
     vctrl: float
     zero: float
     vtrim: float
-    divider: float  # ring periods counted since the last divided edge
+    divider: float  # ring periods counted since the last divided edge, at the sampling edge before the kick
     pfd: int  # +1 up pulse standing, -1 dn pulse standing, 0 idle
     pfd_since: float  # start of the standing pulse, s before the cycle's reference edge
     sample: float  # phase error held at the last sampling edge, s
     earlier: tuple[float, float] = (0.0, 0.0)  # the last two samples' charges, C
+    pending: bool = False  # the last divided crossing's edge has not left the divider yet
 
 
 def _aligned(turn, n):
     """Divider count that puts the divided edge on the ring crossing nearest the sampling edge."""
     return (turn - round(turn)) % n
+
+
+def _pending(p, divider, frequency):
+    """Whether the edge of the divided crossing `divider` periods before the sampling edge is still to leave."""
+    return p.divider_delay - divider / frequency >= 0
 
 
 def phase_error(turn, frequency):
@@ -333,27 +439,23 @@ def phase_error(turn, frequency):
 
 # HELPER
 
-def pfd_pulses(p, controls, state, frequency):
-    """Divided edges in one cycle and the PFD pulses they make, as (sign, start, end) in s from the reference edge.
+EDGE_PASSES = 4  # filter runs a cycle at most, each with the divided edges of the one before
+EDGE_TOLERANCE = 1e-15  # s
+
+
+def divider_share(p, frequency):
+    """Share of the ring's periods that the divider counts, one up to its measured top count."""
+    return 1.0 if frequency <= p.divider_top else p.divider_overrun
+
+
+def pfd_pulses(state, edges):
+    """PFD pulses of one cycle as (sign, start, end) in s from the reference edge, and the pulse carried over.
 
     A pulse still standing at the cycle's end is cut there and carried over.
     """
-    if frequency <= p.divider_top:
-        counted = frequency
-    else:
-        counted = frequency * p.divider_overrun
-    n = N_BASE + controls.nsel
-    edges = []
-    if counted > 0:
-        # An edge counted just before the reference edge can still leave the divider after it.
-        edges = [(k * n - state.divider) / counted + p.divider_delay for k in range(int(T_REF * counted / n) + 3)]
-        edges = [edge for edge in edges if 0 <= edge < T_REF]
-    divider = (state.divider + counted * T_REF) % n if counted > 0 else state.divider
-
     pulses = []
     mode, since = state.pfd, -state.pfd_since
-    events = sorted([(0.0, +1)] + [(edge, -1) for edge in edges])
-    for time, kind in events:
+    for time, kind in sorted([(0.0, +1)] + [(edge, -1) for edge in edges]):
         if mode == 0:
             mode, since = kind, time
         elif mode != kind:
@@ -361,8 +463,7 @@ def pfd_pulses(p, controls, state, frequency):
             mode = 0
     if mode != 0:
         pulses.append((mode, since, T_REF))
-    carried = (mode, T_REF - since if mode else 0.0)
-    return pulses, divider, carried
+    return pulses, (mode, T_REF - since if mode else 0.0)
 
 
 def helper_current(p, controls, pulses):
@@ -380,67 +481,134 @@ def helper_current(p, controls, pulses):
     return segments, slip
 
 
+# FILTER THROUGH ONE CYCLE
+
+def integrate(p, preset, vctrl, zero, segments):
+    """Both filter nodes through one cycle, exactly between current changes.
+
+    Returns vctrl, zero, the integral of vctrl and the pieces as (start, end, vctrl, zero, integral so far,
+    current), the current None while the preset follower holds the nodes.
+    """
+    times = sorted({0.0, T_REF, *[t for s in segments for t in s[:2] if 0 < t < T_REF]})
+    pieces = []
+    area = 0.0
+    for start, end in zip(times, times[1:]):
+        if preset:
+            current = None
+            new_vctrl, new_zero, piece = preset_step(p, vctrl, zero, end - start)
+        else:
+            current = sum(amps for begin, stop, amps in segments if begin <= start and end <= stop)
+            new_vctrl, new_zero, piece = filter_step(p, vctrl, zero, current, end - start)
+        pieces.append((start, end, vctrl, zero, area, current))
+        vctrl, zero, area = new_vctrl, new_zero, area + piece
+    return vctrl, zero, area, pieces
+
+
+def area_until(p, pieces, time):
+    """Integral of vctrl from the cycle's start to time, with vctrl held at its end value beyond the cycle."""
+    for start, end, vctrl, zero, area, current in pieces:
+        if time < end:
+            if current is None:
+                return area + preset_step(p, vctrl, zero, time - start)[2]
+            return area + filter_step(p, vctrl, zero, current, time - start)[2]
+    start, end, vctrl, zero, area, current = pieces[-1]
+    duration = end - start
+    vctrl, _, piece = (preset_step(p, vctrl, zero, duration) if current is None
+                       else filter_step(p, vctrl, zero, current, duration))
+    return area + piece + vctrl * (time - end)
+
+
 # ONE CYCLE
 
 def advance(p, controls, state, offset=0.0):
     """One reference cycle from a sampling edge to the next. Returns the new state and what the logic sees."""
     if not 0 <= controls.nsel <= 3 or not 0 <= controls.wsel <= 3 or not 0 <= controls.band <= 15:
         raise ModelError(f"control out of range: {controls}")
-    f_start, gain = ring(p, controls.band, state.vtrim, state.vctrl, controls.temperature)
+    tables = _tables(p)
+    f_start, gain = tables.ring(controls.band, state.vtrim, state.vctrl, controls.temperature)
     f_start *= 1 + offset
     gain *= 1 + offset
 
     # sampler: the held phase and its kick on the ring
     held = phase_error(state.turn, f_start)
     kicked = held + p.kick - p.pull * held
-    turn = state.turn + (held - kicked) * f_start
+    shift = (held - kicked) * f_start
+    turn = state.turn + shift
 
-    # pump currents through the cycle
+    # detector pump
     # A sample's charge spreads over its own cycle and the two after, as the pump's mirrors settle.
-    charge = detector_charge(p, controls.nsel, held, f_start, controls.temperature) if controls.sspd_en else 0.0
+    charge = tables.detector(controls.nsel, held, f_start, controls.temperature) if controls.sspd_en else 0.0
     share0, share1, share2 = p.pump_shares
     delivered = share0 * charge + share1 * state.earlier[0] + share2 * state.earlier[1]
-    segments = []
-    if delivered:
-        segments.append((p.pump_start, p.pump_start + p.pump_width, delivered / p.pump_width))
-    pulses, divider, (pfd, pfd_since) = pfd_pulses(p, controls, state, f_start)
-    helper, slip = helper_current(p, controls, pulses)
-    segments += helper
+    pump = [(p.pump_start, p.pump_start + p.pump_width, delivered / p.pump_width)] if delivered else []
 
-    # filter, exactly between current changes
-    times = sorted({0.0, T_REF, *[t for s in segments for t in s[:2] if 0 < t < T_REF]})
-    vctrl, zero, area = state.vctrl, state.zero, 0.0
-    for start, end in zip(times, times[1:]):
-        if controls.preset:
-            vctrl, zero, piece = preset_step(p, vctrl, zero, end - start)
-        else:
-            current = sum(amps for begin, stop, amps in segments if begin <= start and end <= stop)
-            vctrl, zero, piece = filter_step(p, vctrl, zero, current, end - start)
-        area += piece
+    # divided edges on the ring's own crossings
+    # The divider counts the ring's phase, so its k-th crossing is where the phase since the sampling edge
+    # reaches k N less the count. The crossings are first placed at the start frequency and then moved by
+    # the phase that vctrl adds, from the filter run with the pulses they made, until they stand still.
+    n = N_BASE + controls.nsel
+    share = divider_share(p, f_start)
+    linear = []
+    if share > 0:
+        linear = [((k * n - state.divider) / share - shift) / f_start
+                  for k in range(int(T_REF * f_start * share / n) + 3)]
+    crossings = linear
+    helper = None
+    for _ in range(EDGE_PASSES):
+        # Each divided edge leaves in exactly one cycle. The crossing before the sampling edge sends its edge
+        # now only if the last cycle did not, and no earlier than the reference edge, because the two cycles'
+        # estimates of a crossing at their boundary can differ by a few fs.
+        edges = [max(t + p.divider_delay, 0.0) for t in crossings[:1] if state.pending]
+        edges += [t + p.divider_delay for t in crossings[1:] if t + p.divider_delay < T_REF]
+        pulses, (pfd, pfd_since) = pfd_pulses(state, edges)
+        segments, slip = helper_current(p, controls, pulses)
+        if segments != helper:
+            helper = segments
+            vctrl, zero, area, pieces = integrate(p, controls.preset, state.vctrl, state.zero, pump + helper)
+        moved = [start - gain * (area_until(p, pieces, t) - state.vctrl * t) / f_start if t > 0 else start
+                 for start, t in zip(linear, crossings)]
+        if all(abs(a - b) < EDGE_TOLERANCE for a, b in zip(moved, crossings)):
+            break
+        crossings = moved
 
     # trim low-pass
     target = trim_voltage(p, controls.trim)
-    vtrim = target if controls.trim_fast else target + (state.vtrim - target) * math.exp(-T_REF / p.trim_tau)
+    vtrim = target if controls.trim_fast else target + (state.vtrim - target) * tables.trim_decay
 
     # ring phase over the cycle, linear in vctrl about its start
+    # Periods are counted between the rising crossings nearest the two sampling edges, as the logic counts them.
     advance_turns = f_start * T_REF + gain * (area - state.vctrl * T_REF)
-    periods = math.floor(turn + advance_turns)
-    turn = (turn + advance_turns) % 1.0
+    end = turn + advance_turns
+    periods = round(end) - round(state.turn)
+    turn = end % 1.0
+    divider = state.divider
+    pending = state.pending
+    if share > 0:
+        counted = divider + share * (shift + advance_turns)
+        last = int(counted // n)
+        if last > 0:
+            pending = last >= len(crossings) or crossings[last] + p.divider_delay >= T_REF
+        elif pending:
+            pending = max(crossings[0] + p.divider_delay, 0.0) >= T_REF
+        divider = counted % n
+    if share == 1:
+        # A count that resumes after an overrun takes up the ring's crossings again.
+        divider = (divider + (turn - divider + 0.5) % 1.0 - 0.5) % n
 
-    f_end, _ = ring(p, controls.band, vtrim, vctrl, controls.temperature)
+    f_end, _ = tables.ring(controls.band, vtrim, vctrl, controls.temperature)
     f_end *= 1 + offset
     new = State(turn=turn, vctrl=vctrl, zero=zero, vtrim=vtrim, divider=divider, pfd=pfd,
-                pfd_since=pfd_since, sample=held, earlier=(charge, state.earlier[0]))
+                pfd_since=pfd_since, sample=held, earlier=(charge, state.earlier[0]), pending=pending)
     seen = Observation(
         phase_error=phase_error(turn, f_end),
         ring_periods=periods,
         slip=slip,
-        phase_hi=held > p.slip_lag[controls.nsel],
-        phase_lo=held < -p.slip_lead[controls.nsel],
-        win_hi=vctrl > p.window_high[controls.wsel],
-        win_lo=vctrl < p.window_low[controls.wsel],
-        vctrl=vctrl,
-        frequency=f_end,
+        phase_hi=bool(held > p.slip_lag[controls.nsel]),
+        phase_lo=bool(held < -p.slip_lead[controls.nsel]),
+        win_hi=bool(vctrl > p.window_high[controls.wsel]),
+        win_lo=bool(vctrl < p.window_low[controls.wsel]),
+        vctrl=float(vctrl),
+        frequency=float(f_end),
     )
     return new, seen
 
@@ -457,20 +625,24 @@ class Loop:
         vtrim = trim_voltage(parameters, controls.trim)
         frequency, _ = ring(parameters, controls.band, vtrim, vctrl, controls.temperature)
         frequency *= 1 + frequency_error
-        turn = (-phase_error * frequency) % 1.0
-        self.state = State(turn=turn, vctrl=vctrl, zero=vctrl, vtrim=vtrim,
-                           divider=_aligned(turn, N_BASE + controls.nsel), pfd=0, pfd_since=0.0, sample=phase_error)
+        turn = float(-phase_error * frequency) % 1.0
+        vctrl = float(vctrl)
+        divider = _aligned(turn, N_BASE + controls.nsel)
+        self.state = State(turn=turn, vctrl=vctrl, zero=vctrl, vtrim=vtrim, divider=divider, pfd=0, pfd_since=0.0,
+                           sample=phase_error, pending=_pending(parameters, divider, frequency))
 
     def cycle(self, controls: Controls) -> Observation:
         """Run one reference cycle and return what the logic sees at its next rising edge.
 
         Order within the cycle: the sampler holds the ring's phase at the sampling edge and kicks it, the
         detector pump (if sspd_en) puts that sample's charge into vctrl during the hold, the PFD compares the
-        reference edge with the divided edges and the helper pump (if fll_en) acts on what outlasts the dead
-        zone (if dz_en), the filter integrates both exactly (or follows the preset), the trim moves through
-        its low-pass (bypassed by trim_fast) and the ring advances to the next sampling edge. The slip
-        comparators' flags belong to the sample at the cycle's start and the PFD slip flag to its pulses,
-        both registered on the falling reference edge. The window flags compare vctrl at the cycle's end.
+        reference edge with the divided edges, which fall on the ring's own crossings, and the helper pump (if
+        fll_en) acts on what outlasts the dead zone (if dz_en), the filter integrates both exactly (or follows
+        the preset), the trim moves through its low-pass (bypassed by trim_fast) and the ring advances to the
+        next sampling edge. ring_periods counts the periods between the crossings nearest the two sampling
+        edges. The slip comparators' flags belong to the sample at the cycle's start and the PFD slip flag
+        to its pulses, both registered on the falling reference edge. The window flags compare vctrl at the
+        cycle's end.
         """
         self.state, seen = advance(self.parameters, controls, self.state, self.offset)
         return seen
@@ -535,9 +707,10 @@ def jacobian(p, controls, vctrl, null, steps=(0.02e-12, 0.02e-3, 0.02e-3, 0.002e
 
     def state_of(error, v, z, first, second):
         turn = (-error * frequency) % 1.0
-        return State(turn=turn, vctrl=v, zero=z, vtrim=trim_voltage(p, controls.trim),
-                     divider=_aligned(turn, N_BASE + controls.nsel), pfd=0, pfd_since=0.0, sample=error,
-                     earlier=(first, second))
+        divider = _aligned(turn, N_BASE + controls.nsel)
+        return State(turn=turn, vctrl=v, zero=z, vtrim=trim_voltage(p, controls.trim), divider=divider, pfd=0,
+                     pfd_since=0.0, sample=error, earlier=(first, second),
+                     pending=_pending(p, divider, frequency))
 
     def step(vector):
         new, _ = advance(p, controls, state_of(*vector))

@@ -1,7 +1,7 @@
 // Controller of the sub-sampling PLL, clocked by the reference.
 `timescale 1ns/1ps
 module hasvel_ctrl #(
-  parameter int HELPER_CYCLES  = 200,
+  parameter int HELPER_CYCLES  = 400,
   parameter int PRESET_CYCLES  = 25,
   parameter int TRIAL_CYCLES   = 100,
   parameter int LOCK_CYCLES    = 64,

@@ -1,7 +1,7 @@
 // Start-up sequencer from band search through helper acquisition to hand-over.
 `timescale 1ns/1ps
 module hasvel_seq #(
-  parameter int HELPER_CYCLES = 200
+  parameter int HELPER_CYCLES = 400
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -21,36 +21,6 @@ def cold_trace(count, settle, spike, lock):
     return error, [False] * count, locked
 
 
-# PERIOD COUNT
-
-def edge_count(start, advance):
-    """Ring phase in periods at two sampling edges, counted between the edges, with the errors there."""
-    end = start + advance
-    error = lambda phase: (round(phase) - phase) * 1e-9  # noqa: E731
-    return math.floor(end) - math.floor(start), error(start), error(end)
-
-
-@pytest.mark.parametrize("start, advance, periods", [
-    (100.999, 14.002, 14),  # lock, the error crosses zero from lag to lead
-    (100.001, 13.998, 14),  # lock, from lead to lag
-    (100.55, 13.9, 13),  # the lag passes half a period, one period lost
-    (100.45, 14.1, 15),  # the lead passes half a period, one period gained
-    (100.2, 14.0, 14),
-])
-def test_crossing_periods_between_nearest_crossings(start, advance, periods):
-    assert calibration.crossing_periods(*edge_count(start, advance)) == periods
-
-
-def test_edge_counts_differ_where_the_crossing_moves_across_an_edge():
-    assert edge_count(100.999, 14.002)[0] == 15 and edge_count(100.55, 13.9)[0] == 14
-
-
-@pytest.mark.parametrize("arguments", [(14, math.nan, 0.0), (14, 0.0, "1e-12"), (14.0, 0.0, 0.0), (True, 0.0, 0.0)])
-def test_crossing_periods_rejects_bad_input(arguments):
-    with pytest.raises(ValueError):
-        calibration.crossing_periods(*arguments)
-
-
 # COLD LOCK
 
 def test_cold_lock_from_the_last_exit_when_lock_comes_first():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hasvel import detector
+from hasvel import detector, vco
 
 VDD = 1.8
 F_REF = 50e6
@@ -297,3 +297,93 @@ def test_held_levels_refuse_a_falling_charge_or_a_bad_pattern():
         detector.held_levels(phase[:5], charge[:5], PATTERN)
     with pytest.raises(ValueError):
         detector.held_levels(phase, np.where(np.arange(6) == 2, np.nan, charge), PATTERN)
+
+
+# BAND SEARCH
+
+def plan(band):
+    return 1.2e9 / 1.075 ** band
+
+
+@pytest.mark.parametrize("target", [700e6, 652e6, plan(7) * 1.01, plan(7) * 0.99])
+def test_band_from_any_guess_is_the_nearest(target):
+    nearest = min(range(16), key=lambda band: abs(plan(band) - target))
+    for guess in range(16):
+        assert detector.band_from(plan, target, guess) == nearest
+
+
+@pytest.mark.parametrize("guess", [0, 3, 6, 11, 15])
+def test_band_from_agrees_with_the_bisection(guess):
+    for target in (400e6, 560e6, 700e6, 850e6, 1.1e9):
+        assert detector.band_from(plan, target, guess) == vco.nearest_band(plan, target)
+
+
+def test_band_from_a_good_guess_runs_two_bands():
+    runs = []
+
+    def frequency(band):
+        runs.append(band)
+        return plan(band)
+
+    nearest = min(range(16), key=lambda band: abs(plan(band) - 700e6))
+    assert detector.band_from(frequency, 700e6, nearest) == nearest
+    assert len(set(runs)) == 2
+
+
+def test_band_from_the_ends_and_a_bad_guess():
+    assert detector.band_from(plan, 2e9, 5) == 0
+    assert detector.band_from(plan, 1e6, 5) == 15
+    with pytest.raises(ValueError):
+        detector.band_from(plan, 700e6, 16)
+
+
+# RAW FILES AND RUN STATE
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype=np.float64).tobytes())
+
+
+def test_raw_file_and_state_at_a_time(tmp_path):
+    names = ["time", "v(xring.a1)", "v(xsspd.da)", "i(vsense)"]
+    rows = [[0.0, 0.1, 0.5, 1e-6], [1e-9, 0.2, 0.6, 2e-6], [2e-9, 0.3, 0.7, 3e-6]]
+    write_raw(tmp_path / "run.raw", names, rows)
+    found, values = detector.read_raw(tmp_path / "run.raw")
+    assert found == names
+    assert values[2, 1] == pytest.approx(0.3)
+    state, time = detector.state_at(found, values, 1.5e-9, lambda node: not node.startswith("xsspd."))
+    assert state == {"xring.a1": pytest.approx(0.2)}
+    assert time == pytest.approx(1e-9)
+    state, time = detector.state_at(found, values, 2e-9, lambda node: True)
+    assert state == {"xring.a1": pytest.approx(0.3), "xsspd.da": pytest.approx(0.7)}
+    assert time == pytest.approx(2e-9)
+
+
+def test_garbled_or_short_raw_files_fail(tmp_path):
+    names = ["time", "v(a)"]
+    rows = [[0.0, 0.1], [1e-9, 0.2]]
+    write_raw(tmp_path / "short.raw", names, rows, points=3)
+    with pytest.raises(ValueError):
+        detector.read_raw(tmp_path / "short.raw")
+    write_raw(tmp_path / "nan.raw", names, [[0.0, 0.1], [1e-9, float("nan")]])
+    with pytest.raises(ValueError):
+        detector.read_raw(tmp_path / "nan.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n 0 0.0\n")
+    with pytest.raises(ValueError):
+        detector.read_raw(tmp_path / "text.raw")
+    with pytest.raises(OSError):
+        detector.read_raw(tmp_path / "missing.raw")
+
+
+def test_state_needs_time_first_a_point_and_a_node():
+    values = np.array([[0.0, 0.1], [1e-9, 0.2]])
+    with pytest.raises(ValueError):
+        detector.state_at(["v(a)", "time"], values, 1e-9, lambda node: True)
+    with pytest.raises(ValueError):
+        detector.state_at(["time", "v(a)"], values, -1e-9, lambda node: True)
+    with pytest.raises(ValueError):
+        detector.state_at(["time", "v(a)"], values, 1e-9, lambda node: False)
+    with pytest.raises(ValueError):
+        detector.state_at(["time", "v(a)"], values[::-1], 1e-9, lambda node: True)

@@ -81,7 +81,7 @@ def test_yosys_reads_with_slang(tmp_path):
     assert code == 0, output
 
 
-@pytest.mark.parametrize("helper_cycles", [4, 200])
+@pytest.mark.parametrize("helper_cycles", [4, 400])
 def test_cosim_wrapper_builds(tmp_path, helper_cycles):
     image = tmp_path / "hasvel_cosim.vvp"
     code, output = run(["iverilog", "-g2012", "-Wall", "-s", "hasvel_cosim", "-P",

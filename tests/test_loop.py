@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
-from hasvel import spice  # noqa: E402
+from hasvel import measure, spice  # noqa: E402
 
 FREQUENCY = 700e6
 
@@ -168,3 +168,199 @@ def test_tap_phase_without_tap_edges_fails():
     time, ring, _ = tap_waves(0.2)
     with pytest.raises(spice.SimulationError):
         loop.tap_phase(time, ring, np.zeros_like(time), 1.8, FREQUENCY, leads=True)
+
+
+# DETECTOR STATE AT THE END OF THE SETTLING RUN
+
+NETLIST = """\
+.subckt top vdd vss in out
+xa vdd vss in mid blk
+xb vdd vss mid out blk w=1
+cw mid vss 2f
+.ends
+.subckt blk vdd vss a y
+* inverter with a named inner node
+XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XM2 y a inner vdd sky130_fd_pr__pfet_01v8 w=2
++ l=0.15 $ continued
+XR1 inner vdd vss sky130_fd_pr__res_high_po_0p35 l=2
+xff a vdd vss y sky130_fd_sc_hd__inv_1
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB Y
+X0 Y A a_27_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_inner_nodes_of_nested_instances():
+    found = loop.subcircuits([NETLIST])
+    assert loop.inner_nodes(found, "blk", "xana.xa") == {"xana.xa.inner", "xana.xa.xff.a_27_47#"}
+    # ports of the top level are the caller's, not inner nodes
+    assert loop.inner_nodes(found, "top", "x") == {"x.mid", "x.xa.inner", "x.xa.xff.a_27_47#", "x.xb.inner",
+                                                   "x.xb.xff.a_27_47#"}
+
+
+def test_snapshot_nodes_of_the_cells():
+    nodes = loop.snapshot_nodes()
+    assert "xana.xsspd.vsp" not in nodes  # the hold node is a net of the analog top, not of the detector
+    assert {"xana.vsp", "xana.vsn", "xana.vctrl", "xana.xfilter.zero", "xana.xsspd.pag", "xana.xsspd.nom",
+            "xana.xcp.tail_p", "xana.xpfd.uprc", "xana.xbias.nbias"} <= set(nodes)
+    assert not loop.DECK_START & set(nodes)
+    assert not [node for node in nodes if node.startswith(("xana.xring.", "xana.xdiv."))]
+
+
+def test_snapshot_script_reads_every_node():
+    nodes = [f"xana.node{index}" for index in range(40)]
+    files = loop.snapshot_files(nodes)
+    assert files["snapshot.spice"].count(".save v(") == 40
+    script = files["snapshot.ctl"]
+    assert script.count("foreach node") == 3
+    assert all(node in script for node in nodes)
+    assert script.count("let snapshot = 1e30") == 3
+
+
+def test_read_snapshot_known_values():
+    output = "snapshot xana.a 0.9\nsnapshot_time = 1.2e-06\nsnapshot xana.b -1.5e-3\nsnapshot xana.a 0.91\n"
+    assert loop.read_snapshot(output, ["xana.a", "xana.b"]) == {"xana.a": 0.91, "xana.b": -1.5e-3}
+
+
+@pytest.mark.parametrize("output", ["snapshot xana.a 0.9\n", "snapshot xana.a 0.9\nsnapshot xana.b 1E+30\n",
+                                    "snapshot xana.a 0.9\nsnapshot xana.b 0.9V\n",
+                                    "snapshot xana.a 0.9\nsnapshot xana.b nan\n"],
+                         ids=["missing", "failed measure", "garbled", "nan"])
+def test_read_snapshot_rejects(output):
+    with pytest.raises(spice.SimulationError):
+        loop.read_snapshot(output, ["xana.a", "xana.b"])
+
+
+def test_start_lines():
+    assert loop.start_lines({"xana.a": 0.5, "xana.xpfd.x#": 1.8}) == ".ic v(xana.a)=0.5\n.ic v(xana.xpfd.x#)=1.8\n"
+    assert ".ic" not in loop.start_lines({})
+
+
+# SETTLED TEST ON THE RUN SO FAR
+
+def write_judge(path, errors, handover=3, vdd=1.8):
+    """Sampling clock, ring and detector enable whose sampled phase errors are the given ones, 50 ps a step."""
+    first = 5e-9
+    time = np.arange(0, first + len(errors) * 20e-9 - 5e-9, 25e-12)
+    edges = first + np.arange(len(errors)) * 20e-9
+    corners = [(0.0, vdd)]
+    for edge in edges:
+        corners += [(edge - 50e-12, vdd), (edge + 50e-12, 0.0), (edge + 10e-9, 0.0), (edge + 10.1e-9, vdd)]
+    track = np.interp(time, *zip(*corners))
+    lag = np.interp(time, edges, errors)
+    turns = (time - first - lag) * 700e6
+    ring = 0.8 * np.sin(2 * np.pi * turns)
+    enable = np.where(time > edges[handover] - 5e-9, vdd, 0.0)
+    lines = [" time v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(sspd_en)"]
+    lines += [f" {t:.12e} {a:.6e} {0.9 + r:.9e} {0.9 - r:.9e} {e:.6e}" for t, a, r, e in
+              zip(time, track, ring, enable)]
+    Path(path, "judge.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_judge_ends_a_settled_run(tmp_path):
+    errors = np.concatenate((np.linspace(200e-12, -20e-12, 12), np.full(45, -20e-12)))
+    errors[-40:] += 2e-12 * np.sin(np.arange(40))
+    write_judge(tmp_path, errors)
+    assert loop.settled_so_far(tmp_path, 1.8) == (True, errors.size - 3)
+    loop.judge(tmp_path, 1.8)
+    assert (tmp_path / "verdict.raw").read_text().splitlines()[-1].split() == ["0", "0"]
+
+
+def test_judge_goes_on_while_the_error_moves(tmp_path):
+    errors = np.concatenate((np.linspace(200e-12, -20e-12, 12), np.linspace(-20e-12, -28e-12, 45)))
+    write_judge(tmp_path, errors)
+    assert loop.settled_so_far(tmp_path, 1.8) == (False, errors.size - 3)
+    loop.judge(tmp_path, 1.8)
+    assert (tmp_path / "verdict.raw").read_text().splitlines()[-1].split() == ["0", "1"]
+
+
+def test_judge_fails_without_the_run(tmp_path):
+    with pytest.raises(ValueError):
+        loop.judge(tmp_path, 1.8)
+    assert not (tmp_path / "verdict.raw").exists()
+
+
+# MODEL FROM THE SAME START
+
+def model_parameters(gain):
+    from test_model import parameters
+    return parameters(gain=gain)
+
+
+def model_start(p, phase, offset, cycles=12):
+    from hasvel import model
+    vctrl, null = model.operating_point(p, 6, 2, 27.0)
+    frequency, _ = model.ring(p, 6, model.trim_voltage(p, 64), vctrl, 27.0)
+    return {"phase": phase, "frequency": frequency * (1 + offset), "free_vctrl": vctrl, "vctrl": vctrl,
+            "zero": vctrl, "errors": np.zeros(cycles)}, null
+
+
+@pytest.mark.parametrize("offset", [1e-4, -1e-4], ids=["fast", "slow"])
+def test_model_settling_keeps_the_start_frequency(offset):
+    # with no pump, a ring 1e-4 fast leads 2 ps more each cycle
+    p = model_parameters(1e-30)
+    start, _ = model_start(p, 50e-12, offset)
+    errors = loop.model_settling(p, 6, 27.0, start, 12)
+    assert errors[0] == pytest.approx(50e-12)
+    assert np.allclose(np.diff(errors), -offset * 20e-9, atol=0.01e-12)
+
+
+def test_model_settling_pulls_in():
+    p = model_parameters(0.024e-3)
+    start, null = model_start(p, 150e-12, 0.0, 60)
+    errors = loop.model_settling(p, 6, 27.0, start, 60)
+    assert abs(errors[-1] - null) < 0.1 * abs(errors[0] - null)
+
+
+def test_model_comparison_figures():
+    p = model_parameters(0.024e-3)
+    start, _ = model_start(p, 150e-12, 0.0, 40)
+    modelled = loop.model_settling(p, 6, 27.0, start, 40)
+    start["errors"] = modelled.copy()
+    start["errors"][7] += 15e-12
+    figures, again = loop.model_comparison(p, 6, 27.0, start)
+    assert np.array_equal(again, modelled)
+    assert figures["model_error_pct"] == pytest.approx(10.0)
+    settled = measure.settled(modelled, 20)
+    assert figures["model_static_error_ps"] == pytest.approx(settled.static_error * 1e12)
+    assert figures["model_lock_wander_ps"] == pytest.approx(settled.lock_wander * 1e12)
+
+
+def test_model_settling_starts_from_the_zero_node():
+    # charge left on the ripple capacitor moves into C1, so a zero node below vctrl slows the ring for good
+    p = model_parameters(1e-30)
+    start, _ = model_start(p, 50e-12, 0.0)
+    settled = loop.model_settling(p, 6, 27.0, start, 12)
+    start["zero"] = start["vctrl"] - 2e-3
+    slowed = loop.model_settling(p, 6, 27.0, start, 12)
+    assert np.all(np.diff(slowed)[2:] > np.diff(settled)[2:] + 1e-12)
+
+
+@pytest.mark.parametrize("start_delay", [14.1e-9, 3.2e-9, 25.0e-9])
+def test_closed_schedule_ends_where_the_transistor_deck_starts(start_delay):
+    delay, handover = 2.52e-9, 2.52e-9 + 9 * 20e-9
+    stop, check, interval, lead = loop.closed_schedule(delay, handover, start_delay)
+    # The end and every check lie at the instant of a cycle where the transistor deck starts, which holds its
+    # reference low from its start to a first edge more than a period away.
+    assert lead == (start_delay if start_delay < 20e-9 else loop.LOW_LEAD)
+    for moment in (stop, check, check + interval):
+        cycles = (moment + lead - delay) / 20e-9
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert handover + loop.SETTLING_CYCLES * 20e-9 + 2e-9 <= stop < handover + (loop.SETTLING_CYCLES + 1) * 20e-9 + 2e-9
+    assert check >= handover + 2 * loop.SETTLED_CYCLES * 20e-9
+    assert check < handover + 2 * loop.SETTLED_CYCLES * 20e-9 + interval
+    assert ((stop - check) / interval) == pytest.approx(round((stop - check) / interval))
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["reference high", "reference low"])
+@pytest.mark.parametrize("delay", [3.2e-9, 14.1e-9, 19.9e-9, 21.9e-9, 33.0e-9])
+def test_reference_has_its_first_edge_at_the_delay(delay, high):
+    start = loop.reference_start(delay, high)
+    # pulse(0 vdd start 100p 100p 9.9n 20n) rises at start and every period after it, and not before
+    edges = start + np.arange(0, 4) * 20e-9
+    assert edges[edges > 0][0] == pytest.approx(delay)
+    high_at_start = start < 0 and -start < 10e-9
+    assert high_at_start == (high and 10e-9 < delay < 20e-9)

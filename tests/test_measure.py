@@ -449,3 +449,80 @@ def test_frequency_over_window():
     assert measure.frequency(time, signal, 0.0, t0=51e-9) == pytest.approx(750e6, rel=1e-4)
     with pytest.raises(ValueError, match="crossings"):
         measure.frequency(time, signal, 0.0, t0=10e-9, t1=11e-9)
+
+
+# SETTLED TEST
+
+def undershoot(cycles):
+    """Fast pull-in from 200 ps past the static point of -13 ps, then a slow return, as the loop settles."""
+    k = np.arange(cycles)
+    return (-13 + 260 * np.exp(-k / 8) - 47 * np.exp(-k / 40)) * PS
+
+
+def test_held_after_settling():
+    assert measure.held(undershoot(200), 40, 5 * PS)
+    assert not measure.held(undershoot(200), 40, 0.4 * PS)
+
+
+def test_held_rejects_the_turning_point():
+    errors = undershoot(200)
+    turning = int(np.argmin(errors))
+    # 20 cycles around the bottom stay within 5 ps, 40 do not
+    assert np.ptp(errors[turning - 10:turning + 10]) < 5 * PS
+    assert not measure.held(errors[:turning + 10], 40, 5 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ramp up", "ramp down"])
+def test_held_ramp_fails_in_either_direction(order):
+    ramp = order * np.arange(40) * 0.2 * PS
+    assert measure.held(ramp[:20], 20, 5 * PS)
+    assert not measure.held(ramp, 40, 5 * PS)
+
+
+def test_held_needs_the_whole_span():
+    assert not measure.held(np.zeros(39), 40, 5 * PS)
+    assert measure.held(np.zeros(40), 40, 5 * PS)
+
+
+@pytest.mark.parametrize("errors, span, limit", [([0.0, np.nan, 0.0], 2, 5 * PS), (np.zeros(5), 1, 5 * PS),
+                                                 (np.zeros(5), 3, 0.0)], ids=["nan", "span", "limit"])
+def test_held_rejects(errors, span, limit):
+    with pytest.raises(ValueError):
+        measure.held(errors, span, limit)
+
+
+# MODEL AGREEMENT
+
+def test_model_error_known_answer():
+    measured = np.array([200, 150, 100, 60, 20, -10]) * PS
+    modelled = measured + np.array([0, 4, -12, 6, 0, 3]) * PS
+    assert measure.model_error(modelled, measured) == pytest.approx(12 / 200)
+
+
+@pytest.mark.parametrize("where", [1, 4], ids=["early", "late"])
+def test_model_error_finds_the_largest_difference_anywhere(where):
+    measured = np.linspace(180, -20, 6) * PS
+    modelled = measured.copy()
+    modelled[where] += 30 * PS
+    modelled[5 - where] -= 10 * PS
+    assert measure.model_error(modelled, measured) == pytest.approx(30 / 180)
+
+
+def test_model_error_is_over_the_measured_start():
+    measured = np.array([-100, -50, -10]) * PS
+    modelled = np.array([-100, -40, -10]) * PS
+    assert measure.model_error(modelled, measured) == pytest.approx(0.1)
+    # a factor of two in the model's pull-in shows in full
+    assert measure.model_error(measured / 2, measured) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("modelled, measured", [
+    ([1e-12, 2e-12], [1e-12, 2e-12, 3e-12]),
+    ([1e-12, np.nan], [1e-12, 2e-12]),
+    ([1e-12, 2e-12], [0.0, 2e-12]),
+    ([1e-12], [1e-12]),
+    ([[1e-12, 2e-12]], [[1e-12, 2e-12]]),
+], ids=["lengths", "nan", "zero start", "one cycle", "2-D"])
+def test_model_error_rejects(modelled, measured):
+    with pytest.raises(ValueError):
+        measure.model_error(modelled, measured)

@@ -24,9 +24,9 @@ def ring_rows(kvco=KVCO):
     return tuple(temperatures), tuple(bands), tuple(grids), tuple(frequencies)
 
 
-def parameters(gain=GAIN, kvco=KVCO, r=R, c1=C1, c2=C2, shares=(1.0, 0.0, 0.0), width=300e-12):
+def parameters(gain=GAIN, kvco=KVCO, r=R, c1=C1, c2=C2, shares=(1.0, 0.0, 0.0), width=300e-12, null=0.0):
     phases = tuple(np.linspace(-700e-12, 700e-12, 281))
-    row = tuple(float(gain * width * math.tanh(x / width)) for x in phases)
+    row = tuple(float(gain * width * math.tanh((x - null) / width)) for x in phases)
     temperatures, bands, grids, frequencies = ring_rows(kvco)
     return model.Parameters(
         corner="tt", vdd=1.8, ring_temperatures=temperatures, ring_bands=bands, ring_controls=grids,
@@ -116,6 +116,104 @@ def test_slow_pole_and_settling():
     assert 0 < cycles < 200
     assert abs(errors[0]) > 100e-12 and np.ptp(errors[cycles:cycles + 20]) <= 10e-12
     assert pole * model.F_REF > 5
+
+
+# DETECTOR
+
+@pytest.mark.parametrize("nsel", [0, 3])
+def test_detector_null_is_a_delay_and_its_slope_scales_with_frequency(nsel):
+    p = parameters(null=-40e-12)
+    target = (model.N_BASE + nsel) * model.F_REF
+    assert model.pump_null(p, nsel, target, 27.0) == pytest.approx(-40e-12, abs=0.05e-12)
+    assert model.charge_gain(p, nsel, 27.0) == pytest.approx(GAIN * target / F_RING, rel=1e-3)
+    lagging = model.detector_charge(p, nsel, -40e-12 + 100e-12, target, 27.0)
+    assert lagging == pytest.approx(GAIN * 300e-12 * math.tanh(100e-12 * target / F_RING / 300e-12), rel=1e-6)
+
+
+# PERIOD COUNT
+
+def free_ring(p, phase_error, turns):
+    """A ring with both pumps off that advances exactly `turns` periods a cycle."""
+    controls = model.locked_controls(6, 2, 27.0, helper=False)
+    controls.sspd_en = False
+    frequency, _ = model.ring(p, 6, model.trim_voltage(p, 64), 0.9, 27.0)
+    offset = turns / (frequency * model.T_REF) - 1
+    return model.Loop(p, controls, 0.9, phase_error=phase_error / (frequency * (1 + offset)),
+                      frequency_error=offset), controls
+
+
+@pytest.mark.parametrize("start, turns, periods", [
+    (0.001, 14.002, 14),  # lock, the error crosses zero from lag to lead
+    (-0.001, 13.998, 14),  # lock, from lead to lag
+    (0.45, 13.9, 13),  # the lag passes half a period, one period lost
+    (-0.45, 14.1, 15),  # the lead passes half a period, one period gained
+    (0.2, 14.0, 14),
+])
+def test_periods_counted_between_nearest_crossings(start, turns, periods):
+    loop, controls = free_ring(parameters(), start, turns)
+    assert loop.cycle(controls).ring_periods == periods
+
+
+@pytest.mark.parametrize("turns, slipped", [(14.1, 15), (13.9, 13)])
+def test_one_period_slip_in_ten_cycles_is_counted_once(turns, slipped):
+    loop, controls = free_ring(parameters(), 0.0, turns)
+    counts = [loop.cycle(controls).ring_periods for _ in range(10)]
+    assert sorted(counts) == sorted([14] * 9 + [slipped])
+
+
+# DIVIDER
+
+def divided_edge(loop, n):
+    """Time of the divided crossing nearest the sampling edge, s, positive after it."""
+    state = loop.state
+    frequency, _ = model.ring(loop.parameters, 6, state.vtrim, state.vctrl, 27.0)
+    counted = (state.divider + n / 2) % n - n / 2
+    return -counted / frequency
+
+
+def test_divided_edge_stays_on_the_ring_in_a_long_lock():
+    # A kick and a vctrl step make the ring's advance differ from its start frequency times T_REF in every
+    # cycle. A divider that counted the start frequency would walk out of the dead zone within 500 cycles.
+    p = dataclasses.replace(parameters(shares=(0.4, 0.5, 0.1)), kick=4.5e-12)
+    band, nsel, n = 6, 2, 14
+    vctrl, null = model.operating_point(p, band, nsel, 27.0)
+    helped = model.locked_controls(band, nsel, 27.0)
+    alone = model.locked_controls(band, nsel, 27.0, helper=False)
+    loop = model.Loop(p, helped, vctrl + 0.005, phase_error=null)
+    reference = model.Loop(p, alone, vctrl + 0.005, phase_error=null)
+    edges = []
+    for _ in range(100_000):
+        seen = loop.cycle(helped)
+        assert not seen.slip and seen.ring_periods == n
+        assert seen.vctrl == reference.cycle(alone).vctrl
+        edges.append(divided_edge(loop, n))
+    frequency = seen.frequency
+    assert seen.phase_error == pytest.approx(null, abs=1e-12)
+    assert frequency * model.T_REF - n == pytest.approx(4.5e-12 * frequency, rel=1e-3)
+    assert max(abs(edge) for edge in edges) < 0.5 / frequency
+    assert np.ptp(edges[1000:]) < 1e-13
+
+
+def test_divided_edges_count_every_ring_period():
+    p = parameters()
+    loop, controls = free_ring(p, 0.3, 14.25)
+    controls.fll_en = True
+    controls.dz_en = False
+    for _ in range(40):
+        loop.cycle(controls)
+        state = loop.state
+        assert (state.divider - state.turn + 0.5) % 1.0 - 0.5 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_divider_above_its_top_counts_the_measured_share():
+    p = dataclasses.replace(parameters(), divider_top=500e6, divider_overrun=0.5)
+    loop, controls = free_ring(p, 0.3, 14.25)
+    counts = []
+    for _ in range(6):
+        before = loop.state.divider
+        loop.cycle(controls)
+        counts.append((loop.state.divider - before) % 14)
+    assert counts == pytest.approx([0.5 * 14.25] * 6, abs=1e-9)
 
 
 # FILTER UPDATE
@@ -248,59 +346,3 @@ def test_pulse_inside_dead_zone_reaching_pump_fails():
     figures[f"upw_{inside}"] = 0.3e-9 * 1.8
     with pytest.raises(fit.FitError, match="inside"):
         fit.helper_figures(figures, 1.8, "helper")
-
-
-def test_detector_table_slope_and_null():
-    period = 1 / F_RING
-    offsets = np.linspace(-period / 2, period / 2, 401)
-    edge = {"period": period, "offsets": offsets, "shape": np.clip(12e9 * offsets, -0.9, 0.9)}
-    pump = {"held_zero": -20e-12, "inputs": (-1.0, 0.0, 1.0), "curves": ((2e-15, 0.0, -2e-15),) * 4}
-    phases, rows = fit.detector_table(edge, pump)
-    # a lagging ring holds a negative difference and the pump then charges vctrl up
-    slope = np.interp(-15e-12, phases, rows[0]) - np.interp(-25e-12, phases, rows[0])
-    assert slope / 10e-12 == pytest.approx(2e-15 * 12e9, rel=1e-3)
-    assert np.interp(-20e-12, phases, rows[0]) == pytest.approx(0.0, abs=1e-20)
-    assert np.interp(100e-12, phases, rows[0]) > 0 > np.interp(-100e-12, phases, rows[0])
-
-
-def pump_run(shares=(0.45, 0.7, -0.15), held_zero=-30e-12, capture=-90e-12):
-    levels = fit.pump_schedule()
-    curve = {level: -2.6e-15 * 0.3 * math.tanh(level / 0.3) + 0.01e-15 for level in set(levels)}
-    figures = {"pump_on": 21.7e-9, "pump_off": 30.0e-9}
-    for k in range(4):
-        scale = 12 / (12 + k)
-        for cycle in range(len(levels)):
-            charge = sum(share * curve[levels[max(cycle - lag, 0)]] for lag, share in enumerate(shares))
-            figures[f"q{k}_{cycle}"] = scale * charge
-    for cycle in range(1, len(levels)):
-        edge = cycle * 20e-9 + 0.5e-9
-        offset = fit.RAMP_OFFSETS[cycle % len(fit.RAMP_OFFSETS)] + 120e-12
-        figures[f"trk_{cycle}"] = edge
-        figures[f"cross_{cycle}"] = edge + offset
-        figures[f"rp_{cycle}"], figures[f"rn_{cycle}"] = 0.9 - 0.01e12 * (offset - held_zero), 0.9
-        taken = fit.TAP_OFFSETS[cycle % len(fit.TAP_OFFSETS)] - 150e-12
-        figures[f"tapat_{cycle}"] = edge + taken
-        late = taken > capture
-        figures[f"hi_{cycle}"], figures[f"lo_{cycle}"] = (1.8, 0.0) if late else (0.0, 1.8)
-    figures["trk_1"] = 20.5e-9
-    return figures, curve
-
-
-def test_pump_figures_recover_shares_curves_zero_and_capture():
-    figures, curve = pump_run()
-    found = fit.pump_figures(figures, "pump")
-    assert found["shares"] == pytest.approx((0.45, 0.7, -0.15), abs=1e-6)
-    for k, row in enumerate(found["curves"]):
-        expected = [12 / (12 + k) * curve[level] for level in found["inputs"]]
-        assert row == pytest.approx(expected, abs=1e-20)
-    assert found["held_zero"] == pytest.approx(-30e-12, abs=1e-13)
-    assert found["capture"] == pytest.approx(-90e-12, abs=9e-12)
-    assert found["start"] == pytest.approx(1.2e-9) and found["width"] == pytest.approx(8.3e-9)
-
-
-def test_pump_figures_refuse_flags_that_do_not_switch_once():
-    figures, _ = pump_run()
-    for cycle in range(1, len(fit.pump_schedule())):
-        figures[f"hi_{cycle}"], figures[f"lo_{cycle}"] = 0.0, 1.8
-    with pytest.raises(fit.FitError, match="slip"):
-        fit.pump_figures(figures, "pump")

@@ -1,7 +1,7 @@
 // Controller shell for ngspice d_cosim, with a start-up register driver.
 `timescale 1ns/1ps
 module hasvel_cosim #(
-  parameter int HELPER_CYCLES = 200,
+  parameter int HELPER_CYCLES = 400,
   parameter int BAND_RESET = 8          // preset band, shown from reset on
 ) (
   // d_cosim lists nodes MSB first:

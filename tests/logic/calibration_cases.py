@@ -14,8 +14,6 @@ COLD, HOT = -40.0, 105.0
 LOCK_TIMEOUT_US = 100
 TAIL_CYCLES = 250  # traced after the C code reports lock, so a late exit from +-50 ps is seen
 RAMP_CYCLES = 500_000  # -40 to 105 to -40 degC in 10 ms
-# The ramp runs at the highest output frequency, where the slip trips (T/12) are tightest.
-RAMP_N = 15
 TRIM_MID, TRIM_LOW, TRIM_HIGH = 64, 0, 127
 TRIM_RESOLUTION = 0.005  # one trim step, as a fraction of f
 WINDOW_CENTRE = 0.9  # V
@@ -63,10 +61,11 @@ async def ramp(bench, n):
               "slip": trace.slip[index], "error_before_ps": [round(error * 1e12, 1) for error in
                                                              trace.phase_error[max(0, index - 4):index]]}
              for index in marks]
-    cocotb.log.info("ramp N %d: %.1f ps, %d loss-of-lock events and slips, trim %d, first %s", n, error * 1e12,
-                    events, status["trim"], first[:3])
+    trims = [(word >> 12) & 127 for word in trace.word]
+    cocotb.log.info("ramp N %d: %.1f ps, %d loss-of-lock events and slips, trim %d to %d, ending at %d, first %s", n,
+                    error * 1e12, events, min(trims), max(trims), status["trim"], first[:3])
     return {"n": n, "error_ps": error * 1e12, "loss_of_lock": events, "slips": sum(trace.slip),
-            "final_trim": status["trim"], "first_events": first}
+            "trim_low": min(trims), "trim_high": max(trims), "final_trim": status["trim"], "first_events": first}
 
 
 @cocotb.test(timeout_time=200, timeout_unit="ms")
@@ -91,7 +90,7 @@ async def calibration_bench(dut):
             elif temperature in (COLD, HOT):
                 reach.append({"n": n, "start": temperature, "band": status["band"], "reach": -math.inf})
 
-            if temperature == COLD and n == RAMP_N:
+            if temperature == COLD:
                 if result == firmware.OK:
                     ramps.append(await ramp(bench, n))
                 else:

@@ -14,7 +14,7 @@ from cocotb.triggers import ClockCycles, FallingEdge
 
 # The simulator's embedded Python can put another checkout ahead of this one, so the tree is named here.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from hasvel import calibration, firmware, model  # noqa: E402
+from hasvel import firmware, model  # noqa: E402
 
 SSPD_EN = 64  # bit of the controls vector
 REFERENCE_PERIOD_NS = 20
@@ -68,7 +68,6 @@ class Plant:
         self.controls = None
         self.word = 0
         self.offset = 0.0
-        self.error = 0.0  # phase error at the sampling edge that starts the next cycle
 
     def controls_of(self, word, temperature):
         return model.Controls(band=word >> 19, trim=(word >> 12) & 127, nsel=(word >> 10) & 3, wsel=(word >> 8) & 3,
@@ -82,7 +81,6 @@ class Plant:
         controls = self.controls_of(word, self.temperature)
         phase_error = START_PHASE / (50e6 * (12 + controls.nsel))
         self.offset = frequency_error
-        self.error = phase_error
         self.loop = model.Loop(self.parameters, controls, vctrl, phase_error=phase_error,
                                frequency_error=frequency_error)
         self.cycle = 0
@@ -98,15 +96,13 @@ class Plant:
         controls_signal = self.dut.controls
         flags_signal = self.dut.flags
         controls_of = self.controls_of
-        crossing_periods = calibration.crossing_periods
         while True:
             await falling
             word = controls_signal.value.to_unsigned()
             temperature = self.profile(self.cycle) if self.profile else self.temperature
             controls = controls_of(word, temperature)
             seen = self.loop.cycle(controls)
-            periods = crossing_periods(seen.ring_periods, self.error, seen.phase_error)
-            self.error = seen.phase_error
+            periods = seen.ring_periods
             flags_signal.value = (seen.win_hi << 4) | (seen.win_lo << 3) | (seen.slip << 2) | (seen.phase_hi << 1) \
                 | seen.phase_lo
             trace = self.trace

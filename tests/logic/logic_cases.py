@@ -6,7 +6,7 @@ import cocotb
 import harness
 from cocotb.triggers import FallingEdge
 
-from hasvel import calibration, firmware
+from hasvel import firmware
 
 TEMPERATURE = 27.0
 LOCK_TIMEOUT_US = 60
@@ -131,13 +131,7 @@ def slips_after(bench, step, n):
     """Periods slipped by the model alone, controls held, after vctrl is moved by step."""
     loop = bench.plant.disturbed(step)
     controls = bench.plant.controls
-    error = bench.plant.observation.phase_error
-    slipped = 0
-    for _ in range(SLIP_CYCLES):
-        seen = loop.cycle(controls)
-        slipped += abs(calibration.crossing_periods(seen.ring_periods, error, seen.phase_error) - n)
-        error = seen.phase_error
-    return slipped
+    return sum(abs(loop.cycle(controls).ring_periods - n) for _ in range(SLIP_CYCLES))
 
 
 def one_slip_step(bench, n):

@@ -1,0 +1,200 @@
+model kick: sampler kick on the ring, two sampling copies at opposite phase errors against a twin
+.include header.spice
+.include cells.spice
+.include params.spice
+
+* The circuit is that of benches/kick.sp. The band, control and trim levels and the reference placement
+* come from the tuning deck, model_kick_tune.sp, whose twin starts exactly as this one does. The lag copy
+* samples about 100 ps before its ring's rising crossing and the lead copy about 100 ps after it. Each
+* cycle's change in a sampling copy's ring phase against the twin is that cycle's kick.
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+
+* SHARED SOURCES
+* Ideal sources only, each copy has its own buffers, resistors and capacitors behind them. The
+* reference runs at the twin's own frequency over 14, so that the sampled phase stays put without
+* tuning the ring to 700 MHz.
+Vcontrol control_source 0 {vctrl}
+Vtrim trim_source 0 {vtrim}
+Vcentre centre_source 0 0.9
+Vband3 band3_source 0 {band3 * vdd}
+Vband2 band2_source 0 {band2 * vdd}
+Vband1 band1_source 0 {band1 * vdd}
+Vband0 band0_source 0 {band0 * vdd}
+Vhigh high_source 0 {vdd}
+Vlow low_source 0 0
+Vref_lag ref_lag_source 0 pulse(0 {vdd} {lag_delay} 100p 100p {ref_period / 2 - 100p} {ref_period})
+Vref_lead ref_lead_source 0 pulse(0 {vdd} {lead_delay} 100p 100p {ref_period / 2 - 100p} {ref_period})
+
+* LAG COPY
+XRcontrol_lag control_source control_lag 0 sky130_fd_pr__res_high_po_0p69 l=2 $ source impedance of the forced control
+XCcontrol_lag control_lag 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ the filter's ripple capacitor
+XRtrim_lag trim_source vtrim_lag 0 sky130_fd_pr__res_high_po_0p69 l=20 $ the trim DAC at mid code through its output resistance
+Ctrim_lag vtrim_lag 0 8f $ wire estimate
+Xband3_lag band3_source 0 0 vdd vdd band3_lag sky130_fd_sc_hd__buf_2
+Xband2_lag band2_source 0 0 vdd vdd band2_lag sky130_fd_sc_hd__buf_2
+Xband1_lag band1_source 0 0 vdd vdd band1_lag sky130_fd_sc_hd__buf_2
+Xband0_lag band0_source 0 0 vdd vdd band0_lag sky130_fd_sc_hd__buf_2
+Xring_lag vdd 0 control_lag vtrim_lag band3_lag band2_lag band1_lag band0_lag inp_lag inn_lag div_lag out_lag
++ early_lag late_lag hasvel_ring
+Cinp_lag inp_lag 0 4f $ wire estimate
+Cinn_lag inn_lag 0 4f $ wire estimate
+Xbias_lag vdd 0 ib_sspd_lag ib_cp_lag ib_trim_lag hasvel_bias
+XMcp_lag ib_cp_lag ib_cp_lag vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helper pump's diode
+XMtrim_lag ib_trim_lag ib_trim_lag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ trim DAC's diode
+Xref_lag ref_lag_source 0 0 vdd vdd ref_lag sky130_fd_sc_hd__clkbuf_4
+Xrefbuf_lag vdd 0 ref_lag track_lag hold_lag compare_lag clock_lag hasvel_refbuf
+Ctrack_lag track_lag 0 12f $ wire estimate
+Chold_lag hold_lag 0 12f $ wire estimate
+Xsspd_lag vdd 0 inp_lag inn_lag track_lag hold_lag sspd_en nsel1 nsel0 ib_sspd_lag vsp_lag vsn_lag pump_lag
++ hasvel_sspd
+XRpump_lag centre_source pump_lag 0 sky130_fd_pr__res_high_po_0p69 l=2 $ holds the pump output near 0.9 V
+XCpump_lag pump_lag 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ the filter's ripple capacitor
+
+* LEAD COPY
+XRcontrol_lead control_source control_lead 0 sky130_fd_pr__res_high_po_0p69 l=2 $ as the lag copy
+XCcontrol_lead control_lead 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ as the lag copy
+XRtrim_lead trim_source vtrim_lead 0 sky130_fd_pr__res_high_po_0p69 l=20 $ as the lag copy
+Ctrim_lead vtrim_lead 0 8f $ wire estimate
+Xband3_lead band3_source 0 0 vdd vdd band3_lead sky130_fd_sc_hd__buf_2
+Xband2_lead band2_source 0 0 vdd vdd band2_lead sky130_fd_sc_hd__buf_2
+Xband1_lead band1_source 0 0 vdd vdd band1_lead sky130_fd_sc_hd__buf_2
+Xband0_lead band0_source 0 0 vdd vdd band0_lead sky130_fd_sc_hd__buf_2
+Xring_lead vdd 0 control_lead vtrim_lead band3_lead band2_lead band1_lead band0_lead inp_lead inn_lead div_lead
++ out_lead early_lead late_lead hasvel_ring
+Cinp_lead inp_lead 0 4f $ wire estimate
+Cinn_lead inn_lead 0 4f $ wire estimate
+Xbias_lead vdd 0 ib_sspd_lead ib_cp_lead ib_trim_lead hasvel_bias
+XMcp_lead ib_cp_lead ib_cp_lead vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the lag copy
+XMtrim_lead ib_trim_lead ib_trim_lead vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the lag copy
+Xref_lead ref_lead_source 0 0 vdd vdd ref_lead sky130_fd_sc_hd__clkbuf_4
+Xrefbuf_lead vdd 0 ref_lead track_lead hold_lead compare_lead clock_lead hasvel_refbuf
+Ctrack_lead track_lead 0 12f $ wire estimate
+Chold_lead hold_lead 0 12f $ wire estimate
+Xsspd_lead vdd 0 inp_lead inn_lead track_lead hold_lead sspd_en nsel1 nsel0 ib_sspd_lead vsp_lead vsn_lead
++ pump_lead hasvel_sspd
+XRpump_lead centre_source pump_lead 0 sky130_fd_pr__res_high_po_0p69 l=2 $ as the lag copy
+XCpump_lead pump_lead 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ as the lag copy
+
+* TWIN
+* s_track is held high and s_hold low, so the switches stay closed, which is the load the sampling
+* copies present while they track.
+XRcontrol_twin control_source control_twin 0 sky130_fd_pr__res_high_po_0p69 l=2 $ as the lag copy
+XCcontrol_twin control_twin 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ as the lag copy
+XRtrim_twin trim_source vtrim_twin 0 sky130_fd_pr__res_high_po_0p69 l=20 $ as the lag copy
+Ctrim_twin vtrim_twin 0 8f $ wire estimate
+Xband3_twin band3_source 0 0 vdd vdd band3_twin sky130_fd_sc_hd__buf_2
+Xband2_twin band2_source 0 0 vdd vdd band2_twin sky130_fd_sc_hd__buf_2
+Xband1_twin band1_source 0 0 vdd vdd band1_twin sky130_fd_sc_hd__buf_2
+Xband0_twin band0_source 0 0 vdd vdd band0_twin sky130_fd_sc_hd__buf_2
+Xring_twin vdd 0 control_twin vtrim_twin band3_twin band2_twin band1_twin band0_twin inp_twin inn_twin div_twin
++ out_twin early_twin late_twin hasvel_ring
+Cinp_twin inp_twin 0 4f $ wire estimate
+Cinn_twin inn_twin 0 4f $ wire estimate
+Xbias_twin vdd 0 ib_sspd_twin ib_cp_twin ib_trim_twin hasvel_bias
+XMcp_twin ib_cp_twin ib_cp_twin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the lag copy
+XMtrim_twin ib_trim_twin ib_trim_twin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the lag copy
+Xtrack_twin high_source 0 0 vdd vdd track_twin sky130_fd_sc_hd__buf_2
+Xhold_twin low_source 0 0 vdd vdd hold_twin sky130_fd_sc_hd__buf_2
+Ctrack_twin track_twin 0 12f $ wire estimate
+Chold_twin hold_twin 0 12f $ wire estimate
+Xsspd_twin vdd 0 inp_twin inn_twin track_twin hold_twin sspd_en nsel1 nsel0 ib_sspd_twin vsp_twin vsn_twin
++ pump_twin hasvel_sspd
+XRpump_twin centre_source pump_twin 0 sky130_fd_pr__res_high_po_0p69 l=2 $ as the lag copy
+XCpump_twin pump_twin 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ as the lag copy
+
+* DETECTOR CONTROLS
+* sspd_en high and N = 14.
+Xenable high_source 0 0 vdd vdd sspd_en sky130_fd_sc_hd__buf_2
+Xnsel1 high_source 0 0 vdd vdd nsel1 sky130_fd_sc_hd__buf_2
+Xnsel0 low_source 0 0 vdd vdd nsel0 sky130_fd_sc_hd__buf_2
+
+.option method=trap
+* Every ring gets the same small kick to start.
+.ic v(xring_lag.a1)=0.95 v(xring_lag.b1)=0.85 v(xring_lead.a1)=0.95 v(xring_lead.b1)=0.85
++ v(xring_twin.a1)=0.95 v(xring_twin.b1)=0.85
+.save v(inp_lag) v(inn_lag) v(inp_lead) v(inn_lead) v(inp_twin) v(inn_twin) v(xring_lag.a1) v(xring_lag.b1)
++ v(xring_lead.a1) v(xring_lead.b1) v(xring_twin.a1) v(xring_twin.b1) v(xsspd_lag.trk) v(xsspd_lead.trk)
++ v(vsp_lag) v(vsn_lag) v(vsp_lead) v(vsn_lead) v(vdd) i(vdd)
+
+.control
+
+* MAIN RUN
+* The first sampling cycle is the sampler's own start-up, and the further edges give cycles - 1 kicks.
+tran 5p $&run_stop 0 20p
+let supply = v(vdd)[0]
+let mid = supply / 2
+let twin = v(inp_twin) - v(inn_twin)
+let core_twin = v(xring_twin.a1) - v(xring_twin.b1)
+let skip = 1
+let used = cycles - 1
+
+* twin frequency and slope
+meas tran tbegin when twin=0 rise=20
+meas tran tend when twin=0 rise=60
+let period = (tend - tbegin) / 40
+let half = period / 2
+let ring_mhz = 1e-6 / period
+let twin_slope = deriv(twin)
+meas tran slope_twin find twin_slope when twin=0 rise=40
+let slope_mv_per_ps = slope_twin * 1e-9
+echo "ring_mhz = $&ring_mhz"
+echo "slope_mv_per_ps = $&slope_mv_per_ps"
+
+* per-cycle phase error and ring phase against the twin
+foreach copy lag lead
+  let error_{$copy} = vector(cycles)
+  let offset_{$copy} = vector(cycles)
+  let held_{$copy} = vector(cycles)
+  let out = v(inp_{$copy}) - v(inn_{$copy})
+  let core = v(xring_{$copy}.a1) - v(xring_{$copy}.b1)
+  let k = 0
+  while k < cycles
+    let count = k + 1 + skip
+    meas tran edge when v(xsspd_{$copy}.trk)=$&mid fall=$&count
+    let from = edge - half
+    let late = edge + 5e-9
+    meas tran out_cross when out=0 rise=1 td=$&from
+    meas tran core_cross when core=0 rise=1 td=$&from
+    meas tran twin_core when core_twin=0 rise=1 td=$&from
+    meas tran held_p find v(vsp_{$copy}) at=$&late
+    meas tran held_n find v(vsn_{$copy}) at=$&late
+    let error_{$copy}[k] = (out_cross - edge) * 1e12
+    let offset_{$copy}[k] = (core_cross - twin_core) * 1e12
+    let held_{$copy}[k] = held_p - held_n
+    let k = k + 1
+  end
+  print error_{$copy} offset_{$copy} held_{$copy}
+end
+
+* KICK AND PULL
+* Each cycle's kick is the change of the ring's offset from the twin, set against the phase error at
+* the edge that starts the cycle. A positive kick delays the ring.
+let kick_lag = (offset_lag[cycles - 1] - offset_lag[0]) / used
+let kick_lead = (offset_lead[cycles - 1] - offset_lead[0]) / used
+let error_lag_mean = 0
+let error_lead_mean = 0
+let k = 0
+while k < used
+  let error_lag_mean = error_lag_mean + error_lag[k] / used
+  let error_lead_mean = error_lead_mean + error_lead[k] / used
+  let k = k + 1
+end
+let spread = error_lag_mean - error_lead_mean
+if spread < 100
+  echo "error: the two copies' phase errors are less than 100 ps apart"
+end
+let pull = -(kick_lag - kick_lead) / spread
+let kick_ps = kick_lag + pull * error_lag_mean
+let radians_per_ps = 2 * pi * 1e-12 / period
+let kick_mrad = abs(kick_ps) * radians_per_ps * 1e3
+echo "error_lag_ps = $&error_lag_mean"
+echo "error_lead_ps = $&error_lead_mean"
+echo "kick_lag_ps = $&kick_lag"
+echo "kick_lead_ps = $&kick_lead"
+echo "kick_ps = $&kick_ps"
+echo "kick_mrad = $&kick_mrad"
+echo "pull_signed_fraction = $&pull"
+.endc
+.end

@@ -11,7 +11,7 @@ corners and 30 mismatch samples at tt, and the reset test.
 | `python3 benches/loop.py --corner tt --jobs 1`, settling run 60 cycles past the hand-over | loop bench at tt: start point 181 s, open loop 240 s, settling run 1,462 s, probe 56 s, ten transistor cycles 255 s | 2,175 s of CPU |
 | `python3 benches/loop.py --corner ss --jobs 1`, settling run 60 cycles past the hand-over | loop bench at ss: start point 131 s, open loop 157 s, settling run 1,242 s, probe 53 s, ten transistor cycles 264 s | 1,847 s of CPU |
 | `python3 benches/loop.py --corner ff --jobs 1`, settling run 60 cycles past the hand-over | loop bench at ff: start point 157 s, open loop 212 s, settling run 1,651 s, probe 62 s, ten transistor cycles 294 s | 2,391 s of CPU |
-| `signoff sim signoff/hasvel.toml detector --corner tt` | 30 mismatch samples, eight at a time | about 4.5 minutes of one thread a sample, 35 minutes of wall time beside other runs |
+| `signoff sim signoff/hasvel.toml detector --corner tt` | 30 mismatch samples, eight at a time | about 125 s of one thread a sample in the last whole sign-off run |
 | `python3 -m hasvel.bench benches/slip.sp` | slip bench, one corner | about 450 s of one thread at tt, over 20 minutes of wall time at ff beside the other benches |
 | `python3 -m hasvel.bench benches/kick.sp` | kick bench, one corner | about 6 minutes of one thread |
 | `python3 -m hasvel.bench benches/pfd.sp` | pfd bench, one corner | 72 to 83 s of one thread |
@@ -39,3 +39,23 @@ samples now cost about 125 s of one thread each.
 
 We must cut the loop's settling run, the model's fit and the faults' reruns before CI can meet 60 minutes.
 The later figures of each run are read from its `build/signoff/hasvel/report.json`.
+
+## Bench costs after the rework of the benches
+
+The sign-off tool runs the rows in the order of the specification's limits, so the vco runs and the detector's
+30 mismatch samples go first and the loop benches start behind them. The figures below come from runs on a
+machine with seven or eight other simulations running, so they swing by up to 50 % between runs of the same deck.
+
+| Bench | Before | After | Run |
+|---|---|---|---|
+| detector, one sample at tt | 120 s | 97 s | `signoff sim signoff/hasvel.toml detector --corner tt -j 1`, back to back |
+| kick, tt / ss / ff | 512 / about 250 / about 585 s | 396 / 354 / 437 s | `python3 -m hasvel.bench benches/kick.sp --corner X` |
+| slip, ff | 1,313 s | 1,217 s | same, `benches/slip.sp` |
+| model, tt / ss / ff | 736 / 757 / 1,095 s | 422 / 388 / 544 s | `python3 benches/model.py --corner X --jobs 1` |
+| calibration fit, tt / ss / ff | 850 / stopped / 1,314 s | 629 / 617 / 971 s | the fit of `benches/calibration.py` |
+| loop, tt / ss / ff | 2,867 / 2,271 / 3,338 s | about 3,750 / 3,080 / 4,400 s | `python3 benches/loop.py --corner X --jobs 1` |
+
+The loop bench now fits the model beside its settling run and compares the two, which adds 356 to 671 s of
+CPU on its second thread. Its settling run stops early once the last 40 cycles hold within 5 ps, but on the
+present loop no corner settles before 80 cycles, so it still runs them all. The settling run remains the
+critical path of the sign-off, at about 2,300 to 2,550 s of one thread.

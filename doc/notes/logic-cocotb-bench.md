@@ -2,7 +2,7 @@
 
 Both benches run the RTL in Icarus under cocotb, with the sampled model of hasvel/model.py as the analog loop and the C bring-up code driving the APB bus. tests/logic/tb_hasvel_model.sv packs the controller's analog-facing outputs into one 23-bit vector and takes the five flags as one 5-bit vector, so the bench makes one read and one write a reference cycle.
 
-The model is stepped once a cycle on the falling reference edge (tests/logic/harness.py). It reads the controls that the rising edge set and writes win_hi, win_lo, slip, phase_hi and phase_lo, which then stay steady across the next rising edge as the analog flags do. A cycle counts as a slip when the model reports other than N ring periods in it. The C code runs in a worker thread, and each of its register accesses and delays is handed to a cocotb coroutine (cocotb's bridge and resume), so the simulation never runs while the C code does.
+The model is stepped once a cycle on the falling reference edge (tests/logic/harness.py). It reads the controls that the rising edge set and writes win_hi, win_lo, slip, phase_hi and phase_lo, which then stay steady across the next rising edge as the analog flags do. A cycle counts as a slip when the model reports other than N ring periods between the crossings nearest its two sampling edges. The C code runs in a worker thread, and each of its register accesses and delays is handed to a cocotb coroutine (cocotb's bridge and resume), so the simulation never runs while the C code does.
 
 Each bench fits the model itself (hasvel/fit.py) at its corner, pickles the parameters into its run folder and reads them back in the simulator. The logic bench fits at tt with the corner's own temperature. The calibration bench fits the ring at -40, 27 and 105 degC.
 
@@ -20,4 +20,4 @@ The bench prints every missed check by name and `failures` as their count. A cas
 
 ## Calibration figures
 
-cold_lock_us is taken for every N from reset at -40, 27 and 105 degC, with 250 cycles traced after the C code reports lock so that a late exit from ±50 ps is seen. The ramp starts after the cold start at -40 degC with N = 15, where the slip trips (T/12) are tightest, and runs exactly 500,000 reference cycles. trim_reach uses the band that each cold start at -40 and 105 degC chose and the ring at the other end, at 0.9 V, with the trim at codes 0, 64 and 127. A need below one trim step (0.5%) is taken as one step. The arithmetic is in hasvel/calibration.py.
+cold_lock_us is taken for every N from reset at -40, 27 and 105 degC, with 250 cycles traced after the C code reports lock so that a late exit from ±50 ps is seen. A ramp follows the cold start at -40 degC for every N and runs exactly 500,000 reference cycles. trim_reach uses the band that each cold start at -40 and 105 degC chose and the ring at the other end, at 0.9 V, with the trim at codes 0, 64 and 127. A need below one trim step (0.5%) is taken as one step. The arithmetic is in hasvel/calibration.py.

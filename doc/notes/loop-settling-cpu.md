@@ -25,3 +25,44 @@ settling decks now use KLU, and the transistor deck stays on Sparse 1.3 (see the
 under KLU). The bench also releases reset 5 ns after the first reference edge rather than 25 ns, which takes one
 reference cycle out of both the open-loop run and the time before the hand-over, and it prints the CPU time,
 mean step and iterations a step of each run.
+
+## Cuts in the bench
+
+The settling run now pauses every five reference cycles from 40 cycles past the hand-over on (ngspice's
+`stop when` and `resume`), and the bench's settled test reads the phase errors so far. The run ends once the
+last 40 cycles stay within 5 ps peak to peak, and otherwise goes on to 80 cycles. The test spans twice the
+judged window, because at the turning point of the undershoot 20 cycles hold within 5 ps while the loop is
+still 10 to 70 ps from its static point (at 60 cycles at tt and 64 at ff in the sign-off runs). The run ends
+at the instant of a reference cycle at which the transistor deck starts, so that it can leave the detector's
+state there.
+
+The other cuts are in the short runs:
+
+- The band search reads each band from 15 to 40 ns of a 40 ns run, since bands lie some 6 % apart. The three
+  runs around the operating point keep 80 ns.
+- The open-loop run saves no more than it reads.
+- With two threads the transistor probe runs beside the open-loop run, and the model's fit beside the
+  settling run.
+
+Run costs, one thread each, from the whole sign-off run (`.ci/run`, eight cores shared by every bench) and
+from `python3 benches/loop.py --corner X --jobs 1` with three loop corners and three other jobs' runs on
+the eight cores (load average 7 to 8). Both are schematic apart from the fitted ring and divider.
+
+| Run | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| start point | 203 s | 92 s | 233 s | 98 s | 266 s | 98 s |
+| open loop, 207 ns | 328 s | 363 s | 254 s | 301 s | 322 s | 415 s |
+| settling run, 80 cycles | 2,113 s | 2,262 s | 1,512 s | 1,800 s | 2,481 s | 2,544 s |
+| its accepted steps | 105,300 | 106,377 | 95,300 | 96,189 | 115,700 | 115,651 |
+
+The ten transistor cycles now take a start-point run of the ring at the settled vctrl (18 to 21 s), a
+second probe from the snapshot (92 to 168 s) and the run itself (348 to 419 s), and the model's fit at the
+corner adds 356 to 671 s. With one thread the whole bench thus costs about 3,750 s at tt, 3,080 s at ss and
+4,400 s at ff on the loaded machine, and with two threads the fit moves beside the settling run.
+
+The settling run takes the same steps as before, and the CPU time of a step rose by 5 to 20 % on the loaded
+machine. None of the three corners held 40 cycles within 5 ps before the 80th cycle (at tt the phase error
+still rose from -34.1 to -31.5 ps over the last ten cycles), so no settling run ended early and the settled test
+saves nothing on the loop as it now stands. The loop bench at tt thus still needs about 45 minutes of one
+thread before the model's fit, against the 40 minutes aimed at, and ff about 55 minutes. Only a loop that
+settles within some 50 cycles of the hand-over brings the corners under 40 minutes.

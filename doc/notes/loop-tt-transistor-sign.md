@@ -14,10 +14,9 @@ same sequence in both runs, with the phase error walking at -47 and -30 ps a cyc
 the detector and pump, not a response to the phase. The earlier detector gave +0.467 fC in the first cycle and
 the right sign from the second on.
 
-The transistor deck starts vctrl, the filter's zero node, vtrim, the PFD's flip-flops and one ring stage from
-the settling run's end state, and every other node from its operating point. The detector's inner nodes then
-need some five reference cycles to reach their locked cycle, which falls inside the judged ten. The next
-attempt is to save the detector's slow inner nodes at the end of the settling run, where the same transistor
-detector runs locked, and give them to the transistor deck as initial conditions. The walk itself comes from
-the transistor ring's own start (704.1 MHz over its first 20 periods, 700.9 MHz after that), which the note on
-the fitted ring's start window covers.
+The transistor deck started vctrl, the filter's zero node, vtrim, the PFD's flip-flops and one ring stage from
+the settling run's end state, and every other node from its operating point. Starting the detector's, pumps',
+PFD's and bias nodes and then the ring's tuning nodes from the settled state as well left the start charge at
+tt as it was (+0.82 and +0.78 fC in the first cycle, 6 of 9 and 7 of 10 wrong). The attempts are in the note
+on the sign of the correction in the transistor cycles. The walk comes from the transistor ring's own start
+(705 to 707 MHz over its first 20 periods), which the note on the fitted ring's start window covers.

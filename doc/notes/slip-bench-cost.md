@@ -1,0 +1,20 @@
+# Slip bench cost
+
+The slip bench spends about nine tenths of its time in the two walks. Each walk holds 31 to 36 reference cycles of 20 ns, because it crosses some 530 to 800 ps of phase, from about 80 ps beyond the expected lead trip to past the lag trip, at 25 ps a cycle (see the note on the walk against the sampler's pull). The rest is the calibration, one run of 30 ns and 18 ring periods for each band or trim level tried.
+
+At ss and ff the calibration used to step through the bands twice, once for each N. N = 15 starts from band 5, the typical corner's, and moved to band 2 at ss and band 10 at ff. N = 12 then started from band 8 and moved to band 5 at ss and band 13 at ff. The ring runs 20% slower at N = 12, which is three bands up at every corner, so N = 12 now starts three bands above the band that N = 15 settled in. At tt, ss and ff that is the band it ended in before, with the same trim level, so its remaining runs and every figure are exactly those of the old bench, and one calibration run is saved at ss and ff.
+
+## Runs
+
+| Corner | Run | Time points | Time | trip_min_ps | trip_quarter_ratio | flags_at_60ps | missed_flags |
+|---|---|---|---|---|---|---|---|
+| tt | before, whole sign-off run | 61,843 | 500 s of analysis | 176.9 | 0.672 | 0 | 0 |
+| ss | before, whole sign-off run | 66,365 | 616 s of analysis | 149 | 0.737 | 0 | 0 |
+| ff | before, whole sign-off run | 75,522 | 1,313 s of analysis | 208.5 | 0.635 | 0 | 0 |
+| ff | after, `python3 -m hasvel.bench benches/slip.sp --corner ff` | 72,770 | 1,217 s of analysis, 1,181 s of CPU | 208.5 | 0.635 | 0 | 0 |
+
+Every run is on the schematic. The before figures are from the last whole sign-off run (`signoff run` on the sign-off configuration, eight runs side by side), read from each corner's log, and the run after the change shared the machine with six to eight other simulations. At ff every figure of both N, the trips of each sign included, is the same as before, and the time points fall by 3.6%. At ss the same follows from the same bands and trim levels, but it was not run. At tt the bench runs exactly as before.
+
+## The walk
+
+The walk was kept as it is. Fine steps only within 80 to 100 ps of each expected trip and near zero, with 50 ps steps between, would save about two cycles in 31 at tt by our count of the planned phases (not run), because the trips lie between 75 ps inside and 26 ps outside the expected ones at the three corners and the windows that must allow for that cover most of the range. A walk of 50 ps a cycle everywhere would halve the walk, but the trips would then be read only to 50 ps. Shorter margins beyond the trips save one or two cycles at each end and leave less room for a trip that falls outside its expected place at another corner or sample. A cost near 400 s a corner is therefore not reached without a coarser reading of the trips.
