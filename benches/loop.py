@@ -314,8 +314,7 @@ def snapshot_files(nodes):
     script = ["* detector state at the snapshot time", ".control"]
     for start in range(0, len(nodes), SNAPSHOT_GROUP):
         script.append("foreach node " + " ".join(nodes[start:start + SNAPSHOT_GROUP]))
-        # A failed measure keeps its old value, so each starts from one no node can have.
-        script += ["  let snapshot = 1e30", "  meas tran snapshot find v($node) at=$&snap",
+        script += ["  let snapshot = v($node)[length(time) - 1]",
                    '  echo "snapshot $node $&snapshot"', "end"]
     script += [".endc", ""]
     return {"snapshot.spice": saves, "snapshot.ctl": "\n".join(script)}

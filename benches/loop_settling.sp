@@ -90,7 +90,6 @@ save xana.xsspd.trk xana.outp xana.outn clk_ref xana.div xana.up xana.dn xana.vc
 set wr_singlescale
 set wr_vecnames
 let going = 1
-let snap = stop
 stop when time > $&check
 tran $&step $&stop 0 $&step
 
@@ -117,8 +116,6 @@ while going
         stop when time > $&check
       end
       resume
-    else
-      let snap = check
     end
   else
     let going = 0
@@ -127,6 +124,9 @@ end
 
 rusage all
 wrdata settling.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(clk_ref) v(xana.div) v(xana.up) v(xana.dn) v(xana.vctrl) v(xana.xfilter.zero) v(xana.vtrim) v(sspd_en) v(fll_en) v(locked) v(trim_fast) v(band3) v(band2) v(band1) v(band0) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(wsel1) v(wsel0) v(dz_en) i(vsupply)
+* The snapshot is the last time point, at the end or at the pause that settled. A time written out by
+* $& keeps six digits, which can fall past the last point.
+let snap = time[length(time) - 1]
 echo "snapshot_time = $&snap"
 source snapshot.ctl
 .endc

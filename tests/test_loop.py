@@ -217,7 +217,8 @@ def test_snapshot_script_reads_every_node():
     script = files["snapshot.ctl"]
     assert script.count("foreach node") == 3
     assert all(node in script for node in nodes)
-    assert script.count("let snapshot = 1e30") == 3
+    assert script.count("let snapshot = v($node)[length(time) - 1]") == 3
+    assert "at=" not in script
 
 
 def test_read_snapshot_known_values():
