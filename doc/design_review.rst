@@ -214,7 +214,7 @@ its stale charge moved the static error by about 2 ps. This change has not been 
      - Only the ring and the divider are behavioural. The divider's start count puts the divided edge
        inside the dead zone, and the run prints the helper pulses that survive after the hand-over.
      - lock_typical and lock in ``signoff/hasvel.toml`` at every corner, with
-       helper_pulses_after_handover printed. lock_typical is met at tt (7.9 ps), and lock misses at ss
+       helper_pulses_after_handover printed. lock_typical is met at tt (7.5 ps), and lock misses at ss
        and ff (pending).
    * - 15
      - The ten transistor cycles judged the sign of the correction from vctrl at the sampling edges,
@@ -225,8 +225,8 @@ its stale charge moved the static error by about 2 ps. This change has not been 
        settling run's static error.
      - transistor_count and transistor_sign in ``signoff/hasvel.toml`` at every corner. The transistor
        deck now takes the detector's, pump's, PFD's and filter's nodes from the settling run's end state.
-       transistor_sign still misses at tt and ss, whose first cycles charge the filter by about 0.8 fC
-       whatever the phase, and is met at ff (pending, ``doc/notes/loop-transistor-sign.md``).
+       transistor_sign is met at every corner, with 10 cycles judged and none wrong
+       (``doc/notes/loop-transistor-sign.md``).
    * - 16
      - The detector's static error was -27 ps nominal at tt and -45 ps at ss, the whole margin of the
        drift budget.
@@ -235,8 +235,8 @@ its stale charge moved the static error by about 2 ps. This change has not been 
        mid-rail). The hold nodes lost capacitance (pump pair 2 um, fingered switches, the smallest MIM)
        and the dummy sampler, which the ring's buffers made unneeded
        (``doc/notes/sspd-static-error.md``). The detector bench gives -13 ps at tt and -31 ps at ss.
-     - static_error_mismatch (3 sigma -38.4 ps at tt, met) and static_error, which the loop bench misses
-       at ff with -75 ps (pending).
+     - static_error_mismatch (3 sigma -36.95 ps at tt, met) and static_error, which the loop bench misses
+       at ff with -76.9 ps (pending).
    * - 17
      - The dead zone was made of kit delay cells only and shrank to about 1.05 ns at ff.
      - Helper fires in lock at ff

@@ -45,33 +45,35 @@ The rows still open are listed with their reasons in `signoff/pending`.
 | Span over vctrl 0.5 to 1.3 V, bands 0 / 5 / 10 / 15, tt | 16.0 / 18.0 / 17.7 / 17.4 % | 15 % | `benches/ring.sp` | schematic |
 | Trim step at mid code, trim range, tt | 0.5 %, -28.9 to +28.8 % | 0.5 %, +-32 % | `benches/ring.sp` | schematic |
 | Ring power with taps, sampler buffers and tuning bias, tt | 4.40 mW | | `benches/ring.sp` | schematic |
-| Sampler kick on the ring and share of the error it pulls in, worst of tt / ss / ff | 0.19 mrad, 1.1e-4 | 20 mrad, 0.05 | `python3 -m hasvel.bench benches/kick.sp --corner X`, five kicks | schematic |
-| Detector static error at the worse end of the control range, tt / ss / ff | -13.2 / -31.2 / -0.2 ps | +-40 ps | `make check` (CI run of the committed cells), detector bench | schematic |
-| Detector charge gain at N = 14, tt / ss / ff | 0.0175 / 0.0105 / 0.0346 fC/ps | | same | schematic |
-| Reference spur, worst over corners | -75.1 dBc (tt) | -35 dBc | same | schematic |
-| Detector static error, 30 mismatch samples, tt | mean -16.3 ps, sigma 7.4 ps, 3 sigma -38.4 ps | +-40 ps | same, 30 samples | schematic |
-| Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `make check` (CI run of the committed cells), pfd bench | schematic |
-| Slip trip points, least / largest over T/4, worst over corners | 149 ps (ss), 0.74 (ss) | 90 ps, 1 | `make check` (CI run of the committed cells), slip bench | schematic |
-| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 1.06 / 1.18 / 1.11 MHz | 1 to 3 MHz | `python3 benches/model.py --corner X --jobs 1` | model |
+| Sampler kick on the ring and share of the error it pulls in, worst of tt / ss / ff | 0.185 mrad, 1.1e-4 | 20 mrad, 0.05 | `make check` (whole sign-off run of commit d6735d0), kick bench | schematic |
+| Detector static error at the worse end of the control range, tt / ss / ff | -13.4 / -31.4 / -0.6 ps | +-40 ps | `make check` (whole sign-off run of commit d6735d0), detector bench | schematic |
+| Detector charge gain at N = 14, tt / ss / ff | 0.0177 / 0.0106 / 0.0317 fC/ps | | same | schematic |
+| Reference spur, worst over corners | -75.2 dBc (tt) | -35 dBc | same | schematic |
+| Detector static error, 30 mismatch samples, tt | 3 sigma -36.95 ps | +-40 ps | same, 30 samples | schematic |
+| Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `make check` (whole sign-off run of commit d6735d0), pfd bench | schematic |
+| Slip trip points, least / largest over T/4, worst over corners | 149 ps (ss), 0.74 (ss) | 90 ps, 1 | `make check` (whole sign-off run of commit d6735d0), slip bench | schematic |
+| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 1.06 / 1.18 / 1.11 MHz | 1 to 3 MHz | `make check` (whole sign-off run of commit d6735d0), model bench | model |
 | Closed-loop peaking, same cases, tt / ss / ff | 1.40 / 1.12 / 1.65 dB | 2 dB | same | model |
 | Model's charge gain at N = 14, tt / ss / ff | 0.0186 / 0.0168 / 0.0330 fC/ps | | same | model |
-| Settling run, 80 cycles past the hand-over, tt / ss / ff: wander over the last 20 cycles | 8.0 / 40.4 / 33.7 ps | 10 ps | `python3 benches/loop.py --corner X --jobs 1` | fitted ring and divider, other blocks schematic |
-| Same runs: static error | -34.5 / -26.8 / -78.8 ps | +-40 ps | same | same |
-| Ten transistor cycles after those runs: count errors, wrong signs | 0, 7 / 0, 8 / 0, 0 | 0, 0 | same, ten cycles rerun from the saved end state | schematic |
+| Settling run, 80 cycles past the hand-over, tt / ss / ff: wander over the last 20 cycles | 7.5 / 40.9 / 35.5 ps | 10 ps | tt and ff: `make check` (whole sign-off run of commit d6735d0), loop bench; ss: `signoff sim signoff/hasvel.toml loop --corner ss` on commit bcc1ce1 | fitted ring and divider, other blocks schematic |
+| Same runs: static error | -34.5 / -26.9 / -76.9 ps | +-40 ps | same | same |
+| Ten transistor cycles after those runs: count errors, wrong signs (of 10 judged) | 0, 0 / 0, 0 / 0, 0 | 0, 0 | same | schematic |
 | Supply power in the ten transistor cycles, tt | 5.33 mW | 14 mW | same | schematic |
 | Model against the settling run: largest difference in percent of the start error, tt / ss / ff | 65.6 / 14.6 / 59.9 % | 20 % | same, model fitted beside the settling run | model against fitted ring and divider with schematic blocks |
-| Cold lock with band search, worst over N = 12 to 15, tt / ss | 21.94 / 21.94 us | 25 us | `python3 benches/calibration.py --corner X --parameters FILE` on saved fits at the corner, helper time 400 cycles | model and RTL |
-| Peak phase error over the temperature ramp, worst over N, tt / ss / ff | 18.7 / 86.8 / 12.3 ps | 60 ps | tt and ff: `python3 benches/calibration.py --corner X` with the helper time at 200 cycles; ss: as the cold lock | model and RTL |
+| Cold lock with band search, worst over N = 12 to 15, tt / ss / ff | 21.94 / 21.94 / 21.94 us | 25 us | `make check` (whole sign-off run of commit d6735d0), calibration bench | model and RTL |
+| Peak phase error over the temperature ramp, worst over N, tt / ss / ff | 18.7 / 86.8 / 10.6 ps | 60 ps | same | model and RTL |
 | Loss-of-lock assertions and slips over the ramp, tt / ss / ff | 0 / 0 / 0 | 0 | same | model and RTL |
 | Trim reach, least over N and start temperature, tt / ss / ff | 11.89 / 1.81 / 6.17 | 1 | same | model and RTL |
-| Logic bench around the model with the C bring-up code | 0 misses | 0 | the logic cases of `benches/logic.py` on a saved tt fit | model, RTL and C |
+| Logic bench around the model with the C bring-up code | 0 misses | 0 | `make check` (whole sign-off run of commit d6735d0), logic bench | model, RTL and C |
 | Unknown logic outputs after reset | 0 | 0 | `benches/logic.py` | RTL in Icarus |
 
 The model's fit now samples the running ring with the real sampler and reads the pump against the held
 difference, and its charge gain agrees with the detector bench within 5 % at tt and ff
 (`doc/notes/detector-charge-gain.md`). The loop's bandwidth is therefore about 1.1 MHz at every corner rather
 than the 1.7 MHz planned. The detector's charge saturates well below its gain near the null, so the transistor
-loop slews from its 200 ps start at ss and ff and has not settled after 80 cycles. The helper now runs for 400
+loop slews from its 200 ps start at ss and ff and has not settled after 80 cycles. The ten transistor
+cycles now start from the detector's, pump's, PFD's and filter's state at the end of the settling run and
+correct with the right sign in every judged cycle at every corner. The helper now runs for 400
 reference cycles before the hand-over, because at ss 200 cycles left the divided edge far enough out that the
 detector slipped a period (`doc/notes/calibration-ss-dead-zone.md`). Each sign-off run writes every row on the
 committed cells to `build/signoff/hasvel/report.json`.

@@ -13,4 +13,4 @@ through `$&` on its way into a measure.
 | Run | Figure |
 |---|---|
 | `signoff run signoff/hasvel.toml`, loop bench at ss, before the fix | every snapshot measure failed, bench stopped |
-| `signoff sim signoff/hasvel.toml loop --corner ss`, after the fix | see the closing figures of the loop bench at ss |
+| `signoff sim signoff/hasvel.toml loop --corner ss`, after the fix | bench ran to the end: wander 40.9 ps, static error -26.9 ps, 0 of 10 wrong signs, model_error_pct 14.6 |

@@ -33,6 +33,7 @@ the phase. Each attempt below ran the ten cycles from the settling runs of `pyth
 | 1 | 217 nodes of the detector, pumps, PFD, bias, reference buffer and filter from the settling run's end | no figure | no figure |
 | 2 | attempt 1, with the probe at the trim level and the reference as at the snapshot | 6 of 9 / 8 of 9 / 0 of 9 | +0.82 / +0.76 / -2.41 fC |
 | 3 | attempt 2, with the ring's vbp, vbn, st and sc from a start-point run at the settled vctrl | 7 of 10 / 8 of 9 / 0 of 7 | +0.78 / +0.75 / -2.41 fC |
+| 4 | attempt 3, with the snapshot taken from the run's last time point, whole bench end to end | 0 of 10 / 0 of 10 / 0 of 10 | |
 
 Attempt 1 gave no figure. Its first probe ran with vtrim at 0 V, so the ring started at 459 MHz, and where the
 first reference edge lay more than a period after the start the deck's reference gave an extra edge. The bench
@@ -47,7 +48,15 @@ its saturated -1 fC. At ff the run ended 1 ns into the hold phase and the deck s
 20 ps of its start, with the transistor ring at 701.6 MHz. At tt and ss the transistor ring ran 0.8 to 1.5 %
 fast (705.5 to 710.8 MHz over its first periods), which is the walk of -27 ps (tt) and -54 ps (ss) a cycle.
 
-Three attempts are recorded and transistor_sign_errors stays unmet at tt and ss. What differs between the
+Attempts 2 and 3 reran the ten cycles from the saved end state of settling runs made before the bench's last
+changes, which ended the settling run at the transistor deck's start instant. What differs between the
 corners that pass and fail is the phase of the reference cycle at which the deck starts and the ring's start,
 and the next step is to end the settling run in the hold phase at every corner, which needs the first
 reference edge within a period of the deck's start.
+
+Attempt 4 is the whole bench on the committed cells: tt and ff in the whole sign-off run of commit d6735d0
+(`make check`), and ss in `signoff sim signoff/hasvel.toml loop --corner ss` on commit bcc1ce1, after the
+snapshot fix in the note on the snapshot time. Every corner judged 10 cycles and found none of the wrong sign,
+with no count error. The settling run now ends at the instant of the reference cycle at which the transistor
+deck starts, and the deck takes the detector's state from that instant, so the start charge no longer appears.
+transistor_sign is met at every corner.
