@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hasvel import detector, measure, spice  # noqa: E402
+from hasvel import detector, measure, spice, vco  # noqa: E402
 
 N = 14
 F_REF = 50e6
@@ -236,7 +236,7 @@ def search(folder, vdd, corner):
             found[band] = detector.frequency(edges, TRIAL_READ, TRIAL_STOP)
         return found[band]
 
-    band = detector.band_from(frequency, F_TARGET, BAND_GUESS.get(corner, MIDDLE_BAND))
+    band = vco.walk_band(frequency, F_TARGET, BAND_GUESS.get(corner, MIDDLE_BAND))
 
     estimate = float(np.clip(CENTRE + (F_TARGET - frequency(band)) / GUESS_GAIN, 0.3, 1.5))
     lower, upper = estimate - GAIN_SPAN, estimate + GAIN_SPAN

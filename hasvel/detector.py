@@ -287,25 +287,6 @@ def held_levels(phase, charge, pattern):
             "phases": (float(phase[low]), float(phase[high]))}
 
 
-def band_from(frequency_of, target, guess, bands=16):
-    """Band whose frequency is nearest target, walking from guess over a plan that slows as the code rises.
-
-    It returns what a bisection over every band returns, and needs two runs when the guess or its
-    neighbour is the answer.
-    """
-    if not 0 <= guess < bands:
-        raise ValueError(f"band {guess} outside 0 to {bands - 1}")
-    low = guess
-    if frequency_of(low) > target:
-        while low < bands - 1 and frequency_of(low) > target:
-            low += 1
-    else:
-        while low > 0 and frequency_of(low - 1) <= target:
-            low -= 1
-    candidates = sorted({max(low - 1, 0), low})
-    return min(candidates, key=lambda band: abs(frequency_of(band) - target))
-
-
 def read_raw(path):
     """Names and values of an ngspice binary raw file of real vectors, one row for each time point."""
     data = open(path, "rb").read()

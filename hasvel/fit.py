@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hasvel import measure, model, spice
+from hasvel import measure, model, spice, vco
 
 BENCHES = spice.ROOT / "benches"
 CONTROL_GRID = (0.55, 0.9, 1.25)
@@ -227,17 +227,8 @@ class Ring:
 
 
 def nearest_band(frequency_of, target, start, bands=16):
-    """Band whose frequency is nearest target, found by stepping from start. The frequency falls as the code
-    rises, so the walk ends at the lowest code at or below target, and the code above it is the other
-    candidate, as a bisection over every code would find."""
-    band = min(max(int(start), 0), bands - 1)
-    if frequency_of(band) > target:
-        while band < bands - 1 and frequency_of(band) > target:
-            band += 1
-    else:
-        while band > 0 and frequency_of(band - 1) <= target:
-            band -= 1
-    return min({band, max(band - 1, 0)}, key=lambda b: abs(frequency_of(b) - target))
+    """Band whose frequency is nearest target, walked from start held within the codes."""
+    return vco.walk_band(frequency_of, target, min(max(int(start), 0), bands - 1), bands)
 
 
 def band_guess(known, target, bands=16):

@@ -123,3 +123,20 @@ def nearest_band(frequency_of, target, bands=16):
         middle = (low + high) // 2
         low, high = (middle + 1, high) if frequency_of(middle) > target else (low, middle)
     return min({low, max(low - 1, 0)}, key=lambda band: abs(frequency_of(band) - target))
+
+
+def walk_band(frequency_of, target, start, bands=16):
+    """Band whose frequency is nearest target, walking from start over a plan that slows as the code rises.
+
+    It returns what nearest_band returns, and needs two runs when start or its neighbour is the answer.
+    """
+    if not 0 <= start < bands:
+        raise ValueError(f"band {start} outside 0 to {bands - 1}")
+    low = start
+    if frequency_of(low) > target:
+        while low < bands - 1 and frequency_of(low) > target:
+            low += 1
+    else:
+        while low > 0 and frequency_of(low - 1) <= target:
+            low -= 1
+    return min(sorted({max(low - 1, 0), low}), key=lambda band: abs(frequency_of(band) - target))

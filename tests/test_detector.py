@@ -306,19 +306,19 @@ def plan(band):
 
 
 @pytest.mark.parametrize("target", [700e6, 652e6, plan(7) * 1.01, plan(7) * 0.99])
-def test_band_from_any_guess_is_the_nearest(target):
+def test_walk_band_any_guess_is_the_nearest(target):
     nearest = min(range(16), key=lambda band: abs(plan(band) - target))
     for guess in range(16):
-        assert detector.band_from(plan, target, guess) == nearest
+        assert vco.walk_band(plan, target, guess) == nearest
 
 
 @pytest.mark.parametrize("guess", [0, 3, 6, 11, 15])
-def test_band_from_agrees_with_the_bisection(guess):
+def test_walk_band_agrees_with_the_bisection(guess):
     for target in (400e6, 560e6, 700e6, 850e6, 1.1e9):
-        assert detector.band_from(plan, target, guess) == vco.nearest_band(plan, target)
+        assert vco.walk_band(plan, target, guess) == vco.nearest_band(plan, target)
 
 
-def test_band_from_a_good_guess_runs_two_bands():
+def test_walk_band_a_good_guess_runs_two_bands():
     runs = []
 
     def frequency(band):
@@ -326,15 +326,15 @@ def test_band_from_a_good_guess_runs_two_bands():
         return plan(band)
 
     nearest = min(range(16), key=lambda band: abs(plan(band) - 700e6))
-    assert detector.band_from(frequency, 700e6, nearest) == nearest
+    assert vco.walk_band(frequency, 700e6, nearest) == nearest
     assert len(set(runs)) == 2
 
 
-def test_band_from_the_ends_and_a_bad_guess():
-    assert detector.band_from(plan, 2e9, 5) == 0
-    assert detector.band_from(plan, 1e6, 5) == 15
+def test_walk_band_the_ends_and_a_bad_guess():
+    assert vco.walk_band(plan, 2e9, 5) == 0
+    assert vco.walk_band(plan, 1e6, 5) == 15
     with pytest.raises(ValueError):
-        detector.band_from(plan, 700e6, 16)
+        vco.walk_band(plan, 700e6, 16)
 
 
 # RAW FILES AND RUN STATE
