@@ -5,12 +5,16 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := bias trim filter ring kick sspd div pfd cp cmp window slip refbuf outbuf
 
-.PHONY: run check test firmware rtl cosim benches signoff plots clean
+.PHONY: run check requirements test firmware rtl cosim benches signoff plots clean
 
-run:
+run: requirements
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
-check: firmware rtl test signoff
+check: requirements firmware rtl test signoff
+
+# PYTHON PACKAGES
+requirements:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # FIRMWARE
 firmware: build/firmware/libhasvel.so

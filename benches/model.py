@@ -2,6 +2,7 @@
 """Sampled loop model at one corner: block benches, then bandwidth and peaking over N, bands and temperature."""
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -12,7 +13,8 @@ from hasvel import fit, model, spice  # noqa: E402
 
 TEMPERATURES = (-40.0, 105.0)
 CONTROL_RANGE = (0.55, 1.25)  # ends of the window ladder, where the band search stops
-TYPICAL_NSEL = 2
+START_ERROR = 200e-12
+START_FREQUENCY_ERRORS = (25e-6, -25e-6)  # the hand-over's limit, either side
 
 
 def cases(parameters, picked):
@@ -36,6 +38,23 @@ def cases(parameters, picked):
     return found
 
 
+def settling_cases(parameters, results):
+    """Settling cycles of every case from the hand-over's phase step and frequency error, either side; the worst
+    comes first."""
+    found = []
+    for case in results:
+        for offset in START_FREQUENCY_ERRORS:
+            try:
+                cycles, _ = model.settling(parameters, case["band"], case["n"] - model.N_BASE, case["temperature"],
+                                           step=START_ERROR, frequency_error=offset)
+            except model.ModelError as error:
+                print(f"model: {case['temperature']:g} C, N = {case['n']}, band {case['band']}, "
+                      f"{offset * 1e6:+.0f} ppm: {error}", file=sys.stderr)
+                cycles = math.inf
+            found.append(dict(case, settling=cycles, offset=offset))
+    return sorted(found, key=lambda case: -case["settling"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -57,12 +76,7 @@ def main(argv=None):
             results.append({"temperature": temperature, "n": model.N_BASE + nsel, "band": band, "vctrl": vctrl,
                             "bandwidth": bandwidth, "peaking": peaking, "kvco": gain,
                             "pole": model.slow_pole(matrix), "stable": model.stable(matrix)})
-        typical = min(results, key=lambda r: (r["n"] != 14, abs(r["vctrl"] - 0.9)))
-        try:
-            settle, _ = model.settling(parameters, typical["band"], TYPICAL_NSEL, typical["temperature"])
-        except model.ModelError as error:
-            print(f"model: {error}", file=sys.stderr)
-            settle = -1
+        settled = settling_cases(parameters, results)
     except (spice.SimulationError, fit.FitError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -96,7 +110,11 @@ def main(argv=None):
     print(f"unstable_cases = {sum(not r['stable'] for r in results)}")
     if all(r["stable"] for r in results):
         print(f"slow_pole_us = {max(r['pole'] for r in results) * 1e6:.4f}")
-    print(f"settling_cycles = {settle}")
+    slowest = settled[0]
+    print(f"slowest settling: {slowest['temperature']:g} C, N = {slowest['n']}, band {slowest['band']}, "
+          f"{slowest['offset'] * 1e6:+.0f} ppm", file=sys.stderr)
+    print(f"settling_cycles = {slowest['settling']:.0f}" if math.isfinite(slowest["settling"])
+          else "settling_cycles = inf")
     print(f"cpu_s = {seconds:.1f}")
     return 0
 

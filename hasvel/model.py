@@ -778,18 +778,27 @@ def response(p, band, nsel, temperature, trim=64):
     return bandwidth, peaking, matrix
 
 
-def settling(p, band, nsel, temperature, step=200e-12, cycles=400, window=20, wander=10e-12, trim=64):
-    """Cycles from a phase step until every later 20-cycle stretch stays within `wander` peak to peak."""
+def settled_from(errors, window=20, wander=5e-12):
+    """First cycle from which every later run of `window` cycles wanders less than `wander` peak to peak."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < window or not np.all(np.isfinite(errors)):
+        raise ModelError(f"settling needs {window} or more finite phase errors")
+    spans = np.array([np.ptp(errors[k:k + window]) for k in range(errors.size - window + 1)])
+    wide = np.flatnonzero(spans >= wander)
+    if wide.size and wide[-1] == spans.size - 1:
+        raise ModelError(f"the phase error still wanders {spans[-1] * 1e12:.1f} ps over the last {window} cycles")
+    return int(wide[-1] + 1) if wide.size else 0
+
+
+def settling(p, band, nsel, temperature, step=200e-12, frequency_error=0.0, cycles=200, window=20, wander=5e-12,
+             trim=64):
+    """Cycles from a phase step at the hand-over, with the ring off its table by frequency_error, until every later
+    20-cycle stretch wanders less than `wander` peak to peak."""
     vctrl, null = operating_point(p, band, nsel, temperature, trim)
-    controls = locked_controls(band, nsel, temperature, trim)
-    loop = Loop(p, controls, vctrl, phase_error=null + step)
-    errors = np.array([loop.cycle(controls).phase_error for _ in range(cycles)])
-    for start in range(cycles - window + 1):
-        tail = errors[start:]
-        spans = [np.ptp(tail[k:k + window]) for k in range(tail.size - window + 1)]
-        if max(spans) <= wander:
-            return start, errors
-    raise ModelError(f"the phase step does not settle within {cycles} cycles")
+    controls = locked_controls(band, nsel, temperature, trim, helper=False)
+    loop = Loop(p, controls, vctrl, phase_error=null + step, frequency_error=frequency_error)
+    errors = np.array([null + step] + [loop.cycle(controls).phase_error for _ in range(cycles)])
+    return settled_from(errors, window, wander), errors
 
 
 def worst(results, low=1e6, high=3e6):

@@ -114,8 +114,38 @@ def test_slow_pole_and_settling():
     pole = model.slow_pole(matrix)
     cycles, errors = model.settling(p, 6, 2, 27.0)
     assert 0 < cycles < 200
-    assert abs(errors[0]) > 100e-12 and np.ptp(errors[cycles:cycles + 20]) <= 10e-12
+    assert abs(errors[0]) > 100e-12 and np.ptp(errors[cycles:cycles + 20]) < 5e-12
+    assert np.ptp(errors[cycles - 1:cycles + 19]) >= 5e-12
     assert pole * model.F_REF > 5
+
+
+def test_settled_from_a_geometric_decay():
+    # 200 ps * 0.8**k: a 20-cycle run from k spans 200 ps * 0.8**k * (1 - 0.8**19), under 5 ps from k = 17
+    errors = 200e-12 * 0.8 ** np.arange(120)
+    assert model.settled_from(errors) == 17
+    assert model.settled_from(-errors) == 17
+    assert model.settled_from(errors, wander=10e-12) == 14
+
+
+def test_settled_from_refuses_a_run_still_wandering_or_garbled():
+    with pytest.raises(model.ModelError):
+        model.settled_from(200e-12 * 0.99 ** np.arange(60))
+    with pytest.raises(model.ModelError):
+        model.settled_from([0.0] * 10)
+    garbled = 200e-12 * 0.8 ** np.arange(60)
+    garbled[40] = np.nan
+    with pytest.raises(model.ModelError):
+        model.settled_from(garbled)
+
+
+@pytest.mark.parametrize("offset", [200e-6, -200e-6])
+def test_settling_starts_off_frequency(offset):
+    # a ring 200 ppm fast gains 4 ps on the reference in the first cycle, before the loop can answer
+    p = parameters()
+    _, on = model.settling(p, 6, 2, 27.0)
+    _, off = model.settling(p, 6, 2, 27.0, frequency_error=offset)
+    assert off[0] == on[0]
+    assert off[1] - on[1] == pytest.approx(-offset * model.T_REF, rel=0.1)
 
 
 # DETECTOR
@@ -346,3 +376,39 @@ def test_pulse_inside_dead_zone_reaching_pump_fails():
     figures[f"upw_{inside}"] = 0.3e-9 * 1.8
     with pytest.raises(fit.FitError, match="inside"):
         fit.helper_figures(figures, 1.8, "helper")
+
+
+# MODEL BENCH
+
+def model_bench():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.mark.parametrize("order", [(12, 31), (31, 12)])
+def test_model_bench_puts_the_slowest_settling_first(monkeypatch, order):
+    bench = model_bench()
+    by_band = dict(zip((3, 4), order))
+    monkeypatch.setattr(bench.model, "settling",
+                        lambda p, band, nsel, t, step, frequency_error: (by_band[band] + (frequency_error < 0), None))
+    cases = [{"temperature": -40.0, "n": 14, "band": 3}, {"temperature": 105.0, "n": 14, "band": 4}]
+    found = bench.settling_cases(None, cases)
+    assert found[0]["settling"] == 32 and found[0]["offset"] < 0
+    assert [case["settling"] for case in found] == sorted((case["settling"] for case in found), reverse=True)
+
+
+def test_model_bench_counts_a_case_that_never_settles_as_slowest(monkeypatch):
+    bench = model_bench()
+
+    def settling(p, band, nsel, t, step, frequency_error):
+        if band == 4:
+            raise model.ModelError("still wandering")
+        return 20, None
+
+    monkeypatch.setattr(bench.model, "settling", settling)
+    found = bench.settling_cases(None, [{"temperature": 27.0, "n": 12, "band": 3}, {"temperature": 27.0, "n": 12, "band": 4}])
+    assert found[0]["band"] == 4 and found[0]["settling"] == math.inf
