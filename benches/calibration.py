@@ -58,6 +58,7 @@ def main(argv=None):
     figure("cold_lock_us", max(entry["us"] for entry in cold))
     figure("ramp_error_ps", max(entry["error_ps"] for entry in ramp))
     figure("loss_of_lock", sum(entry["loss_of_lock"] for entry in ramp))
+    figure("helper_pulses_after_lock", sum(entry["helper_pulses"] for entry in ramp))
     figure("trim_reach", min(entry["reach"] for entry in reach))
 
     # per N, worst over start temperatures
@@ -66,6 +67,7 @@ def main(argv=None):
     for entry in ramp:
         figure(f"ramp_error_ps_n{entry['n']}", entry["error_ps"])
         figure(f"loss_of_lock_n{entry['n']}", entry["loss_of_lock"])
+        figure(f"helper_pulses_after_lock_n{entry['n']}", entry["helper_pulses"])
     for n in sorted({entry["n"] for entry in reach}):
         figure(f"trim_reach_n{n}", min(entry["reach"] for entry in reach if entry["n"] == n))
     if fitted is not None:

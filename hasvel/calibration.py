@@ -89,3 +89,25 @@ def trim_reach(target, mid, slow_end, fast_end, resolution):
         need = math.copysign(resolution, need)
     available = fast_end / mid - 1 if need > 0 else slow_end / mid - 1
     return available / need
+
+
+def helper_pulse_count(cycles):
+    """Current segments that the helper pump drove, summed over the cycles. Each cycle is a sequence of
+    (start, end, amps) segments, and a pulse that runs over a cycle boundary counts once in each cycle."""
+    cycles = list(cycles)
+    if not cycles:
+        raise ValueError("helper segments: empty trace")
+    count = 0
+    for index, segments in enumerate(cycles):
+        if isinstance(segments, (str, bytes)) or not hasattr(segments, "__len__"):
+            raise ValueError(f"helper segments[{index}]: {segments!r} is not a list of segments")
+        for segment in segments:
+            if isinstance(segment, (str, bytes)) or not hasattr(segment, "__len__") or len(segment) != 3:
+                raise ValueError(f"helper segments[{index}]: {segment!r} is not (start, end, amps)")
+            start, end, amps = _numbers(f"helper segments[{index}]", segment)
+            if not start < end:
+                raise ValueError(f"helper segments[{index}]: ends at {end!r} before it starts at {start!r}")
+            if amps == 0:
+                raise ValueError(f"helper segments[{index}]: no current")
+            count += 1
+    return count

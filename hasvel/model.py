@@ -149,7 +149,8 @@ def check(parameters):
 # RING
 
 class _Curve:
-    """Value and slope of the parabola through the three points of a measured row nearest to a control voltage."""
+    """Value and slope of a measured row: the parabola through its first or last three points at the ends, and
+    between two inner points the blend of the two parabolas that share them."""
 
     def __init__(self, x, y):
         self.x = [float(value) for value in x]
@@ -160,14 +161,26 @@ class _Curve:
             self.windows.append((x0, x1, x2, y0 / ((x0 - x1) * (x0 - x2)), y1 / ((x1 - x0) * (x1 - x2)),
                                  y2 / ((x2 - x0) * (x2 - x1))))
 
-    def __call__(self, at):
-        x = self.x
-        start = min(max(bisect_left(x, at) - 2, 0), len(x) - 3)
-        if start + 3 < len(x) and at - x[start] > x[start + 2] - at:
-            start += 1
+    def _window(self, start, at):
         x0, x1, x2, w0, w1, w2 = self.windows[start]
         d0, d1, d2 = at - x0, at - x1, at - x2
         return w0 * d1 * d2 + w1 * d0 * d2 + w2 * d0 * d1, w0 * (d1 + d2) + w1 * (d0 + d2) + w2 * (d0 + d1)
+
+    def __call__(self, at):
+        x = self.x
+        if len(self.windows) == 1 or at <= x[1]:
+            return self._window(0, at)
+        if at >= x[-2]:
+            return self._window(len(self.windows) - 1, at)
+        # Neighbouring parabolas disagree between their shared points, so the two are blended there to keep
+        # the curve and its slope free of steps that a locked loop would cycle across.
+        j = bisect_left(x, at) - 1
+        first, second = self._window(j - 1, at), self._window(j, at)
+        share = (at - x[j]) / (x[j + 1] - x[j])
+        slope_share = 1 / (x[j + 1] - x[j])
+        value = (1 - share) * first[0] + share * second[0]
+        slope = (1 - share) * first[1] + share * second[1] + slope_share * (second[0] - first[0])
+        return value, slope
 
 
 def _scaled(curve, scale):

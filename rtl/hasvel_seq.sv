@@ -96,7 +96,10 @@ module hasvel_seq #(
   end
 
   // CONTROLS
-  assign fll_en    = state == ACQUIRE || state == TRACK;
+  // The helper's pump is off while the detector holds the loop, because a slip can park the divided edge
+  // near or past the end of the dead zone, where the pump fights the detector. The PFD and its slip flag
+  // stay on.
+  assign fll_en    = state == ACQUIRE;
   assign sspd_en   = state == TRACK;
   assign dz_en     = state == TRACK;
   assign trim_fast = !handed_over;

@@ -150,3 +150,21 @@ def test_trim_reach_short_of_the_drift():
 def test_trim_reach_rejects_bad_input(arguments):
     with pytest.raises(ValueError):
         calibration.trim_reach(*arguments)
+
+
+# HELPER PULSES
+
+def test_helper_pulses_counts_every_segment_of_either_sign():
+    up = (1.6e-9, 1.7e-9, 30e-6)
+    down = (0.0, 0.1e-9, -28e-6)
+    assert calibration.helper_pulse_count([[], [up], [], [down, up], []]) == 3
+    assert calibration.helper_pulse_count([[up, down], [], [up]]) == 3
+    assert calibration.helper_pulse_count([[]] * 50) == 0
+
+
+@pytest.mark.parametrize("cycles", [[], [[(1e-9, 2e-9)]], [[(2e-9, 1e-9, 30e-6)]], [[(1e-9, 1e-9, 30e-6)]],
+                                    [[(1e-9, math.nan, 30e-6)]], [[(1e-9, 2e-9, 0.0)]], [[(1e-9, "2e-9", 30e-6)]],
+                                    ["text"], [None]])
+def test_helper_pulses_rejects_bad_input(cycles):
+    with pytest.raises(ValueError):
+        calibration.helper_pulse_count(cycles)

@@ -1,12 +1,18 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from hasvel import model
+from test_model import free_ring, parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC = ROOT / "tests" / "logic"
+sys.path.insert(0, str(LOGIC))
+import harness  # noqa: E402
 STANDIN = LOGIC / "pll_standin.sv"
 WRAPPER = ROOT / "benches" / "cosim" / "hasvel_cosim.sv"
 
@@ -90,3 +96,34 @@ def test_cosim_wrapper_builds(tmp_path, helper_cycles):
     assert code == 0, output
     assert "warning" not in output.lower(), output
     assert image.stat().st_size > 0
+
+
+# HELPER PROBE
+
+@pytest.mark.parametrize("helper, expected", [(True, 10), (False, 0)])
+def test_helper_probe_counts_one_up_segment_a_cycle_on_a_lag(monkeypatch, helper, expected):
+    monkeypatch.setattr(model, "helper_current", model.helper_current)
+    probe = harness.HelperProbe()
+    # A lag of 0.3 of a period puts the divided edge 0.73 ns after the reference edge, so without the dead
+    # zone every cycle holds one up pulse.
+    loop, controls = free_ring(parameters(), 0.3, 14.0)
+    controls.fll_en = helper
+    controls.dz_en = False
+    seen = []
+    for _ in range(10):
+        loop.cycle(controls)
+        seen.append(probe.take())
+    assert sum(len(segments) for segments in seen) == expected
+    assert all(amps > 0 for segments in seen for _, _, amps in segments)
+    with pytest.raises(RuntimeError):
+        probe.take()
+
+
+def test_helper_probe_sees_nothing_inside_the_dead_zone(monkeypatch):
+    monkeypatch.setattr(model, "helper_current", model.helper_current)
+    probe = harness.HelperProbe()
+    loop, controls = free_ring(parameters(), 0.3, 14.0)
+    controls.fll_en = True
+    controls.dz_en = True
+    loop.cycle(controls)
+    assert probe.take() == ()

@@ -412,3 +412,19 @@ def test_model_bench_counts_a_case_that_never_settles_as_slowest(monkeypatch):
     monkeypatch.setattr(bench.model, "settling", settling)
     found = bench.settling_cases(None, [{"temperature": 27.0, "n": 12, "band": 3}, {"temperature": 27.0, "n": 12, "band": 4}])
     assert found[0]["band"] == 4 and found[0]["settling"] == math.inf
+
+
+# RING CURVE
+
+def test_ring_curve_has_no_step_between_its_parabolas():
+    # exp() bends more at each point, so neighbouring parabolas disagree between their shared points
+    x = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    curve = model._Curve(x, 700e6 * np.exp(x))
+    grid = np.linspace(0.5, 1.3, 8001)
+    values = np.array([curve(v)[0] for v in grid])
+    slopes = np.array([curve(v)[1] for v in grid])
+    assert [curve(v)[0] for v in x] == pytest.approx(700e6 * np.exp(x), rel=1e-12)
+    assert np.max(np.abs(np.diff(values))) < 2 * np.max(np.abs(slopes)) * (grid[1] - grid[0])
+    numeric = np.gradient(values, grid)
+    assert np.max(np.abs(numeric[1:-1] - slopes[1:-1])) < 1e-3 * np.max(slopes)
+    assert curve(0.8)[0] == pytest.approx(700e6 * np.exp(0.8), rel=2e-4)

@@ -53,6 +53,7 @@ async def ramp(bench, n):
     period = 1 / (n * 50e6)
     error = calibration.ramp_error(trace.phase_error, trace.slip, period)
     events = calibration.loss_of_lock_count(trace.lost, trace.slip)
+    pulses = calibration.helper_pulse_count(trace.helper)
     result, status = await bench.software.read_status()
     if status["loss_of_lock"] and events == 0:
         events = 1
@@ -62,10 +63,12 @@ async def ramp(bench, n):
                                                              trace.phase_error[max(0, index - 4):index]]}
              for index in marks]
     trims = [(word >> 12) & 127 for word in trace.word]
-    cocotb.log.info("ramp N %d: %.1f ps, %d loss-of-lock events and slips, trim %d to %d, ending at %d, first %s", n,
-                    error * 1e12, events, min(trims), max(trims), status["trim"], first[:3])
+    cocotb.log.info("ramp N %d: %.1f ps, %d loss-of-lock events and slips, %d helper pulses, %d PFD slip flags, "
+                    "trim %d to %d, ending at %d, first %s", n, error * 1e12, events, pulses, sum(trace.flagged),
+                    min(trims), max(trims), status["trim"], first[:3])
     return {"n": n, "error_ps": error * 1e12, "loss_of_lock": events, "slips": sum(trace.slip),
-            "trim_low": min(trims), "trim_high": max(trims), "final_trim": status["trim"], "first_events": first}
+            "helper_pulses": pulses, "pfd_flags": sum(trace.flagged), "trim_low": min(trims), "trim_high": max(trims),
+            "final_trim": status["trim"], "first_events": first}
 
 
 @cocotb.test(timeout_time=200, timeout_unit="ms")
@@ -94,6 +97,6 @@ async def calibration_bench(dut):
                 if result == firmware.OK:
                     ramps.append(await ramp(bench, n))
                 else:
-                    ramps.append({"n": n, "error_ps": math.inf, "loss_of_lock": math.inf})
+                    ramps.append({"n": n, "error_ps": math.inf, "loss_of_lock": math.inf, "helper_pulses": math.inf})
 
     harness.write_results(folder, {"cold_lock": cold, "ramp": ramps, "trim_reach": reach, "complete": True})

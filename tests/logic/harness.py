@@ -16,7 +16,7 @@ from cocotb.triggers import ClockCycles, FallingEdge
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from hasvel import firmware, model  # noqa: E402
 
-SSPD_EN = 64  # bit of the controls vector
+FLL_EN, SSPD_EN = 128, 64  # bits of the controls vector
 REFERENCE_PERIOD_NS = 20
 REFERENCE_PERIOD = REFERENCE_PERIOD_NS * 1e-9
 CYCLES_PER_US = 50
@@ -49,6 +49,29 @@ class Trace:
     locked: list = field(default_factory=list)
     lost: list = field(default_factory=list)
     word: list = field(default_factory=list)
+    helper: list = field(default_factory=list)  # helper pump segments of each cycle
+    flagged: list = field(default_factory=list)  # PFD slip flag
+
+
+class HelperProbe:
+    """The helper pump's current segments in the model's last cycle, as the model's own helper_current
+    returned them on its last pass, which is the one the filter integrates."""
+
+    def __init__(self):
+        self.original = model.helper_current
+        self.segments = None
+        model.helper_current = self.record
+
+    def record(self, parameters, controls, pulses):
+        segments, slip = self.original(parameters, controls, pulses)
+        self.segments = tuple(segments)
+        return segments, slip
+
+    def take(self):
+        segments, self.segments = self.segments, None
+        if segments is None:
+            raise RuntimeError("the model ran a cycle without the helper pump")
+        return segments
 
 
 class Plant:
@@ -68,6 +91,9 @@ class Plant:
         self.controls = None
         self.word = 0
         self.offset = 0.0
+        self.probe = HelperProbe()
+        self.helper_in_track = 0  # cycles with the helper pump and the detector pump both enabled
+        self.tracked = 0  # cycles with the detector pump enabled
 
     def controls_of(self, word, temperature):
         return model.Controls(band=word >> 19, trim=(word >> 12) & 127, nsel=(word >> 10) & 3, wsel=(word >> 8) & 3,
@@ -96,13 +122,20 @@ class Plant:
         controls_signal = self.dut.controls
         flags_signal = self.dut.flags
         controls_of = self.controls_of
+        probe = self.probe
         while True:
             await falling
             word = controls_signal.value.to_unsigned()
             temperature = self.profile(self.cycle) if self.profile else self.temperature
             controls = controls_of(word, temperature)
+            probe.segments = None
             seen = self.loop.cycle(controls)
+            segments = probe.take()
             periods = seen.ring_periods
+            if word & SSPD_EN:
+                self.tracked += 1
+                if word & FLL_EN:
+                    self.helper_in_track += 1
             flags_signal.value = (seen.win_hi << 4) | (seen.win_lo << 3) | (seen.slip << 2) | (seen.phase_hi << 1) \
                 | seen.phase_lo
             trace = self.trace
@@ -112,6 +145,8 @@ class Plant:
                 trace.locked.append(bool(word & 4))
                 trace.lost.append(bool(word & 1))
                 trace.word.append(word)
+                trace.helper.append(segments)
+                trace.flagged.append(seen.slip)
             self.word = word
             self.periods = periods
             self.controls = controls

@@ -11,7 +11,9 @@ from hasvel import firmware
 TEMPERATURE = 27.0
 LOCK_TIMEOUT_US = 60
 HOLD_CYCLES = 200  # cycles checked in lock after the C code reports it
-SLIP_CYCLES = 100  # cycles of the stand-alone model run that must hold exactly one slip
+# The stand-alone model run that must hold exactly one slip is long enough for the detector alone to absorb the
+# step, which takes it a few hundred cycles with the helper pump off.
+SLIP_CYCLES = 1000
 MAX_STEP = 0.3  # V
 TRACK, CENTRE, ENDS = 0, 1, 2  # wsel
 
@@ -177,12 +179,24 @@ async def forced_slip(bench, checks, relock):
 
     result, status = await bench.software.wait_lock(timeout_us=LOCK_TIMEOUT_US)
     bench.plant.trace = None
-    handed_back = not all(word & harness.SSPD_EN for word in trace.word)
     checks.add(f"slip {label} relocks", result == firmware.OK and status["locked"],
                f"{describe(result, status)}, periods slipped {sum(trace.slip)}")
     checks.add(f"loss_of_lock {label} stays set after the relock", status["loss_of_lock"], describe(result, status))
-    checks.add(f"slip {label} {'returns to' if relock else 'keeps away from'} the helper", handed_back == relock,
-               f"detector pump {'off' if handed_back else 'on'} after the slip")
+
+    # With relock the helper comes back for acquisition after the loss and is off again once the detector
+    # has the loop, and without it the helper stays off.
+    lost_at = trace.lost.index(True) if any(trace.lost) else None
+    helped = [index for index, word in enumerate(trace.word) if word & harness.FLL_EN]
+    handed_back = not all(word & harness.SSPD_EN for word in trace.word)
+    if relock:
+        passed = (lost_at is not None and handed_back and bool(helped) and helped[0] > lost_at
+                  and not trace.word[-1] & harness.FLL_EN)
+    else:
+        passed = not handed_back and not helped
+    checks.add(f"slip {label} {'returns to' if relock else 'keeps away from'} the helper", passed,
+               f"detector pump {'off' if handed_back else 'on'} after the slip, helper pump on in {len(helped)} "
+               f"cycles from cycle {helped[0] if helped else None}, loss of lock at cycle {lost_at}, helper pump "
+               f"{'on' if trace.word[-1] & harness.FLL_EN else 'off'} at the relock")
 
     await bench.software.clear_loss_of_lock()
     result, status = await bench.software.read_status()
@@ -205,4 +219,7 @@ async def logic_bench(dut):
         except Exception as error:  # noqa: BLE001
             cocotb.log.exception("case %s crashed", name)
             crashed.append(f"{name}: {error!r}")
+    plant = bench.plant
+    checks.add("helper pump off throughout tracking", plant.tracked > 0 and plant.helper_in_track == 0,
+               f"helper pump on in {plant.helper_in_track} of {plant.tracked} cycles with the detector pump on")
     harness.write_results(folder, {"checks": checks.items, "crashed": crashed, "complete": True})

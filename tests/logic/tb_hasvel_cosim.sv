@@ -64,7 +64,7 @@ module tb_hasvel_cosim;
     check(fll_rise > 0 && sspd_rise - fll_rise == 4, "helper time from the HELPER_CYCLES override");
     check(locked_rise - sspd_rise == 64, "lock count");
     check(band == 4'(band_arg) && nsel == 2'(nsel_arg), "start-up writes of BAND and CTRL");
-    check(dz_en && !trim_fast && !preset && wsel == 2'b00 && trim == 7'd64 && !lost, "controls in lock");
+    check(!fll_en && dz_en && !trim_fast && !preset && wsel == 2'b00 && trim == 7'd64 && !lost, "controls in lock");
     flags = 5'b10110;
     #1;
     check(shell.ctrl.win_hi && !shell.ctrl.win_lo && shell.ctrl.slip && shell.ctrl.phase_hi && !shell.ctrl.phase_lo,

@@ -71,7 +71,8 @@ module tb_hasvel_ctrl;
   // EDGE LOG
   // Cycle numbers of the last change of each control. The log samples 0.5 ns
   // after the edge, ahead of the checks at 1 ns.
-  int   fll_rise, sspd_rise, sspd_fall, dz_rise, trim_fast_fall, locked_rise, locked_fall;
+  int   fll_rise, fll_fall, sspd_rise, sspd_fall, dz_rise, trim_fast_fall, locked_rise, locked_fall;
+  int   helper_in_track = 0;                  // cycles with both pumps enabled
   int   preset_rise;
   int   preset_cycles[$];
   int   helper_cycles[$];
@@ -82,6 +83,8 @@ module tb_hasvel_ctrl;
   always @(posedge clk) begin
     #0.5;
     if (fll_en && !prev_fll) fll_rise = cycle;
+    if (!fll_en && prev_fll) fll_fall = cycle;
+    if (fll_en && sspd_en) helper_in_track++;
     if (sspd_en && !prev_sspd) sspd_rise = cycle;
     if (!sspd_en && prev_sspd) sspd_fall = cycle;
     if (dz_en && !prev_dz) dz_rise = cycle;
@@ -219,8 +222,9 @@ module tb_hasvel_ctrl;
     check(fll_rise == enabled_at + 2, "helper starts two cycles after the enable write");
     check(sspd_rise - fll_rise == HELPER_CYCLES, "helper runs alone for HELPER_CYCLES");
     check(dz_rise == sspd_rise, "dead zone and detector pump start together");
+    check(fll_fall == sspd_rise, "helper pump off at hand-over");
     check(trim_fast_fall == sspd_rise, "trim filter engaged at hand-over");
-    check(fll_en && sspd_en && dz_en && !trim_fast && !preset, "controls after hand-over");
+    check(!fll_en && sspd_en && dz_en && !trim_fast && !preset, "controls after hand-over");
     check(band == 4'd6 && wsel == 2'b00, "override band used without a search");
     check(preset_cycles.size() == 0, "no preset without a search");
     apb_read(BAND, data);
@@ -284,9 +288,10 @@ module tb_hasvel_ctrl;
     tick(1);
     check(locked_fall == lost_at && !locked, "slip after lock clears locked");
     check(loss_of_lock, "slip after lock sets loss_of_lock");
-    check(sspd_en && dz_en && fll_en && dut.state_code == ST_COUNT, "relock off keeps the loop running");
+    check(sspd_en && dz_en && !fll_en && dut.state_code == ST_COUNT, "relock off keeps the detector alone");
     wait_locked(LOCK_CYCLES + 5, "locks again without relock");
     check(locked_rise - lost_at == LOCK_CYCLES, "lock count restarts after the slip");
+    check(fll_fall < lost_at && !fll_en, "relock off leaves the helper pump off");
     apb_read(STATUS, data);
     check(data[1] && data[0], "loss_of_lock is sticky");
     apb_write(STATUS, 8'h02);
@@ -304,10 +309,12 @@ module tb_hasvel_ctrl;
     check(loss_of_lock && !locked, "phase_hi after lock sets loss_of_lock");
     check(dut.state_code == ST_ACQUIRE, "relock restarts acquisition");
     tick(1);
-    check(sspd_fall == lost_at + 1 && !dz_en && fll_en, "relock returns to the helper alone");
+    check(sspd_fall == lost_at + 1 && fll_rise == lost_at + 1 && !dz_en && fll_en,
+          "relock returns to the helper alone");
     check(!trim_fast && trim == trim_before && band == 4'd6, "relock keeps band and trim");
     wait_locked(HELPER_CYCLES + LOCK_CYCLES + 10, "locks again after relock");
     check(sspd_rise - sspd_fall == HELPER_CYCLES, "relock helper time");
+    check(fll_fall == sspd_rise, "helper pump off at the second hand-over");
     check(locked_rise - sspd_rise == LOCK_CYCLES, $sformatf("relock lock count (%0d)", locked_rise - sspd_rise));
 
     // phase_lo also counts as a slip.
@@ -524,6 +531,7 @@ module tb_hasvel_ctrl;
     test_band_search();
     test_registers();
     test_drift();
+    check(helper_in_track == 0, $sformatf("helper pump off throughout tracking (%0d cycles on)", helper_in_track));
     if (errors == 0)
       $display("PASS: tb_hasvel_ctrl");
     else

@@ -17,7 +17,7 @@ The architecture relies on a one-period slip moving the divided edge by less tha
 
 The same run gave ramp_error_ps = 86.8 at N = 14, over the 60 ps limit, with no slip and no loss of lock, and 34.8 and 34.2 ps at N = 12 and 15. trim_reach was -inf (no cold lock at N = 13 from -40 degC, so no band to judge), and 1.81 at N = 12.
 
-A rerun of the N = 14 ramp alone with the error traced showed the peak near 105 degC, with the trim held at 56. The phase error there follows a sawtooth that repeats every 14 or 15 cycles: it falls by about 20 ps a cycle for four cycles to -70 to -87 ps and then recovers. This fits the helper firing a short pulse whenever the divided edge, about one ring period from the reference edge, touches the end of the dead zone, but the pulses were not traced, so the cause is not yet confirmed.
+A rerun of the N = 14 ramp alone with the error traced showed the peak near 105 degC, with the trim held at 56. The phase error there follows a sawtooth that repeats every 14 or 15 cycles: it falls by about 20 ps a cycle for four cycles to -70 to -87 ps and then recovers. This fits the helper firing a short pulse whenever the divided edge, about one ring period from the reference edge, touches the end of the dead zone, but the pulses were not traced, so the cause is not yet confirmed. They have since been traced over the ramp, and none reaches the pump. The sawtooth comes from a step in the model's ring curve (see the note on the ramp sawtooth at ss).
 
 ## Fix
 
