@@ -2,7 +2,7 @@
 
 * SWITCH DRIVERS
 * trk comes through an always-on transmission gate and two inverters, trkb through three inverters,
-* and trk crossing mid-supply is the sampling edge. The ring's buffers cross near 1.0 V, where the NMOS
+* and trk crossing mid-supply is the sampling edge. The attenuated inputs cross near 1.0 V, where the NMOS
 * switches have about 0.1 V of overdrive and open while trk is still near 1.6 V. The PMOS switches carry
 * most of the tracking there and open as trkb passes 0.5 V, at tt within a picosecond of the sampling edge.
 XM1 trk1 vdd s_track vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay equal to XM3/XM4
@@ -20,15 +20,42 @@ XM12 trkb trkb2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.
 Cw1 trk vss 5f $ wire across both switch pairs
 Cw2 trkb vss 5f $ wire across both switch pairs
 
+* ATTENUATOR
+* Each input reaches its switches through a compensated divider to vref, so the held difference moves
+* about 0.4 as far per ps as it did on the bare inputs, and the pair's 1 V of linear range spans about
+* 2.5 times the phase. The switches, hold capacitor and pair gate put about 130 fF on xp while tracking,
+* which is counted on the lower side of the divider. The divider loads the ring's buffer as the switches
+* alone did, because a lighter load sharpens the buffer's edge and gives back the slope the divider
+* takes away. The resistors are low enough that the charge the hold node brings back when tracking
+* resumes decays within the track (about 3.5 ns against 9.6 ns), so no held value carries into the next.
+XR5 inp xp vss sky130_fd_pr__res_high_po_0p35 l=22 $ 22 kOhm, under 30 uA from the ring's buffer
+XC3 inp xp sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77 $ 159 fF, about 110 fF in series with the lower side, the switches' load on the buffer
+XR6 xp vref vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ 10.3 kOhm, ratio about 0.3 with XR5 and the contacts
+XC4 xp vref sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 219 fF, with the switches' 130 fF matches XR5 and XC3's time constant
+XR7 inn xn vss sky130_fd_pr__res_high_po_0p35 l=22 $ matches XR5
+XC9 inn xn sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77 $ matches XC3
+XR8 xn vref vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ matches XR6
+XC10 xn vref sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ matches XC4
+Cw8 xp vss 2f $ wire to the switches
+Cw9 xn vss 2f $ wire to the switches
+
+* The inputs' mean (about 0.9 V) also pulls on vref through 16 kOhm, so the divider sits above it and
+* vref settles near 1.15 V, which puts the held common mode near 1.25 V.
+XR9 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kOhm, about 22 uA
+XR10 vref vss vss sky130_fd_pr__res_high_po_0p35 l=160 $ 160 kOhm
+XC11 vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, takes the switches' common-mode charge
+Cw10 vref vss 5f $ wire to both dividers
+
 * SAMPLER
 * Each hold node has the smallest MIM that is drawn as a device of its own, so part of the held charge
 * sits on a capacitor whose value layout does not move. The switches and the pump gate add most of the
 * hold capacitance beside it, and each femtofarad more lags the hold node further behind the ring's
-* crossing. The ring reaches the sampler only through its own buffers, so no dummy balances its load.
-XM13 inp trk vsp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=1.45 pd=11.16 ps=10.58 $ low threshold for the mid-rail sample, two fingers share the hold-side diffusion
-XM14 inp trkb vsp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=2.9 pd=21.16 ps=20.58 $ minimum length of the low-threshold PMOS, wide because it does most of the tracking near 1.0 V
-XM15 inn trk vsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=1.45 pd=11.16 ps=10.58 $ matches XM13
-XM16 inn trkb vsn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=2.9 pd=21.16 ps=20.58 $ matches XM14
+* crossing. The ring reaches the sampler only through its own buffers and the attenuator, so no dummy
+* balances its load.
+XM13 xp trk vsp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=1.45 pd=11.16 ps=10.58 $ low threshold for the mid-rail sample, two fingers share the hold-side diffusion
+XM14 xp trkb vsp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=2.9 pd=21.16 ps=20.58 $ minimum length of the low-threshold PMOS, wide because it does most of the tracking near 1.0 V
+XM15 xn trk vsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=1.45 pd=11.16 ps=10.58 $ matches XM13
+XM16 xn trkb vsn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=2.9 pd=21.16 ps=20.58 $ matches XM14
 XC1 vsp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold capacitor, about 9 fF
 XC2 vsn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches XC1
 Cw3 vsp vss 3f $ wire to the pump
@@ -116,25 +143,25 @@ XM73 dga dga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=
 XM74 dgb dgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches XM73
 
 * OUTPUT MIRRORS
-* Wide-swing cascoded mirrors built from one unit device. Each diode side has 26 units in parallel
-* and each output three in series, so both branches divide by 78 and their standing currents of
-* 56 nA cancel at vctrl over corners. The division sets the charge gain near 0.025 fC/ps at N = 14 on
-* the ring, a 1.7 MHz closed loop with the hold delay. Longer output stacks would divide further with
+* Wide-swing cascoded mirrors built from one unit device. Each diode side has 10 units in parallel
+* and each output three in series, so both branches divide by 30 and their standing currents of
+* 147 nA cancel at vctrl over corners. The division makes up for the attenuator and holds the charge
+* gain near 0.018 fC/ps at N = 14 on the ring at tt. Longer output stacks would divide further with
 * fewer diode units, but their slow channels spread a cycle's charge over the next cycles. The output
-* stacks hold 6 um2 of gate for matching, because a 1% mismatch between them is 0.01 fC a cycle, or
-* 0.4 ps. The pair's two diode loads differ in W/L (5.5 and 13), and the few tens of millivolts between
-* its drains move its offset by well under a millivolt, against some 20 mV of held voltage per ps.
+* stacks hold 6 um2 of gate for matching, because a 1% mismatch between them is 0.029 fC a cycle, or
+* 1.6 ps. The pair's two diode loads differ in W/L (5.5 and 5), and the few tens of millivolts between
+* its drains move its offset by well under a millivolt, against some 9 mV of held voltage per ps.
 XM75 pas pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 4.4 uA, short for a fast gate node
 XM76 pag vbpc pas vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM77 pa2s pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches XM75
 XM78 na vbpc pa2s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM76
-XM79 nas na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=26 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4.4 uA, 26 units
+XM79 nas na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4.4 uA, 10 units
 XM80 na vbnc nas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM81 nos na nom vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ upper unit of the stack
 XM81B nom na nom2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ middle unit
-XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, three in series against 26 units divide by 78
-XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, so its source follows within a few ns at 56 nA
-XM83 pbs pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, 26 units
+XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, three in series against 10 units divide by 30
+XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, so its source follows within a few ns at 147 nA
+XM83 pbs pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, 10 units
 XM84 pbg vbpc pbs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM76
 XM85 pos pbg pom vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.07 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower unit of the stack
 XM85B pom pbg pom2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ middle unit

@@ -30,3 +30,5 @@ The first row agrees with the detector bench's 0.73 to 0.78 fC per held volt nea
 - A gentler held slope widens the phase range of the same 1 V, but the slope is set by the ring's sampler buffers in hasvel_ring, and slowing them moves the sampled crossing against the slip taps.
 
 The detector bench was not rerun, because the cell in the tree is unchanged.
+
+The gentler held slope was then taken inside hasvel_sspd, with a compensated divider at each sampler input that leaves the ring's buffers as they were. The note on the attenuator has the design and its figures.
