@@ -61,7 +61,7 @@ Xdut vdd 0 inp inn s_track s_hold sspd_en nsel1 nsel0 bias vsp vsn vctrl hasvel_
 * The loop filter's own passives, started at 0.9 V. A cycle's net charge moves it by microvolts.
 Vsense vctrl filter 0
 XRzero filter zero 0 sky130_fd_pr__res_high_po_0p35 l=34.21 $ 35 kOhm
-XCzero zero 0 sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 m=8 $ 80 pF
+XCzero zero 0 sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 m=4 $ 40 pF
 XCripple filter 0 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35 $ 1.2 pF
 Cwire_filter filter 0 25f $ wire estimate
 .ic v(zero)=0.9 v(filter)=0.9

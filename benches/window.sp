@@ -47,7 +47,7 @@ Xalsolow vdd clkfast alsolow_hi alsolow_lo sweepcase th=0.75 w1=1 w0=1
 Xalsohigh vdd clkfast alsohigh_hi alsohigh_lo sweepcase th=1.05 w1=1 w0=1
 
 * KICKBACK CASE
-* vctrl sits on a model of the loop filter alone (35 kOhm and 80 pF, 1.2 pF across), as in lock with the
+* vctrl sits on a model of the loop filter alone (35 kOhm and 40 pF, 1.2 pF across), as in lock with the
 * pumps quiet, in the tracking setting. Vsense carries the current into the window.
 Vsupplyk vddk vdd 0
 Vk1 k1in 0 0
@@ -55,7 +55,7 @@ Vk0 k0in 0 0
 Xbk1 k1in 0 0 vdd vdd ksel1 sky130_fd_sc_hd__buf_2
 Xbk0 k0in 0 0 vdd vdd ksel0 sky130_fd_sc_hd__buf_2
 XRk kctrl kzero 0 sky130_fd_pr__res_high_po_0p35 l=34.21
-XC1k kzero 0 sky130_fd_pr__cap_mim_m3_1 w=199.8 l=199.8
+XC1k kzero 0 sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27
 XC2k kctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 Vsense kctrl kin 0
 Xwk vddk 0 kin clk ksel1 ksel0 khi klo kpreset hasvel_window

@@ -145,12 +145,15 @@ XM74 dgb dgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=
 * OUTPUT MIRRORS
 * Wide-swing cascoded mirrors built from one unit device. Each diode side has 10 units in parallel
 * and each output three in series, so both branches divide by 30 and their standing currents of
-* 147 nA cancel at vctrl over corners. The division makes up for the attenuator and holds the charge
+* 147 nA nearly cancel at vctrl. The division makes up for the attenuator and holds the charge
 * gain near 0.018 fC/ps at N = 14 on the ring at tt. Longer output stacks would divide further with
 * fewer diode units, but their slow channels spread a cycle's charge over the next cycles. The output
 * stacks hold 6 um2 of gate for matching, because a 1% mismatch between them is 0.029 fC a cycle, or
 * 1.6 ps. The pair's two diode loads differ in W/L (5.5 and 5), and the few tens of millivolts between
 * its drains move its offset by well under a millivolt, against some 9 mV of held voltage per ps.
+* The sampler's tracking lag puts the pump's null 18 ps early at tt and 35 ps at ss. The sink stack's lower
+* unit is shorter, so some 0.2 fC a cycle more leaves vctrl than enters it. That charge moves the null late by
+* its own size over the charge gain, most where the gain is lowest, and the ss lag is the largest.
 XM75 pas pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 4.4 uA, short for a fast gate node
 XM76 pag vbpc pas vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM77 pa2s pag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches XM75
@@ -159,7 +162,7 @@ XM79 nas na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=10 ad=0.145 as=0.145 pd=
 XM80 na vbnc nas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XM81 nos na nom vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ upper unit of the stack
 XM81B nom na nom2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ middle unit
-XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, three in series against 10 units divide by 30
+XM81C nom2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower unit, shortened so the sink outruns the source by about 8 % of the standing current
 XM82 vctrl vbnc nos vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, so its source follows within a few ns at 147 nA
 XM83 pbs pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA, 10 units
 XM84 pbg vbpc pbs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM76

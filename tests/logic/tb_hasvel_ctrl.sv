@@ -421,9 +421,11 @@ module tb_hasvel_ctrl;
   endtask
 
   task automatic search_case(input real target, input logic [3:0] expect_band, input bit expect_fail,
-                             input string name);
+                             input bit expect_moved, input string name);
     logic [7:0] data;
     int started;
+    int trials;
+    int search_cycles;
     $display("test: band search, %s", name);
     reset_dut();
     loop.target_mhz = target;
@@ -431,16 +433,21 @@ module tb_hasvel_ctrl;
     helper_cycles.delete();
     trial_band.delete();
     trial_wsel.delete();
+    // a band moved by the fifth trial gets a preset of its own before acquisition
+    trials = expect_moved ? 6 : 5;
+    search_cycles = SEARCH_CYCLES + (expect_moved ? PRESET_CYCLES : 0);
     apb_write(CTRL, 8'b0000_0101);
     started = cycle;
     tick(2);
     check(dut.state_code == ST_SEARCH && preset, "search starts");
-    tick(SEARCH_CYCLES + 5);
-    check(preset_cycles.size() == 5, "five trials");
+    tick(search_cycles + 5);
+    check(preset_cycles.size() == trials, $sformatf("%0d presets", trials));
     foreach (preset_cycles[i]) check(preset_cycles[i] == PRESET_CYCLES, "preset lasts 25 cycles");
     foreach (helper_cycles[i]) check(helper_cycles[i] == TRIAL_CYCLES, "trial helper lasts 100 cycles");
-    check(helper_cycles.size() == 4, "four helper runs between trials");
-    check(trial_band.size() == 5 && trial_band[0] == 4'd8, "first trial at band 8");
+    check(helper_cycles.size() == trials - 1, "a helper run between presets");
+    check(trial_band.size() == trials && trial_band[0] == 4'd8, "first trial at band 8");
+    if (expect_moved)
+      check(trial_band[5] == trial_band[4] + 4'd1, "last preset on the next slower band");
     foreach (trial_wsel[i]) check(trial_wsel[i] == (i < 4 ? 2'b01 : 2'b10), "trial window select");
     if (expect_fail) begin
       check(dut.state_code == ST_FAIL, "band failure state");
@@ -452,7 +459,7 @@ module tb_hasvel_ctrl;
     end else begin
       check(band == expect_band, $sformatf("band %0d chosen (got %0d)", expect_band, band));
       wait_locked(HELPER_CYCLES + LOCK_CYCLES + 10, "locks on the chosen band");
-      check(sspd_rise - started == SEARCH_CYCLES + HELPER_CYCLES + 2, "search, helper and hand-over timing");
+      check(sspd_rise - started == search_cycles + HELPER_CYCLES + 2, "search, helper and hand-over timing");
       apb_read(STATUS, data);
       check(!data[2] && data[0], "STATUS locked without band_fail");
       apb_read(BAND, data);
@@ -465,14 +472,14 @@ module tb_hasvel_ctrl;
     real top;
     top = 1150.0 * (0.92 ** 7);
     // Band 7 ends at 0.70 V and band 8 at 1.07 V, both outside the window.
-    search_case(0.955 * top, 4'd7, 1'b0, "target between two bands' windows");
+    search_case(0.955 * top, 4'd7, 1'b0, 1'b0, "target between two bands' windows");
     check(loop.vctrl < 0.75, "vctrl below the window on the chosen band");
     tick(3 * (HOLDOFF_CYCLES + DRIFT_CYCLES + 1));
     check(trim < 7'd64 && loop.vctrl > 0.75 && loop.vctrl < 1.05, "trim brings vctrl into the window");
     // Band 7 ends below 0.55 V, so the fifth trial moves to band 8.
-    search_case(0.9215 * top, 4'd8, 1'b0, "fifth trial moves one band slower");
-    search_case(1400.0, 4'd0, 1'b1, "target above band 0");
-    search_case(250.0, 4'd15, 1'b1, "target below band 15");
+    search_case(0.9215 * top, 4'd8, 1'b0, 1'b1, "fifth trial moves one band slower");
+    search_case(1400.0, 4'd0, 1'b1, 1'b0, "target above band 0");
+    search_case(250.0, 4'd15, 1'b1, 1'b0, "target below band 15");
     // band_fail stays readable after a disable, and the next start clears it.
     loop.target_mhz = 0.0;
     apb_write(CTRL, 8'b0000_0000);

@@ -28,3 +28,17 @@ Filter bench, schematic, tt (`python3 -m hasvel.bench benches/filter.sp --corner
 At ss (105 °C, high passives, 40.32 kOhm and 89.58 pF) the same bench settles within 5 mV in 1.02 and 0.94 us and is -39.9 and +25.0 mV off 0.5 us after the edge, and at ff (30.02 kOhm, 71.13 pF) it settles in 0.44 and 0.29 us. The old filter settled in 1.03 and 1.08 us at ss. At the end of the 0.5 us preset vctrl is therefore within 16 mV of the tap at tt and 40 mV at ss, against the ±150 mV window that the band trial reads after 2 us of helper, so the trial is not shortened. Note that the helper loop (30 uA into the same filter) now sees 1.4 times the proportional gain and a zero 2.8 times lower. Its 2 us trial and the 4 us allowed for the helper in the cold lock were not rerun on this filter.
 
 The sign-off fault that plants a short zero resistor is a patch against the old xr_zero line and no longer applies. It needs the new line (l=3.421 for l=34.21, about 4 kOhm).
+
+## C1 back to 40 pF
+
+The calibration bench then ran the logic around the model at ss with R and C1 of the new filter. Most cold starts
+timed out (`doc/notes/calibration-cold-lock-filter.md`). The helper sets the frequency within some 30 cycles
+through R, but the zero node follows only as R times C1 (180 cycles at ss), and the helper is now off once the
+detector has the loop. At the hand-over the zero node was up to 23 mV short, vctrl fell back to it and the ring
+slipped. No helper time within the 25 us cold-lock budget or helper current cured it, and 50 pF still failed one
+start in six. With 40 pF every start locked within 22.44 us at ss and 21.94 us at tt (model and RTL).
+
+We therefore keep C1 at four 10 pF plates with R at 35 kOhm, and the preset follower is the one sized for 41 pF.
+The model gives a closed-loop bandwidth of about 1.6 to 1.9 MHz at tt and a worst 20-cycle wander of 7 to 8 ps over
+cycles 31 to 50 from 200 ps at every corner, against 3 to 6 ps with 80 pF. The filter bench figures above for
+35 kOhm and 80 pF are not rerun for 35 kOhm and 40 pF.

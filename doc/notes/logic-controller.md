@@ -17,9 +17,9 @@ hasvel_ctrl takes its counts as parameters, with defaults HELPER_CYCLES 200, PRE
 
 While disabled every pump and switch is off (fll_en, sspd_en, dz_en and preset low), trim_fast is high and trim sits at 64. Enabling starts the band search, unless BAND was written while disabled, in which case that band is used and the search is skipped.
 
-Each search trial sets the band, holds preset for 25 cycles and runs the helper alone for 100 cycles. The comparators are read on the 99th edge of the helper run, one edge before fll_en falls at the pin, so their decision must be ready by then. The first four trials run with wsel = 01 (centre) and decide one band bit each, MSB first, starting from band 8. win_hi (vctrl above the centre) means the band is too slow, so the bit is cleared. The fifth trial runs the chosen band with wsel = 10 (range ends) and moves to the next slower band if win_lo is set. band_fail is raised if that trial finds band 15 below the low end or band 0 above the high end. No lock is then attempted, and band_fail stays readable until the next start.
+Each search trial sets the band, holds preset for 25 cycles and runs the helper alone for 100 cycles. The comparators are read on the 99th edge of the helper run, one edge before fll_en falls at the pin, so their decision must be ready by then. The first four trials run with wsel = 01 (centre) and decide one band bit each, MSB first, starting from band 8. win_hi (vctrl above the centre) means the band is too slow, so the bit is cleared. The fifth trial runs the chosen band with wsel = 10 (range ends) and moves to the next slower band if win_lo is set. A band moved to in this way is preset again for 25 cycles before acquisition, because the fifth trial's helper leaves the filter far below that band's operating point. band_fail is raised if that trial finds band 15 below the low end or band 0 above the high end. No lock is then attempted, and band_fail stays readable until the next start.
 
-Acquisition runs the helper alone (fll_en) for HELPER_CYCLES cycles. At hand-over sspd_en and dz_en rise and trim_fast falls on the same edge, and fll_en stays high because the dead zone keeps the helper quiet. The search and acquisition take 5 x 125 + 400 cycles, so sspd_en rises 1,027 cycles (20.5 us) after the enabling write.
+Acquisition runs the helper alone (fll_en) for HELPER_CYCLES cycles. At hand-over sspd_en and dz_en rise and fll_en and trim_fast fall on the same edge. The search and acquisition take 5 x 125 + 400 cycles, so sspd_en rises 1,027 cycles (20.5 us) after the enabling write, or 25 cycles later when the fifth trial moved the band.
 
 ## Lock, loss of lock and drift
 
