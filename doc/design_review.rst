@@ -244,3 +244,65 @@ its stale charge moved the static error by about 2 ps. This change has not been 
        holds 1.25 to 1.75 ns at tt, ss and ff.
      - ``benches/pfd.sp`` at every corner under sign-off (rows dead_zone_up and dead_zone_dn).
 
+
+Review of the loop at three corners
+-----------------------------------
+
+After the loop ran at tt, ss and ff, the sign-off run was repeated on a clean clone and the sampled model was run
+with parameters built from the measured block figures. The loop was then designed again in the model at all three
+corners before any cell changed. The findings are numbered on from the earlier reviews.
+
+The detector's repair departs from the plan's block table. hasvel_sspd now samples through a compensated
+attenuator at each input, because the pump pair's source nodes hold its degeneration to about 1 V of held
+difference whatever its tail current, so a wider range in phase needs a gentler held slope. The ring's sampler
+buffers were not slowed, because that moves the sampled crossing against the slip taps. The filter keeps C1 at
+40 pF instead of the 80 pF that the model preferred, because with the helper off in tracking the zero node must
+be charged before the hand-over. Neither change has been through a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The loop had a slow pole of 32 to 43 cycles near the filter zero, and the detector's charge saturated
+       at 0.6 to 0.9 fC a cycle, so a 200 ps start slewed and had not settled 80 cycles past the hand-over at
+       ss and ff.
+     - Misses lock and static_error at ss and ff
+     - R is 35 kOhm for a dominant proportional path. The detector's held slope falls to 0.37 of its old
+       value through the attenuator, and its mirrors divide by 30 instead of 78, so the charge gain stays and
+       the saturated charge rises 2.5 times (``doc/notes/sspd-attenuator.md``). The sink stack is shorter, so
+       about 0.2 fC a cycle moves the null late, most at ss (``doc/notes/sspd-null-offset.md``).
+     - The model bench prints settling_cycles at every corner (project row settling, 40 cycles) with
+       bandwidth and peaking, and the loop bench gives lock, lock_typical and static_error at every corner.
+   * - 19
+     - The settling run handed over 200 to 250 ppm off frequency, and the model comparison started from a
+       frequency read before the helper acted.
+     - False fails of lock and model_agreement
+     - The settling run hands over within 25 ppm, read on the first sampling edges after the hand-over, and
+       the model starts from that frequency less its own correction for those cycles
+       (``doc/notes/loop-handover-frequency.md``).
+     - Project row handover_frequency (start_freq_error_ppm within 25 ppm) and model_agreement at every corner.
+   * - 20
+     - The model's fit read the pump with its inputs at half the supply, while the running ring holds them
+       near 1.2 to 1.4 V, so at ss its charge gain was 60 % above the detector bench.
+     - Bandwidth row passed at ss on the wrong gain
+     - The fit drives the pump at the held common mode of the running ring (``doc/notes/model-fit-common-mode.md``).
+     - The model and detector benches both print charge_gain_n14_fc_per_ps at every corner.
+   * - 21
+     - The helper stayed armed in tracking and fought the detector one ring period out.
+     - Misses drift_error at ss
+     - fll_en is high only in acquisition. The PFD and its slip flag stay on, and relock goes back through
+       acquisition (``doc/notes/logic-helper-off-in-tracking.md``). The ss ramp's 86.8 ps came from a step in the
+       model's ring curve between two parabolas, which now blend (``doc/notes/calibration-ss-ramp-curve-step.md``).
+     - Logic bench slip cases, the calibration bench's helper_pulses_after_lock, and drift_error at every corner.
+   * - 22
+     - The sign-off run took 82 to 89 minutes on 8 cores and passed the loop bench's limit on a loaded machine.
+     - CI does not land
+     - The settling run ends 50 cycles past the hand-over or once settled, the fits and detector samples are cut
+       to what their rows need, and sign-off starts no more threads than there are cores (``doc/notes/ci-time.md``).
+     - The ``.ci/run`` wall time on a clean clone, recorded in ``doc/notes/ci-time.md``.
