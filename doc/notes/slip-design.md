@@ -11,7 +11,7 @@ Each decision is registered again by a dfrtn_1 on the falling edge of clk_ref, h
 
 outp and outn reach the sampler through the ring's sampler buffers, which lag stage 1 by 110 to 180 ps against some 40 ps for a tap buffer, so the taps are not centred on the sampled edge (see the note on the sampler buffers). The flip-flops' own clock path, one inverter and the dfxtp_1's clock input after the falling s_track, puts their capture close to the middle of the two taps. The balance must be measured again if the sampler buffers change.
 
-Each tap sees one dfxtp_1 D input, equal on both, and s_track sees one inv_1.
+Each tap sees one dfxtp_1 D input and a 25 fF MIM load, equal on both, and s_track sees one inv_1. The load delays both taps by about 38 ps at tt to match the detector's attenuator (see the note on the slip trips after the detector's attenuator).
 
 ## Testbench
 
@@ -21,7 +21,7 @@ The reference period is N ring periods less 25 ps, so the phase walks towards la
 
 ## Results
 
-Schematic, from `python3 -m hasvel.bench benches/slip.sp --corner CORNER`. The trip lies between the last
+Schematic, before the detector's attenuator and the tap loads, from `python3 -m hasvel.bench benches/slip.sp --corner CORNER`. The figures of the present cell are in the note on the slip trips after the detector's attenuator. The trip lies between the last
 cycle without the flag and the first with it, and is given as the first with it.
 
 | Figure | tt | ss | ff |

@@ -13,4 +13,4 @@ We delay both taps alike inside hasvel_slip, so the taps and the sampled edge li
 The trips moved by only about 45 ps for 120 ps of delay, and their sum (about 360 ps) is less than the taps' spacing measured at a quiet moment (about 440 ps), because the sampling edge itself moves the sampler buffers' timing. With the buf_1 the lag trip fell to 87 ps at ss (N = 15), under the 90 ps floor, because a kit buffer slows
 more at ss than the ring's buffers do. Taking the taps straight into the flip-flops centred the trips at tt
 and kept both above 117 ps at every corner. The delay was therefore set from the measured trips, not from
-the tap timing. It must be set again whenever the ring's sampler buffers or the sampler's load change. A tap buffer inside the ring with the sampler buffer's own load would follow the corners better.
+the tap timing. It must be set again whenever the ring's sampler buffers or the sampler's load change. A tap buffer inside the ring with the sampler buffer's own load would follow the corners better. After the detector's attenuator the taps carry a 25 fF MIM each (see the note on the slip trips after the detector's attenuator).
