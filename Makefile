@@ -42,12 +42,12 @@ benches:
 	  $(PYTHON) -m hasvel.bench benches/$$bench.sp --corner $(CORNER) || exit 1; done
 
 # SIGN-OFF
-# One core is left to the loop bench, which runs two ngspice at a time. Every configuration runs, and any
-# failure fails the target.
+# Sign-off counts one core for each bench run, and every bench in signoff/ runs one ngspice at a time, so
+# eight runs keep the threads within eight cores. Every configuration runs, and any failure fails the target.
 signoff:
 	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
 	@echo "== pending"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run -j 7 $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j 8 $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

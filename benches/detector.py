@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -33,6 +34,8 @@ GAIN_SPAN = 0.05
 GAIN_SEGMENTS = (40e-9, 40e-9)
 READ_SPAN = 8e-9
 GUESS_GAIN = 150e6
+# The ring must run within this share of 700 MHz once its control is set.
+FREQUENCY_TOLERANCE = 0.01
 
 # Phase levels: after WARM_UP the reference holds the ring's phase STEP_PS above the expected zero for three
 # cycles and then STEP_PS below it for three. Only the third cycle of each level is read, because part of a
@@ -51,8 +54,25 @@ REF_MID = 50e-12  # the reference pulse crosses mid-supply halfway up its 100 ps
 REF_HIGH = 9.9e-9
 
 
+COSTS = {}
+
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(deck, folder, name, step):
+    """One ngspice run, its CPU time added to the step's."""
+    before = children_cpu()
+    try:
+        return spice.run(deck, folder, name)
+    finally:
+        COSTS[step] = COSTS.get(step, 0.0) + children_cpu() - before
 
 
 # DECKS
@@ -124,7 +144,7 @@ def search_deck(vdd, band, control, name, start=None):
     lines += [
         "xsample_clock high 0 0 vdd vdd sample_clk sky130_fd_sc_hd__inv_1",
         f".ic {' '.join(ics)}",
-        ".option method=trap",
+        ".option method=trap klu",
         ".control",
         "save outp outn xring.vbp xring.vbn",
         f"tran {STEP} {stop:.6e} 0 {STEP}",
@@ -183,7 +203,9 @@ def sweep_deck(vdd, band, control, start, held, reference, stop, name, keep_from
         "xr_centre set_centre vpreset 0 sky130_fd_pr__res_high_po_0p35 l=10 $ the window ladder's tap",
         "xfilter vdd 0 filter low vpreset hasvel_filter",
         *ic_lines(ics + [f"v(xfilter.zero)={held}", f"v(filter)={held}"]),
-        ".option method=trap",
+        # KLU takes the same time points as Sparse 1.3 and moves no node by more than a few nanovolts,
+        # at about a quarter less CPU.
+        ".option method=trap klu",
         ".control",
     ]
     if names_only:
@@ -231,7 +253,7 @@ def search(folder, vdd, corner):
     def frequency(band):
         if band not in found:
             name = f"band{band}"
-            spice.run(search_deck(vdd, band, CENTRE, name), folder, name)
+            simulate(search_deck(vdd, band, CENTRE, name), folder, name, "search")
             _, edges = ring_edges(Path(folder, f"{name}.txt"))
             found[band] = detector.frequency(edges, TRIAL_READ, TRIAL_STOP)
         return found[band]
@@ -243,7 +265,7 @@ def search(folder, vdd, corner):
     ends = np.cumsum(GAIN_SEGMENTS)
     points = [(0, lower), (ends[0], lower), (ends[0] + 0.2e-9, upper)]
     control = "pwl(" + " ".join(f"{time:.4e} {value:.5f}" for time, value in points) + ")"
-    spice.run(search_deck(vdd, band, control, "gain"), folder, "gain")
+    simulate(search_deck(vdd, band, control, "gain"), folder, "gain", "search")
     data, edges = ring_edges(Path(folder, "gain.txt"))
     f_lower = detector.frequency(edges, ends[0] - READ_SPAN, ends[0])
     f_upper = detector.frequency(edges, ends[1] - READ_SPAN, ends[1])
@@ -259,7 +281,7 @@ def search(folder, vdd, corner):
     rails = [{name: value + pull[name] for name, value in settled_rails(data, end - READ_SPAN, end).items()}
              for end in ends]
     return {"band": band, "f_centre": frequency(band), "kvco": gain, "lower": lower, "upper": upper,
-            "control": lower + (F_TARGET - f_lower) / gain, "rails": rails}
+            "control": detector.control_step(lower, f_lower, F_TARGET, gain), "rails": rails}
 
 
 def rails_at(ring, control):
@@ -284,15 +306,15 @@ def calibrate(folder, vdd, ring):
     control = f"{ring['control']:.6f}"
     rails = rails_at(ring, ring["control"])
     # Saving every node made the calibration 1.7 times slower, so the names come from an operating point alone.
-    spice.run(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP, "nodes",
-                         names_only=True), folder, "nodes")
+    simulate(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP, "nodes",
+                        names_only=True), folder, "nodes", "calibrate")
     raw = Path(folder, "nodes.raw")
     names, _ = detector.read_raw(raw)
     raw.unlink()
     keep = [name[2:-1] for name in names if name.startswith("v(") and carried(name[2:-1])]
     first = WARM_UP - max(READ_RING, LEAD_IN) - 1e-9
-    spice.run(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP + 2e-9, "calibrate",
-                         keep_from=first, keep=keep), folder, "calibrate")
+    simulate(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP + 2e-9, "calibrate",
+                        keep_from=first, keep=keep), folder, "calibrate", "calibrate")
     raw = Path(folder, "calibrate.raw")
     state, begin = detector.state_at(*detector.read_raw(raw), WARM_UP - LEAD_IN, carried)
     raw.unlink()
@@ -300,15 +322,18 @@ def calibrate(folder, vdd, ring):
     track = detector.crossings(data["time"], data["v(xsspd.trk)"], vdd / 2, rising=False)
     if track.size != 1:
         raise ValueError(f"calibrate: {track.size} sampling edges after the reference edge, expected 1")
+    frequency = detector.frequency(edges, WARM_UP - READ_RING, WARM_UP)
+    if abs(frequency / F_TARGET - 1) > FREQUENCY_TOLERANCE:
+        raise ValueError(f"calibrate: the ring runs at {frequency / 1e6:.2f} MHz at {control} V, "
+                         f"more than {FREQUENCY_TOLERANCE:.0%} off {F_TARGET / 1e6:.0f} MHz")
     return {"control": ring["control"], "edges": edges[(edges > WARM_UP - READ_RING) & (edges < WARM_UP)],
-            "delay": float(track[0] - (WARM_UP + REF_MID)),
-            "frequency": detector.frequency(edges, WARM_UP - READ_RING, WARM_UP), "offset": 0.0, "drift": 0.0,
+            "delay": float(track[0] - (WARM_UP + REF_MID)), "frequency": frequency, "offset": 0.0, "drift": 0.0,
             "state": state, "begin": begin}
 
 
-def level_run(folder, vdd, ring, timing, held, centre, attempt):
+def level_run(folder, vdd, ring, timing, held, centre, attempt, sample):
     """One run of the phase levels around centre with the filter held at held: phase, charge, ripple and
-    kicks of each cycle."""
+    kicks of each cycle, the kicks left out in a mismatch sample."""
     targets = centre + STEP_PS * np.array(PATTERN)
     samples = detector.sample_times(timing["edges"], WARM_UP + REF_MID + timing["delay"], targets, N)
     cycle = np.arange(len(PATTERN))
@@ -319,8 +344,8 @@ def level_run(folder, vdd, ring, timing, held, centre, attempt):
     stop = reference[-1] + 1e-9
     name = f"levels_{round(held * 100)}_{attempt}"
     begin = timing["begin"]
-    spice.run(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", None, held, reference - begin,
-                         stop - begin, name, state=timing["state"]), folder, name)
+    simulate(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", None, held, reference - begin,
+                        stop - begin, name, state=timing["state"]), folder, name, "levels")
     data = measure.read_wrdata(Path(folder, f"{name}.txt"))
     data["time"] = data["time"] + begin
     edges = detector.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
@@ -330,10 +355,12 @@ def level_run(folder, vdd, ring, timing, held, centre, attempt):
     found = detector.crossings(time, track, vdd / 2, rising=False)
     if found.size != len(PATTERN) + 1:
         raise ValueError(f"{name}: {found.size} sampling edges, expected {len(PATTERN) + 1}")
-    reconnects = detector.crossings(time, track, vdd / 2, rising=True)
     phase = detector.undisturbed_phases(edges, found[:-1])
-    inner = detector.crossings(time, data["v(xring.a1)"] - data["v(xring.b1)"], 0.0)
-    kicks = detector.cycle_kicks(inner, found, reconnects, 1 / F_TARGET)
+    kicks = None
+    if not sample:
+        reconnects = detector.crossings(time, track, vdd / 2, rising=True)
+        inner = detector.crossings(time, data["v(xring.a1)"] - data["v(xring.b1)"], 0.0)
+        kicks = detector.cycle_kicks(inner, found, reconnects, 1 / F_TARGET)
     _, charge, ripple, _ = table.T
     # Every run starts the ring alike, so the later runs place their cycles by the offset and drift from the
     # targets that this run found. The start-up cycle moves the ring's phase once, by some 8 ps at tt, and
@@ -344,11 +371,11 @@ def level_run(folder, vdd, ring, timing, held, centre, attempt):
     return phase, charge, ripple, kicks
 
 
-def measure_end(folder, vdd, ring, timing, held, centre):
+def measure_end(folder, vdd, ring, timing, held, centre, sample):
     """Static error at one end of the control range, with a further run about the zero found when it lies
     outside the levels of the run that found it, since the pump compresses beyond some 20 ps."""
     for attempt in range(1 + RETRIES):
-        phase, charge, ripple, kicks = level_run(folder, vdd, ring, timing, held, centre, attempt)
+        phase, charge, ripple, kicks = level_run(folder, vdd, ring, timing, held, centre, attempt, sample)
         levels = detector.held_levels(phase, charge, PATTERN)
         low, high = levels["phases"]
         if low <= levels["zero"] <= high:
@@ -357,6 +384,8 @@ def measure_end(folder, vdd, ring, timing, held, centre):
     else:
         raise ValueError(f"the zero at {held} V stays beyond the phase levels after {1 + RETRIES} runs "
                          f"(last {levels['zero'] * 1e12:.1f} ps)")
+    if sample:
+        return {"static": levels["zero"], "settling": levels["settling"]}
     # The first cycle follows the whole warm-up of tracking, so its kicks and ripple are left out.
     modulation, kick_gain = detector.kick_figures(phase[1:], kicks[1:], 1 / F_TARGET, levels["zero"])
     return {"static": levels["zero"], "gain": levels["gain"], "settling": levels["settling"],
@@ -399,12 +428,13 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / "detector" / args.corner)
     spice.prepare(folder, args.corner)
     try:
+        sample = detector.mismatch_sample(os.environ)
         ring = search(folder, vdd, args.corner)
         timing = calibrate(folder, vdd, ring)
         ends = {}
         centre = EXPECTED_ZERO
         for held in CONTROL_ENDS:
-            ends[held] = measure_end(folder, vdd, ring, timing, held, centre)
+            ends[held] = measure_end(folder, vdd, ring, timing, held, centre, sample)
             centre = ends[held]["static"]
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"detector: {error}", file=sys.stderr)
@@ -413,17 +443,9 @@ def main(argv=None):
     # Both ends of the control range are run in every sample, and the end with the larger static error is
     # the one reported.
     worst = detector.worst({held: result["static"] for held, result in ends.items()})
-    spurs = {held: detector.spur_dbc(ring["kvco"], result["ripple"], F_REF, result["kick"])
-             for held, result in ends.items()}
     figures = {
         "static_error_ps": ends[worst]["static"] * 1e12,
         "control_v": worst,
-        "spur_dbc": max(spurs.values()),
-        "kick_mrad": max(result["kick"] for result in ends.values()) * 1e3,
-        "kick_gain": max((result["kick_gain"] for result in ends.values()), key=abs),
-        "charge_gain_fc_ps": ends[worst]["gain"] * 1e3,
-        "ripple_mv": max(result["ripple"] for result in ends.values()) * 1e3,
-        "kvco_mhz_per_v": ring["kvco"] / 1e6,
         "band": ring["band"],
         "settling_fc": max(result["settling"] for result in ends.values()) * 1e15,
         "ring_control_v": timing["control"],
@@ -432,6 +454,24 @@ def main(argv=None):
     }
     for held in CONTROL_ENDS:
         figures[f"static_error_{round(held * 100)}_ps"] = ends[held]["static"] * 1e12
+    if not sample:
+        spurs = {held: detector.spur_dbc(ring["kvco"], result["ripple"], F_REF, result["kick"])
+                 for held, result in ends.items()}
+        figures |= {
+            "spur_dbc": max(spurs.values()),
+            "kick_mrad": max(result["kick"] for result in ends.values()) * 1e3,
+            "kick_gain": max((result["kick_gain"] for result in ends.values()), key=abs),
+            "charge_gain_fc_ps": ends[worst]["gain"] * 1e3,
+            f"charge_gain_n{N}_fc_per_ps": detector.middle_gain([result["gain"] for result in ends.values()]) * 1e3,
+            "ripple_mv": max(result["ripple"] for result in ends.values()) * 1e3,
+            "kvco_mhz_per_v": ring["kvco"] / 1e6,
+        }
+        for held in CONTROL_ENDS:
+            figures[f"charge_gain_{round(held * 100)}_fc_ps"] = ends[held]["gain"] * 1e3
+    for step in ("search", "calibrate", "levels"):
+        figures[f"cpu_{step}_s"] = COSTS.get(step, 0.0)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = children_cpu() + own.ru_utime + own.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -107,7 +107,8 @@ Xenable high_source 0 0 vdd vdd sspd_en sky130_fd_sc_hd__buf_2
 Xnsel1 high_source 0 0 vdd vdd nsel1 sky130_fd_sc_hd__buf_2
 Xnsel0 low_source 0 0 vdd vdd nsel0 sky130_fd_sc_hd__buf_2
 
-.option method=trap
+* KLU takes the same time points as Sparse 1.3 at about a quarter less CPU.
+.option method=trap klu
 * Every ring gets the same small kick to start.
 .ic v(xring_lag.a1)=0.95 v(xring_lag.b1)=0.85 v(xring_lead.a1)=0.95 v(xring_lead.b1)=0.85
 + v(xring_twin.a1)=0.95 v(xring_twin.b1)=0.85
@@ -122,11 +123,11 @@ Xnsel0 low_source 0 0 vdd vdd nsel0 sky130_fd_sc_hd__buf_2
 * within 1e-4, which keeps the phase error's walk near 2 ps a cycle. The frequency is read after the
 * starvers' gate lines have settled from the start. The band comes from the first run
 * at band 6, the control voltage from a Newton step and then secant steps. Every run opens a new plot,
-* so what the runs share is kept in variables. The runs after the first are near 700 MHz, so they stop
-* at 43 ns, once the frequency is read and the first sampling edge placed. The first keeps 55 ns for a
-* slow corner's band 6.
+* so what the runs share is kept in variables. The first run keeps 55 ns for a slow corner's band 6, and
+* a run at another band stops at 43 ns, once the frequency is read and the first sampling edge placed.
 tran 5p 55n 0 20p
 let supply = v(vdd)[0]
+let mid = supply / 2
 let twin = v(inp_twin) - v(inn_twin)
 meas tran tbegin when twin=0 rise=14
 meas tran tend when twin=0 rise=27
@@ -148,6 +149,9 @@ alter vband1 dc = $&level1
 alter vband0 dc = $&level0
 set band = "$&band"
 set fprevious = "$&frequency"
+meas tran edge_first when v(xsspd_lag.trk)=$&mid fall=1
+let sample_delay = edge_first - 40e-9
+set sample_delay = "$&sample_delay"
 if band <> 6
   tran 5p 43n 0 20p
   let twin = v(inp_twin) - v(inn_twin)
@@ -156,15 +160,21 @@ if band <> 6
   let frequency = 13 / (tend - tbegin)
   set fprevious = "$&frequency"
 end
+
+* The control voltage runs are the main run's first 39.5 ns. Each pauses there, before the first
+* reference edge, and the run that meets 1e-4 places the sampling edges and goes on as the main run.
+* The others are dropped, and the next tran starts afresh.
 set vprevious = 0.9
 let volts = 0.9 + (700e6 / $fprevious - 1) / 0.23
 set volts = "$&volts"
 set miss = 1
+set placed = 0
+stop when time > 39.5n
 repeat 5
   let miss = $miss
   if abs(miss) > 1e-4
     alter vcontrol dc = $volts
-    tran 5p 43n 0 20p
+    tran 5p 170n 0 20p
     let twin = v(inp_twin) - v(inn_twin)
     meas tran tbegin when twin=0 rise=14
     meas tran tend when twin=0 rise=27
@@ -176,35 +186,40 @@ repeat 5
     set miss = "$&miss"
     if abs(miss) > 1e-4
       set volts = "$&next"
+    else
+
+      * REFERENCE PLACEMENT
+      * The twin's rising crossings so far, carried on at the period just read, place the sampling
+      * edges. The first run's lag copy gives the delay from a reference edge to its sampling edge. The
+      * lag copy's first edge goes 100 ps before a twin crossing and the lead copy's 100 ps after it.
+      let supply = v(vdd)[0]
+      let period = (tend - tbegin) / 13
+      let edge_first = 40e-9 + $sample_delay
+      let crossing_first = tend + period * ceil((edge_first - tend) / period)
+      let lag_delay = 40e-9 + crossing_first - edge_first - 100e-12
+      let lead_delay = lag_delay + 200e-12
+      echo "edge_first = $&edge_first"
+      echo "crossing_first = $&crossing_first"
+      alter @vref_lag[pulse] = [ 0 $&supply $&lag_delay 1e-10 1e-10 9.9e-9 2e-8 ]
+      alter @vref_lead[pulse] = [ 0 $&supply $&lead_delay 1e-10 1e-10 9.9e-9 2e-8 ]
+
+      * MAIN RUN
+      * The rings run 40 ns before the first reference edge, while their starvers' gate lines settle from
+      * the start. The first sampling cycle is the sampler's own start-up, and six further edges give five
+      * kicks.
+      set placed = 1
+      delete all
+      resume
     end
   end
 end
-let miss = $miss
-if abs(miss) > 1e-4
+if $placed = 0
   echo "error: the ring could not be tuned to 700 MHz"
+  quit 1
 end
 echo "band = $band"
 echo "ring_control_v = $volts"
 
-* REFERENCE PLACEMENT
-* The last tuning run is the start of the main run, so its twin crossings place the sampling edges. The
-* lag copy's first edge goes 100 ps before a twin crossing and the lead copy's 100 ps after it.
-let supply = v(vdd)[0]
-let mid = supply / 2
-let twin = v(inp_twin) - v(inn_twin)
-meas tran edge_first when v(xsspd_lag.trk)=$&mid fall=1
-let from = edge_first
-meas tran crossing_first when twin=0 rise=1 td=$&from
-let lag_delay = 40e-9 + crossing_first - edge_first - 100e-12
-let lead_delay = lag_delay + 200e-12
-alter @vref_lag[pulse] = [ 0 $&supply $&lag_delay 1e-10 1e-10 9.9e-9 2e-8 ]
-alter @vref_lead[pulse] = [ 0 $&supply $&lead_delay 1e-10 1e-10 9.9e-9 2e-8 ]
-
-* MAIN RUN
-* The rings run 40 ns before the first reference edge, while their starvers' gate lines settle from
-* the start. The first sampling cycle is the sampler's own start-up, and six further edges give five
-* kicks.
-tran 5p 170n 0 20p
 let supply = v(vdd)[0]
 let mid = supply / 2
 let twin = v(inp_twin) - v(inn_twin)

@@ -25,15 +25,23 @@ T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 START_ERROR = 200e-12
 TRIM_MID = 64
+TRIM_GAIN = 0.005 / 0.007  # of the frequency per volt of vtrim, 0.5 % for each 7 mV code
 HELPER_CYCLES = 1
-OPEN_CYCLES = 10
-SETTLING_CYCLES = 80  # reference cycles after the hand-over, the last SETTLED_CYCLES judged
+# The logic spends HELPER_CYCLES in acquisition, where the helper would pump on whatever offset the divided
+# edge has from the reference, so the settling run enables the helper's pump only with its dead zone.
+HELPER_QUIET = True
+START_EDGES = 3  # sampling edges from the hand-over over which the start frequency is read
+WINDOW_CYCLES = 60  # of the window alone, whose filters settle with 0.3 to 0.4 us
+WINDOW_FLOOR = 1e-6
+OFFSET_PASSES = 8
+OFFSET_TOLERANCE = 1e-7
+SETTLING_CYCLES = 50  # reference cycles after the hand-over, the last SETTLED_CYCLES judged
 SETTLED_CYCLES = 20
 # The settling run pauses every CHECK_CYCLES from 2 * SETTLED_CYCLES after the hand-over on, and ends once
-# the last SETTLED_SPAN cycles stay within SETTLED_LIMIT. The span is twice the judged window, because the
-# turning point of the undershoot holds still for some 20 cycles.
+# the last SETTLED_SPAN cycles stay within SETTLED_LIMIT, half the lock rows' wander, and the integrator stands
+# still over them.
 CHECK_CYCLES = 5
-SETTLED_SPAN = 40
+SETTLED_SPAN = SETTLED_CYCLES
 SETTLED_LIMIT = 5e-12
 TRANSISTOR_CYCLES = 10
 RESET_RELEASE = 5e-9  # after the first reference edge, which the logic spends in reset
@@ -186,7 +194,8 @@ def ring_point(folder, band, vctrl, vdd, divider=True, search=False):
     params.update(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
     name = f"{prefix}_band{band}_{vctrl * 1e3:.0f}mv"
     run_folder, output = run_deck("loop_ring.sp", folder, name, params)
-    figures = ring_figures(run_folder / "ring.txt", vdd, divider, settle)
+    # A search run at the slowest bands can hold no divided edge after its settling time, and needs none.
+    figures = ring_figures(run_folder / "ring.txt", vdd, divider and not search, settle)
     figures["tuning"] = read_levels(output, "ringnode", RING_TUNING, "xana.xring.")
     return figures
 
@@ -290,14 +299,105 @@ def inner_nodes(found, name, prefix):
     return nodes
 
 
-def snapshot_nodes():
-    """The detector's, pumps' and PFD's nodes, with the analog nets between them, that start the transistor deck."""
+def chain_nodes(found, name, port):
+    """Inner nodes of a subcircuit that reach port through resistors alone and touch only resistors and capacitors.
+
+    These are the nodes of a slow resistor chain, whose charge no fast device sets.
+    """
+    links, driven = {}, set()
+    for element, connections, called in found[name]["elements"]:
+        # a kit device by its name after the library prefix, a primitive by its first letter
+        kind = called.split("__")[-1][:3] if called else element[0]
+        if kind in ("res", "r"):
+            first, second = connections[:2]
+            links.setdefault(first, set()).add(second)
+            links.setdefault(second, set()).add(first)
+        elif kind not in ("cap", "c"):
+            driven.update(connections)
+    ports = set(found[name]["ports"])
+    reached, pending = set(), [port]
+    while pending:
+        for node in links.get(pending.pop(), ()):
+            if node not in reached | ports | driven and node != "0":
+                reached.add(node)
+                pending.append(node)
+    return sorted(reached)
+
+
+def analog_netlist():
     texts = [path.read_text() for path in sorted(spice.CELLS.glob("*.spice"))]
     texts.append((spice.pdk_root() / spice.KIT_CELLS).read_text())
     found = subcircuits(texts)
-    top = found.get("hasvel_analog")
-    if top is None:
+    if "hasvel_analog" not in found:
         raise spice.SimulationError("no hasvel_analog in cells/")
+    return found
+
+
+def trim_chain():
+    """The trim filter's chain nodes by ngspice's dotted name, which the settling deck starts at the trim level."""
+    found = analog_netlist()
+    instances = [instance for instance, _, called in found["hasvel_analog"]["elements"] if called == "hasvel_trim"]
+    if len(instances) != 1 or "vtrim" not in found["hasvel_trim"]["ports"]:
+        raise spice.SimulationError("hasvel_analog needs one hasvel_trim with a vtrim port")
+    return [f"xana.{instances[0]}.{node}" for node in chain_nodes(found, "hasvel_trim", "vtrim")]
+
+
+def window_nodes():
+    """The window's instance in hasvel_analog and its filter nodes, those that hold a kit capacitor."""
+    found = analog_netlist()
+    instances = [instance for instance, _, called in found["hasvel_analog"]["elements"] if called == "hasvel_window"]
+    if len(instances) != 1:
+        raise spice.SimulationError("hasvel_analog needs one hasvel_window")
+    ports = set(found["hasvel_window"]["ports"])
+    nodes = {node for _, connections, called in found["hasvel_window"]["elements"]
+             if called and called.split("__")[-1].startswith("cap") for node in connections}
+    return instances[0], sorted(nodes - ports - {"0"})
+
+
+def window_start(folder, vctrl, delay):
+    """Each window filter node at a deck's start, as it stands once the comparators' kickback has settled.
+
+    From the operating point the kickback lifts the mean of each filter node by several millivolts, which then
+    drains through the node's resistor over about 1.5 us, tens of nanoamperes into vctrl at first. The window
+    runs alone with vctrl held, and each node's level at the instant of the cycle at which the decks start is
+    extrapolated from three cycles. Returns the start and settled level of each node by its name in the decks.
+    """
+    instance, nodes = window_nodes()
+    if not nodes:
+        return {}
+    columns = " ".join(f"v(xwindow.{node})" for node in nodes)
+    files = {"window.ctl": f"* window filter nodes\n.control\nwrdata window.txt {columns}\n.endc\n"}
+    params = {"delay": delay, "vctrl": vctrl, "stop": WINDOW_CYCLES * T_REF + 1e-9}
+    run_folder, _ = run_deck("loop_window.sp", folder, "window", params, files)
+    data = measure.read_wrdata(run_folder / "window.txt")
+    return {f"xana.{instance}.{node}": settled_level(data["time"], data[f"v(xwindow.{node})"]) for node in nodes}
+
+
+def settled_level(time, level):
+    """A node's level at the run's start and its limit at the same instant of later cycles."""
+    if time[-1] < WINDOW_CYCLES * T_REF:
+        raise spice.SimulationError(f"the window run ends at {time[-1] * 1e9:.1f} ns")
+    samples = np.array([0, WINDOW_CYCLES // 3, 2 * WINDOW_CYCLES // 3, WINDOW_CYCLES]) * T_REF
+    start, *later = np.interp(samples, time, level)
+    return float(start), measure.geometric_limit(*later, floor=WINDOW_FLOOR)
+
+
+def start_files(chain, window, vctrl):
+    """Start of the trim chain at the trim level and of the window's filter nodes at their settled levels.
+
+    A window node that starts at vctrl follows the deck's own vctrl, which the closed run moves.
+    """
+    lines = [f".ic v({node})={{vtrim}}" for node in chain]
+    for node, (start, level) in window.items():
+        value = f"{{vctrl + ({level - start:.6g})}}" if abs(start - vctrl) < 1e-6 else f"{level:.9g}"
+        lines.append(f".ic v({node})={value}")
+    return {"start.spice": "\n".join(lines) + "\n" if lines else "* no start levels\n"}
+
+
+def snapshot_nodes():
+    """The detector's, pumps' and PFD's nodes, with the analog nets between them, that start the transistor deck."""
+    found = analog_netlist()
+    top = found.get("hasvel_analog")
     nodes = {f"xana.{net}" for net in SNAPSHOT_NETS} | set(BENCH_NETS)
     for instance, _, called in top["elements"]:
         if instance in SNAPSHOT_BLOCKS:
@@ -333,16 +433,29 @@ def start_lines(snapshot):
 
 # SETTLED TEST
 
-def judge_files(vdd):
-    """Shell script that runs the settled test on the run so far.
+def judge_files(vdd, gain):
+    """Shell script that runs the settled test on the run so far, gain being the ring's fractional gain per volt.
 
     ngspice takes a '>' on its own command line as its own redirect, so the command sits in a script.
     """
-    return {"judge.sh": f"{sys.executable} {Path(__file__).resolve()} --settled . --vdd {vdd:g} > judge.log 2>&1\n"}
+    command = f"{sys.executable} {Path(__file__).resolve()} --settled . --vdd {vdd:g} --gain {gain:.6g}"
+    return {"judge.sh": command + " > judge.log 2>&1\n"}
 
 
-def settled_so_far(folder, vdd):
-    """Whether the settling run so far has held SETTLED_SPAN cycles after the hand-over within SETTLED_LIMIT."""
+def settled_errors(errors, zeros, gain):
+    """Whether the last SETTLED_SPAN cycles hold within SETTLED_LIMIT with the filter's integrator standing still.
+
+    At the turning point of an undershoot the phase holds still while the pump still charges C1, so the step of
+    the zero node over the span, held as a frequency for another span, must move the phase no further either.
+    """
+    if len(errors) < SETTLED_SPAN or len(zeros) != len(errors):
+        return False
+    return (measure.held(errors, SETTLED_SPAN, SETTLED_LIMIT)
+            and measure.drift_within(zeros[-SETTLED_SPAN:], gain, T_REF, SETTLED_LIMIT))
+
+
+def settled_so_far(folder, vdd, gain):
+    """Whether the settling run so far has settled after the hand-over, and the cycles it has run since."""
     data = measure.read_wrdata(Path(folder, "judge.txt"))
     enables = rising(data, "v(sspd_en)", vdd)
     if enables.size == 0:
@@ -350,13 +463,15 @@ def settled_so_far(folder, vdd):
     cycles = measure.sampled_errors(data["time"], data["v(xana.xsspd.trk)"], data["v(xana.outp)"],
                                     data["v(xana.outn)"], vdd)
     counts = np.where(cycles.count < 0, N, cycles.count)
-    errors = measure.unwrap(cycles.error, counts, N, 1 / F_TARGET)[cycles.edge > enables[0] - 1e-9]
-    return measure.held(errors, SETTLED_SPAN, SETTLED_LIMIT), errors.size
+    after = cycles.edge > enables[0] - 1e-9
+    errors = measure.unwrap(cycles.error, counts, N, 1 / F_TARGET)[after]
+    zeros = np.interp(cycles.edge[after], data["time"], data["v(xana.xfilter.zero)"])
+    return settled_errors(errors, zeros, gain), errors.size
 
 
-def judge(folder, vdd):
+def judge(folder, vdd, gain):
     """Write the verdict as a one-point ASCII rawfile, which the settling run loads as a plot of its own."""
-    settled, cycles = settled_so_far(folder, vdd)
+    settled, cycles = settled_so_far(folder, vdd, gain)
     lines = ["Title: settled test", "Date: none", f"Plotname: verdict after {cycles} cycles", "Flags: real",
              "No. Variables: 1", "No. Points: 1", "Variables:", "\t0\tverdict\tnotype", "Values:",
              f" 0\t{0 if settled else 1}", ""]
@@ -390,7 +505,16 @@ def fitted_ring(ring):
     # through the point measured at the operating point.
     at_nominal = ring["f0"] - ring["gain"] * (ring["vctrl"] - 0.9)
     return {"fastest_ghz": at_nominal / 1e9, "vco_gain": ring["gain"] / at_nominal, "trim_mid": ring["vtrim"],
+            "trim_gain": TRIM_GAIN,
             "swing": swing, "shape": shape, "early_phase": ring["early_phase"], "late_phase": ring["late_phase"]}
+
+
+def fitted_frequency(fit, vctrl, vtrim):
+    """Frequency of the fitted ring at vctrl and vtrim, as the behavioural ring computes it in its one band."""
+    if not (math.isfinite(vctrl) and math.isfinite(vtrim)):
+        raise ValueError("vctrl and vtrim must be finite")
+    return (fit["fastest_ghz"] * 1e9 * (1 + fit["trim_gain"] * (vtrim - fit["trim_mid"]))
+            * max(0.05, 1 + fit["vco_gain"] * (vctrl - 0.9)))
 
 
 def behavioural_files():
@@ -420,43 +544,35 @@ def handover_probe(folder, band, delay, vvp):
     return delay + np.round((figures["handover"] - delay) / T_REF) * T_REF
 
 
-def plan_closed_run(data, vdd, open_frequency, handover_edge, count_open):
+def plan_closed_run(data, vdd, read_frequency, handover_edge, count_open):
     """Reference shift and divider count for the closed run.
 
-    The fitted ring's phase runs from a fixed start, so its crossings in the closed run are those of the
-    open run scaled by the frequency ratio. The shift puts a rising crossing START_ERROR after the sampling
-    edge of the hand-over cycle, and the count puts the divided edge nearest the reference edge there.
+    The fitted ring's phase runs from a fixed start, and the closed run differs from the open run by a fixed
+    step of vctrl, so its crossings are those of the open run scaled by the frequency ratio over the read
+    window. The shift puts a rising crossing START_ERROR after the sampling edge of the hand-over cycle, and
+    the count puts the divided edge nearest the reference edge there.
     """
-    time = data["time"]
-    ring = measure.crossings(time, data["v(xana.outp)"] - data["v(xana.outn)"], 0.0, rising=True, hysteresis=0.1)
+    ring = measure.crossings(data["time"], data["v(xana.outp)"] - data["v(xana.outn)"], 0.0, rising=True,
+                             hysteresis=0.1)
     edges = data["cycles"].edge
     clocks = rising(data, "v(clk_ref)", vdd)
     divided = rising(data, "v(xana.div)", vdd)
     if ring.size < 4 or divided.size < 2 or clocks.size < 2:
         raise spice.SimulationError("the open-loop run has too few ring, divider or clock edges")
-    period = 1 / open_frequency
-    scale = open_frequency / F_TARGET
+    scale = read_frequency / F_TARGET
+    clock = clocks[np.argmin(np.abs(clocks - handover_edge))]
+    sample = edges[np.argmin(np.abs(edges - clock))]
+    if abs(clock - handover_edge) > T_REF / 4 or abs(sample - clock) > T_REF / 4:
+        raise spice.SimulationError("the open-loop run has no clock or sampling edge at the hand-over")
 
-    def closed(moment):
-        return moment * scale
-
-    # sampling and clock edges of the hand-over cycle, open-run timing
-    cycles = np.round((handover_edge - clocks[-1]) / T_REF)
-    clock = clocks[-1] + cycles * T_REF
-    sample = edges[-1] + np.round((clock - edges[-1]) / T_REF) * T_REF
-    first = ring[ring > RING_SETTLE][0]
-    index = np.arange(0, int((sample + 5e-9 - first) / period) + 2)
-    crossings = closed(first + index * period)
-    shifts = crossings - START_ERROR - sample
+    shifts = ring * scale - START_ERROR - sample
     shift = float(shifts[np.argmin(np.abs(shifts))])
 
     # divided edge as a ring crossing plus a fixed lag, moved by whole ring periods by the count
-    last = divided[-1]
+    last = divided[np.argmin(np.abs(divided - clock))]
     lead = ring[ring <= last][-1]
-    lag = last - lead
-    position = int(np.round((lead - first) / period))
     target = clock + shift
-    divided_closed = closed(first + position * period) + lag
+    divided_closed = lead * scale + last - lead
     steps = np.round((divided_closed - target) * F_TARGET)
     count = int((count_open + steps) % N)
     offset = divided_closed - steps / F_TARGET - target
@@ -487,41 +603,59 @@ def closed_schedule(delay, handover_edge, start_delay):
     return float(stop), float(check), interval, lead
 
 
-def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None):
-    """Open loop, frequency correction, then the closed loop from a START_ERROR phase error.
+def read_edges(cycles, handover):
+    """Indices of the START_EDGES sampling edges from the first one after the hand-over."""
+    first = np.flatnonzero(cycles.edge > handover - 1e-9)
+    if first.size < START_EDGES:
+        raise spice.SimulationError(f"{first.size} sampling edges after the hand-over, need {START_EDGES}")
+    return first[:START_EDGES]
 
-    The transistor probe runs beside the open loop, so the closed run can end at the instant of the cycle at
-    which the transistor deck starts. beside, if given, runs on the pool beside the closed run.
+
+def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cycles=None):
+    """Open loop through the hand-over, frequency correction, then the closed loop from a START_ERROR phase error.
+
+    The open-loop run takes the logic through the same hand-over as the closed run with both pumps held off,
+    and reads the ring's frequency over the sampling edges at which the closed run's start is read. The
+    transistor probe runs beside the window run, so the closed run can end at the instant of the cycle at which
+    the transistor deck starts. beside, if given, runs on the pool beside the closed run. handover_cycles ends
+    the closed run that many cycles after the hand-over, for development.
     """
     fit = fitted_ring(ring)
     vvp = compile_logic(folder, band)
     # The behavioural divider adds about 13 ps of bridges and edges to its counter's delay.
     counter_delay = max(ring["divider_delay"] - 13e-12, 1e-12)
-    files = behavioural_files()
+    gain = ring["gain"] / F_TARGET
     delay0 = 2e-9
     count_open = 0
 
-    # OPEN LOOP, BOTH PUMPS OFF, THE HAND-OVER PROBE AND THE TRANSISTOR PROBE
-    open_stop = delay0 + RESET_RELEASE + OPEN_CYCLES * T_REF
+    # WINDOW FILTERS, THE HAND-OVER PROBE AND THE TRANSISTOR PROBE
+    handover_edge = handover_probe(folder, band, delay0, vvp)
+    windowed = pool.submit(window_start, folder, vctrl0, delay0)
+    probed = pool.submit(transistor_probe, folder, vdd, probe_state(band, vctrl0, ring["vtrim"]))
+    files = dict(behavioural_files(), **judge_files(vdd, gain),
+                 **start_files(trim_chain(), windowed.result(), vctrl0))
+
+    # OPEN LOOP THROUGH THE HAND-OVER, BOTH PUMPS OFF
+    # the last read edge needs a ring crossing after it
+    open_stop = handover_edge + (START_EDGES - 1) * T_REF + 2e-9
     params = {"delay": delay0, "release": RESET_RELEASE, "stop": open_stop, "step": STEP, "vctrl": vctrl0,
               "vtrim": ring["vtrim"], "divider_count": count_open, "divider_delay": counter_delay,
-              "check": 1.0, "interval": 1.0}
+              "check": 1.0, "interval": 1.0, "pumps": 0, "quiet": int(HELPER_QUIET)}
     params.update({f"fit_{key}": value for key, value in fit.items()})
     nodes = snapshot_nodes()
-    files.update(judge_files(vdd))
     # The open loop keeps no snapshot, so it saves no more vectors than it reads.
     opened = pool.submit(run_deck, "loop_settling.sp", folder, "open", params,
-                         dict(files, **snapshot_files([]), **{"logic.spice": logic_model(vvp, band, 0)}))
+                         dict(files, **snapshot_files([]), **{"logic.spice": logic_model(vvp, band, 1)}))
     files.update(snapshot_files(nodes))
-    handover_edge = pool.submit(handover_probe, folder, band, delay0, vvp).result()
-    probed = pool.submit(transistor_probe, folder, vdd, probe_state(band, vctrl0, ring["vtrim"]))
     open_folder, _ = opened.result()
     data = settling_data(open_folder / "settling.txt", vdd)
-    window = data["time"] > delay0 + RESET_RELEASE
-    frequency = measure.frequency(data["time"], data["v(xana.outp)"] - data["v(xana.outn)"], 0.0,
-                                  t0=data["time"][window][0] + T_REF, t1=open_stop, hysteresis=0.1)
-    vctrl1 = vctrl0 + (F_TARGET - frequency) / ring["gain"]
-    shift, count, divider_offset = plan_closed_run(data, vdd, open_frequency=frequency,
+    cycles = data["cycles"]
+    counts = np.where(cycles.count < 0, N, cycles.count)
+    errors = measure.unwrap(cycles.error, counts, N, 1 / F_TARGET)
+    read = read_edges(cycles, handover_edge)
+    open_error = measure.frequency_error(errors[read], T_REF)
+    vctrl1 = vctrl0 - open_error * F_TARGET / ring["gain"]
+    shift, count, divider_offset = plan_closed_run(data, vdd, read_frequency=F_TARGET * (1 + open_error),
                                                    handover_edge=handover_edge, count_open=count_open)
     delay = delay0 + shift
     handover_edge += shift
@@ -530,8 +664,10 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None):
 
     # CLOSED LOOP
     stop, check, interval, lead = closed_schedule(delay, handover_edge, probe["delay"])
+    if handover_cycles:
+        stop, check = handover_edge + handover_cycles * T_REF + 2e-9, 1.0
     params.update({"delay": delay, "stop": stop, "vctrl": vctrl1, "divider_count": count, "check": check,
-                   "interval": interval})
+                   "interval": interval, "pumps": 1})
     closed_folder, output = run_deck("loop_settling.sp", folder, "closed", params,
                                      dict(files, **{"logic.spice": logic_model(vvp, band, 1)}))
     snapshot = read_snapshot(output, nodes)
@@ -545,21 +681,13 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None):
     counts = np.where(cycles.count < 0, N, cycles.count)
     errors = measure.unwrap(cycles.error, counts, N, 1 / F_TARGET)
     after = cycles.edge > handover - 1e-9
-    if after.sum() < SETTLED_CYCLES + 1:
+    read = read_edges(cycles, handover)
+    zeros = np.interp(cycles.edge[after], time, data["v(xana.xfilter.zero)"])
+    if not handover_cycles and after.sum() < SETTLED_CYCLES + 1:
         raise spice.SimulationError(f"only {after.sum()} sampling edges after the hand-over")
-    if after.sum() <= SETTLING_CYCLES and not measure.held(errors[after], SETTLED_SPAN, SETTLED_LIMIT):
+    if not handover_cycles and after.sum() <= SETTLING_CYCLES and not settled_errors(errors[after], zeros, gain):
         raise spice.SimulationError(f"the settling run ended {after.sum() - 1} cycles past the hand-over, "
                                     "neither settled nor at its end")
-    # ring frequency and vctrl over the last cycles with both pumps off
-    helping = rising(data, "v(fll_en)", vdd)
-    if helping.size == 0:
-        raise spice.SimulationError("the logic never enabled the helper")
-    before = (cycles.edge > delay + RESET_RELEASE + T_REF) & (cycles.edge < helping[0])
-    if before.sum() < 4:
-        raise spice.SimulationError(f"only {before.sum()} sampling edges with both pumps off")
-    start_frequency = F_TARGET * (1 - np.mean(np.diff(errors[before][-4:])) * F_REF)
-    free = (time > cycles.edge[before][-4]) & (time < cycles.edge[before][-1])
-    settled = measure.settled(errors[after], SETTLED_CYCLES)
     np.savetxt(Path(folder, "phase_error.txt"), np.column_stack([cycles.edge, errors, counts]),
                header="edge_s error_s ring_periods")
 
@@ -577,24 +705,19 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None):
     latency = float(np.median(sampling - np.floor(sampling / T_REF) * T_REF))
     clock_times = clocks - delay
     clock_latency = float(np.median(clock_times - np.floor(clock_times / T_REF) * T_REF))
-    first = np.flatnonzero(after)[0]
-    state = {
-        "vctrl": snapshot["xana.vctrl"], "zero": snapshot["xana.xfilter.zero"],
-        "vtrim": float(data["v(xana.vtrim)"][-1]), "band": code(levels, CONTROLS[:4], vdd),
-        "trim": code(levels, CONTROLS[4:11], vdd), "wsel": code(levels, CONTROLS[11:], vdd),
-        "static_error": settled.static_error, "sampling_latency": latency, "clock_latency": clock_latency,
-        "divider_offset": divided_end, "snapshot": snapshot, "lead": lead,
-    }
-    start = {"phase": float(errors[first]), "frequency": float(start_frequency),
-             "free_vctrl": float(np.mean(data["v(xana.vctrl)"][free])),
+    first = read[0]
+    ring_start = fitted_frequency(fit, np.interp(cycles.edge[first], time, data["v(xana.vctrl)"]),
+                                  np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
+    start = {"phase": float(errors[first]),
              "vctrl": float(np.interp(cycles.edge[first], time, data["v(xana.vctrl)"])),
              "zero": float(np.interp(cycles.edge[first], time, data["v(xana.xfilter.zero)"])),
              "errors": errors[after]}
     figures = {
         "fit_shape": fit["shape"],
-        "open_loop_freq_error_ppm": (frequency - F_TARGET) / F_TARGET * 1e6,
-        "start_freq_error_ppm": (start_frequency - F_TARGET) / F_TARGET * 1e6,
-        "start_phase_ps": errors[after][0] * 1e12,
+        "open_loop_freq_error_ppm": open_error * 1e6,
+        "start_read_freq_error_ppm": measure.frequency_error(errors[read], T_REF) * 1e6,
+        "start_ring_freq_error_ppm": (ring_start / F_TARGET - 1) * 1e6,
+        "start_phase_ps": errors[first] * 1e12,
         "start_divider_offset_ps": divider_offset * 1e12,
         "divider_count": count,
         "vctrl_start_v": vctrl1,
@@ -603,12 +726,24 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None):
         "settling_cycles": int(after.sum()) - 1,
         "settling_slips": len(measure.slips(cycles.count[after], N)),
         "settling_locked": int(data["v(locked)"][-1] > vdd / 2),
+    }
+    if handover_cycles:
+        return figures, None, start, fitting
+    settled = measure.settled(errors[after], SETTLED_CYCLES)
+    state = {
+        "vctrl": snapshot["xana.vctrl"], "zero": snapshot["xana.xfilter.zero"],
+        "vtrim": float(data["v(xana.vtrim)"][-1]), "band": code(levels, CONTROLS[:4], vdd),
+        "trim": code(levels, CONTROLS[4:11], vdd), "wsel": code(levels, CONTROLS[11:], vdd),
+        "static_error": settled.static_error, "sampling_latency": latency, "clock_latency": clock_latency,
+        "divider_offset": divided_end, "snapshot": snapshot, "lead": lead,
+    }
+    figures.update({
         "vctrl_end_v": state["vctrl"],
         "divider_offset_end_ps": divided_end * 1e12,
         "snapshot_nodes": len(snapshot),
         "lock_wander_ps": settled.lock_wander * 1e12,
         "static_error_ps": settled.static_error * 1e12,
-    }
+    })
     return figures, state, start, fitting
 
 
@@ -753,19 +888,15 @@ def model_fit(corner, folder):
     return parameters
 
 
-def model_settling(parameters, band, temperature, start, cycles):
+def model_settling(parameters, band, temperature, start, cycles, offset):
     """Phase error of the model over the settling run's cycles, started as the transistors were at the hand-over.
 
-    The ring's offset from the model's table is taken where both pumps were still off, at the frequency and
-    vctrl measured there. The filter starts from vctrl and the zero node at the first sampling edge after the
-    hand-over, because the helper's last pulses leave charge on the ripple capacitor that has yet to settle.
+    The model starts at the first sampling edge after the hand-over from the measured phase error, vctrl and zero
+    node, with the ring offset from the model's table by the fraction offset.
     """
     from hasvel import model
     controls = model.locked_controls(band, N - 12, temperature, trim=TRIM_MID)
-    vtrim = model.trim_voltage(parameters, TRIM_MID)
-    free, _ = model.ring(parameters, band, vtrim, start["free_vctrl"], temperature)
-    loop = model.Loop(parameters, controls, start["vctrl"], phase_error=start["phase"],
-                      frequency_error=start["frequency"] / free - 1)
+    loop = model.Loop(parameters, controls, start["vctrl"], phase_error=start["phase"], frequency_error=offset)
     loop.state = dataclasses.replace(loop.state, zero=start["zero"])
     errors, counts = [start["phase"]], [N]
     for _ in range(cycles - 1):
@@ -775,16 +906,41 @@ def model_settling(parameters, band, temperature, start, cycles):
     return measure.unwrap(errors, counts, N, 1 / F_TARGET)
 
 
+def start_frequency(parameters, band, temperature, start):
+    """Ring's frequency error at the hand-over and its offset from the model's table.
+
+    The transistors' frequency over the first START_EDGES sampling edges holds the detector's first corrections.
+    The model's own correction over the same edges, its mean frequency error there less its error at the start,
+    is taken off. That correction depends a little on the offset, so the two are solved together.
+    """
+    from hasvel import model
+    if len(start["errors"]) < START_EDGES:
+        raise ValueError(f"{len(start['errors'])} phase errors after the hand-over, need {START_EDGES}")
+    read = measure.frequency_error(start["errors"][:START_EDGES], T_REF)
+    vtrim = model.trim_voltage(parameters, TRIM_MID)
+    table, _ = model.ring(parameters, band, vtrim, start["vctrl"], temperature)
+    offset = 0.0
+    for _ in range(OFFSET_PASSES):
+        modelled = model_settling(parameters, band, temperature, start, START_EDGES, offset)
+        correction = measure.frequency_error(modelled, T_REF) - (table * (1 + offset) / F_TARGET - 1)
+        error = read - correction
+        offset, previous = F_TARGET * (1 + error) / table - 1, offset
+        if abs(offset - previous) < OFFSET_TOLERANCE:
+            return error, offset
+    raise spice.SimulationError(f"the model's start offset did not settle in {OFFSET_PASSES} passes")
+
+
 def model_comparison(parameters, band, temperature, start):
     measured = start["errors"]
-    modelled = model_settling(parameters, band, temperature, start, measured.size)
-    own = measure.settled(modelled, SETTLED_CYCLES)
-    return {
-        "model_start_freq_error_ppm": (start["frequency"] - F_TARGET) / F_TARGET * 1e6,
-        "model_lock_wander_ps": own.lock_wander * 1e12,
-        "model_static_error_ps": own.static_error * 1e12,
-        "model_error_pct": measure.model_error(modelled, measured) * 100,
-    }, modelled
+    error, offset = start_frequency(parameters, band, temperature, start)
+    modelled = model_settling(parameters, band, temperature, start, measured.size, offset)
+    figures = {"start_freq_error_ppm": error * 1e6, "model_start_offset_ppm": offset * 1e6}
+    if measured.size > SETTLED_CYCLES:
+        own = measure.settled(modelled, SETTLED_CYCLES)
+        figures.update({"model_lock_wander_ps": own.lock_wander * 1e12,
+                        "model_static_error_ps": own.static_error * 1e12})
+    figures["model_error_pct"] = measure.model_error(modelled, measured) * 100
+    return figures, modelled
 
 
 def main(argv=None):
@@ -794,9 +950,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at a time")
     parser.add_argument("--settled", type=Path, help=argparse.SUPPRESS)
     parser.add_argument("--vdd", type=float, help=argparse.SUPPRESS)
+    parser.add_argument("--gain", type=float, help=argparse.SUPPRESS)
+    parser.add_argument("--handover-cycles", type=int, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     if args.settled:
-        judge(args.settled, args.vdd)
+        judge(args.settled, args.vdd, args.gain)
         return 0
     corner = spice.corner(args.corner)
     vdd = float(corner["vdd"])
@@ -808,12 +966,13 @@ def main(argv=None):
             band, vctrl0, ring = start_point(folder, vdd, pool)
             fitting = lambda: model_fit(args.corner, folder)  # noqa: E731
             settling, state, start, fitted = settling_run(folder, vdd, band, vctrl0, ring, pool,
-                                                          fitting if args.jobs > 1 else None)
+                                                          fitting if args.jobs > 1 else None,
+                                                          args.handover_cycles)
             # kept so that the transistor cycles can be run again from the same settling run
             Path(folder, "state.json").write_text(json.dumps(
                 {"state": state, "band": band, "start": {key: value for key, value in start.items()
                                                          if key != "errors"}}, indent=1))
-            transistor = transistor_run(folder, vdd, state)
+            transistor = transistor_run(folder, vdd, state) if state else {}
             parameters = fitted.result() if fitted else fitting()
         compared, modelled = model_comparison(parameters, band, temperature, start)
         np.savetxt(Path(folder, "model_phase_error.txt"), np.column_stack([start["errors"], modelled]),
@@ -822,8 +981,7 @@ def main(argv=None):
         print(f"loop: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = ([settling[name] for name in ("lock_wander_ps", "static_error_ps")] + list(transistor.values())
-               + list(compared.values()))
+    figures = list(settling.values()) + list(transistor.values()) + list(compared.values())
     if not all(np.isfinite(figures)):
         print("loop: a figure is not finite", file=sys.stderr)
         return 1
@@ -854,7 +1012,9 @@ def main(argv=None):
     start_cpu = sum(cost["cpu_s"] for name, cost in COSTS.items() if name.startswith(("ring_", "search_")))
     print(f"cpu_start_point_s = {start_cpu:.0f}")
     for name in ("open", "closed", "transistor_probe", "transistor_start", "transistor"):
-        cost = COSTS[name]
+        cost = COSTS.get(name)
+        if cost is None:
+            continue
         print(f"cpu_{name}_s = {cost['cpu_s']:.0f}")
         if "mean_step_ps" in cost:
             print(f"mean_step_{name}_ps = {cost['mean_step_ps']:.2f}")

@@ -9,8 +9,8 @@ hasvel settling run, fitted ring and behavioural divider, the other blocks on tr
 * cells' own ring and divider inside hasvel_analog as long as they come before cells.spice.
 .subckt hasvel_ring vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late
 xfit vdd vss vctrl vtrim band3 band2 band1 band0 outp outn tap_div tap_out tap_early tap_late hasvel_ring_beh
-+ fastest_ghz={fit_fastest_ghz} band_step=0 vco_gain={fit_vco_gain} trim_mid={fit_trim_mid} swing={fit_swing}
-+ shape={fit_shape} tap_shape=3 early_phase={fit_early_phase} late_phase={fit_late_phase}
++ fastest_ghz={fit_fastest_ghz} band_step=0 vco_gain={fit_vco_gain} trim_gain={fit_trim_gain} trim_mid={fit_trim_mid}
++ swing={fit_swing} shape={fit_shape} tap_shape=3 early_phase={fit_early_phase} late_phase={fit_late_phase}
 .ends
 .subckt hasvel_div vdd vss clk nsel1 nsel0 div
 xbeh vdd vss clk nsel1 nsel0 div hasvel_div_beh count={divider_count} delay={divider_delay}
@@ -49,7 +49,19 @@ asense [rst_n clk_ref win_hi win_lo slip phase_hi phase_lo]
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 alogic [d_rst_n d_clk_ref d_win_hi d_win_lo d_slip d_phase_hi d_phase_lo]
 + [d_band3 d_band2 d_band1 d_band0 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_nsel1 d_nsel0
-+ d_wsel1 d_wsel0 d_fll_en d_sspd_en d_dz_en d_preset d_trim_fast d_locked d_loss_of_lock] logic
++ d_wsel1 d_wsel0 d_fll_logic d_sspd_logic d_dz_en d_preset d_trim_fast d_locked d_loss_of_lock] logic
+
+* PUMP ENABLES
+* The open-loop run takes the logic through the hand-over with both pumps held off (pumps = 0). With quiet = 1
+* the helper's pump is enabled only with its dead zone, so the run enters tracking directly.
+vpumps pumps_level 0 {pumps*vdd}
+vloud loud_level 0 {(1 - quiet)*vdd}
+aconstants [pumps_level loud_level] [d_pumps d_loud] sense
+ahelper_allowed [d_dz_en d_loud] d_helper_allowed either
+afll_gate [d_fll_logic d_pumps d_helper_allowed] d_fll_en both
+asspd_gate [d_sspd_logic d_pumps] d_sspd_en both
+.model either d_or(rise_delay=1p fall_delay=1p input_load=0)
+.model both d_and(rise_delay=1p fall_delay=1p input_load=0)
 adrive [d_band3 d_band2 d_band1 d_band0 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_nsel1
 + d_nsel0 d_wsel1 d_wsel0 d_fll_en d_sspd_en d_dz_en d_preset d_trim_fast d_locked d_loss_of_lock]
 + [a_band3 a_band2 a_band1 a_band0 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_nsel1
@@ -82,8 +94,10 @@ xbuf_loss_of_lock a_loss_of_lock 0 0 vbench vbench loss_of_lock sky130_fd_sc_hd_
 
 * START POINT
 * The logic's outputs read low at the operating point, before reset reaches them, so the trim filter
-* starts at the mid-code level that the start-point run measured.
+* starts at the mid-code level that the start-point run measured. start.spice holds the nodes of the trim's
+* slow resistor chain at the same level, or they charge from their code-0 levels into vtrim for microseconds.
 .ic v(xana.vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.vtrim)={vtrim}
+.include start.spice
 
 .control
 save xana.xsspd.trk xana.outp xana.outn clk_ref xana.div xana.up xana.dn xana.vctrl xana.xfilter.zero xana.vtrim sspd_en fll_en locked trim_fast band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 wsel1 wsel0 dz_en vsupply#branch
@@ -100,7 +114,7 @@ tran $&step $&stop 0 $&step
 set settling = $curplot
 while going
   if check < stop - 1n
-    wrdata judge.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(sspd_en)
+    wrdata judge.txt v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(sspd_en) v(xana.xfilter.zero)
     shell rm -f verdict.raw
     shell sh judge.sh
     load verdict.raw

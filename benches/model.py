@@ -66,8 +66,9 @@ def main(argv=None):
 
     try:
         # The sampler's kick moves bandwidth and peaking by under 0.1%, so this bench fits without it.
+        fitted = {}
         parameters, picked = fit.measure_all(args.corner, folder, TEMPERATURES, args.jobs, every_band=False,
-                                             with_kick=False)
+                                             with_kick=False, report=fitted)
         (folder / "parameters.json").write_text(parameters.to_json())
         results = []
         for temperature, nsel, band, vctrl in cases(parameters, picked):
@@ -97,6 +98,8 @@ def main(argv=None):
     for nsel in range(4):
         print(f"charge_gain_n{model.N_BASE + nsel}_fc_per_ps = "
               f"{model.charge_gain(parameters, nsel, spice.corner(args.corner)['temp']) * 1e3:.5f}")
+    print(f"held_common_v = {fitted['held_common']:.4f}")
+    print(f"pump_common_v = {fitted['pump_common']:.4f}")
     print(f"kvco_low_mhz_per_v = {min(r['kvco'] for r in results) / 1e6:.2f}")
     print(f"kvco_high_mhz_per_v = {max(r['kvco'] for r in results) / 1e6:.2f}")
     print(f"r_kohm = {parameters.resistance / 1e3:.3f}")

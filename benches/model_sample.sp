@@ -36,14 +36,20 @@ cw_outp outp 0 4f
 cw_outn outn 0 4f
 
 * SAMPLER
-* The detector at nsel 2 samples the ring through its own switches. Short cycles of track and hold from
-* kit clock buffers put each sampling edge a little later on the ring's edge than the one before, and the
-* hold ends before the pump would start, so only the held difference is read.
+* The detector at nsel 2 samples the ring through its own switches, clocked by hasvel_refbuf with the loads
+* it drives in the IP, because the sampling instant and the held slope follow the buffer's edges. Short
+* reference pulses put each sampling edge a little later on the ring's edge than the one before, and end
+* each hold before the pump would start, so only the held difference is read.
 .include sample_sources.spice
-xtrack track_source 0 0 vbench vbench s_track sky130_fd_sc_hd__clkbuf_4
-xhold hold_source 0 0 vbench vbench s_hold sky130_fd_sc_hd__clkbuf_4
-cw_track s_track 0 12f
-cw_hold s_hold 0 12f
+xref ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+xrefbuf vdd 0 ref s_track s_hold clk_cmp clk_ref hasvel_refbuf
+cw_strack s_track 0 12f $ wire estimate
+xslip_clock s_track 0 0 vbench vbench slip_clock sky130_fd_sc_hd__inv_1 $ the slip flip-flops' clock inverter
+cw_shold s_hold 0 12f $ wire estimate
+cw_clkcmp clk_cmp 0 15f $ wire estimate
+cw_clkref clk_ref 0 12f $ wire estimate
+xc_cmp_load clk_cmp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ the comparators' clock gates, 40 fF
+xc_ref_load clk_ref 0 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ the flip-flops' clock pins, 25 fF
 vset_high set_high 0 {vdd}
 xbuf_high set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
 xbuf_low 0 0 0 vbench vbench low sky130_fd_sc_hd__buf_2

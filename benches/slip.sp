@@ -1,7 +1,8 @@
 Slip detector on the ring taps: trip points against the phase error at N = 15 and N = 12
 .include header.spice
 .include cells.spice
-.option method=trap
+* KLU takes the same time points as Sparse 1.3 at about a quarter less CPU.
+.option method=trap klu
 
 * SUPPLIES
 * The drivers and loads have their own supply, so the blocks' currents can be read apart.

@@ -331,3 +331,33 @@ def state_at(names, values, time, keep):
     if not state:
         raise ValueError("no node kept")
     return state, float(times[index])
+
+
+def mismatch_sample(environment):
+    """True when signoff runs the bench as a mismatch sample, which it marks with a seed of 1 or more."""
+    seed = environment.get("SIGNOFF_SEED", "").strip()
+    if not seed:
+        return False
+    if not seed.isdigit() or int(seed) < 1:
+        raise ValueError(f"SIGNOFF_SEED is '{seed}', not a seed of 1 or more")
+    return True
+
+
+def control_step(control, frequency, target, gain):
+    """Control voltage that moves a ring from frequency to target at a tuning gain in Hz/V."""
+    for value in (control, frequency, target, gain):
+        if not math.isfinite(value):
+            raise ValueError("a control step input is not a number")
+    if gain <= 0 or frequency <= 0 or target <= 0:
+        raise ValueError("gain and frequencies must be positive")
+    return control + (target - frequency) / gain
+
+
+def middle_gain(gains):
+    """Charge gain midway between the two ends of the control range, from the gain at each end."""
+    gains = list(gains)
+    if len(gains) != 2:
+        raise ValueError(f"{len(gains)} charge gains, expected one at each end")
+    if not all(math.isfinite(gain) and gain > 0 for gain in gains):
+        raise ValueError("a charge gain is not a positive number")
+    return (gains[0] + gains[1]) / 2

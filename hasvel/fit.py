@@ -4,7 +4,7 @@ import math
 import re
 import shutil
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -273,9 +273,11 @@ def trim_figures(figures, run):
 
 # PUMP AGAINST HELD VOLTAGE
 
-# The kit buffers move the sampling edge by some 250 ps between ss and ff, so the sweep is wide.
-TAP_OFFSETS = tuple(-100e-12 + 16e-12 * k for k in range(24))
-HELD_READ = 4e-9  # from each cycle's start to the read of its held difference, before the level moves
+# The tap source's edge is placed against the sampling edge that the common-mode run found. The flip-flops
+# capture some 140 ps before the sampling edge in the tap's own time, and the tap node lags its source by
+# 150 ps with bare flip-flops and by 420 ps with 25 fF on each slip input, so the sweep spans 740 ps.
+TAP_OFFSETS = tuple(-800e-12 + 32e-12 * k for k in range(24))
+REF_RISE = 0.25e-9  # from each 20 ns edge to the rise of the pump deck's reference source
 
 # The pump saturates beyond 0.5 V, so one level pair at 1 V stands for the rest.
 PUMP_LEVELS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0)
@@ -295,16 +297,17 @@ def pump_schedule():
     return levels
 
 
-def pump_files(vdd):
-    """Parameters and included files of the pump deck."""
+def pump_files(vdd, centre, delay):
+    """Parameters and included files of the pump deck, its staircase centred on centre. delay runs from a
+    reference source's rise to the sampling edge, and the held voltages are read SAMPLE_READ after that
+    edge, as on the running ring."""
     levels = pump_schedule()
-    centre = vdd / 2
     tap = ["0 0"]
     for cycle in range(1, len(levels)):
-        base = cycle * 20e-9 + 0.5e-9
-        edge = base + TAP_OFFSETS[cycle % len(TAP_OFFSETS)] - 0.1e-9
-        tap += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {vdd:g}", f"{base + 5e-9:.6g} {vdd:g}",
-                f"{base + 5.05e-9:.6g} 0"]
+        sampling = cycle * 20e-9 + REF_RISE + delay
+        edge = sampling + TAP_OFFSETS[cycle % len(TAP_OFFSETS)]
+        tap += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {vdd:g}", f"{sampling + 5e-9:.6g} {vdd:g}",
+                f"{sampling + 5.05e-9:.6g} 0"]
     sources = "".join(f"{name} {node} 0 pwl({' '.join(points)})\n" for name, node, points in (
         ("vlevel_p", "level_p", _steps(levels, centre, +1)), ("vlevel_n", "level_n", _steps(levels, centre, -1)),
         ("vtap", "tap_source", tap)))
@@ -313,18 +316,19 @@ def pump_files(vdd):
     measures = ""
     for cycle in range(len(levels)):
         start, stop = cycle * 20e-9 + 0.3e-9, (cycle + 1) * 20e-9 + 0.3e-9
+        read = cycle * 20e-9 + REF_RISE + delay + SAMPLE_READ
         for k in range(4):
             measures += (f".meas tran q{k}_{cycle} integ i(vsense{k}) from={start:.4g} to={stop:.4g}\n"
-                         f".meas tran hp{k}_{cycle} find v(vsp{k}) at={start + HELD_READ:.4g}\n"
-                         f".meas tran hn{k}_{cycle} find v(vsn{k}) at={start + HELD_READ:.4g}\n")
+                         f".meas tran hp{k}_{cycle} find v(vsp{k}) at={read:.6g}\n"
+                         f".meas tran hn{k}_{cycle} find v(vsn{k}) at={read:.6g}\n")
         if cycle:
-            measures += (f".meas tran trk_{cycle} when v(xsspd0.trk)={mid:g} fall={cycle}\n"
-                         f".meas tran tapat_{cycle} when v(tap)={mid:g} rise=1 td={start - 1e-9:.4g}\n"
+            measures += (f".meas tran trk_{cycle} when v(xsspd0.trk)={mid:g} fall=1 td={cycle * 20e-9:.4g}\n"
+                         f".meas tran tapat_{cycle} when v(tap)={mid:g} rise=1 td={cycle * 20e-9:.4g}\n"
                          f".meas tran hi_{cycle} find v(phase_hi) at={start + 15e-9:.4g}\n"
                          f".meas tran lo_{cycle} find v(phase_lo) at={start + 15e-9:.4g}\n")
-    measures += f".meas tran pump_on when v(xsspd0.henb)={mid:g} fall=2\n"
-    measures += f".meas tran pump_off when v(xsspd0.henb)={mid:g} rise=2\n"
-    params = {"run_stop": len(levels) * 20e-9 + 0.5e-9}
+    measures += f".meas tran pump_on when v(xsspd0.henb)={mid:g} fall=1 td=20n\n"
+    measures += f".meas tran pump_off when v(xsspd0.henb)={mid:g} rise=1 td=20n\n"
+    params = {"run_stop": len(levels) * 20e-9 + 0.5e-9, "ref_rise": REF_RISE}
     return params, {"pump_sources.spice": sources, "pump_measures.spice": measures}
 
 
@@ -381,8 +385,16 @@ def counts_right(figures, index, run):
     return all(abs(figure(figures, f"count{index}_n{12 + k}", run) - 1) < 0.05 for k in range(4))
 
 
-def helper_figures(figures, vdd, run):
-    """Dead zones, pump currents, top count and what the divider counts beyond it."""
+def divider_done(figures, index, reach, run):
+    """Whether the divider's runs stop after DIVIDER_GHZ[index]: at the first frequency that miscounts, or at
+    the first that counts right at or above reach, the fastest ring the fit can give, since no cycle of the
+    model asks for more."""
+    return not counts_right(figures, index, run) or DIVIDER_GHZ[index] * 1e9 >= reach
+
+
+def helper_figures(figures, vdd, run, counted=len(DIVIDER_GHZ)):
+    """Dead zones, pump currents, top count and what the divider counts beyond it, from the first counted
+    frequencies of DIVIDER_GHZ."""
     widths = {}
     for cycle, lag in enumerate(PFD_LAGS):
         up = figure(figures, f"upw_{cycle}", run) / vdd
@@ -401,9 +413,10 @@ def helper_figures(figures, vdd, run):
     if not (helper_up > 0 and helper_dn > 0):
         raise FitError(f"{run}: a helper pump current does not flow into its side ({helper_up:.3g}, {helper_dn:.3g} A)")
 
-    # Counts above the first frequency that miscounts are not needed and may be missing.
+    # Counts above the first frequency that miscounts are not needed and may be missing. When every counted
+    # frequency counts right, the top is the last of them and beyond it the model counts right too.
     top, overrun = None, None
-    for index, ghz in enumerate(DIVIDER_GHZ):
+    for index, ghz in enumerate(DIVIDER_GHZ[:counted]):
         ratios = [figure(figures, f"count{index}_n{12 + k}", run) for k in range(4)]
         if not all(abs(ratio - 1) < 0.05 for ratio in ratios):
             overrun = min(ratios)
@@ -479,8 +492,7 @@ def ring_edge(folder, run):
 
 def pump_figures(figures, run):
     """Steady charge against the held input for each nsel with the held difference at each input, the shares
-    of later cycles, the slip flip-flops' capture instant, and the delay from a track source's falling edge
-    to the sampling edge."""
+    of later cycles, the slip flip-flops' capture instant and the pump's window after the sampling edge."""
     levels = pump_schedule()
     charges = [[figure(figures, f"q{k}_{cycle}", run) for cycle in range(len(levels))] for k in range(4)]
     inputs = sorted(set(levels))
@@ -562,7 +574,7 @@ def pump_figures(figures, run):
     start = figure(figures, "pump_on", run) - figure(figures, "trk_1", run)
     width = figure(figures, "pump_off", run) - figure(figures, "pump_on", run)
     return {"inputs": tuple(inputs), "curves": curves, "held": tuple(held), "shares": shares,
-            "capture": capture, "start": start, "width": width, "delay": figure(figures, "trk_1", run) - 20.25e-9}
+            "capture": capture, "start": start, "width": width}
 
 
 def detector_table(edge, pump, law, points=161):
@@ -591,32 +603,37 @@ SAMPLE_GUARD = 0.2e-9
 SAMPLE_SPAN = 1.0  # held difference, V, inside which the law is fitted
 SAMPLE_RETRIES = 2
 SAMPLE_GAIN = 2.0  # held over ring difference, for placing a further sweep only
+SAMPLE_DELAY = 0.6e-9  # reference source to sampling edge, a guess that places the pilot edge only
+
+
+def reference_pulses(rises, vdd, high=SAMPLE_HOLD):
+    """Points of a reference source that rises at each of rises and stays high for high."""
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.7g} 0", f"{rise + 0.1e-9:.7g} {vdd:g}", f"{rise + 0.1e-9 + high:.7g} {vdd:g}",
+                   f"{rise + 0.2e-9 + high:.7g} 0"]
+    return points
 
 
 def sample_files(crossing, period, delay, vdd, centre, cycles=SAMPLE_CYCLES):
-    """Track and hold sources whose sampling edges walk SAMPLE_STEP at a time across centre on the ring's
-    edge, from the first ring crossing after SAMPLE_FIRST on a ring that crosses at crossing and runs at
-    period. delay runs from a track source's falling edge to the sampling edge. Returns the falling edges,
-    the run's stop and the file."""
+    """A reference source whose sampling edges walk SAMPLE_STEP at a time across centre on the ring's edge,
+    from the first ring crossing after SAMPLE_FIRST on a ring that crosses at crossing and runs at period.
+    delay runs from the reference source's rise to the sampling edge. Returns the rising edges, the run's
+    stop and the file."""
     count = max(2, round(SAMPLE_CYCLE / period))
     first = crossing + math.ceil((SAMPLE_FIRST - crossing) / period) * period
-    track, hold, falls = [f"0 {vdd:g}"], ["0 0"], []
+    rises = []
     for cycle in range(cycles):
         phase = centre + (cycle - (cycles - 1) / 2) * SAMPLE_STEP
-        fall = first + cycle * count * period - phase - delay
-        falls.append(fall)
-        track += [f"{fall:.7g} {vdd:g}", f"{fall + 0.1e-9:.7g} 0", f"{fall + SAMPLE_HOLD + 0.15e-9:.7g} 0",
-                  f"{fall + SAMPLE_HOLD + 0.25e-9:.7g} {vdd:g}"]
-        hold += [f"{fall + 0.15e-9:.7g} 0", f"{fall + 0.25e-9:.7g} {vdd:g}", f"{fall + SAMPLE_HOLD:.7g} {vdd:g}",
-                 f"{fall + SAMPLE_HOLD + 0.1e-9:.7g} 0"]
-    stop = falls[-1] + delay + SAMPLE_READ + 0.3e-9
-    text = f"vtrack track_source 0 pwl({' '.join(track)})\nvhold hold_source 0 pwl({' '.join(hold)})\n"
-    return falls, stop, {"sample_sources.spice": text}
+        rises.append(first + cycle * count * period - phase - delay)
+    stop = rises[-1] + delay + SAMPLE_READ + 0.3e-9
+    text = f"vref ref_source 0 pwl({' '.join(reference_pulses(rises, vdd))})\n"
+    return rises, stop, {"sample_sources.spice": text}
 
 
-def pilot_timing(time, diff, track, vdd, fall, period, run):
-    """Delay from the pilot's track source edge to its sampling edge, and the ring's last crossing before
-    that edge, which the later run shares since it starts alike."""
+def pilot_timing(time, diff, track, vdd, rise, period, run):
+    """Delay from the pilot's reference edge to its sampling edge, and the ring's last crossing before that
+    edge, which the later run shares since it starts alike."""
     edges = crossings_of(run, time, track, vdd / 2, rising=False)
     if edges.size != 1:
         raise FitError(f"{run}: {edges.size} sampling edges, 1 expected")
@@ -624,17 +641,19 @@ def pilot_timing(time, diff, track, vdd, fall, period, run):
     before = ring[(ring < edges[0] - SAMPLE_GUARD) & (ring > RING_SETTLE)]
     if before.size == 0 or edges[0] - before[-1] > 1.5 * period:
         raise FitError(f"{run}: no ring crossing within a period before the sampling edge")
-    return float(edges[0] - fall), float(before[-1])
+    return float(edges[0] - rise), float(before[-1])
 
 
-def sample_points(time, diff, held, track, vdd, period, run):
+def sample_points(time, diff, held, common, track, vdd, period, run):
     """Phase of the ring at each sampling edge, from its last crossing before the edge, and the held
-    difference SAMPLE_READ after it."""
+    difference and common mode SAMPLE_READ after it."""
+    if not np.all(np.isfinite(common)):
+        raise FitError(f"{run}: a waveform holds a value that is not a finite number")
     edges = crossings_of(run, time, track, vdd / 2, rising=False)
     if edges.size != SAMPLE_CYCLES:
         raise FitError(f"{run}: {edges.size} sampling edges, {SAMPLE_CYCLES} expected")
     ring = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
-    phases, values = [], []
+    phases, values, commons = [], [], []
     for edge in edges:
         before = ring[ring < edge - SAMPLE_GUARD]
         if before.size == 0 or edge - before[-1] > 1.5 * period:
@@ -642,7 +661,20 @@ def sample_points(time, diff, held, track, vdd, period, run):
         last = before[-1]
         phases.append(last - edge if edge - last < period / 2 else last + period - edge)
         values.append(float(np.interp(edge + SAMPLE_READ, time, held)))
-    return np.array(phases), np.array(values)
+        commons.append(float(np.interp(edge + SAMPLE_READ, time, common)))
+    return np.array(phases), np.array(values), np.array(commons)
+
+
+def held_common(held, common, run):
+    """Held common mode at zero held difference, on the line through the nearest sample on each side."""
+    held, common = np.asarray(held, dtype=float), np.asarray(common, dtype=float)
+    if held.shape != common.shape or not (np.all(np.isfinite(held)) and np.all(np.isfinite(common))):
+        raise FitError(f"{run}: the held differences and common modes are not matching finite series")
+    above, below = np.flatnonzero(held > 0), np.flatnonzero(held < 0)
+    if above.size == 0 or below.size == 0:
+        raise FitError(f"{run}: the held difference does not reach both sides of zero")
+    high, low = above[np.argmin(held[above])], below[np.argmax(held[below])]
+    return float(common[low] + (common[high] - common[low]) * -held[low] / (held[high] - held[low]))
 
 
 def held_law(phases, held, edge, run):
@@ -690,6 +722,101 @@ def next_centre(phases, held, centre, edge, gain=SAMPLE_GAIN):
         return float(centre - span if held[nearest] < 0 else centre + span)
     # held = gain * shape(zero - phase), and the shape rises through its middle
     return float(phases[nearest] + np.interp(target, shape[middle], offsets[middle]))
+
+
+# HELD COMMON MODE
+
+# The pump's gain moves with the held common mode, which the switches' charge sets steeply in the input
+# level (0.4 V apart for inputs 0.2 V apart at ss). The pump deck's level is therefore found from a level
+# sweep on one detector clocked as in the pump deck, at its 20 ns cycle: on a sampler with an input divider a
+# 5 ns cycle read 0.25 V lower.
+COMMON_FIRST = 40e-9  # first reference edge, once the bias has started at ss
+COMMON_CYCLE = 20e-9
+COMMON_HIGH = 9.9e-9  # reference high time, as in the pump deck
+COMMON_REPEAT = 2  # cycles at each level, the last one read, since the first reads some 20 mV short at ss
+COMMON_STEP = 0.2  # V between the input levels of the sweep
+COMMON_LOWEST = 0.5  # V, lowest input level; the highest is no more than 0.3 V below the supply
+COMMON_TOLERANCE = 0.03  # V, pump deck's held common mode against the ring's
+
+
+def common_levels(vdd):
+    count = int(math.floor((vdd - 0.3 - COMMON_LOWEST) / COMMON_STEP + 1e-9)) + 1
+    return tuple(round(COMMON_LOWEST + COMMON_STEP * k, 6) for k in range(count))
+
+
+def common_files(vdd, levels):
+    """Parameters and sources of the common-mode deck. Each input level is held for COMMON_REPEAT reference
+    cycles and changes in the middle of a hold, as the pump deck's staircase does. Returns the reference
+    source's rising edges too."""
+    inputs, rises = [f"0 {levels[0]:.6g}"], []
+    for index, level in enumerate(levels):
+        for repeat in range(COMMON_REPEAT):
+            rise = COMMON_FIRST + (index * COMMON_REPEAT + repeat) * COMMON_CYCLE
+            if index and not repeat:
+                change = rise - COMMON_CYCLE + COMMON_HIGH / 2
+                inputs += [f"{change:.7g} {levels[index - 1]:.6g}", f"{change + 0.1e-9:.7g} {level:.6g}"]
+            rises.append(rise)
+    text = (f"vlevel level 0 pwl({' '.join(inputs)})\n"
+            f"vref ref_source 0 pwl({' '.join(reference_pulses(rises, vdd, COMMON_HIGH))})\n")
+    params = {"run_step": 25e-12, "run_stop": rises[-1] + 2 * SAMPLE_READ}
+    return params, {"common_sources.spice": text}, rises
+
+
+def common_points(time, held, common, track, vdd, rises, run):
+    """Held difference and common mode SAMPLE_READ after each sampling edge, and the mean delay from the
+    reference source's rise to the sampling edge."""
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(common))):
+        raise FitError(f"{run}: a waveform holds a value that is not a finite number")
+    edges = crossings_of(run, time, track, vdd / 2, rising=False)
+    if edges.size != len(rises):
+        raise FitError(f"{run}: {edges.size} sampling edges, {len(rises)} expected")
+    delays = edges - np.asarray(rises)
+    if not (np.all(delays > 0) and np.all(delays < COMMON_HIGH)):
+        raise FitError(f"{run}: a sampling edge does not follow its reference edge")
+    reads = edges + SAMPLE_READ
+    if reads[-1] > time[-1]:
+        raise FitError(f"{run}: the run ends before the last read")
+    return np.interp(reads, time, held), np.interp(reads, time, common), float(np.mean(delays))
+
+
+def common_centre(levels, commons, target, run):
+    """Input level at which the held common mode reaches target, between the two levels of the sweep that
+    bracket it. The held common mode must cross target exactly once, rising."""
+    levels, commons = np.asarray(levels, dtype=float), np.asarray(commons, dtype=float)
+    if levels.shape != commons.shape or levels.size < 2 or not np.all(np.isfinite(commons)):
+        raise FitError(f"{run}: the input levels and held common modes are not matching finite series")
+    if not math.isfinite(target):
+        raise FitError(f"{run}: the ring's held common mode is not a finite number")
+    above = commons >= target
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if crossings.size != 1 or not above[crossings[0] + 1]:
+        raise FitError(f"{run}: the held common mode ({commons.min():.3f} to {commons.max():.3f} V over the levels) "
+                       f"does not rise through the ring's {target:.3f} V exactly once")
+    k = int(crossings[0])
+    return float(levels[k] + (target - commons[k]) * (levels[k + 1] - levels[k]) / (commons[k + 1] - commons[k]))
+
+
+def common_at(values, temperature):
+    """A value measured at some temperatures, straight between the two around temperature and held beyond
+    the ends."""
+    known = sorted(values)
+    return float(np.interp(temperature, known, [values[t] for t in known]))
+
+
+def pump_common(figures, delay, run):
+    """Mean held common mode of the pump deck's detectors at zero level, in the cycles after the bias has
+    started. Each read must fall after its cycle's sampling edge."""
+    levels = pump_schedule()
+    values = []
+    for cycle in range(PUMP_SETTLE - 2, len(levels)):
+        if levels[cycle] != 0.0:
+            continue
+        after = cycle * 20e-9 + REF_RISE + delay + SAMPLE_READ - figure(figures, f"trk_{cycle}", run)
+        if not 0 < after < 2 * SAMPLE_READ:
+            raise FitError(f"{run}: the held read falls {after * 1e9:.2f} ns after the sampling edge of cycle {cycle}")
+        values += [(figure(figures, f"hp{k}_{cycle}", run) + figure(figures, f"hn{k}_{cycle}", run)) / 2
+                   for k in range(4)]
+    return float(np.mean(values))
 
 
 # KICK
@@ -764,14 +891,57 @@ def targets():
     return {nsel: (model.N_BASE + nsel) * model.F_REF for nsel in range(4)}
 
 
-def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with_kick=True):
-    """Every bench of the fit at one corner. Returns the parameters and the bands picked for each N."""
+def around(temperatures, temperature):
+    """The measured temperatures next to temperature on either side, or the nearest one beyond the ends."""
+    below = [t for t in temperatures if t <= temperature]
+    above = [t for t in temperatures if t >= temperature]
+    return sorted(({max(below)} if below else set()) | ({min(above)} if above else set()))
+
+
+def ring_reach(ring, factors, vdd):
+    """Highest frequency the fitted ring can reach: each band's frequency at 0.9 V times the largest rise from
+    0.9 V to the supply that a band measured over the control range shows (extrapolated on the parabola
+    through its three highest points, as the model does), times the largest trim factor."""
+    rows = {}
+    for (temperature, band, trim, vctrl), hertz in ring.found.items():
+        if trim == TRIM_MID:
+            rows.setdefault((temperature, band), {})[vctrl] = hertz
+    rise = 1.0
+    for row in rows.values():
+        controls = sorted(row)
+        if len(controls) >= 3 and SEARCH_CONTROL in row:
+            top = np.polyval(np.polyfit(controls[-3:], [row[v] for v in controls[-3:]], 2), vdd)
+            rise = max(rise, max(top, max(row.values())) / row[SEARCH_CONTROL])
+    middle = [row[SEARCH_CONTROL] for row in rows.values() if SEARCH_CONTROL in row]
+    if not middle:
+        raise FitError("no ring frequency at 0.9 V for the divider's reach")
+    return max(middle) * rise * max(factors)
+
+
+def _forward(source, target):
+    """Pass a future's outcome on to another future."""
+    def done(future):
+        error = future.exception()
+        if error is None:
+            target.set_result(future.result())
+        else:
+            target.set_exception(error)
+    source.add_done_callback(done)
+
+
+def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with_kick=True, report=None):
+    """Every bench of the fit at one corner. Returns the parameters and the bands picked for each N. A report
+    dictionary, if given, receives the held common mode the pump was read at and the divider's reach."""
     runs = Runs(corner, folder, jobs)
     temperatures = tuple(float(t) for t in (temperatures or (runs.temperature,)))
     _, trim = runs.run("trim", "model_trim.sp")
     trim_voltages, trim_tau = trim_figures(trim, "trim")
     ring = Ring(runs, trim_voltages, jobs)
-    picked, edges = {}, {}
+    picked, edges, bands_used = {}, {}, {}
+    # The pump waits for the sampler's laws at the temperatures around the corner's, and the divider for the
+    # ring's reach.
+    laws = {t: Future() for t in temperatures}
+    reach = Future()
 
     def oscillator(temperature):
         if every_band:
@@ -794,23 +964,19 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
         temperature = temperatures[0]
         return [ring.measure(temperature, band, [SEARCH_CONTROL], trim=code)[0] for code in TRIM_CODES]
 
-    def pump():
-        params, files = pump_files(runs.vdd)
-        _, figures = runs.run("pump", "model_pump.sp", params, files=files)
-        return pump_figures(figures, "pump")
-
-    def sampler(temperature, band, vctrl, delay):
+    def sampler(temperature, band, vctrl):
         edge = edges[temperature]
         period = edge["period"]
         params = ring_params(band, trim_voltages[TRIM_MID], vctrl, period)
 
         # A pilot edge gives this temperature's sampling delay and the ring's phase before any sampling.
-        falls, params["run_stop"], files = sample_files(edge["crossings"][0], period, delay, runs.vdd, SAMPLE_ZERO, 1)
+        rises, params["run_stop"], files = sample_files(edge["crossings"][0], period, SAMPLE_DELAY, runs.vdd,
+                                                        SAMPLE_ZERO, 1)
         name = f"sample_{temperature:g}c_pilot"
         folder, _ = runs.run(name, "model_sample.sp", params, temperature, files)
         data = waveform(folder / "sample.txt", name)
         delay, crossing = pilot_timing(data["time"], data["v(outp)"] - data["v(outn)"], data["v(xsspd.trk)"],
-                                       runs.vdd, falls[0], period, name)
+                                       runs.vdd, rises[0], period, name)
 
         centre = SAMPLE_ZERO
         for attempt in range(1 + SAMPLE_RETRIES):
@@ -818,42 +984,74 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
             name = f"sample_{temperature:g}c_{attempt}"
             folder, _ = runs.run(name, "model_sample.sp", params, temperature, files)
             data = waveform(folder / "sample.txt", name)
-            phases, held = sample_points(data["time"], data["v(outp)"] - data["v(outn)"],
-                                         data["v(vsp)"] - data["v(vsn)"], data["v(xsspd.trk)"], runs.vdd, period, name)
+            phases, held, common = sample_points(data["time"], data["v(outp)"] - data["v(outn)"],
+                                                 data["v(vsp)"] - data["v(vsn)"],
+                                                 (data["v(vsp)"] + data["v(vsn)"]) / 2, data["v(xsspd.trk)"],
+                                                 runs.vdd, period, name)
             try:
-                return held_law(phases, held, edge, name)
+                law = held_law(phases, held, edge, name)
             except FitError:
                 if attempt == SAMPLE_RETRIES:
                     raise
                 centre = next_centre(phases, held, centre, edge)
+                continue
+            law["common"] = held_common(held, common, name)
+            return law
+
+    def pump():
+        # The pump is read at the corner's temperature, at the held common mode the ring gives there.
+        found = {t: laws[t].result() for t in around(temperatures, runs.temperature)}
+        target = common_at({t: law["common"] for t, law in found.items()}, runs.temperature)
+        levels = common_levels(runs.vdd)
+        params, files, rises = common_files(runs.vdd, levels)
+        folder, _ = runs.run("common", "model_common.sp", params, files=files)
+        data = waveform(folder / "common.txt", "common")
+        _, commons, delay = common_points(data["time"], data["v(vsp)"] - data["v(vsn)"],
+                                          (data["v(vsp)"] + data["v(vsn)"]) / 2, data["v(xsspd.trk)"], runs.vdd,
+                                          rises, "common")
+        centre = common_centre(levels, commons[COMMON_REPEAT - 1::COMMON_REPEAT], target, "common")
+
+        params, files = pump_files(runs.vdd, centre, delay)
+        _, figures = runs.run("pump", "model_pump.sp", params, files=files)
+        result = pump_figures(figures, "pump")
+        result["common"] = pump_common(figures, delay, "pump")
+        if abs(result["common"] - target) > COMMON_TOLERANCE:
+            raise FitError(f"pump: the staircase at {centre:.3f} V holds {result['common']:.3f} V of common mode, "
+                           f"the ring {target:.3f} V")
+        result.update(target=target, centre=centre)
+        return result
 
     def helper():
         params, files = helper_files(runs.vdd)
         _, figures = runs.run("helper", "model_helper.sp", params, files=files)
-        # Frequencies above the first that miscounts are not run.
         for index in range(len(DIVIDER_GHZ)):
             name = f"divider_{index}"
             _, counted = runs.run(name, "model_divider.sp", divider_params(index))
             figures.update({f"count{index}_n{n}": figure(counted, f"count_n{n}", name) for n in range(12, 16)})
             if index == 0:
                 figures["divider_delay_ps"] = figure(counted, "divider_delay_ps", name)
-            if not counts_right(figures, index, name):
+            if divider_done(figures, index, reach.result(), name):
                 break
-        return helper_figures(figures, runs.vdd, "helper")
+        return helper_figures(figures, runs.vdd, "helper", index + 1)
 
     def filtering():
         _, figures = runs.run("filter", "model_filter.sp")
         return filter_figures(figures, "filter")
 
     def oscillators():
-        laws = {}
-        for temperature in temperatures:
-            band, vctrl = oscillator(temperature)
-            laws[temperature] = pool.submit(lambda *point: sampler(*point, pumped.result()["delay"]),
-                                            temperature, band, vctrl)
-            if temperature == temperatures[0]:
-                detector_band = band
-        return trim_law(detector_band), {t: law.result() for t, law in laws.items()}
+        try:
+            # The temperatures the pump needs come first.
+            for temperature in sorted(temperatures, key=lambda t: abs(t - runs.temperature)):
+                bands_used[temperature] = oscillator(temperature)
+                _forward(pool.submit(sampler, temperature, *bands_used[temperature]), laws[temperature])
+            law = trim_law(bands_used[temperatures[0]][0])
+            reach.set_result(ring_reach(ring, [f / law[TRIM_CODES.index(TRIM_MID)] for f in law], runs.vdd))
+            return law
+        except BaseException as error:
+            for waiting in (*laws.values(), reach):
+                if not waiting.done():
+                    waiting.set_exception(error)
+            raise
 
     # Every group runs on its own thread, and the run slots hold the ngspice runs to jobs at a time.
     with ThreadPoolExecutor(max_workers=6 + len(temperatures)) as pool:
@@ -862,9 +1060,13 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
         rings = pool.submit(oscillators)
         helped = pool.submit(helper)
         filtered = pool.submit(filtering)
-        (law, sampled), pumped = rings.result(), pumped.result()
+        law, pumped = rings.result(), pumped.result()
+        sampled = {t: future.result() for t, future in laws.items()}
         helper_values, filter_values = helped.result(), filtered.result()
         kick_time, pull = kicked.result() if kicked else (0.0, 0.0)
+    if report is not None:
+        report.update(held_common=pumped["target"], pump_common=pumped["common"], pump_centre=pumped["centre"],
+                      divider_reach=reach.result())
 
     detector_temperatures = tuple(sorted(edges))
     tables = [detector_table(edges[t], pumped, sampled[t]) for t in detector_temperatures]
@@ -888,7 +1090,7 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
         slip_lag=tuple(edge["early"] / s + pumped["capture"] for s in scale),
         slip_lead=tuple(edge["late"] / s - pumped["capture"] for s in scale),
         sources={"ring": "benches/model_ring.sp", "trim": "benches/model_trim.sp",
-                 "detector": "benches/model_pump.sp, benches/model_sample.sp and ring waves",
+                 "detector": "benches/model_pump.sp, benches/model_common.sp, benches/model_sample.sp and ring waves",
                  "helper": "benches/model_helper.sp and benches/model_divider.sp",
                  "filter": "benches/model_filter.sp", "kick": KICK_SOURCE if with_kick else "not run"},
         **helper_values, **filter_values)

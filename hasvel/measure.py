@@ -296,6 +296,22 @@ def frequency(time, signal, level, t0=None, t1=None, hysteresis=0.0):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
+def frequency_error(errors, period):
+    """Mean fractional frequency error of the ring from phase errors sampled one reference period apart.
+
+    A ring that runs fast reaches each sampling edge earlier, so its phase error falls by the fractional error
+    times the period each cycle. The errors must be unwrapped across slips.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise ValueError("need a 1-D run of at least two phase errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors must be finite")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    return float(-(errors[-1] - errors[0]) / ((errors.size - 1) * period))
+
+
 # SETTLING AND MODEL AGREEMENT
 
 def held(errors, span, limit):
@@ -315,6 +331,39 @@ def held(errors, span, limit):
         return False
     tail = errors[-span:]
     return bool(tail.max() - tail.min() <= limit)
+
+
+def drift_within(levels, gain, period, limit):
+    """Whether a tuning node's step over samples one period apart, held as a frequency for as long again,
+    moves the phase by at most limit. gain is the fractional frequency change per volt.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise ValueError("need a 1-D run of at least two levels")
+    if not np.all(np.isfinite(levels)) or not math.isfinite(gain):
+        raise ValueError("levels and gain must be finite")
+    if not period > 0 or not limit > 0:
+        raise ValueError("period and limit must be positive")
+    span = (levels.size - 1) * period
+    return bool(abs(gain * (levels[-1] - levels[0])) * span <= limit)
+
+
+def geometric_limit(first, second, third, floor):
+    """Limit of a level that closes on it geometrically, from three samples equally spaced in time.
+
+    Samples a, b, c of L + A r^k give L = c + (c - b) r / (1 - r) with r = (c - b) / (b - a). A level whose
+    last step is within floor has settled at c. A level that does not close (r outside 0 to 1) has no limit.
+    """
+    values = (first, second, third)
+    if not all(math.isfinite(value) for value in values) or not floor > 0:
+        raise ValueError("levels must be finite and floor positive")
+    early, late = second - first, third - second
+    if abs(late) <= floor:
+        return float(third)
+    ratio = late / early if early else math.inf
+    if not 0 < ratio < 1:
+        raise ValueError(f"the level does not settle: steps {early:.3g} and {late:.3g}")
+    return float(third + late * ratio / (1 - ratio))
 
 
 def model_error(model_errors, measured_errors):

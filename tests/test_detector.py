@@ -337,6 +337,40 @@ def test_walk_band_the_ends_and_a_bad_guess():
         vco.walk_band(plan, 700e6, 16)
 
 
+# MISMATCH SAMPLES AND CONTROL
+
+def test_only_a_seed_marks_a_mismatch_sample():
+    assert not detector.mismatch_sample({})
+    assert not detector.mismatch_sample({"SIGNOFF_SEED": ""})
+    assert detector.mismatch_sample({"SIGNOFF_SEED": "1"})
+    assert detector.mismatch_sample({"SIGNOFF_SEED": "30"})
+    for garbled in ("0", "-3", "seven", "1.5"):
+        with pytest.raises(ValueError):
+            detector.mismatch_sample({"SIGNOFF_SEED": garbled})
+
+
+@pytest.mark.parametrize("frequency, expected", [(703e6, 0.88), (697e6, 0.92)])
+def test_control_step_moves_the_ring_to_the_target(frequency, expected):
+    assert detector.control_step(0.9, frequency, 700e6, 150e6) == pytest.approx(expected, abs=1e-9)
+    assert detector.control_step(0.9, frequency, 700e6, 300e6) == pytest.approx((0.9 + expected) / 2, abs=1e-9)
+
+
+def test_control_step_refuses_a_bad_gain_or_nan():
+    for gain in (0.0, -150e6, float("nan")):
+        with pytest.raises(ValueError):
+            detector.control_step(0.9, 703e6, 700e6, gain)
+    with pytest.raises(ValueError):
+        detector.control_step(float("nan"), 703e6, 700e6, 150e6)
+
+
+def test_middle_gain_of_the_two_ends():
+    assert detector.middle_gain([0.016e-3, 0.020e-3]) == pytest.approx(0.018e-3)
+    assert detector.middle_gain([0.020e-3, 0.016e-3]) == pytest.approx(0.018e-3)
+    for gains in ([0.016e-3], [0.016e-3, 0.017e-3, 0.018e-3], [0.016e-3, -0.02e-3], [0.016e-3, float("nan")]):
+        with pytest.raises(ValueError):
+            detector.middle_gain(gains)
+
+
 # RAW FILES AND RUN STATE
 
 def write_raw(path, names, rows, points=None):

@@ -134,7 +134,7 @@ def test_deck_parameters_refuse_a_nan():
 
 # PUMP
 
-def pump_run(shares=(0.45, 0.7, -0.15), gain=2.3, capture=-90e-12):
+def pump_run(shares=(0.45, 0.7, -0.15), gain=2.3, capture=-150e-12):
     levels = fit.pump_schedule()
     curve = {level: -2.6e-15 * 0.3 * math.tanh(level / 0.3) + 0.01e-15 for level in set(levels)}
     figures = {"pump_on": 21.7e-9, "pump_off": 30.0e-9}
@@ -143,12 +143,12 @@ def pump_run(shares=(0.45, 0.7, -0.15), gain=2.3, capture=-90e-12):
         for cycle in range(len(levels)):
             charge = sum(share * curve[levels[max(cycle - lag, 0)]] for lag, share in enumerate(shares))
             figures[f"q{k}_{cycle}"] = scale * charge
-            figures[f"hp{k}_{cycle}"] = 0.95 + (gain * levels[cycle] + 0.002 * k) / 2
-            figures[f"hn{k}_{cycle}"] = 0.95 - (gain * levels[cycle] + 0.002 * k) / 2
+            figures[f"hp{k}_{cycle}"] = 0.95 + 0.002 * k + (gain * levels[cycle] + 0.002 * k) / 2
+            figures[f"hn{k}_{cycle}"] = 0.95 + 0.002 * k - (gain * levels[cycle] + 0.002 * k) / 2
     for cycle in range(1, len(levels)):
         edge = cycle * 20e-9 + 0.5e-9
         figures[f"trk_{cycle}"] = edge
-        taken = fit.TAP_OFFSETS[cycle % len(fit.TAP_OFFSETS)] - 150e-12
+        taken = fit.TAP_OFFSETS[cycle % len(fit.TAP_OFFSETS)] + 160e-12
         figures[f"tapat_{cycle}"] = edge + taken
         late = taken > capture
         figures[f"hi_{cycle}"], figures[f"lo_{cycle}"] = (1.8, 0.0) if late else (0.0, 1.8)
@@ -162,9 +162,8 @@ def test_pump_figures_recover_shares_curves_held_levels_and_capture():
     for k, row in enumerate(found["curves"]):
         assert row == pytest.approx([12 / (12 + k) * curve[level] for level in found["inputs"]], abs=1e-20)
         assert found["held"][k] == pytest.approx([2.3 * level + 0.002 * k for level in found["inputs"]])
-    assert found["capture"] == pytest.approx(-90e-12, abs=9e-12)
+    assert found["capture"] == pytest.approx(-150e-12, abs=16e-12)
     assert found["start"] == pytest.approx(1.2e-9) and found["width"] == pytest.approx(8.3e-9)
-    assert found["delay"] == pytest.approx(0.25e-9)
 
 
 def test_pump_figures_refuse_held_levels_that_do_not_rise():
@@ -186,6 +185,38 @@ def test_pump_figures_refuse_a_missing_held_level():
     del figures["hn2_9"]
     with pytest.raises(fit.FitError, match="missing"):
         fit.pump_figures(figures, "pump")
+
+
+def test_pump_deck_reads_after_each_sampling_edge_and_sweeps_the_tap_about_it():
+    delay, centre = 0.62e-9, 1.03
+    params, files = fit.pump_files(VDD, centre, delay)
+    levels = fit.pump_schedule()
+    measures = files["pump_measures.spice"]
+    for cycle in (1, 7, len(levels) - 1):
+        read = cycle * 20e-9 + fit.REF_RISE + delay + fit.SAMPLE_READ
+        assert f"hp2_{cycle} find v(vsp2) at={read:.6g}" in measures
+    assert params["ref_rise"] == fit.REF_RISE and params["run_stop"] > len(levels) * 20e-9
+    tap = next(line for line in files["pump_sources.spice"].splitlines() if line.startswith("vtap"))
+    points = [float(x) for x in tap[tap.index("(") + 1:-1].split()]
+    rises = [points[k] for k in range(2, len(points), 8)]
+    for cycle, rise in enumerate(rises, start=1):
+        offset = rise - (cycle * 20e-9 + fit.REF_RISE + delay)
+        assert offset == pytest.approx(fit.TAP_OFFSETS[cycle % len(fit.TAP_OFFSETS)], abs=1e-15)
+    level_p = next(line for line in files["pump_sources.spice"].splitlines() if line.startswith("vlevel_p"))
+    first = [float(x) for x in level_p[level_p.index("(") + 1:-1].split()][:2]
+    assert first == pytest.approx([0.0, centre])
+
+
+def test_pump_common_mode_at_zero_level_and_a_read_before_the_edge():
+    figures, _ = pump_run()
+    delay = 0.3e-9  # the run's sampling edges fall 0.25 ns after the reference, so reads land 0.85 ns after
+    assert fit.pump_common(figures, delay, "pump") == pytest.approx(0.95 + 0.003, abs=1e-12)
+    with pytest.raises(fit.FitError, match="after the sampling edge"):
+        fit.pump_common(figures, -0.9e-9, "pump")
+    levels = fit.pump_schedule()
+    del figures[f"hp1_{len(levels) - 1}"]
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.pump_common(figures, delay, "pump")
 
 
 # SAMPLER ON THE RING
@@ -228,15 +259,143 @@ def test_sample_points_read_phase_and_held_difference():
         points += [(edge - 10e-12, VDD), (edge + 10e-12, 0.0), (edge + 1e-9, 0.0), (edge + 1.02e-9, VDD)]
     track = np.interp(time, *zip(*points))
     held = np.interp(time, [0, 50e-9], [0.0, 0.5])
-    phases, values = fit.sample_points(time, diff, held, track, VDD, PERIOD, "sample")
+    common = np.interp(time, [0, 50e-9], [1.4, 1.0])
+    phases, values, commons = fit.sample_points(time, diff, held, common, track, VDD, PERIOD, "sample")
     crossings = np.arange(0, 60) * PERIOD
-    for edge, phase, value in zip(edges, phases, values):
+    for edge, phase, value, level in zip(edges, phases, values, commons):
         nearest = crossings[np.argmin(abs(crossings - edge))]
         assert phase == pytest.approx(nearest - edge, abs=2e-13)
         assert value == pytest.approx(0.5 * (edge + fit.SAMPLE_READ) / 50e-9, rel=1e-3)
+        assert level == pytest.approx(1.4 - 0.4 * (edge + fit.SAMPLE_READ) / 50e-9, rel=1e-4)
+    garbled = common.copy()
+    garbled[500] = math.nan
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.sample_points(time, diff, held, garbled, track, VDD, PERIOD, "sample")
     track[time > edges[-1] - 0.5e-9] = VDD
     with pytest.raises(fit.FitError, match="sampling edges"):
-        fit.sample_points(time, diff, held, track, VDD, PERIOD, "sample")
+        fit.sample_points(time, diff, held, common, track, VDD, PERIOD, "sample")
+
+
+# HELD COMMON MODE
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_common_mode_at_zero_from_the_nearest_sample_on_each_side(order):
+    held = np.array([1.1, 0.7, 0.3, -0.1, -0.5, -0.9])[::order]
+    common = 1.2 - 0.25 * np.abs(held) + 0.05 * held  # peaks at zero, as on the ring
+    # on the line through (0.3, 1.14) and (-0.1, 1.17)
+    assert fit.held_common(held, common, "sample") == pytest.approx(1.1625, abs=1e-9)
+
+
+def test_held_common_mode_refuses_one_sided_or_garbled_samples():
+    held = np.array([0.9, 0.5, 0.2])
+    with pytest.raises(fit.FitError, match="both sides"):
+        fit.held_common(held, np.full(3, 1.2), "sample")
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.held_common(np.array([0.5, -0.5]), np.array([1.2, math.nan]), "sample")
+    with pytest.raises(fit.FitError, match="matching"):
+        fit.held_common(np.array([0.5, -0.5]), np.array([1.2]), "sample")
+
+
+def test_common_levels_span_half_a_volt_to_below_the_supply():
+    assert fit.common_levels(1.71) == pytest.approx([0.5, 0.7, 0.9, 1.1, 1.3])
+    assert fit.common_levels(1.8) == pytest.approx([0.5, 0.7, 0.9, 1.1, 1.3, 1.5])
+
+
+def common_run(levels, transfer, delay=0.6e-9):
+    """Waveforms of the common-mode deck: the sampling edge delay after each reference rise, and the held
+    common mode transfer(level) from each edge on."""
+    _, files, rises = fit.common_files(VDD, levels)
+    inputs = [level for level in levels for _ in range(fit.COMMON_REPEAT)]
+    time = np.arange(0.0, rises[-1] + delay + 1.4e-9, 5e-12)
+    track = np.full_like(time, VDD)
+    common = np.full_like(time, 0.5)
+    for rise, level in zip(rises, inputs):
+        edge = rise + delay
+        track[(time >= edge) & (time < edge + 9.9e-9)] = 0.0
+        common[time >= edge] = transfer(level)
+    return time, common, track, rises, files
+
+
+def test_common_files_hold_each_level_for_its_cycles_and_change_it_mid_hold():
+    levels = fit.common_levels(VDD)
+    _, files, rises = fit.common_files(VDD, levels)
+    assert len(rises) == fit.COMMON_REPEAT * len(levels)
+    assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, fit.COMMON_CYCLE))
+    text = files["common_sources.spice"]
+    level_line = next(line for line in text.splitlines() if line.startswith("vlevel"))
+    points = [float(x) for x in level_line[level_line.index("(") + 1:-1].split()]
+    times, values = points[0::2], points[1::2]
+    for index, rise in enumerate(rises):
+        level = levels[index // fit.COMMON_REPEAT]
+        # in force over the whole track phase before the edge
+        assert np.interp(rise, times, values) == pytest.approx(level)
+        assert np.interp(rise - fit.COMMON_CYCLE + fit.COMMON_HIGH + 0.3e-9, times, values) == pytest.approx(level)
+    changes = times[1::2]
+    for change in changes:
+        since = (change - fit.COMMON_FIRST) % fit.COMMON_CYCLE
+        assert 0.3e-9 < since < fit.COMMON_HIGH - 0.3e-9
+    reference = next(line for line in text.splitlines() if line.startswith("vref"))
+    assert reference.count(f"{rises[1] + 0.1e-9 + fit.COMMON_HIGH:.7g} {VDD:g}") == 1
+
+
+def test_common_points_read_the_held_common_mode_and_the_delay():
+    levels = fit.common_levels(VDD)
+    time, common, track, rises, _ = common_run(levels, lambda level: 2 * level - 0.8)
+    held, commons, delay = fit.common_points(time, np.zeros_like(time), common, track, VDD, rises, "common")
+    assert delay == pytest.approx(0.6e-9, abs=6e-12)
+    assert commons[fit.COMMON_REPEAT - 1::fit.COMMON_REPEAT] == pytest.approx([2 * level - 0.8 for level in levels])
+    assert held == pytest.approx(np.zeros(len(rises)))
+    with pytest.raises(fit.FitError, match="sampling edges"):
+        fit.common_points(time, np.zeros_like(time), common, np.full_like(time, VDD), VDD, rises, "common")
+    common[100] = math.inf
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.common_points(time, np.zeros_like(time), common, track, VDD, rises, "common")
+
+
+def test_common_points_refuse_an_edge_that_does_not_follow_its_reference():
+    levels = fit.common_levels(VDD)
+    time, common, track, rises, _ = common_run(levels, lambda level: level, delay=fit.COMMON_HIGH + 0.05e-9)
+    with pytest.raises(fit.FitError, match="does not follow"):
+        fit.common_points(time, np.zeros_like(time), common, track, VDD, rises, "common")
+
+
+def test_common_points_refuse_a_run_that_ends_before_the_last_read():
+    levels = fit.common_levels(VDD)
+    time, common, track, rises, _ = common_run(levels, lambda level: level)
+    keep = time < rises[-1] + 0.6e-9 + 0.5e-9
+    with pytest.raises(fit.FitError, match="ends before"):
+        fit.common_points(time[keep], np.zeros(keep.sum()), common[keep], track[keep], VDD, rises, "common")
+
+
+def test_common_centre_inverts_a_rising_curved_transfer():
+    levels = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+    commons = [0.30, 0.42, 0.58, 0.78, 0.98, 1.19, 1.40]
+    assert fit.common_centre(levels, commons, 1.17, "common") == pytest.approx(0.9 + 0.1 * 0.19 / 0.21)
+    assert fit.common_centre(levels, commons, 0.42, "common") == pytest.approx(0.6)
+
+
+def test_common_centre_refuses_an_unreached_or_folded_target():
+    levels = [0.5, 0.6, 0.7, 0.8]
+    with pytest.raises(fit.FitError, match="exactly once"):
+        fit.common_centre(levels, [0.3, 0.4, 0.5, 0.6], 1.2, "common")
+    with pytest.raises(fit.FitError, match="exactly once"):
+        fit.common_centre(levels, [0.3, 1.3, 1.0, 1.4], 1.2, "common")
+    with pytest.raises(fit.FitError, match="exactly once"):
+        fit.common_centre(levels, [1.4, 1.3, 1.1, 1.0], 1.2, "common")
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.common_centre(levels, [0.3, math.nan, 1.0, 1.4], 1.2, "common")
+
+
+def test_common_mode_between_temperatures_and_beyond_the_ends():
+    values = {-40.0: 1.22, 105.0: 1.41}
+    assert fit.common_at(values, 27.0) == pytest.approx(1.22 + 0.19 * 67 / 145)
+    assert fit.common_at(values, 125.0) == pytest.approx(1.41)
+    assert fit.common_at({105.0: 1.17}, 27.0) == pytest.approx(1.17)
+    assert fit.around((-40.0, 105.0), 27.0) == [-40.0, 105.0]
+    assert fit.around((105.0, -40.0), 105.0) == [105.0]
+    assert fit.around((-40.0, 27.0, 105.0), 27.0) == [27.0]
+    assert fit.around((27.0, 105.0), -40.0) == [27.0]
+    assert fit.around((-40.0, 27.0), 105.0) == [27.0]
 
 
 def test_detector_table_slope_and_null():
@@ -299,6 +458,59 @@ def helper_run(counts):
     return figures
 
 
+def test_divider_runs_stop_at_a_miscount_or_beyond_the_ring():
+    figures = helper_run({(2.0, 14): 0.5})
+    assert not fit.divider_done(figures, 0, 1.5e9, "divider")
+    assert fit.divider_done(figures, 1, 1.5e9, "divider")
+    assert fit.divider_done(figures, 1, 1.6e9, "divider")
+    assert not fit.divider_done(figures, 1, 1.7e9, "divider")
+    assert fit.divider_done(figures, 2, 9e9, "divider")
+    del figures["count0_n13"]
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.divider_done(figures, 0, 1.5e9, "divider")
+
+
+def test_ring_reach_takes_the_fastest_band_to_the_supply_and_the_top_trim():
+    ring = fit.Ring(None, {})
+    for band, top in ((0, 1.0e9), (5, 0.7e9)):
+        for vctrl, share in ((0.55, 0.9), (0.9, 1.0), (1.25, 1.08)):
+            ring.found[27.0, band, fit.TRIM_MID, vctrl] = top * share
+    ring.found[27.0, 2, fit.TRIM_MID, 0.9] = 1.2e9  # the band survey's point alone
+    ring.found[27.0, 2, 0, 0.9] = 2.0e9  # other trim codes come in through the factors
+    # the parabola through 0.9, 1.0 and 1.08 at 0.55, 0.9 and 1.25 V reaches 1.132 at 1.8 V
+    rise = np.polyval(np.polyfit([0.55, 0.9, 1.25], [0.9, 1.0, 1.08], 2), 1.8)
+    assert fit.ring_reach(ring, [0.7, 1.0, 1.3], 1.8) == pytest.approx(1.2e9 * rise * 1.3)
+    # a band that falls beyond its top point keeps its highest measured frequency
+    for vctrl, share in ((0.55, 0.9), (0.9, 1.0), (1.25, 1.02)):
+        ring.found[27.0, 0, fit.TRIM_MID, vctrl] = 1.0e9 * share
+        ring.found[27.0, 5, fit.TRIM_MID, vctrl] = 0.7e9 * share
+    assert fit.ring_reach(ring, [1.0], 1.8) == pytest.approx(1.2e9 * 1.02)
+    with pytest.raises(fit.FitError, match="0.9 V"):
+        fit.ring_reach(fit.Ring(None, {}), [1.0], 1.8)
+
+
+def test_forwarded_futures_carry_results_and_errors():
+    from concurrent.futures import Future
+    source, target = Future(), Future()
+    fit._forward(source, target)
+    source.set_result(3.5)
+    assert target.result(timeout=1) == 3.5
+    source, target = Future(), Future()
+    fit._forward(source, target)
+    source.set_exception(fit.FitError("sample: no edge"))
+    with pytest.raises(fit.FitError, match="no edge"):
+        target.result(timeout=1)
+
+
+def test_divider_top_is_the_last_counted_frequency_when_all_count_right():
+    counts = {(ghz, n): None for ghz in fit.DIVIDER_GHZ[2:] for n in range(12, 16)}
+    found = fit.helper_figures(helper_run(counts), VDD, "helper", 2)
+    assert found["divider_top"] == pytest.approx(1.6e9) and found["divider_overrun"] == pytest.approx(1.0)
+    counts[1.6, 15] = None
+    with pytest.raises(fit.FitError, match="count1_n15 is missing"):
+        fit.helper_figures(helper_run(counts), VDD, "helper", 2)
+
+
 def test_divider_counts_above_the_first_miscount_are_not_needed():
     counts = {(2.5, 13): 0.5}
     counts.update({(ghz, n): None for ghz in fit.DIVIDER_GHZ[4:] for n in range(12, 16)})
@@ -323,7 +535,7 @@ def test_sample_files_place_each_edge_on_its_target_phase():
         assert turns == pytest.approx(round(turns), abs=1e-6)
         assert round(turns) - round((falls[0] + delay + target - crossing) / PERIOD) == count * cycle
     assert falls[0] + delay > fit.SAMPLE_FIRST - PERIOD and stop > falls[-1] + delay + fit.SAMPLE_READ
-    assert files["sample_sources.spice"].count("pwl(") == 2
+    assert files["sample_sources.spice"].count("pwl(") == 1
 
 
 def test_pilot_gives_delay_and_last_crossing_before_the_edge():

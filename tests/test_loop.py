@@ -82,6 +82,17 @@ def test_fitted_ring_passes_through_the_operating_point(vctrl):
     assert slope == pytest.approx(0.23 * FREQUENCY, rel=1e-9)
 
 
+def test_fitted_frequency_follows_the_behavioural_law():
+    values = fitted(2.0, vctrl=0.95)
+    assert loop.fitted_frequency(values, 0.95, 0.8988) == pytest.approx(FREQUENCY, rel=1e-12)
+    # 1 mV of vctrl moves the ring by its gain, and one 7 mV trim code by 0.5 %
+    assert loop.fitted_frequency(values, 0.951, 0.8988) - FREQUENCY == pytest.approx(0.23e-3 * FREQUENCY, rel=1e-9)
+    ratio = loop.fitted_frequency(values, 0.95, 0.8988 + 7e-3) / FREQUENCY
+    assert ratio == pytest.approx(1.005, rel=1e-12)
+    with pytest.raises(ValueError):
+        loop.fitted_frequency(values, np.nan, 0.8988)
+
+
 def test_settling_deck_passes_every_fitted_parameter():
     deck = (loop.BENCHES / "loop_settling.sp").read_text()
     ring = loop.behavioural_files()["hasvel_ring_beh.spice"]
@@ -201,6 +212,75 @@ def test_inner_nodes_of_nested_instances():
                                                    "x.xb.xff.a_27_47#"}
 
 
+CHAIN = """\
+.subckt slow vdd vss in out
+xn in gate out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xr0 in a vss sky130_fd_pr__res_high_po_0p35 l=10
+xr1 a b vss sky130_fd_pr__res_high_po_0p35 l=10
+rlast b out 1meg
+cb b vss 5f
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr2 in tap vss sky130_fd_pr__res_high_po_0p35 l=10
+xp tap gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+cpreset tap vss 1f
+.ends
+"""
+
+
+def test_chain_nodes_stop_at_transistors():
+    found = loop.subcircuits([CHAIN])
+    assert loop.chain_nodes(found, "slow", "out") == ["a", "b"]
+    # tap touches a transistor, so the walk from in reaches the chain only
+    assert loop.chain_nodes(found, "slow", "in") == ["a", "b"]
+
+
+def test_trim_chain_of_the_cells():
+    chain = loop.trim_chain()
+    assert chain and all(node.startswith("xana.xtrim.") for node in chain)
+    assert "xana.xtrim.vtrim" not in chain
+    assert loop.start_files(chain, {}, 0.9)["start.spice"].count(".ic v(xana.xtrim.") == len(chain)
+
+
+def test_window_nodes_of_the_cells():
+    instance, nodes = loop.window_nodes()
+    assert instance == "xwindow"
+    assert {"vfhi", "vflo"} <= set(nodes)
+    assert "vctrl" not in nodes
+
+
+def window_level(time, settled=0.9333, step=9e-3, tau=0.4e-6):
+    """A filter node kicked up at every clock edge and draining with tau, read at whole cycles."""
+    phase = time % loop.T_REF
+    ripple = 10e-3 * ((phase > 5e-9) & (phase < 15e-9))
+    return settled + step * np.exp(-time / tau) + ripple
+
+
+@pytest.mark.parametrize("step", [9e-3, -6e-3], ids=["above", "below"])
+def test_settled_level_extrapolates_the_drain(step):
+    time = np.arange(0, (loop.WINDOW_CYCLES + 0.1) * loop.T_REF, 0.25e-9)
+    start, settled = loop.settled_level(time, window_level(time, step=step))
+    assert start == pytest.approx(0.9333 + step, abs=1e-9)
+    assert settled == pytest.approx(0.9333, abs=2e-6)
+    # the last cycle alone is still some 0.05 mV off
+    assert abs(window_level(np.array([loop.WINDOW_CYCLES * loop.T_REF]), step=step)[0] - 0.9333) > 4e-5
+
+
+def test_settled_level_rejects():
+    time = np.arange(0, (loop.WINDOW_CYCLES + 0.1) * loop.T_REF, 0.25e-9)
+    with pytest.raises(ValueError):
+        loop.settled_level(time, 0.9 + 1e-3 * time / time[-1])
+    with pytest.raises(spice.SimulationError):
+        loop.settled_level(time[:100], window_level(time[:100]))
+
+
+def test_start_files_follow_vctrl():
+    window = {"xana.xwindow.vfhi": (0.94233, 0.933247), "xana.xwindow.refhi": (0.9975, 0.98822)}
+    text = loop.start_files(["xana.xtrim.slow1"], window, 0.94233)["start.spice"]
+    assert text.splitlines() == [".ic v(xana.xtrim.slow1)={vtrim}", ".ic v(xana.xwindow.vfhi)={vctrl + (-0.009083)}",
+                                 ".ic v(xana.xwindow.refhi)=0.98822"]
+    assert "ic" not in loop.start_files([], {}, 0.9)["start.spice"]
+
+
 def test_snapshot_nodes_of_the_cells():
     nodes = loop.snapshot_nodes()
     assert "xana.xsspd.vsp" not in nodes  # the hold node is a net of the analog top, not of the detector
@@ -242,8 +322,8 @@ def test_start_lines():
 
 # SETTLED TEST ON THE RUN SO FAR
 
-def write_judge(path, errors, handover=3, vdd=1.8):
-    """Sampling clock, ring and detector enable whose sampled phase errors are the given ones, 50 ps a step."""
+def write_judge(path, errors, handover=3, vdd=1.8, zeros=None):
+    """Sampling clock, ring, detector enable and zero node whose sampled phase errors are the given ones."""
     first = 5e-9
     time = np.arange(0, first + len(errors) * 20e-9 - 5e-9, 25e-12)
     edges = first + np.arange(len(errors)) * 20e-9
@@ -255,32 +335,57 @@ def write_judge(path, errors, handover=3, vdd=1.8):
     turns = (time - first - lag) * 700e6
     ring = 0.8 * np.sin(2 * np.pi * turns)
     enable = np.where(time > edges[handover] - 5e-9, vdd, 0.0)
-    lines = [" time v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(sspd_en)"]
-    lines += [f" {t:.12e} {a:.6e} {0.9 + r:.9e} {0.9 - r:.9e} {e:.6e}" for t, a, r, e in
-              zip(time, track, ring, enable)]
+    zero = np.interp(time, edges, np.full(len(errors), 0.9) if zeros is None else zeros)
+    lines = [" time v(xana.xsspd.trk) v(xana.outp) v(xana.outn) v(sspd_en) v(xana.xfilter.zero)"]
+    lines += [f" {t:.12e} {a:.6e} {0.9 + r:.9e} {0.9 - r:.9e} {e:.6e} {z:.9e}" for t, a, r, e, z in
+              zip(time, track, ring, enable, zero)]
     Path(path, "judge.txt").write_text("\n".join(lines) + "\n")
 
 
+GAIN = 0.25  # of the frequency, per volt
+
+
 def test_judge_ends_a_settled_run(tmp_path):
-    errors = np.concatenate((np.linspace(200e-12, -20e-12, 12), np.full(45, -20e-12)))
-    errors[-40:] += 2e-12 * np.sin(np.arange(40))
+    errors = np.concatenate((np.linspace(200e-12, -20e-12, 12), np.full(33, -20e-12)))
+    errors[-20:] += 2e-12 * np.sin(np.arange(20))
     write_judge(tmp_path, errors)
-    assert loop.settled_so_far(tmp_path, 1.8) == (True, errors.size - 3)
-    loop.judge(tmp_path, 1.8)
+    assert loop.settled_so_far(tmp_path, 1.8, GAIN) == (True, errors.size - 3)
+    loop.judge(tmp_path, 1.8, GAIN)
     assert (tmp_path / "verdict.raw").read_text().splitlines()[-1].split() == ["0", "0"]
 
 
 def test_judge_goes_on_while_the_error_moves(tmp_path):
-    errors = np.concatenate((np.linspace(200e-12, -20e-12, 12), np.linspace(-20e-12, -28e-12, 45)))
+    errors = np.concatenate((np.linspace(200e-12, -20e-12, 12), np.linspace(-20e-12, -33e-12, 33)))
     write_judge(tmp_path, errors)
-    assert loop.settled_so_far(tmp_path, 1.8) == (False, errors.size - 3)
-    loop.judge(tmp_path, 1.8)
+    assert loop.settled_so_far(tmp_path, 1.8, GAIN) == (False, errors.size - 3)
+    loop.judge(tmp_path, 1.8, GAIN)
     assert (tmp_path / "verdict.raw").read_text().splitlines()[-1].split() == ["0", "1"]
+
+
+@pytest.mark.parametrize("step", [0.1e-3, -0.1e-3], ids=["rising", "falling"])
+def test_judge_goes_on_at_a_turning_point(tmp_path, step):
+    # 0.1 mV on the zero node over 20 cycles is 25 ppm, which moves the phase 10 ps over the next 20 cycles
+    errors = np.concatenate((np.linspace(200e-12, -40e-12, 25), np.full(20, -40e-12)))
+    zeros = 0.9 + np.concatenate((np.zeros(25), np.linspace(0, step, 20)))
+    write_judge(tmp_path, errors, zeros=zeros)
+    assert loop.settled_so_far(tmp_path, 1.8, GAIN) == (False, errors.size - 3)
+    write_judge(tmp_path, errors, zeros=0.9 + np.concatenate((np.zeros(25), np.linspace(0, step / 4, 20))))
+    assert loop.settled_so_far(tmp_path, 1.8, GAIN) == (True, errors.size - 3)
+
+
+def test_settled_test_is_no_looser_than_the_lock_rows():
+    # 20 cycles within 10 ps pass the lock rows, and the settled test asks for more
+    assert loop.SETTLED_SPAN >= loop.SETTLED_CYCLES
+    assert loop.SETTLED_LIMIT <= 10e-12
+    errors = np.full(40, -20e-12)
+    errors[-20:] += np.linspace(0, 7e-12, 20)
+    assert not loop.settled_errors(errors, np.full(40, 0.9), GAIN)
+    assert not loop.settled_errors(errors[-19:], np.full(19, 0.9), GAIN)
 
 
 def test_judge_fails_without_the_run(tmp_path):
     with pytest.raises(ValueError):
-        loop.judge(tmp_path, 1.8)
+        loop.judge(tmp_path, 1.8, GAIN)
     assert not (tmp_path / "verdict.raw").exists()
 
 
@@ -295,8 +400,8 @@ def model_start(p, phase, offset, cycles=12):
     from hasvel import model
     vctrl, null = model.operating_point(p, 6, 2, 27.0)
     frequency, _ = model.ring(p, 6, model.trim_voltage(p, 64), vctrl, 27.0)
-    return {"phase": phase, "frequency": frequency * (1 + offset), "free_vctrl": vctrl, "vctrl": vctrl,
-            "zero": vctrl, "errors": np.zeros(cycles)}, null
+    return {"phase": phase, "frequency": frequency * (1 + offset), "vctrl": vctrl, "zero": vctrl,
+            "errors": np.zeros(cycles)}, null
 
 
 @pytest.mark.parametrize("offset", [1e-4, -1e-4], ids=["fast", "slow"])
@@ -304,7 +409,7 @@ def test_model_settling_keeps_the_start_frequency(offset):
     # with no pump, a ring 1e-4 fast leads 2 ps more each cycle
     p = model_parameters(1e-30)
     start, _ = model_start(p, 50e-12, offset)
-    errors = loop.model_settling(p, 6, 27.0, start, 12)
+    errors = loop.model_settling(p, 6, 27.0, start, 12, offset)
     assert errors[0] == pytest.approx(50e-12)
     assert np.allclose(np.diff(errors), -offset * 20e-9, atol=0.01e-12)
 
@@ -312,32 +417,104 @@ def test_model_settling_keeps_the_start_frequency(offset):
 def test_model_settling_pulls_in():
     p = model_parameters(0.024e-3)
     start, null = model_start(p, 150e-12, 0.0, 60)
-    errors = loop.model_settling(p, 6, 27.0, start, 60)
+    errors = loop.model_settling(p, 6, 27.0, start, 60, 0.0)
     assert abs(errors[-1] - null) < 0.1 * abs(errors[0] - null)
+
+
+@pytest.mark.parametrize("offset", [150e-6, -60e-6], ids=["fast", "slow"])
+def test_start_frequency_takes_off_the_model_correction(offset):
+    # transistors that behave exactly as the model with a known offset give that offset back
+    p = model_parameters(0.024e-3)
+    start, _ = model_start(p, 180e-12, offset, 40)
+    start["errors"] = loop.model_settling(p, 6, 27.0, start, 40, offset)
+    error, found = loop.start_frequency(p, 6, 27.0, start)
+    assert found == pytest.approx(offset, abs=0.5e-6)
+    assert error * 1e6 == pytest.approx((start["frequency"] / loop.F_TARGET - 1) * 1e6, abs=0.5)
+    # the read alone holds the pump's first corrections, some 200 ppm of apparent speed from 180 ps
+    read = measure.frequency_error(start["errors"][:loop.START_EDGES], loop.T_REF)
+    assert read - error > 100e-6
+
+
+@pytest.mark.parametrize("errors", [[200e-12, 190e-12], [200e-12, np.nan, 180e-12, 170e-12, 160e-12]],
+                         ids=["too few", "nan"])
+def test_start_frequency_rejects(errors):
+    p = model_parameters(0.024e-3)
+    start, _ = model_start(p, 200e-12, 0.0)
+    start["errors"] = np.array(errors)
+    with pytest.raises(ValueError):
+        loop.start_frequency(p, 6, 27.0, start)
 
 
 def test_model_comparison_figures():
     p = model_parameters(0.024e-3)
     start, _ = model_start(p, 150e-12, 0.0, 40)
-    modelled = loop.model_settling(p, 6, 27.0, start, 40)
+    modelled = loop.model_settling(p, 6, 27.0, start, 40, 0.0)
     start["errors"] = modelled.copy()
     start["errors"][7] += 15e-12
     figures, again = loop.model_comparison(p, 6, 27.0, start)
-    assert np.array_equal(again, modelled)
-    assert figures["model_error_pct"] == pytest.approx(10.0)
+    assert np.allclose(again, modelled, atol=0.01e-12)
+    assert figures["model_error_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["start_freq_error_ppm"] == pytest.approx((start["frequency"] / loop.F_TARGET - 1) * 1e6, abs=0.5)
     settled = measure.settled(modelled, 20)
-    assert figures["model_static_error_ps"] == pytest.approx(settled.static_error * 1e12)
-    assert figures["model_lock_wander_ps"] == pytest.approx(settled.lock_wander * 1e12)
+    assert figures["model_static_error_ps"] == pytest.approx(settled.static_error * 1e12, abs=0.01)
+    assert figures["model_lock_wander_ps"] == pytest.approx(settled.lock_wander * 1e12, abs=0.01)
 
 
 def test_model_settling_starts_from_the_zero_node():
     # charge left on the ripple capacitor moves into C1, so a zero node below vctrl slows the ring for good
     p = model_parameters(1e-30)
     start, _ = model_start(p, 50e-12, 0.0)
-    settled = loop.model_settling(p, 6, 27.0, start, 12)
+    settled = loop.model_settling(p, 6, 27.0, start, 12, 0.0)
     start["zero"] = start["vctrl"] - 2e-3
-    slowed = loop.model_settling(p, 6, 27.0, start, 12)
+    slowed = loop.model_settling(p, 6, 27.0, start, 12, 0.0)
     assert np.all(np.diff(slowed)[2:] > np.diff(settled)[2:] + 1e-12)
+
+
+def open_run(frequency, lag=0.9e-9, delay=2.3e-9, latency=0.07e-9, cycles=12):
+    """Ring, reference clock, sampling edges and divided clock of an open run at a fixed frequency."""
+    time = np.arange(0, delay + cycles * loop.T_REF + 2e-9, 2e-12)
+    ring = 0.8 * np.sin(2 * np.pi * frequency * time)
+    clocks = delay + np.arange(cycles + 1) * loop.T_REF
+    clock = 1.8 * ((((time - delay) % loop.T_REF) < loop.T_REF / 2) & (time >= delay))
+    crossings = np.arange(1, int(time[-1] * frequency) + 1) / frequency
+    divided = np.zeros_like(time)
+    for edge in crossings[::loop.N] + lag:
+        divided[(time >= edge) & (time < edge + loop.T_REF / 2)] = 1.8
+    edges = clocks + latency
+    errors = np.array([crossings[np.argmin(np.abs(crossings - edge))] - edge for edge in edges])
+    data = {"time": time, "v(xana.outp)": 0.9 + ring / 2, "v(xana.outn)": 0.9 - ring / 2, "v(clk_ref)": clock,
+            "v(xana.div)": divided,
+            "cycles": measure.Cycles(edge=edges, error=errors, count=np.full(edges.size, loop.N))}
+    return data, clocks, crossings
+
+
+@pytest.mark.parametrize("ppm", [-180, 250])
+def test_plan_closed_run_puts_the_start_error_at_the_handover(ppm):
+    frequency = loop.F_TARGET * (1 + ppm * 1e-6)
+    data, clocks, crossings = open_run(frequency)
+    handover = clocks[9]
+    shift, count, offset = loop.plan_closed_run(data, 1.8, frequency, handover, 0)
+    # once corrected, the ring's crossings come at their open-run times scaled by the frequency ratio
+    closed = crossings * frequency / loop.F_TARGET
+    sample = handover + 0.07e-9 + shift
+    after = closed[closed > sample][0]
+    assert after - sample == pytest.approx(loop.START_ERROR, abs=0.01e-12)
+    assert abs(shift) <= 0.5 / loop.F_TARGET + 1e-15
+    assert 0 <= count < loop.N
+    assert abs(offset) <= 0.5 / loop.F_TARGET + 1e-15
+
+
+def test_plan_closed_run_needs_the_handover_in_the_run():
+    data, clocks, _ = open_run(loop.F_TARGET)
+    with pytest.raises(spice.SimulationError):
+        loop.plan_closed_run(data, 1.8, loop.F_TARGET, clocks[-1] + 3 * loop.T_REF, 0)
+
+
+def test_read_edges_from_the_handover():
+    cycles = measure.Cycles(edge=np.arange(10) * loop.T_REF + 3e-9, error=np.zeros(10), count=np.full(10, 14))
+    assert list(loop.read_edges(cycles, 5 * loop.T_REF + 2.9e-9)) == [5, 6, 7]
+    with pytest.raises(spice.SimulationError):
+        loop.read_edges(cycles, 8 * loop.T_REF + 3e-9)
 
 
 @pytest.mark.parametrize("start_delay", [14.1e-9, 3.2e-9, 25.0e-9])

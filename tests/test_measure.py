@@ -451,6 +451,27 @@ def test_frequency_over_window():
         measure.frequency(time, signal, 0.0, t0=10e-9, t1=11e-9)
 
 
+@pytest.mark.parametrize("step, expected", [(-2 * PS, 100e-6), (3 * PS, -150e-6)], ids=["fast", "slow"])
+def test_frequency_error_from_phase_errors(step, expected):
+    # a ring 100 ppm fast gains 2 ps on a 20 ns reference each cycle, so its lag falls
+    errors = 180 * PS + step * np.arange(5)
+    assert measure.frequency_error(errors, T_REF) == pytest.approx(expected, rel=1e-9)
+    assert measure.frequency_error(errors[:2], T_REF) == pytest.approx(expected, rel=1e-9)
+
+
+def test_frequency_error_is_the_mean_over_the_run():
+    errors = np.array([200, 190, 176, 166]) * PS
+    assert measure.frequency_error(errors, T_REF) == pytest.approx(34 / 3 * PS / T_REF)
+
+
+@pytest.mark.parametrize("errors, period", [([1e-12], T_REF), ([1e-12, np.nan, 2e-12], T_REF),
+                                            ([[1e-12, 2e-12]], T_REF), ([1e-12, 2e-12], 0.0)],
+                         ids=["one edge", "nan", "2-D", "no period"])
+def test_frequency_error_rejects(errors, period):
+    with pytest.raises(ValueError):
+        measure.frequency_error(errors, period)
+
+
 # SETTLED TEST
 
 def undershoot(cycles):
@@ -489,6 +510,47 @@ def test_held_needs_the_whole_span():
 def test_held_rejects(errors, span, limit):
     with pytest.raises(ValueError):
         measure.held(errors, span, limit)
+
+
+@pytest.mark.parametrize("step", [0.1e-3, -0.1e-3], ids=["rising", "falling"])
+def test_drift_within_known_answer(step):
+    # 0.1 mV at 25 %/V is 25 ppm, or 0.5 ps a 20 ns cycle, so 10 ps over 20 cycles
+    levels = 0.9 + np.linspace(0, step, 21)
+    assert measure.drift_within(levels, 0.25, T_REF, 10.5 * PS)
+    assert not measure.drift_within(levels, 0.25, T_REF, 9.5 * PS)
+    assert not measure.drift_within(levels, 0.5, T_REF, 10.5 * PS)
+
+
+def test_drift_within_reads_the_step_not_the_ripple():
+    levels = 0.9 + 1e-3 * np.sin(np.arange(21) * np.pi)
+    assert measure.drift_within(levels, 0.25, T_REF, 0.1 * PS)
+
+
+@pytest.mark.parametrize("levels, gain, limit", [([0.9], 0.25, 5 * PS), ([0.9, np.nan], 0.25, 5 * PS),
+                                                 ([0.9, 0.9], np.inf, 5 * PS), ([0.9, 0.9], 0.25, 0.0)],
+                         ids=["one level", "nan", "gain", "limit"])
+def test_drift_within_rejects(levels, gain, limit):
+    with pytest.raises(ValueError):
+        measure.drift_within(levels, gain, T_REF, limit)
+
+
+@pytest.mark.parametrize("amplitude", [9e-3, -6e-3], ids=["falling", "rising"])
+def test_geometric_limit_known_answer(amplitude):
+    levels = [0.9333 + amplitude * 0.6 ** k for k in (1, 2, 3)]
+    assert measure.geometric_limit(*levels, floor=1e-6) == pytest.approx(0.9333, abs=1e-9)
+    # the last sample alone is still 1.9 mV away
+    assert abs(levels[-1] - 0.9333) > 1e-3
+
+
+def test_geometric_limit_of_a_settled_level():
+    assert measure.geometric_limit(0.9, 0.9 + 2e-7, 0.9 - 1e-7, floor=1e-6) == pytest.approx(0.9 - 1e-7)
+
+
+@pytest.mark.parametrize("levels", [(0.90, 0.91, 0.93), (0.90, 0.91, 0.905), (0.90, 0.90, 0.91), (0.9, np.nan, 0.9)],
+                         ids=["growing", "ringing", "kinked", "nan"])
+def test_geometric_limit_rejects(levels):
+    with pytest.raises(ValueError):
+        measure.geometric_limit(*levels, floor=1e-6)
 
 
 # MODEL AGREEMENT

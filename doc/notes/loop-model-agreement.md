@@ -10,12 +10,18 @@ The model starts as the transistors stood at that edge:
 
 - the same band, mid trim code, N = 14 and the controls that the logic holds in tracking;
 - the measured phase error;
-- vctrl and the zero node, each as measured. The helper's last pulses leave a few millivolts on the ripple
-  capacitor, which then moves into C1, so a model started with both at vctrl runs fast for good;
-- the ring's offset from the model's table, taken from the frequency and vctrl of the last four cycles with
-  both pumps off, where vctrl stands still.
+- vctrl and the zero node, each as measured. Charge left on the ripple capacitor moves into C1, so a model
+  started with both at vctrl would run fast or slow for good;
+- the ring's offset from the model's table at which the model's phase over the first three sampling edges
+  moves as the transistors' did. This is the frequency read over those edges less the correction that the
+  model itself predicts for them (see the note on the ring frequency at the hand-over).
 
-## Figures
+The offset used to come from the four cycles before the helper's enable, where vctrl stood still with both
+pumps off. That held the ring's frequency before the hand-over, not at it, and the hand-over itself moved the
+ring by up to several hundred ppm (trim filter, helper and window, in the same note), so model_error_pct
+measured the start state as much as the model.
+
+## Figures with the start before the helper's enable
 
 The model's fit and the comparison ran once the settling runs of `python3 benches/loop.py --corner X --jobs 1`
 had ended, from the start state each run saved, through the bench's own functions (model from its block

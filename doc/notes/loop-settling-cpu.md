@@ -28,12 +28,16 @@ mean step and iterations a step of each run.
 
 ## Cuts in the bench
 
-The settling run now pauses every five reference cycles from 40 cycles past the hand-over on (ngspice's
-`stop when` and `resume`), and the bench's settled test reads the phase errors so far. The run ends once the
-last 40 cycles stay within 5 ps peak to peak, and otherwise goes on to 80 cycles. The test spans twice the
-judged window, because at the turning point of the undershoot 20 cycles hold within 5 ps while the loop is
-still 10 to 70 ps from its static point (at 60 cycles at tt and 64 at ff in the sign-off runs). The run ends
-at the instant of a reference cycle at which the transistor deck starts, so that it can leave the detector's
+The settling run pauses every five reference cycles from 40 cycles past the hand-over on (ngspice's
+`stop when` and `resume`), and the bench's settled test reads the phase errors and the zero node so far. The
+run ends once the last 20 cycles stay within 5 ps peak to peak and the zero node's step over them, held as a
+frequency for another 20 cycles, would move the phase by 5 ps at most. Otherwise it goes on to 50 cycles past
+the hand-over, the design review's finding 22. The window is the one the lock rows judge, at half their
+10 ps, so a run that stops early would pass them. The zero node guards against the turning point of an
+undershoot, where 20 cycles hold within 5 ps while the pump still charges C1 and the loop is still 10 to 70 ps
+from its static point (at 60 cycles at tt and 64 at ff in earlier sign-off runs). The test used to span
+40 cycles for the same reason, which no run could meet before 45 cycles past the hand-over. The run ends at
+the instant of a reference cycle at which the transistor deck starts, so that it can leave the detector's
 state there.
 
 The other cuts are in the short runs:

@@ -17,8 +17,8 @@ The cost comes from the ring running under every measurement and from bisections
 The fit (hasvel/fit.py) runs short plain decks of its own on the same cells, benches/model_*.sp, each with its parameters in params.spice (as .param and .csparam lines) and its generated sources and measures in small included files. fit.py only prepares, runs and measures:
 
 - model_ring.sp runs the ring alone with its sampler, divider and output loads at one band and control voltage. The frequency is read over 4 whole periods after 8 ns of settling, about 2.5 s a point. The band search steps from a guessed band to the pair around each target at 0.9 V, so it runs only the bands it needs, and only those are swept over the control range.
-- model_pump.sp has four detectors, one for each nsel, sampling a staircase of held differential levels, which gives the charge against the held difference and the share that arrives in later cycles. The slip flip-flops sample one tap edge at a different offset each cycle, which gives their capture instant.
-- model_sample.sp runs the ring with the sampler at nsel 2 and short track and hold cycles, which gives the held difference against the ring's phase (see the note on the charge gain of the detector and pump). The charge against phase error is the pump's charge at that held difference.
+- model_pump.sp has four detectors, one for each nsel and each behind its own hasvel_refbuf, sampling a staircase of held differential levels about the level that model_common.sp finds for the ring's held common mode. It gives the charge against the held difference and the share that arrives in later cycles. The slip flip-flops sample one tap edge at a different offset each cycle, which gives their capture instant.
+- model_sample.sp runs the ring with the sampler at nsel 2, clocked through hasvel_refbuf with short reference pulses, which gives the held difference and common mode against the ring's phase (see the note on the charge gain of the detector and pump). The charge against phase error is the pump's charge at that held difference.
 - model_helper.sp gives the dead zones from seven PFD cycles at fixed lags and the helper currents from two operating points. model_divider.sp gives the divider's count at one clock frequency with the four moduli side by side, from the lowest frequency up to the first that miscounts. model_filter.sp gives R, C1 and C2 from the filter's admittance at 1 kHz and 50 MHz, and model_trim.sp the DAC levels and its low-pass.
 - model_kick_tune.sp finds the twin's band and frequency and the reference placement on the twin of the kick bench's circuit with the lag copy's reference buffer and sampler, and model_kick.sp runs the three copies of benches/kick.sp from 20 ns with the reference at the twin's own frequency over 14, for two kicks.
 
@@ -73,6 +73,33 @@ The kick is resolved to some 0.01 ps by the measured crossing times, so its figu
 | ff after | 1.109 | 1.652 | 0.0330 | 105 degC, N = 13, band 13 |
 
 The rows (1 to 3 MHz, at most 2 dB) still pass, with little margin on bandwidth at every corner. The ring frequencies of the new fit lie within 0.2% of the old fit's at every corner, and the filter, helper, dead zones and divider top are unchanged. At ss the divider's count beyond its top now reads 0.5 where it read 0.67, because two divided periods are counted instead of three.
+
+## Cost with the fit at the ring's held common mode
+
+The fit now reads the pump at the ring's held common mode through the IP's reference buffer (see the note on the model fit at the ring's held common mode), which made the pump deck dearer, and three cuts pay for it:
+
+- The divider is run up to the first frequency that miscounts, or to the first that counts right at or above the fastest ring the fit can give. That reach is the fastest band's frequency at 0.9 V, times the largest rise to the supply on a measured band's parabola, times the largest trim factor. No model cycle asks for more, so one or two frequencies are run instead of six. divider_top_ghz now prints the last frequency run (1.6 GHz at ss, where 3.2 GHz counted right), and divider_overrun is 1 when nothing miscounted.
+- The pump deck's step is limited to 80 ps instead of 35 ps. Against a 35 ps run of the same deck at ss, single cycles' charge moved by up to 0.011 fC (0.0035 fC rms), the shares by 0.002, the slip capture by 8.5 ps (the sweep's step is 16 ps) and the charge gain at N = 14 by 1.4%. A 50 ps limit moved the charge gain by 3.4%, so this is the deck's numerical spread rather than a loss.
+- The sampler on the ring no longer waits for the pump run's delay. The pump run now waits for the samplers at the temperatures around the corner's, so at tt, where the model bench fits -40 and 105 degC, it starts after both.
+
+Seconds of each group, summed over its runs from the run folders (one thread a run, on a machine loaded to 5 to 11), and the bench's cpu_s. "Before" is the model bench on the previous fit, "after" the model bench with every change (schematic, with the committed hasvel_sspd in both).
+
+| Group | ss before | ss after | tt after | ff after |
+|---|---|---|---|---|
+| pump | 270 | 202 | 201 | 269 |
+| common-mode sweep | | 24 | 27 | 38 |
+| divider | 249 (6 runs) | 100 (2 runs) | 111 (2 runs) | 228 (2 runs) |
+| ring | 88 | 88 | 120 | 357 |
+| sampler on the ring | 64 | 63 | 82 | 204 |
+| helper | 60 | 58 | 62 | 104 |
+| trim law, trim and filter | 21 | 20 | 25 | 55 |
+| cpu_s | 701 | 549 | 625 | 994 |
+
+The runs are /work/runs/h2-fit/model_ss_before, head_ss_3, head_tt_2 and head_ff_1. With the refbuf deck at 35 ps the pump took 385 s at ss (head_ss_2, cpu_s 735), 40% more than the kit-buffer deck. The ff run was made while the machine was loaded to 11 threads on 8 cores, and its ring runs took 8 s each against 3 s at ss, so its seconds are high throughout.
+
+The calibration and loop benches were not rerun. Their fits carry the same three changes and the common-mode sweep, and they print their fit's CPU as fit_cpu_s and cpu_model_fit_s.
+
+The model bench's rows (bandwidth, peaking and settling from a 200 ps step) do not use the dead zones, the helper currents, the divider's top count or the trim law. The helper deck, the trim law and the divider runs after the first cost some 120 s at ss. The bench still runs them, because its parameters.json is also read by the calibration bench, and a fit without them would have to carry made-up values.
 
 ## Hazards met on the way
 
