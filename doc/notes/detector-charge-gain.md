@@ -54,6 +54,6 @@ The detector bench's figures are those of the last whole sign-off run (signoff s
 
 One difference remains. The staircase holds its levels about vdd / 2, so the pump's pair sees a held common mode of 0.93 V, while on the running ring the held common mode near zero difference is 1.21 to 1.24 V at -40 degC and about 1.41 V at 105 degC (sample runs of the model bench at tt), and 1.31 V in the detector bench. The pump's charge per held volt may differ by some 10% between the two, which would cover most of what is left against the detector bench. Centring the staircase on the common mode that the sample run finds would close it, at the cost of running the pump after the sample run.
 
-The fit now does so, and clocks its detectors through hasvel_refbuf. At ss that brought the fit to 0.0122 fC/ps, and at tt it rose to 0.0213 fC/ps, so neither agrees within 10% yet (see the note on the model fit at the ring's held common mode).
+The fit now does so, and clocks its detectors through hasvel_refbuf. On the detector before its input attenuator that brought the fit to 0.0123 fC/ps at ss, and it rose to 0.0214 fC/ps at tt and 0.0363 fC/ps at ff, 15 to 21% above the detector bench at every corner (see the note on the model fit at the ring's held common mode).
 
 benches/sspd.sp was not rerun. It reads the held slope and the charge per held volt from a free-running walk over +-0.5 V of held difference with kit buffers, which is the same approach, so its 0.0257 fC/ps is not explained here.

@@ -95,7 +95,7 @@ Seconds of each group, summed over its runs from the run folders (one thread a r
 | trim law, trim and filter | 21 | 20 | 25 | 55 |
 | cpu_s | 701 | 549 | 625 | 994 |
 
-The runs are /work/runs/h2-fit/model_ss_before, head_ss_3, head_tt_2 and head_ff_1. With the refbuf deck at 35 ps the pump took 385 s at ss (head_ss_2, cpu_s 735), 40% more than the kit-buffer deck. The ff run was made while the machine was loaded to 11 threads on 8 cores, and its ring runs took 8 s each against 3 s at ss, so its seconds are high throughout.
+The runs are /work/runs/h2-fit/model_ss_before, head_ss_3, head_tt_2 and head_ff_1. With the refbuf deck at 35 ps the pump took 385 s at ss (head_ss_2, cpu_s 735), 40% more than the kit-buffer deck. The ff run was made while the machine was loaded to 11 threads on 8 cores, and its ring runs took 8 s each against 3 s at ss, so its seconds are high throughout. On the detector with its input attenuator the bench took 597 s at ss (/work/runs/h2-fit/model_ss).
 
 The calibration and loop benches were not rerun. Their fits carry the same three changes and the common-mode sweep, and they print their fit's CPU as fit_cpu_s and cpu_model_fit_s.
 

@@ -38,6 +38,8 @@ Model bench at each corner (signoff sim, schematic, the detector before its inpu
 
 The fit now lies 15 to 21% above the detector bench at every corner, so it misses the 10% everywhere, where the old fit missed it at ss alone with errors that cancelled at tt and ff. With the higher gain the model bench's widest bandwidth at ff is 3.10 MHz against the 3 MHz limit (head_ff_1, with the 35 kOhm, 80 pF filter of that time), so that row now fails at ff. At ss it is 1.45 MHz and at tt 2.30 MHz.
 
+On the detector with its input attenuator, as the work tree held it later (40 pF filter), the fit at ss read a held common mode of 1.156 V on the ring and 1.168 V in the pump deck, and gave 0.0104 fC/ps at N = 14 against 0.0096 fC/ps on the detector bench, 8% above it (runs /work/runs/h2-fit/model_ss and detector_ss, schematic). tt and ff were not run on that detector.
+
 ## What is left
 
 At ss part of the rest is the detector bench's own reading. It holds each phase level for three cycles and reads the third, and at ss the charge still moves by 0.065 fC in that cycle against a 0.33 fC step (dev/det2_ss). The same bench with six cycles a level gave 0.0118 fC/ps (dev/det3_ss), within 5% of the fit. The settled charges that the two-level run points to (0.318 and -0.053 fC, extrapolated from its three cycles) fall on the fitted pump curve within 0.01 fC.
