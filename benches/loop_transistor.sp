@@ -54,9 +54,9 @@ xbuf_high set_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
 xbuf_low 0 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
 
 * ANALOG
-* both pumps and the dead zone on, trim filter in use, no preset
+* the logic's tracking state: detector pump and dead zone on, helper pump off, trim filter in use, no preset
 xana vdd 0 ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 low nsel1 nsel0
-+ wsel1 wsel0 high high high low win_hi win_lo slip phase_hi phase_lo clk_ref clk_out hasvel_analog
++ wsel1 wsel0 low high high low win_hi win_lo slip phase_hi phase_lo clk_ref clk_out hasvel_analog
 xload clk_out 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 100f
 

@@ -59,3 +59,46 @@ The loop bench now fits the model beside its settling run and compares the two, 
 CPU on its second thread. Its settling run stops early once the last 40 cycles hold within 5 ps, but on the
 present loop no corner settles before 80 cycles, so it still runs them all. The settling run remains the
 critical path of the sign-off, at about 2,300 to 2,550 s of one thread.
+
+## Threads, and bench costs after KLU
+
+Sign-off hands one of its `-j` cores to each bench run, whatever the run starts itself. The loop bench ran
+two ngspice at a time (the transistor probe beside the open-loop run, the model's fit beside the settling
+run), and so did the model bench (its fit's default `--jobs 2`), so with `-j 7` the three loop corners and
+four other runs put ten to eleven threads on the eight cores. Four runs at a time (`-j 4`) would have kept
+even four two-thread runs within eight threads, but would have left cores idle for most of each loop bench,
+whose second thread works only during the probe and the fit (about 450 to 840 s of 3,700 to 4,400 s). Both
+benches now run one ngspice at a time (`--jobs 1` in their commands), and `signoff run -j 8` keeps eight
+cores busy at eight threads.
+
+The detector, kick and slip benches now run on KLU, the kick bench's last tuning run is its main run (see
+the note on the kick bench's tuning run), and a mismatch sample of the detector leaves out the figures that
+only the nominal rows read (see the note on the detector's mismatch samples). Every run below is on the
+schematic with the cells of commit 520b492, one ngspice at a time, beside four to nine other simulations on
+the eight cores. Only the pairs run back to back compare, because the CPU time of one deck swings by up to
+50% with the load.
+
+| Bench | Run | Before | After | Back to back |
+|---|---|---|---|---|
+| detector, tt sample 1 | `python3 benches/detector.py --corner tt`, `SIGNOFF_SEED=1` | 236 s | 207 s | yes |
+| detector, tt / ss / ff nominal | same, no seed | | 252 / 197 / 291 s | no |
+| kick, tt | `python3 -m hasvel.bench benches/kick.sp --corner tt` | 433 s | 308 s, and 288 s again | yes |
+| kick, ss / ff | same | | 414 / 580 s | no |
+| slip, tt | `python3 -m hasvel.bench benches/slip.sp --corner tt` | 1,115 s | 896 s | yes |
+| slip, ss / ff | same | | 946 / 1,911 s | no |
+| slip, ff, Sparse against KLU back to back | same | | not finished: stopped to leave the cores to a whole sign-off run | |
+
+Every row figure of these benches is unchanged at tt and ss. At ff the detector's figures moved within
+that corner's spread, and the kick's within a five-cycle mean's resolution. The detector's 30 samples are the
+largest share of these benches. A sample took 207 s of one thread here and 100 to 125 s in earlier runs on a
+less loaded machine, and its level runs are 70% of it.
+
+What is still over: we take the earlier figures for the benches not run here (loop 3 x 3,700 s, calibration
+3 x 2,300 to 2,900 s, model 3 x 450 s, logic 800 s, vco 6 x 120 s, pfd 3 x 80 s, faults about 2,400 s), and
+the earlier figures of the detector, kick and slip benches less the cuts measured back to back (12%, 29% and
+20%). A whole sign-off is then about 30,000 s of one thread, which is 63 minutes of eight cores packed
+without a gap, and the loop bench at ff alone is 62 to 73 minutes of wall time. Scheduling the runs in
+sign-off's order with those times (our estimate, not run, with the faults after the last row) gives about
+87 minutes with every bench at one ngspice and `-j 8`, against 130 minutes at `-j 4` with the two-thread
+benches and 111 minutes with only the model bench at one ngspice and `-j 5`. CI meets 60 minutes only once
+the loop's settling run and the calibration's fit come down, since those two are 19,000 of the 30,000 s.
