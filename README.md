@@ -37,54 +37,51 @@ The rows still open are listed with their reasons in `signoff/pending`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Ring range over 16 bands, vctrl 0.5 to 1.3 V, trim mid, -40 / 105 °C at tt | 386.9 to 1267.9 / 385.2 to 1219.6 MHz | 600 to 750 covered | `signoff sim signoff/hasvel.toml vco --corner tt` | schematic |
-| Ring range at ss / ff, both temperature ends | 269.3 to 970.3 / 527.5 to 1638.8 MHz | 600 to 750 covered | same, `--corner ss` and `--corner ff` | schematic |
-| Least overlap of adjacent bands, tt / ss / ff | 44.3 / 38.9 / 49.9 % | 20 % | same | schematic |
+| Ring range over 16 bands, vctrl 0.5 to 1.3 V, trim mid, -40 / 105 °C at tt | 386.9 to 1269.3 / 387.0 to 1231.0 MHz | 600 to 750 covered | `make check` (whole sign-off run of commit 3b3ceac), vco bench | schematic |
+| Ring range at ss / ff, both temperature ends | 269.3 to 970.3 / 527.5 to 1638.8 MHz | 600 to 750 covered | `make check` (whole sign-off run of commit 3b3ceac), vco bench | schematic |
+| Least overlap of adjacent bands, tt / ss / ff | 43.6 / 38.9 / 49.9 % | 20 % | same | schematic |
 | Ring at band 6, vctrl 0.9 V, tt | 702.2 MHz | | `benches/ring.sp` | schematic |
 | K_vco at 700 MHz, tt | 163 MHz/V (23.2 %/V) | | `benches/ring.sp` | schematic |
 | Span over vctrl 0.5 to 1.3 V, bands 0 / 5 / 10 / 15, tt | 16.0 / 18.0 / 17.7 / 17.4 % | 15 % | `benches/ring.sp` | schematic |
 | Trim step at mid code, trim range, tt | 0.5 %, -28.9 to +28.8 % | 0.5 %, +-32 % | `benches/ring.sp` | schematic |
-| Ring power with taps, sampler buffers and tuning bias, tt | 4.40 mW | | `benches/ring.sp` | schematic |
-| Sampler kick on the ring and share of the error it pulls in, worst of tt / ss / ff | 0.185 mrad, 1.1e-4 | 20 mrad, 0.05 | `make check` (whole sign-off run of commit d6735d0), kick bench | schematic |
-| Detector static error at the worse end of the control range, tt / ss / ff | -13.4 / -31.4 / -0.6 ps | +-40 ps | `make check` (whole sign-off run of commit d6735d0), detector bench | schematic |
-| Detector charge gain at N = 14, tt / ss / ff | 0.0177 / 0.0106 / 0.0317 fC/ps | | same | schematic |
-| Reference spur, worst over corners | -75.2 dBc (tt) | -35 dBc | same | schematic |
-| Detector static error, 30 mismatch samples, tt | 3 sigma -36.95 ps | +-40 ps | same, 30 samples | schematic |
-| Dead zone of the helper PFD, up / dn, tt / ss / ff | 1.75 / 1.71, 1.67 / 1.63, 1.28 / 1.25 ns | 1.2 to 1.8 ns | `make check` (whole sign-off run of commit d6735d0), pfd bench | schematic |
-| Slip trip points, least / largest over T/4, worst over corners | 149 ps (ss), 0.74 (ss) | 90 ps, 1 | `make check` (whole sign-off run of commit d6735d0), slip bench | schematic |
-| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 1.06 / 1.18 / 1.11 MHz | 1 to 3 MHz | `make check` (whole sign-off run of commit d6735d0), model bench | model |
-| Closed-loop peaking, same cases, tt / ss / ff | 1.40 / 1.12 / 1.65 dB | 2 dB | same | model |
-| Model's charge gain at N = 14, tt / ss / ff | 0.0186 / 0.0168 / 0.0330 fC/ps | | same | model |
-| Settling run, 80 cycles past the hand-over, tt / ss / ff: wander over the last 20 cycles | 7.5 / 40.9 / 35.5 ps | 10 ps | tt and ff: `make check` (whole sign-off run of commit d6735d0), loop bench; ss: `signoff sim signoff/hasvel.toml loop --corner ss` on commit bcc1ce1 | fitted ring and divider, other blocks schematic |
-| Same runs: static error | -34.5 / -26.9 / -76.9 ps | +-40 ps | same | same |
-| Ten transistor cycles after those runs: count errors, wrong signs (of 10 judged) | 0, 0 / 0, 0 / 0, 0 | 0, 0 | same | schematic |
-| Supply power in the ten transistor cycles, tt | 5.33 mW | 14 mW | same | schematic |
-| Model against the settling run: largest difference in percent of the start error, tt / ss / ff | 65.6 / 14.6 / 59.9 % | 20 % | same, model fitted beside the settling run | model against fitted ring and divider with schematic blocks |
-| Cold lock with band search, worst over N = 12 to 15, tt / ss / ff | 21.94 / 21.94 / 21.94 us | 25 us | `make check` (whole sign-off run of commit d6735d0), calibration bench | model and RTL |
-| Peak phase error over the temperature ramp, worst over N, tt / ss / ff | 18.7 / 86.8 / 10.6 ps | 60 ps | same | model and RTL |
-| Loss-of-lock assertions and slips over the ramp, tt / ss / ff | 0 / 0 / 0 | 0 | same | model and RTL |
+| Sampler kick on the ring and share of the error it pulls in, tt | 0 mrad, 0 | 20 mrad, 0.05 | `make check` (whole sign-off run of commit 3b3ceac), kick bench | schematic |
+| Detector static error at the worse end of the control range, tt / ss / ff | -6.9 / -12.6 / +2.4 ps | +-40 ps | `make check` (whole sign-off run of commit 3b3ceac), detector bench | schematic |
+| Detector charge gain at N = 14, tt / ss / ff | 0.0170 / 0.0096 / 0.0304 fC/ps | | same | schematic |
+| Reference spur, tt / ss / ff | -73.5 / -79.6 / -73.6 dBc | -35 dBc | same | schematic |
+| Detector static error, 30 mismatch samples, tt | mean -4.7 ps, sigma 12.9 ps, 3 sigma -43.3 ps (missed) | +-40 ps | same, 30 samples | schematic |
+| Model's charge gain at N = 14, tt / ss / ff | 0.0186 / 0.0104 / 0.0370 fC/ps | | `make check` (whole sign-off run of commit 3b3ceac), model bench | model |
+| Closed-loop bandwidth, worst over N, bands and temperature ends, tt / ss / ff | 1.47 / 1.17 / 2.98 MHz | 1 to 3 MHz | same | model |
+| Closed-loop peaking, same cases, tt / ss / ff | 0.85 / 0.84 / 0.85 dB | 2 dB | same | model |
+| Settling from 200 ps and 25 ppm to a 20-cycle wander under 5 ps, worst case, tt / ss / ff | 64 / 69 / 57 cycles (missed) | 40 cycles | same | model |
+| Settling run at ss: wander over the last 20 cycles, static error | 6.5 ps, -52.6 ps (missed) | 10 ps, +-40 ps | `make check` (whole sign-off run of commit 3b3ceac), loop bench, read from its phase_error.txt | fitted ring and divider, other blocks schematic |
+| Cold lock with band search, worst over N = 12 to 15, tt / ss / ff | 21.94 / 22.44 / 21.94 us | 25 us | `make check` (whole sign-off run of commit 3b3ceac), calibration bench | model and RTL |
+| Peak phase error over the temperature ramp, worst over N, tt / ss / ff | 7.9 / 32.3 / 11.3 ps | 60 ps | same | model and RTL |
+| Loss-of-lock assertions and slips, and helper pulses after lock, over the ramp, tt / ss / ff | 0 and 0 at every corner | 0 | same | model and RTL |
 | Trim reach, least over N and start temperature, tt / ss / ff | 11.89 / 1.81 / 6.17 | 1 | same | model and RTL |
-| Logic bench around the model with the C bring-up code | 0 misses | 0 | `make check` (whole sign-off run of commit d6735d0), logic bench | model, RTL and C |
-| Unknown logic outputs after reset | 0 | 0 | `benches/logic.py` | RTL in Icarus |
+| Logic bench around the model with the C bring-up code | 0 misses | 0 | `make check` (whole sign-off run of commit 3b3ceac), logic bench | model, RTL and C |
+| Unknown logic outputs after reset | 0 | 0 | same | RTL in Icarus |
 
-The model's fit now samples the running ring with the real sampler and reads the pump against the held
-difference, and its charge gain agrees with the detector bench within 5 % at tt and ff
-(`doc/notes/detector-charge-gain.md`). The loop's bandwidth is therefore about 1.1 MHz at every corner rather
-than the 1.7 MHz planned. The detector's charge saturates well below its gain near the null, so the transistor
-loop slews from its 200 ps start at ss and ff and has not settled after 80 cycles. The ten transistor
-cycles now start from the detector's, pump's, PFD's and filter's state at the end of the settling run and
-correct with the right sign in every judged cycle at every corner. The helper now runs for 400
-reference cycles before the hand-over, because at ss 200 cycles left the divided edge far enough out that the
-detector slipped a period (`doc/notes/calibration-ss-dead-zone.md`). Each sign-off run writes every row on the
-committed cells to `build/signoff/hasvel/report.json`.
+The loop was designed again in the sampled model at all three corners before any cell changed
+(`doc/notes/loop-settling-redesign.md`). The detector now samples through a compensated attenuator, which
+lowers its held slope to 0.37 of what it was, and its mirrors divide by 30, so the charge gain is unchanged and
+the charge saturates 2.5 times higher (`doc/notes/sspd-attenuator.md`). A slightly stronger sink stack moves the
+detector's null late, most at ss, where the sampler's lag is largest (`doc/notes/sspd-null-offset.md`). The
+filter's resistor is 35 kOhm for a dominant proportional path, and C1 stays at 40 pF, because the helper must
+charge it before the hand-over (`doc/notes/calibration-cold-lock-filter.md`). The helper pump is off once the
+detector has the loop, while the PFD and its slip flag stay on (`doc/notes/logic-helper-off-in-tracking.md`).
+The model's fit reads the pump at the held common mode of the running ring (`doc/notes/model-fit-common-mode.md`),
+and the settling run hands over within 25 ppm of the target frequency (`doc/notes/loop-handover-frequency.md`).
+Each sign-off run writes every row on the committed cells to `build/signoff/hasvel/report.json`.
 
 ![Ring tuning](doc/plots/ring_tuning_tt.png)
 
 ![Settling run](doc/plots/lock_transient_tt.png)
 
 The transistor loop uses the two-run form that the specification allows for a loop longer than 30 minutes a
-corner. The settling run starts from a 200 ps phase error and runs 80 reference cycles past the hand-over.
-The lock transient plot above is the 60-cycle settling run at tt on the cells before the detector's rework.
+corner. The settling run starts from a 200 ps phase error and runs 50 reference cycles past the hand-over, or stops once
+the last 20 cycles hold within 5 ps.
+The lock transient plot above is the 60-cycle settling run at tt on the cells before the detector's first rework,
+and it is not redrawn for the present cells.
 Only the ring and the divider are behavioural there: the ring is fitted at the corner to the transistor
 ring (frequency and tuning gain at the operating point, trim level, differential edge rate and the phases of
 its slip taps), and the divider takes the transistor divider's delay and a start count that puts its edge
