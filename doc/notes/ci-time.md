@@ -102,3 +102,25 @@ sign-off's order with those times (our estimate, not run, with the faults after 
 87 minutes with every bench at one ngspice and `-j 8`, against 130 minutes at `-j 4` with the two-thread
 benches and 111 minutes with only the model bench at one ngspice and `-j 5`. CI meets 60 minutes only once
 the loop's settling run and the calibration's fit come down, since those two are 19,000 of the 30,000 s.
+
+## Whole run with every bench on one thread
+
+Every bench now runs one ngspice at a time (the loop bench with `--jobs 1`, its model fit after the transistor
+cycles, and the model bench with `--jobs 1`), and `make check` runs `signoff run -j 8`, so sign-off never starts
+more threads than there are cores. `.ci/run` on a fresh clone of commit 3b3ceac, with a read-only copy of the
+shared folder beside it and an empty HOME, started at 12:35. The figures below are the benches' own `cpu_s`.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model | 716 s | 627 s | 1,006 s |
+| calibration | 1,938 s | 1,790 s | 2,375 s |
+| detector, nominal | 238 s | 219 s | 397 s |
+| kick | 348 s | | |
+
+The 30 detector samples ran from about 12:40 to 13:45 on six to seven slots. The loop bench at tt stopped after
+25 minutes in its transistor probe (`doc/notes/loop-transistor-helper-off.md`), and the settling runs at ss and ff
+ran 50 to 60 minutes of one thread. The slip benches started only after the detector's samples, about 70 minutes
+in, because the project's rows come after the included ones, and the slip bench at ff alone takes about
+33 minutes of one thread. The run had not ended when this note was written; its wall time is therefore over 85
+minutes, against 60. The settling run and the calibration's fit remain the largest shares, and the detector's
+30 samples at about 250 s each come next.
