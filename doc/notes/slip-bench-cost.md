@@ -18,3 +18,18 @@ Every run is on the schematic. The before figures are from the last whole sign-o
 ## The walk
 
 The walk was kept as it is. Fine steps only within 80 to 100 ps of each expected trip and near zero, with 50 ps steps between, would save about two cycles in 31 at tt by our count of the planned phases (not run), because the trips lie between 75 ps inside and 26 ps outside the expected ones at the three corners and the windows that must allow for that cover most of the range. A walk of 50 ps a cycle everywhere would halve the walk, but the trips would then be read only to 50 ps. Shorter margins beyond the trips save one or two cycles at each end and leave less room for a trip that falls outside its expected place at another corner or sample. A cost near 400 s a corner is therefore not reached without a coarser reading of the trips.
+
+## KLU
+
+The deck now runs on KLU. At tt it took 896 s of CPU against 1,115 s for the deck before the change, run
+back to back (`python3 -m hasvel.bench benches/slip.sp --corner tt`, schematic), and every figure of both N
+was the same to the printed digits. At ss and ff, on the cells of commit 520b492, every figure is the one in
+the table above (trip_min_ps 149 and 208.5, trip_quarter_ratio 0.737 and 0.635, no flag at 60 ps, no missed
+flag), with the same bands and trim levels. Those two runs took 946 s and 1,911 s of CPU beside eight to nine
+other simulations, against 616 s and 1,181 s for the old deck in other runs, so they do not show the gain.
+SLIP_FF_AB
+
+We also looked at running the walk straight on from the last calibration run of each N, as the kick bench
+now does with its tuning. It would save one run of about 54 ns for each N, some 7% of the simulated time
+(not run), but the walk would then start on a settled ring some 55 ns after the start instead of at 4 ns,
+which moves every phase of the walk, so the trips would need a comparison of their own. We left it.
