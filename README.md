@@ -54,7 +54,7 @@ The rows still open are listed with their reasons in `signoff/pending`.
 | Closed-loop peaking, same cases, tt / ss / ff | 0.85 / 0.84 / 0.85 dB | 2 dB | same | model |
 | Settling from 200 ps and 25 ppm to a 20-cycle wander under 5 ps, worst case, tt / ss / ff | 64 / 69 / 57 cycles (missed) | 40 cycles | same | model |
 | Settling run at ss: wander over the last 20 cycles, static error, start frequency error, model error | 10.25 ps, -52.6 ps (both missed), -1.6 ppm, 6.9 % | 10 ps, +-40 ps, 25 ppm, 20 % | `make check` (whole sign-off run of commit 3b3ceac), loop bench | fitted ring and divider, other blocks schematic |
-| Settling run at ff, first 45 cycles past the hand-over: deepest undershoot, wander over cycles 26 to 45 | -29.0 ps, 15.0 ps | 10 ps | same run, read from the closed run's judge file before its end | fitted ring and divider, other blocks schematic |
+| Settling run at ff: deepest undershoot, wander over the last 20 cycles, static error | -29.0 ps, 13.4 ps (missed), -16.9 ps | 10 ps, +-40 ps | `make check` (whole sign-off run of commit 3b3ceac), loop bench, read from its phase_error.txt before the bench ended | fitted ring and divider, other blocks schematic |
 | Ten transistor cycles at ss: count errors, wrong signs, power | 0, 0, 4.69 mW | 0, 0 | same | schematic |
 | Settling run at tt | not read: the run of commit 3b3ceac stopped in its transistor probe, and a rerun on commit 8c64987 had not ended at the time of writing | | | |
 | Cold lock with band search, worst over N = 12 to 15, tt / ss / ff | 21.94 / 22.44 / 21.94 us | 25 us | `make check` (whole sign-off run of commit 3b3ceac), calibration bench | model and RTL |
