@@ -115,6 +115,12 @@ def run_cost(output, stop=None):
     return cost
 
 
+def process_cpu():
+    """CPU seconds of this process and of its finished children."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def logic_model(vvp, band, enable):
     return (f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+band={band}" "+enable={enable}"'
             f' "+nsel={N - 12}"] delay=100p\n')
@@ -973,7 +979,10 @@ def main(argv=None):
                 {"state": state, "band": band, "start": {key: value for key, value in start.items()
                                                          if key != "errors"}}, indent=1))
             transistor = transistor_run(folder, vdd, state) if state else {}
+            # With one job the fit runs alone, so its own and its runs' CPU time is read around it.
+            before = process_cpu()
             parameters = fitted.result() if fitted else fitting()
+            fit_cpu = None if fitted else process_cpu() - before
         compared, modelled = model_comparison(parameters, band, temperature, start)
         np.savetxt(Path(folder, "model_phase_error.txt"), np.column_stack([start["errors"], modelled]),
                    header="transistor_s model_s, settling cycles from the hand-over")
@@ -1011,7 +1020,7 @@ def main(argv=None):
     # COST
     start_cpu = sum(cost["cpu_s"] for name, cost in COSTS.items() if name.startswith(("ring_", "search_")))
     print(f"cpu_start_point_s = {start_cpu:.0f}")
-    for name in ("open", "closed", "transistor_probe", "transistor_start", "transistor"):
+    for name in ("window", "open", "closed", "transistor_probe", "transistor_start", "transistor"):
         cost = COSTS.get(name)
         if cost is None:
             continue
@@ -1021,7 +1030,9 @@ def main(argv=None):
         if "iterations_per_step" in cost:
             print(f"iterations_per_step_{name} = {cost['iterations_per_step']:.2f}")
     total = cpu.ru_utime + cpu.ru_stime
-    print(f"cpu_model_fit_s = {total - sum(cost['cpu_s'] for cost in COSTS.values()):.0f}")
+    if fit_cpu is None:
+        fit_cpu = total - sum(cost["cpu_s"] for cost in COSTS.values())
+    print(f"cpu_model_fit_s = {fit_cpu:.0f}")
     print(f"cpu_s = {total:.0f}")
     return 0
 
