@@ -31,7 +31,7 @@ Cdn dn 0 10f $ wire from the PFD
 * open (1 TOhm) for the charge runs.
 Xcp vdd 0 up dn fll_en bias pump hasvel_cp
 Vmeter pump vctrl 0
-Xfilter vdd 0 vctrl preset vpreset hasvel_filter
+Xfilter vdd 0 vctrl preset vpreset fll_en hasvel_filter
 Vpreset vpreset 0 0.9
 Xpresetbuf 0 0 0 vbuf vbuf preset sky130_fd_sc_hd__buf_2
 Rforce vctrl forcing {1 + (1 - forced)*1e12}

@@ -14,14 +14,14 @@ xbuf_idle 0 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
 xtop_low vdd tap_low 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 xbottom_low tap_low 0 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 vlow_supply vdd_low 0 {vdd}
-xfilter_low vdd_low 0 ctrl_low preset tap_low hasvel_filter
+xfilter_low vdd_low 0 ctrl_low preset tap_low idle hasvel_filter
 xgate_low 0 ctrl_low 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwire_low ctrl_low 0 25f
 
 * PRESET FROM ABOVE
 xtop_high vdd tap_high 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 xbottom_high tap_high 0 0 sky130_fd_pr__res_high_po_0p35 l=49.3
-xfilter_high vdd 0 ctrl_high preset tap_high hasvel_filter
+xfilter_high vdd 0 ctrl_high preset tap_high idle hasvel_filter
 xgate_high 0 ctrl_high 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwire_high ctrl_high 0 25f
 
@@ -30,7 +30,7 @@ cwire_high ctrl_high 0 25f
 * ADMITTANCE, PRESET HELD OFF
 xtop_ac vdd tap_ac 0 sky130_fd_pr__res_high_po_0p35 l=49.3
 xbottom_ac tap_ac 0 0 sky130_fd_pr__res_high_po_0p35 l=49.3
-xfilter_ac vdd 0 ctrl_ac idle tap_ac hasvel_filter
+xfilter_ac vdd 0 ctrl_ac idle tap_ac idle hasvel_filter
 vprobe ctrl_ac 0 dc 0.9 ac 1
 
 .control

@@ -82,16 +82,17 @@ XCstep_p step_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, a ring node
 XCstep_n step_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches XCstep_p
 Xstep vdd_drive 0 step_p step_n step_track step_hold sspd_en nsel1 nsel0 ib_cp step_vsp step_vsn step_vctrl hasvel_sspd
 Vstep_sense step_vctrl step_filter 0
-Xstep_filter vdd_drive 0 step_filter preset vpreset hasvel_filter
+Xstep_filter vdd_drive 0 step_filter preset vpreset preset hasvel_filter
 
 * LOOP FILTER
-* The loop's filter, preset off and started at 0.9 V. The pump's net charge moves it by millivolts only.
+* The loop's filter, preset and fll_en off and started at 0.9 V. The pump's net charge moves it by
+* millivolts only.
 Vpreset preset_source 0 0
 Xpreset preset_source 0 0 vdd_drive vdd_drive preset sky130_fd_sc_hd__buf_2
 Vcentre centre_source 0 0.9
 XRcentre centre_source vpreset 0 sky130_fd_pr__res_high_po_0p35 l=10 $ the window ladder's tap impedance
 Vsense vctrl filter 0
-Xfilter vdd_drive 0 filter preset vpreset hasvel_filter
+Xfilter vdd_drive 0 filter preset vpreset preset hasvel_filter
 .ic v(xfilter.zero)=0.9 v(filter)=0.9 v(xstep_filter.zero)=0.9 v(step_filter)=0.9 v(inp)=1.7 v(inn)=0.1
 
 .option method=trap

@@ -14,7 +14,7 @@ xout vdd vss tap_out clk_out hasvel_outbuf
 * SAMPLING LOOP
 xrefbuf vdd vss ref s_track s_hold clk_cmp clk_ref hasvel_refbuf
 xsspd vdd vss outp outn s_track s_hold sspd_en nsel1 nsel0 ib_sspd vsp vsn vctrl hasvel_sspd
-xfilter vdd vss vctrl preset vpreset hasvel_filter
+xfilter vdd vss vctrl preset vpreset fll_en hasvel_filter
 xslip vdd vss tap_early tap_late s_track clk_ref phase_hi phase_lo hasvel_slip
 
 * HELPER LOOP
@@ -46,6 +46,8 @@ cw_updn1 up vss 4f
 cw_updn2 dn vss 4f
 cw_vtrim vtrim vss 8f
 cw_vpreset vpreset vss 6f
+* fll_en reaches the helper pump and the filter's bypass, 100 um
+cw_fllen fll_en vss 10f
 * bias currents travel from the bias cell to three consumers, 100 um each
 cw_ibsspd ib_sspd vss 10f
 cw_ibcp ib_cp vss 10f

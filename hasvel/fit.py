@@ -435,7 +435,8 @@ def helper_figures(figures, vdd, run, counted=len(DIVIDER_GHZ)):
 # FILTER AND WINDOW
 
 def filter_figures(figures, run):
-    """R, C1 and C2 from the admittance at 1 kHz and 50 MHz, solved exactly for the series branch."""
+    """R, C1 and C2 from the admittance at 1 kHz and 50 MHz, solved exactly for the series branch, the bypass
+    from the same admittance with fll_en high, and the bypass's opening charge and the leakage at rest."""
     total = figure(figures, "c_total_pf", run) * 1e-12
     admittance = complex(figure(figures, "g_us", run), figure(figures, "b_us", run)) * 1e-6
     omega = 2 * math.pi * 50e6
@@ -454,7 +455,15 @@ def filter_figures(figures, run):
         low, high = (c2, high) if c1 + c2 < total else (low, c2)
     if not (resistance > 0 and c1 > 0 and c2 > 0):
         raise FitError(f"{run}: R, C1 and C2 do not come out positive")
+    # With fll_en high the series branch is R in parallel with the bypass.
+    bypassed = complex(figure(figures, "bypass_g_us", run), figure(figures, "bypass_b_us", run)) * 1e-6
+    parallel = (1 / (bypassed - 1j * omega * c2)).real
+    if not 0 < parallel < resistance:
+        raise FitError(f"{run}: the bypass does not lower the filter's series resistance")
     result = {"resistance": resistance, "c1": c1, "c2": c2,
+              "bypass_resistance": resistance * parallel / (resistance - parallel),
+              "bypass_charge": figure(figures, "open_uv", run) * 1e-6 * total,
+              "filter_leakage": figure(figures, "leak_pa", run) * 1e-12,
               "preset_voltage": figure(figures, "preset_v", run),
               "preset_tau": figure(figures, "preset_tau_ns", run) * 1e-9,
               "window_high": tuple(figure(figures, f"high{w}_v", run) for w in range(4)),

@@ -4,7 +4,7 @@ import json
 import math
 import weakref
 from bisect import bisect_left, bisect_right
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +53,9 @@ class Parameters:
     c2: float  # F, vctrl
     preset_voltage: float  # V
     preset_tau: float  # s
+    bypass_resistance: float  # Ohm, resistor and switch across R while fll_en is high
+    bypass_charge: float  # C, into the filter as the bypass switch opens
+    filter_leakage: float  # A, into the filter at rest from its own devices, preset and bypass off
 
     # helper
     divider_top: float  # highest ring frequency the divider counts correctly, Hz
@@ -138,7 +141,7 @@ def check(parameters):
         raise ModelError("pump shares must be three and add up to one")
     if len(p.slip_lag) != 4 or len(p.slip_lead) != 4 or len(p.window_high) != 4 or len(p.window_low) != 4:
         raise ModelError("slip trips and window thresholds need one entry per nsel or wsel")
-    for name in ("trim_tau", "pump_width", "resistance", "c1", "c2", "preset_tau",
+    for name in ("trim_tau", "pump_width", "resistance", "c1", "c2", "preset_tau", "bypass_resistance",
                  "divider_top", "helper_up", "helper_dn", "vdd"):
         if getattr(p, name) <= 0:
             raise ModelError(f"parameter {name} must be positive")
@@ -263,12 +266,25 @@ def _null(phases, charges):
     return min(nulls, key=abs) if nulls else 0.0
 
 
+def _remembered(curve):
+    """The curve with its last point kept, because a cycle's end and the next cycle's start read the ring at
+    the same vctrl."""
+    last = [None, None]
+
+    def evaluate(vctrl):
+        if vctrl != last[0]:
+            last[1] = curve(vctrl)
+            last[0] = vctrl
+        return last[1]
+    return evaluate
+
+
 class _Tables:
     """Lookup tables of one parameter set, built once so that a cycle does no searching or fitting."""
 
     def __init__(self, p):
         self.temperatures = sorted(set(p.ring_temperatures))
-        self.curves = {t: _band_curves(p, t) for t in self.temperatures}
+        self.curves = {t: [_remembered(curve) for curve in _band_curves(p, t)] for t in self.temperatures}
         order = np.argsort(p.trim_voltages)
         self.trim_voltages = [float(v) for v in np.asarray(p.trim_voltages)[order]]
         self.trim_factors = [float(f) for f in np.asarray(p.trim_factors)[order]]
@@ -284,9 +300,13 @@ class _Tables:
         self.hottest = int(np.argmax(temperatures))
         self.trim_codes = ([float(code) for code in p.trim_codes], [float(v) for v in p.trim_voltages])
         self.trim_decay = math.exp(-T_REF / p.trim_tau)
+        self.trim_by_code = {}
 
     def trim_voltage(self, code):
-        return _interpolate(*self.trim_codes, code)
+        found = self.trim_by_code.get(code)
+        if found is None:
+            found = self.trim_by_code[code] = _interpolate(*self.trim_codes, code)
+        return found
 
     def band(self, band, vctrl, temperature):
         measured = self.temperatures
@@ -366,20 +386,23 @@ def detector_charge(p, nsel, phase_error, frequency, temperature):
 
 # FILTER
 
-def filter_step(p, vctrl, zero, current, duration):
-    """Exact R, C1, C2 update for a constant current into vctrl. Returns vctrl, zero and the integral of vctrl.
+def filter_step(p, vctrl, zero, current, duration, bypass=False):
+    """Exact R, C1, C2 update for a constant current into vctrl, the filter's own leakage into the zero node and,
+    while bypass, the bypass branch across R. Returns vctrl, zero and the integral of vctrl.
 
     The total charge rises linearly and the difference vctrl - zero relaxes with R times C1 in series with C2.
     """
     total = p.c1 + p.c2
-    tau = p.resistance * p.c1 * p.c2 / total
+    resistance = (p.resistance * p.bypass_resistance / (p.resistance + p.bypass_resistance) if bypass
+                  else p.resistance)
+    tau = resistance * p.c1 * p.c2 / total
     mean = (p.c1 * zero + p.c2 * vctrl) / total
     difference = vctrl - zero
-    settled = current * tau / p.c2
+    settled = tau * (current / p.c2 - p.filter_leakage / p.c1)
     decay = math.exp(-duration / tau)
-    new_mean = mean + current * duration / total
+    new_mean = mean + (current + p.filter_leakage) * duration / total
     new_difference = settled + (difference - settled) * decay
-    area = (mean * duration + current * duration ** 2 / (2 * total)
+    area = (mean * duration + (current + p.filter_leakage) * duration ** 2 / (2 * total)
             + p.c1 / total * (settled * duration + (difference - settled) * tau * (1 - decay)))
     return new_mean + p.c1 / total * new_difference, new_mean - p.c2 / total * new_difference, area
 
@@ -433,6 +456,7 @@ class State:
     sample: float  # phase error held at the last sampling edge, s
     earlier: tuple[float, float] = (0.0, 0.0)  # the last two samples' charges, C
     pending: bool = False  # the last divided crossing's edge has not left the divider yet
+    bypass: bool = False  # the bypass switch across R was closed over the last cycle
 
 
 def _aligned(turn, n):
@@ -496,11 +520,11 @@ def helper_current(p, controls, pulses):
 
 # FILTER THROUGH ONE CYCLE
 
-def integrate(p, preset, vctrl, zero, segments):
+def integrate(p, preset, vctrl, zero, segments, bypass=False):
     """Both filter nodes through one cycle, exactly between current changes.
 
     Returns vctrl, zero, the integral of vctrl and the pieces as (start, end, vctrl, zero, integral so far,
-    current), the current None while the preset follower holds the nodes.
+    current, bypass), the current None while the preset follower holds the nodes.
     """
     times = sorted({0.0, T_REF, *[t for s in segments for t in s[:2] if 0 < t < T_REF]})
     pieces = []
@@ -511,23 +535,23 @@ def integrate(p, preset, vctrl, zero, segments):
             new_vctrl, new_zero, piece = preset_step(p, vctrl, zero, end - start)
         else:
             current = sum(amps for begin, stop, amps in segments if begin <= start and end <= stop)
-            new_vctrl, new_zero, piece = filter_step(p, vctrl, zero, current, end - start)
-        pieces.append((start, end, vctrl, zero, area, current))
+            new_vctrl, new_zero, piece = filter_step(p, vctrl, zero, current, end - start, bypass)
+        pieces.append((start, end, vctrl, zero, area, current, bypass))
         vctrl, zero, area = new_vctrl, new_zero, area + piece
     return vctrl, zero, area, pieces
 
 
 def area_until(p, pieces, time):
     """Integral of vctrl from the cycle's start to time, with vctrl held at its end value beyond the cycle."""
-    for start, end, vctrl, zero, area, current in pieces:
+    for start, end, vctrl, zero, area, current, bypass in pieces:
         if time < end:
             if current is None:
                 return area + preset_step(p, vctrl, zero, time - start)[2]
-            return area + filter_step(p, vctrl, zero, current, time - start)[2]
-    start, end, vctrl, zero, area, current = pieces[-1]
+            return area + filter_step(p, vctrl, zero, current, time - start, bypass)[2]
+    start, end, vctrl, zero, area, current, bypass = pieces[-1]
     duration = end - start
     vctrl, _, piece = (preset_step(p, vctrl, zero, duration) if current is None
-                       else filter_step(p, vctrl, zero, current, duration))
+                       else filter_step(p, vctrl, zero, current, duration, bypass))
     return area + piece + vctrl * (time - end)
 
 
@@ -538,6 +562,10 @@ def advance(p, controls, state, offset=0.0):
     if not 0 <= controls.nsel <= 3 or not 0 <= controls.wsel <= 3 or not 0 <= controls.band <= 15:
         raise ModelError(f"control out of range: {controls}")
     tables = _tables(p)
+    if state.bypass and not controls.fll_en:
+        # The opening switch puts its channel charge half on each side, through its resistor onto vctrl.
+        state = replace(state, vctrl=state.vctrl + p.bypass_charge / (2 * p.c2),
+                        zero=state.zero + p.bypass_charge / (2 * p.c1), bypass=False)
     f_start, gain = tables.ring(controls.band, state.vtrim, state.vctrl, controls.temperature)
     f_start *= 1 + offset
     gain *= 1 + offset
@@ -577,8 +605,11 @@ def advance(p, controls, state, offset=0.0):
         segments, slip = helper_current(p, controls, pulses)
         if segments != helper:
             helper = segments
-            vctrl, zero, area, pieces = integrate(p, controls.preset, state.vctrl, state.zero, pump + helper)
-        moved = [start - gain * (area_until(p, pieces, t) - state.vctrl * t) / f_start if t > 0 else start
+            vctrl, zero, area, pieces = integrate(p, controls.preset, state.vctrl, state.zero, pump + helper,
+                                                  controls.fll_en)
+        # Past the cycle's end the integral runs on at the end value, from the total that integrate gave.
+        moved = [start - gain * ((area + vctrl * (t - T_REF) if t >= T_REF else area_until(p, pieces, t))
+                                 - state.vctrl * t) / f_start if t > 0 else start
                  for start, t in zip(linear, crossings)]
         if all(abs(a - b) < EDGE_TOLERANCE for a, b in zip(moved, crossings)):
             break
@@ -611,7 +642,8 @@ def advance(p, controls, state, offset=0.0):
     f_end, _ = tables.ring(controls.band, vtrim, vctrl, controls.temperature)
     f_end *= 1 + offset
     new = State(turn=turn, vctrl=vctrl, zero=zero, vtrim=vtrim, divider=divider, pfd=pfd,
-                pfd_since=pfd_since, sample=held, earlier=(charge, state.earlier[0]), pending=pending)
+                pfd_since=pfd_since, sample=held, earlier=(charge, state.earlier[0]), pending=pending,
+                bypass=controls.fll_en)
     seen = Observation(
         phase_error=phase_error(turn, f_end),
         ring_periods=periods,

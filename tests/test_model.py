@@ -24,7 +24,8 @@ def ring_rows(kvco=KVCO):
     return tuple(temperatures), tuple(bands), tuple(grids), tuple(frequencies)
 
 
-def parameters(gain=GAIN, kvco=KVCO, r=R, c1=C1, c2=C2, shares=(1.0, 0.0, 0.0), width=300e-12, null=0.0):
+def parameters(gain=GAIN, kvco=KVCO, r=R, c1=C1, c2=C2, shares=(1.0, 0.0, 0.0), width=300e-12, null=0.0,
+               bypass=10e3, opening=0.0, leakage=0.0):
     phases = tuple(np.linspace(-700e-12, 700e-12, 281))
     row = tuple(float(gain * width * math.tanh((x - null) / width)) for x in phases)
     temperatures, bands, grids, frequencies = ring_rows(kvco)
@@ -34,7 +35,8 @@ def parameters(gain=GAIN, kvco=KVCO, r=R, c1=C1, c2=C2, shares=(1.0, 0.0, 0.0), 
         trim_factors=(0.7, 1.0, 1.3), trim_tau=58e-6, kick=0.0, pull=0.0, detector_temperatures=(27.0,),
         detector_frequencies=(F_RING,), detector_phases=(phases,), detector_charges=((row,) * 4,),
         pump_shares=shares, pump_start=1.9e-9, pump_width=8.4e-9, resistance=r, c1=c1, c2=c2,
-        preset_voltage=0.9, preset_tau=150e-9, divider_top=4e9, divider_overrun=0.5, divider_delay=0.3e-9,
+        preset_voltage=0.9, preset_tau=150e-9, bypass_resistance=bypass, bypass_charge=opening,
+        filter_leakage=leakage, divider_top=4e9, divider_overrun=0.5, divider_delay=0.3e-9,
         dead_zone_up=1.65e-9, dead_zone_dn=1.62e-9, helper_up=30e-6, helper_dn=30e-6,
         slip_lag=(250e-12,) * 4, slip_lead=(300e-12,) * 4, window_high=(1.05, 0.9, 1.25, 1.05),
         window_low=(0.75, 0.9, 0.55, 0.75))
@@ -204,7 +206,8 @@ def divided_edge(loop, n):
 def test_divided_edge_stays_on_the_ring_in_a_long_lock():
     # A kick and a vctrl step make the ring's advance differ from its start frequency times T_REF in every
     # cycle. A divider that counted the start frequency would walk out of the dead zone within 500 cycles.
-    p = dataclasses.replace(parameters(shares=(0.4, 0.5, 0.1)), kick=4.5e-12)
+    # The bypass is left open, so that fll_en changes only the helper.
+    p = dataclasses.replace(parameters(shares=(0.4, 0.5, 0.1), bypass=1e30), kick=4.5e-12)
     band, nsel, n = 6, 2, 14
     vctrl, null = model.operating_point(p, band, nsel, 27.0)
     helped = model.locked_controls(band, nsel, 27.0)
@@ -248,31 +251,79 @@ def test_divider_above_its_top_counts_the_measured_share():
 
 # FILTER UPDATE
 
-def fine_integration(p, vctrl, zero, current, duration, steps=200000):
+def fine_integration(p, vctrl, zero, current, duration, steps=200000, resistance=None):
+    resistance = resistance or p.resistance
     dt = duration / steps
     area = 0.0
     for _ in range(steps):
-        flow = (vctrl - zero) / p.resistance
+        flow = (vctrl - zero) / resistance
         area += vctrl * dt
         vctrl += (current - flow) / p.c2 * dt
-        zero += flow / p.c1 * dt
+        zero += (flow + p.filter_leakage) / p.c1 * dt
     return vctrl, zero, area
 
 
 @pytest.mark.parametrize("current", [2e-6, -3e-6, 0.0])
-def test_exact_filter_update_matches_fine_integration(current):
-    p = parameters()
-    exact = model.filter_step(p, 0.93, 0.9, current, 8.4e-9)
-    fine = fine_integration(p, 0.93, 0.9, current, 8.4e-9)
+@pytest.mark.parametrize("bypass", [False, True])
+@pytest.mark.parametrize("leakage", [0.0, -40e-9])
+def test_exact_filter_update_matches_fine_integration(current, bypass, leakage):
+    p = parameters(bypass=10e3, leakage=leakage)
+    resistance = R * 10e3 / (R + 10e3) if bypass else R
+    exact = model.filter_step(p, 0.93, 0.9, current, 8.4e-9, bypass)
+    fine = fine_integration(p, 0.93, 0.9, current, 8.4e-9, resistance=resistance)
     assert exact[0] == pytest.approx(fine[0], abs=2e-5)
     assert exact[1] == pytest.approx(fine[1], abs=2e-6)
     assert exact[2] == pytest.approx(fine[2], rel=1e-4)
+
+
+def test_bypass_speeds_the_zero_node_by_the_parallel_resistance():
+    p = parameters(bypass=R / 3)
+    tau = R * C1 * C2 / (C1 + C2)
+    _, slow, _ = model.filter_step(p, 1.0, 0.9, 0.0, tau, bypass=False)
+    _, fast, _ = model.filter_step(p, 1.0, 0.9, 0.0, tau, bypass=True)
+    share = C2 / (C1 + C2) * 0.1
+    assert slow - 0.9 == pytest.approx(share * (1 - math.exp(-1)), rel=1e-9)
+    assert fast - 0.9 == pytest.approx(share * (1 - math.exp(-4)), rel=1e-9)
+
+
+def test_bypass_opening_leaves_its_charge_once_at_the_hand_over():
+    p = parameters(opening=8e-15)
+    acquire = model.locked_controls(6, 2, 27.0)
+    track = model.locked_controls(6, 2, 27.0, helper=False)
+    vctrl, _ = model.operating_point(p, 6, 2, 27.0)
+    loop = model.Loop(p, acquire, vctrl)
+    loop.state = dataclasses.replace(loop.state, bypass=True)
+    charge = lambda state: C1 * state.zero + C2 * state.vctrl  # noqa: E731
+    before = charge(loop.state)
+    advanced, _ = model.advance(p, dataclasses.replace(track, sspd_en=False), loop.state)
+    assert charge(advanced) - before == pytest.approx(8e-15, rel=1e-6)
+    assert not advanced.bypass
+    again, _ = model.advance(p, dataclasses.replace(track, sspd_en=False), advanced)
+    assert charge(again) - charge(advanced) == pytest.approx(0.0, abs=1e-21)
+    closed, _ = model.advance(p, dataclasses.replace(acquire, fll_en=True, sspd_en=False, dz_en=True), advanced)
+    assert closed.bypass
+
+
+def test_filter_leakage_moves_a_quiet_filter():
+    p = parameters(leakage=2e-12)
+    vctrl, zero, _ = model.filter_step(p, 0.9, 0.9, 0.0, 1e-6)
+    assert C1 * (zero - 0.9) + C2 * (vctrl - 0.9) == pytest.approx(2e-12 * 1e-6, rel=1e-9)
 
 
 def test_filter_update_keeps_charge():
     p = parameters()
     vctrl, zero, _ = model.filter_step(p, 0.9, 0.9, 5e-6, 4e-9)
     assert p.c1 * (zero - 0.9) + p.c2 * (vctrl - 0.9) == pytest.approx(5e-6 * 4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("preset, segments", [(False, [(1.9e-9, 10.3e-9, 2e-6), (12e-9, 19.9e-9, -30e-6)]),
+                                              (False, [(3e-9, 20e-9, 30e-6)]), (True, [])])
+def test_integral_past_the_cycle_runs_on_from_the_total(preset, segments):
+    p = parameters()
+    vctrl, _, area, pieces = model.integrate(p, preset, 0.93, 0.9, segments)
+    for time in (model.T_REF, 1.3 * model.T_REF, 3 * model.T_REF):
+        assert model.area_until(p, pieces, time) == area + vctrl * (time - model.T_REF)
+    assert model.area_until(p, pieces, 0.5 * model.T_REF) < 0.6 * area
 
 
 # WORST CASE
@@ -325,20 +376,33 @@ def test_json_round_trip_and_missing_field():
         model.Parameters.from_json(text)
 
 
-def test_filter_figures_recover_known_network():
+def network(resistance):
     omega = 2 * math.pi * 50e6
-    admittance = 1j * omega * C2 + 1j * omega * C1 / (1 + 1j * omega * R * C1)
+    return 1j * omega * C2 + 1j * omega * C1 / (1 + 1j * omega * resistance * C1)
+
+
+def test_filter_figures_recover_known_network():
+    admittance = network(R)
+    bypassed = network(R * 12e3 / (R + 12e3))
     figures = {"c_total_pf": (C1 + C2) * 1e12, "g_us": admittance.real * 1e6, "b_us": admittance.imag * 1e6,
-               "preset_v": 0.9, "preset_tau_ns": 150.0}
+               "bypass_g_us": bypassed.real * 1e6, "bypass_b_us": bypassed.imag * 1e6, "open_uv": 50.0,
+               "leak_pa": -0.4, "preset_v": 0.9, "preset_tau_ns": 150.0}
     for wsel, (high, low) in enumerate([(1.05, 0.75), (0.9, 0.9), (1.25, 0.55), (1.05, 0.75)]):
         figures[f"high{wsel}_v"], figures[f"low{wsel}_v"] = high, low
     found = fit.filter_figures(figures, "filter")
     assert found["resistance"] == pytest.approx(R, rel=1e-6)
     assert found["c1"] == pytest.approx(C1, rel=1e-6)
     assert found["c2"] == pytest.approx(C2, rel=1e-6)
+    assert found["bypass_resistance"] == pytest.approx(12e3, rel=1e-6)
+    assert found["bypass_charge"] == pytest.approx(50e-6 * (C1 + C2), rel=1e-9)
+    assert found["filter_leakage"] == pytest.approx(-0.4e-12, rel=1e-9)
     assert found["window_high"][2] == 1.25 and found["window_low"][2] == 0.55
-    del figures["g_us"]
-    with pytest.raises(fit.FitError):
+    for name in ("g_us", "bypass_g_us", "open_uv", "leak_pa"):
+        with pytest.raises(fit.FitError):
+            fit.filter_figures({key: value for key, value in figures.items() if key != name}, "filter")
+    # a bypass that does not lower the series resistance is refused
+    figures["bypass_g_us"], figures["bypass_b_us"] = admittance.real * 1e6, admittance.imag * 1e6
+    with pytest.raises(fit.FitError, match="bypass"):
         fit.filter_figures(figures, "filter")
 
 
@@ -428,3 +492,36 @@ def test_ring_curve_has_no_step_between_its_parabolas():
     numeric = np.gradient(values, grid)
     assert np.max(np.abs(numeric[1:-1] - slopes[1:-1])) < 1e-3 * np.max(slopes)
     assert curve(0.8)[0] == pytest.approx(700e6 * np.exp(0.8), rel=2e-4)
+
+
+def test_remembered_curve_answers_every_point_afresh():
+    x = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    curve = model._Curve(x, 700e6 * np.exp(x))
+    remembered = model._remembered(curve)
+    for vctrl in (0.8, 0.8, 1.2, 0.8, 1.2, 1.2, 0.55):
+        assert remembered(vctrl) == curve(vctrl)
+    assert remembered(0.8)[0] == pytest.approx(700e6 * np.exp(0.8), rel=2e-4)
+    assert remembered(1.2)[0] > 1.5 * remembered(0.55)[0]
+
+
+def test_ring_read_twice_at_one_vctrl_across_temperatures():
+    p = parameters()
+    hot = dataclasses.replace(p, ring_temperatures=(27.0,) * 16 + (105.0,) * 16,
+                              ring_bands=p.ring_bands * 2, ring_controls=p.ring_controls * 2,
+                              ring_frequencies=p.ring_frequencies + tuple(tuple(0.8 * f for f in row)
+                                                                          for row in p.ring_frequencies))
+    for temperature, factor in ((27.0, 1.0), (66.0, 0.9), (105.0, 0.8), (66.0, 0.9)):
+        frequency = model.ring(hot, 7, 0.9, 1.0, temperature)[0]
+        assert frequency == pytest.approx(factor * model.ring(p, 7, 0.9, 1.0, 27.0)[0], rel=1e-12)
+
+
+# TRIM
+
+def test_trim_voltage_between_codes_and_again():
+    p = parameters()
+    codes = (32, 0, 96, 127, 32, 96)
+    voltages = [model.trim_voltage(p, code) for code in codes]
+    assert voltages[:4] == pytest.approx([0.675, 0.45, 0.9 + 0.45 * 32 / 63, 1.35], rel=1e-12)
+    assert voltages[4:] == voltages[0:3:2]
+    with pytest.raises(model.ModelError):
+        model.trim_voltage(p, 128)
