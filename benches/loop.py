@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hasvel import measure, spice, vco  # noqa: E402
+from hasvel import measure, spice  # noqa: E402
 
 N = 14
 F_REF = 50e6
@@ -53,15 +53,16 @@ RING_SETTLE = 40e-9
 SEARCH_TIME = 40e-9
 SEARCH_SETTLE = 15e-9
 GAIN_SPAN = 0.05  # V either side of the operating point
-PROBE_TIME = 35e-9
+START_BAND = 6  # the typical corner's band, where the band walk starts
+# The transistor deck holds its reference still until the first divided edge after RING_SETTLE, and the probe
+# reads the ring from RING_SETTLE to its end.
+PROBE_TIME = RING_SETTLE + T_REF + 3e-9
 LOW_LEAD = 5e-9  # before a reference edge, with the reference low, for a transistor deck that starts later
-C1 = 40e-12
+C1 = 80e-12  # eight 10 pF plates of hasvel_filter
 C2 = 1.2e-12
 # Cycles closer than this to the static point are not judged for sign. At 0.024 fC/ps the pump moves
 # about 0.07 fC here, above the cycle-to-cycle spread of the parasitic charge in the transistor cycles.
 SIGN_THRESHOLD = 3e-12
-# A run's own time-out lies beyond the sign-off bench's limit, which then governs.
-RUN_TIMEOUT = 3 * 3600
 RUSAGE = {"cpu_s": "Total analysis time (seconds)", "steps": "Accepted timepoints",
           "iterations": "Transient iterations"}
 
@@ -92,7 +93,7 @@ def run_deck(deck, corner_folder, name, params, files=None):
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
-    output = spice.run((BENCHES / deck).read_text(), folder, name, timeout=RUN_TIMEOUT)
+    output = spice.run((BENCHES / deck).read_text(), folder, name)
     COSTS[name] = run_cost(output, params.get("stop"))
     return folder, output
 
@@ -226,7 +227,12 @@ def read_levels(output, tag, names, prefix):
 
 
 def start_point(folder, vdd, pool):
-    """Band nearest the target at 0.9 V with trim at mid, by bisection, then the tuning law around it."""
+    """Band nearest the target at 0.9 V with trim at mid, then the tuning law around it.
+
+    The walk starts from the band that START_BAND's frequency points to, so it takes two or three runs where a
+    bisection over the sixteen bands takes four or five, and ends in the same band.
+    """
+    from hasvel import fit
     found = {}
 
     def frequency(band):
@@ -234,7 +240,7 @@ def start_point(folder, vdd, pool):
             found[band] = ring_point(folder, band, 0.9, vdd, search=True)["f0"]
         return found[band]
 
-    band = vco.nearest_band(frequency, F_TARGET)
+    band = fit.nearest_band(frequency, F_TARGET, fit.band_guess({START_BAND: frequency(START_BAND)}, F_TARGET))
 
     # A line through 0.5 and 1.3 V misses a curved law, so the gain is taken around the operating point.
     guess = float(np.clip(0.9 + (F_TARGET - frequency(band)) / (0.22 * F_TARGET), 0.5, 1.3))
@@ -585,11 +591,6 @@ def plan_closed_run(data, vdd, read_frequency, handover_edge, count_open):
     return shift, count, float(offset)
 
 
-def probe_state(band, vctrl, vtrim):
-    """Locked controls and a filter at vctrl, for the transistor probe before the settling run has ended."""
-    return {"vctrl": vctrl, "zero": vctrl, "vtrim": vtrim, "band": band, "trim": TRIM_MID, "wsel": 0}
-
-
 def closed_schedule(delay, handover_edge, start_delay):
     """End, first check and check interval of the closed run.
 
@@ -621,10 +622,9 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
     """Open loop through the hand-over, frequency correction, then the closed loop from a START_ERROR phase error.
 
     The open-loop run takes the logic through the same hand-over as the closed run with both pumps held off,
-    and reads the ring's frequency over the sampling edges at which the closed run's start is read. The
-    transistor probe runs beside the window run, so the closed run can end at the instant of the cycle at which
-    the transistor deck starts. beside, if given, runs on the pool beside the closed run. handover_cycles ends
-    the closed run that many cycles after the hand-over, for development.
+    and reads the ring's frequency over the sampling edges at which the closed run's start is read. beside, if
+    given, runs on the pool beside the closed run. handover_cycles ends the closed run that many cycles after
+    the hand-over, for development.
     """
     fit = fitted_ring(ring)
     vvp = compile_logic(folder, band)
@@ -634,10 +634,9 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
     delay0 = 2e-9
     count_open = 0
 
-    # WINDOW FILTERS, THE HAND-OVER PROBE AND THE TRANSISTOR PROBE
+    # WINDOW FILTERS AND THE HAND-OVER PROBE
     handover_edge = handover_probe(folder, band, delay0, vvp)
     windowed = pool.submit(window_start, folder, vctrl0, delay0)
-    probed = pool.submit(transistor_probe, folder, vdd, probe_state(band, vctrl0, ring["vtrim"]))
     files = dict(behavioural_files(), **judge_files(vdd, gain),
                  **start_files(trim_chain(), windowed.result(), vctrl0))
 
@@ -665,11 +664,12 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
                                                    handover_edge=handover_edge, count_open=count_open)
     delay = delay0 + shift
     handover_edge += shift
-    probe = probed.result()
     fitting = pool.submit(beside) if beside else None
 
     # CLOSED LOOP
-    stop, check, interval, lead = closed_schedule(delay, handover_edge, probe["delay"])
+    # The transistor deck's first reference edge is the first divided edge after RING_SETTLE, more than a period
+    # after its start, so the run needs no probe to find the instant at which it ends.
+    stop, check, interval, lead = closed_schedule(delay, handover_edge, RING_SETTLE)
     if handover_cycles:
         stop, check = handover_edge + handover_cycles * T_REF + 2e-9, 1.0
     params.update({"delay": delay, "stop": stop, "vctrl": vctrl1, "divider_count": count, "check": check,
@@ -755,18 +755,21 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
 
 # TEN CYCLES ON TRANSISTORS ALONE
 
-def reference_start(delay, high):
-    """Start of the transistor deck's reference pulse, whose first rising edge after t = 0 is at delay.
+FAR = 1e-3  # a reference edge that never comes in the run
 
-    If the settling run's reference was high at the instant the deck starts from, the pulse starts one period
-    early so that it is high at t = 0 as well. Otherwise it stays low until delay.
+
+def early_pulse(state, vdd):
+    """Start of the transistor deck's early reference pulse, the high phase the deck starts in, if any.
+
+    If the settling run's reference was high at the instant the deck starts from, the pulse rose one period
+    before that instant's next edge, so the deck's reference is high at t = 0 and falls as it did there.
     """
-    return delay - T_REF if high and delay < T_REF else delay
+    return state["lead"] - T_REF if state["snapshot"]["ref"] > vdd / 2 else FAR
 
 
-def transistor_params(state, delay, stop, reference, period=T_REF):
-    params = {"delay": delay, "reference": reference, "period": period, "stop": stop, "step": STEP,
-              "vctrl": state["vctrl"], "zero": state["zero"], "vtrim": state["vtrim"]}
+def transistor_params(state, delay, stop, early, period=T_REF, shift=0.0):
+    params = {"delay": delay, "early": early, "period": period, "stop": stop, "step": STEP,
+              "vctrl": state["vctrl"] + shift, "zero": state["zero"] + shift, "vtrim": state["vtrim"]}
     params.update(zip(CONTROLS[:4], bits(state["band"], 4)))
     params.update(zip(CONTROLS[4:11], bits(state["trim"], 7)))
     params.update(zip(CONTROLS[11:], bits(state["wsel"], 2)))
@@ -787,72 +790,129 @@ def steady_start(crossings, tolerance=0.01):
     return crossings[first], float(np.mean(periods[first:]))
 
 
-def plan_transistor_run(data, vdd, state):
-    """Reference delay that puts the ring at the settled phase error and the first divided edge in lock.
-
-    The reference stands still in the probe, so the ring and divider run exactly as they will until the
-    first reference edge. The PFD starts cleared, so the first reference edge must meet the divider's first
-    edge where the settling run left the divided edge against clk_ref. Of the ring crossings near there,
-    the one that puts the sampling edge at the static error is taken.
-    """
+def probe_ring(data):
+    """Ring crossings of a probe from RING_SETTLE on, their steady frequency and the mean vctrl over them."""
     time = data["time"]
-    divided = rising(data, "v(xana.div)", vdd)
-    if divided.size == 0:
-        raise spice.SimulationError("the transistor divider gives no edge in the probe run")
-
-    # With no reference, the helper pumps down from the first divided edge on, so only the ring
-    # crossings before it are used, and extended at the steady period.
     ring = measure.crossings(time, data["v(xana.outp)"] - data["v(xana.outn)"], 0.0, rising=True, hysteresis=0.1)
-    ring = ring[ring < divided[0]]
-    # Where the deck starts in the hold phase, the sampler's first track stretches one ring period by 4 to 5 %.
-    start, period = steady_start(ring, 0.06)
-    if divided[0] < start + 2e-9:
-        raise spice.SimulationError(f"the transistor divider fires at {divided[0] * 1e9:.2f} ns, before the "
-                                    f"ring is steady at {start * 1e9:.2f} ns")
-    clock = divided[0] - state["divider_offset"]
+    ring = ring[ring > RING_SETTLE]
+    start, period = steady_start(ring)
+    if start > ring[0]:
+        raise spice.SimulationError(f"the transistor ring is still starting at {start * 1e9:.2f} ns")
+    late = (time >= ring[0]) & (time <= ring[-1])
+    vctrl = np.trapezoid(data["v(xana.vctrl)"][late], time[late]) / (time[late][-1] - time[late][0])
+    return ring, 1 / period, float(vctrl)
+
+
+def plan_transistor_run(data, vdd, state, scale=1.0):
+    """Reference delay that puts the ring at the settled phase error, with the first reference edge at a divided edge.
+
+    The reference stands still in the probe, so the ring and divider run as they will until the first
+    reference edge, with every time in the run scale times that in the probe. The ring's tuning lines settle
+    over some 30 ns, so the first reference edge is put at the first divided edge after RING_SETTLE, where the
+    settling run left the divided edge against clk_ref. Of the ring crossings near there, the one that puts
+    the sampling edge at the static error is taken.
+    """
+    divided = rising(data, "v(xana.div)", vdd)
+    divided = divided[divided > RING_SETTLE]
+    if divided.size == 0:
+        raise spice.SimulationError(f"the transistor divider gives no edge after {RING_SETTLE * 1e9:.0f} ns "
+                                    "in the probe run")
+    ring, frequency, _ = probe_ring(data)
+    if ring[0] > divided[0]:
+        raise spice.SimulationError("no ring crossing before the divider's first edge in the probe run")
+
+    # divided edge as a ring crossing plus a fixed lag, both moved to the run's time
+    lead = ring[ring <= divided[0]][-1]
+    divided_run = lead * scale + divided[0] - lead
+    ring, period = ring * scale, scale / frequency
+    clock = divided_run - state["divider_offset"]
     wanted = clock - state["clock_latency"] + state["sampling_latency"] + state["static_error"]
-    candidates = np.concatenate((ring[ring > start], ring[-1] + np.arange(1, 4) * period))
+    candidates = np.concatenate((ring, ring[-1] + np.arange(1, 4) * period))
     crossing = candidates[np.argmin(np.abs(candidates - wanted))]
     if abs(crossing - wanted) > period:
         raise spice.SimulationError("no ring crossing fits the divider's first edge")
     delay = crossing - state["static_error"] - state["sampling_latency"]
-    return delay, divided[0] - (delay + state["clock_latency"]), 1 / period
+    return delay, divided_run - (delay + state["clock_latency"]), frequency
 
 
-def transistor_probe(folder, vdd, state, name="transistor_probe", start=None, reference=None):
+def transistor_probe(folder, vdd, state, name="transistor_probe", start=None, early=FAR):
     """Ring and divider from the transistor deck's start with no reference rising edge."""
-    far = 1e-3
-    params = transistor_params(state, far, PROBE_TIME, far if reference is None else reference, far)
-    probe_folder, _ = run_deck("loop_transistor.sp", folder, name, params, {"start.spice": start_lines(start or {})})
+    params = transistor_params(state, FAR, PROBE_TIME, early, FAR)
+    files = {"start.spice": start if isinstance(start, str) else start_lines(start or {})}
+    probe_folder, _ = run_deck("loop_transistor.sp", folder, name, params, files)
     data = measure.read_wrdata(probe_folder / "transistor.txt")
-    # Only the delay's instant in the cycle is used from the first probe, to end the settling run there, so
-    # typical settled figures stand in for the settling run's own.
-    guess = {"divider_offset": -240e-12, "clock_latency": 0.0, "sampling_latency": 0.0, "static_error": 0.0}
-    delay, _, _ = plan_transistor_run(data, vdd, guess)
-    return {"data": data, "vctrl": state["vctrl"], "delay": delay}
+    return {"data": data, "vctrl": state["vctrl"]}
 
 
-def transistor_run(folder, vdd, state):
+def start_shift(frequency, vctrl, settled, gain):
+    """Step of vctrl and the zero node that puts the transistor ring at the target, and the run's time scale.
+
+    The window and the sampler draw on vctrl while the reference stands still, so the probe's frequency at
+    its mean vctrl is first taken back to the settled vctrl.
+    """
+    if gain <= 0 or frequency <= 0:
+        raise ValueError("the ring's frequency and gain must be positive")
+    shift = (F_TARGET - frequency) / gain + vctrl - settled
+    return shift, frequency / (frequency + gain * shift)
+
+
+def window_levels(folder, lead):
+    """The window's filter nodes at the transistor deck's start, from the settling run's window run.
+
+    Each node is read at the instant of the cycle at which the deck starts, lead before a reference edge,
+    and extrapolated from three cycles 20 apart as in window_start. A node of the vctrl side is returned as
+    its offset from the window run's vctrl, the others as a level.
+    """
+    run_folder = Path(folder, "window")
+    if not (run_folder / "params.spice").is_file():
+        raise spice.SimulationError(f"{run_folder}: no window run")
+    params = dict(re.findall(r"^\.param (\w+)=(\S+)$", (run_folder / "params.spice").read_text(), re.M))
+    if "delay" not in params or "vctrl" not in params:
+        raise spice.SimulationError(f"{run_folder}: no delay or vctrl in params.spice")
+    delay, vctrl = float(params["delay"]), float(params["vctrl"])
+    data = measure.read_wrdata(run_folder / "window.txt")
+    instance, nodes = window_nodes()
+    last = np.floor((data["time"][-1] - delay + lead) / T_REF)
+    if last < 40:
+        raise spice.SimulationError(f"the window run ends at {data['time'][-1] * 1e9:.1f} ns")
+    samples = delay - lead + np.array([last - 40, last - 20, last]) * T_REF
+    levels = {}
+    for node in nodes:
+        level = data[f"v(xwindow.{node})"]
+        limit = measure.geometric_limit(*np.interp(samples, data["time"], level), floor=WINDOW_FLOOR)
+        follows = bool(abs(level[0] - vctrl) < 1e-6)
+        levels[f"xana.{instance}.{node}"] = (follows, limit - vctrl if follows else limit)
+    return levels
+
+
+def window_lines(levels):
+    """Window filter nodes at the deck's start, those of the vctrl side at the deck's own vctrl."""
+    return "".join(f".ic v({node})={{vctrl + ({value:.6g})}}\n" if follows else f".ic v({node})={value:.9g}\n"
+                   for node, (follows, value) in levels.items())
+
+
+def transistor_run(folder, vdd, state, gain):
     """Ten reference cycles on transistors alone: period count, sign of the correction, supply power.
 
     A second probe starts from the settled state and the snapshot, with the reference as it stood at the
-    snapshot but no rising edge, so the ring and the divider start exactly as in the run.
+    snapshot but no rising edge, so the ring and the divider start as in the run. The probe gives the
+    transistor ring's frequency once steady, and the run starts vctrl and the zero node shifted by the step
+    that moves it to the target, gain being the ring's gain in Hz/V.
     """
     starting = {node: value for node, value in state["snapshot"].items()
                 if node not in ("xana.vctrl", "xana.xfilter.zero")}
-    # The settling run has no transistor ring, so its tuning nodes come from a start-point run at the
-    # settled vctrl.
-    starting.update(ring_point(folder, state["band"], state["vctrl"], vdd)["tuning"])
-    high = state["snapshot"]["ref"] > vdd / 2
-    probe = transistor_probe(folder, vdd, state, "transistor_start", starting,
-                             state["lead"] - T_REF if high else None)
-    delay, divider_offset, frequency = plan_transistor_run(probe["data"], vdd, state)
+    start = start_lines(starting) + window_lines(window_levels(folder, state["lead"]))
+    early = early_pulse(state, vdd)
+    probe = transistor_probe(folder, vdd, state, "transistor_start", start, early)
+
+    _, frequency, vctrl = probe_ring(probe["data"])
+    shift, scale = start_shift(frequency, vctrl, state["vctrl"], gain)
+    delay, divider_offset, _ = plan_transistor_run(probe["data"], vdd, state, scale)
 
     first_edge = delay + state["sampling_latency"]
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 1.5e-9
     run_folder, _ = run_deck("loop_transistor.sp", folder, "transistor",
-                             transistor_params(state, delay, stop, reference_start(delay, high)),
-                             {"start.spice": start_lines(starting)})
+                             transistor_params(state, delay, stop, early, shift=shift), {"start.spice": start})
     data = measure.read_wrdata(run_folder / "transistor.txt")
     time = data["time"]
     cycles = measure.sampled_errors(time, data["v(xana.xsspd.trk)"], data["v(xana.outp)"],
@@ -871,6 +931,7 @@ def transistor_run(folder, vdd, state):
                header="edge_s error_s ring_periods_to_next charge_c")
     return {
         "transistor_probe_mhz": frequency / 1e6,
+        "transistor_start_vctrl_shift_mv": shift * 1e3,
         "transistor_start_divider_offset_ps": divider_offset * 1e12,
         "transistor_cycles": TRANSISTOR_CYCLES,
         "transistor_count_errors": int(np.sum(cycles.count[1:] != N)),
@@ -901,7 +962,8 @@ def model_settling(parameters, band, temperature, start, cycles, offset):
     node, with the ring offset from the model's table by the fraction offset.
     """
     from hasvel import model
-    controls = model.locked_controls(band, N - 12, temperature, trim=TRIM_MID)
+    # fll_en is low from the hand-over on, as the logic holds it in tracking, so the bypass is open.
+    controls = model.locked_controls(band, N - 12, temperature, trim=TRIM_MID, helper=False)
     loop = model.Loop(parameters, controls, start["vctrl"], phase_error=start["phase"], frequency_error=offset)
     loop.state = dataclasses.replace(loop.state, zero=start["zero"])
     errors, counts = [start["phase"]], [N]
@@ -978,7 +1040,7 @@ def main(argv=None):
             Path(folder, "state.json").write_text(json.dumps(
                 {"state": state, "band": band, "start": {key: value for key, value in start.items()
                                                          if key != "errors"}}, indent=1))
-            transistor = transistor_run(folder, vdd, state) if state else {}
+            transistor = transistor_run(folder, vdd, state, ring["gain"]) if state else {}
             # With one job the fit runs alone, so its own and its runs' CPU time is read around it.
             before = process_cpu()
             parameters = fitted.result() if fitted else fitting()
@@ -1020,7 +1082,7 @@ def main(argv=None):
     # COST
     start_cpu = sum(cost["cpu_s"] for name, cost in COSTS.items() if name.startswith(("ring_", "search_")))
     print(f"cpu_start_point_s = {start_cpu:.0f}")
-    for name in ("window", "open", "closed", "transistor_probe", "transistor_start", "transistor"):
+    for name in ("window", "open", "closed", "transistor_start", "transistor"):
         cost = COSTS.get(name)
         if cost is None:
             continue

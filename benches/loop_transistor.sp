@@ -13,9 +13,11 @@ vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * REFERENCE THROUGH A KIT CLOCK BUFFER
-* The first rising edge after the start is at delay, and the pulse starts at reference, which the bench sets
-* so that the reference stands as it stood at the settling run's instant in start.spice.
-vref ref_pulse 0 pulse(0 {vdd} {reference} 100p 100p 9.9n {period})
+* The first rising edge is at delay, more than 40 ns after the start, so the ring and its tuning lines
+* settle with the reference still. The early pulse, in series, holds the reference high at the start
+* where it stood high at the settling run's instant in start.spice, and falls as it fell there.
+vearly ref_early 0 pulse(0 {vdd} {early} 100p 100p 9.9n 1)
+vref ref_pulse ref_early pulse(0 {vdd} {delay} 100p 100p 9.9n {period})
 xrefdrv ref_pulse 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 
 * LOCKED CONTROLS THROUGH KIT BUFFERS
@@ -69,12 +71,13 @@ cflag_phase_hi phase_hi 0 5f
 cflag_phase_lo phase_lo 0 5f
 
 * LOCKED STATE FROM THE SETTLING RUN
-* start.spice holds the detector's, pumps' and PFD's nodes at the settling run's end, which falls at the
-* same instant of the reference cycle as this deck's start.
+* start.spice holds the detector's, pumps', PFD's and window's nodes at the settling run's end, which falls at
+* the same instant of the reference cycle as this deck's start.
 .ic v(xana.vctrl)={vctrl} v(xana.xfilter.zero)={zero} v(xana.vtrim)={vtrim}
-* The PFD's flip-flops start cleared, as they are between edges in lock. The reference delay puts its
-* first edge at the divider's first edge, so the helper sees no wide pulse at the start. The slave latch
-* (a_1108_47# in the kit's dfrtp) is set as well, or the latch overrides its output once released.
+* The PFD's flip-flops start cleared. The divided edges before the first reference edge leave dn high, which
+* the held-off helper pump does not pass, and the first reference edge meets a divided edge and clears it.
+* The slave latch (a_1108_47# in the kit's dfrtp) is set as well, or the latch overrides its output once
+* released.
 .ic v(xana.xpfd.upraw)=0 v(xana.xpfd.dnraw)=0
 .ic v(xana.xpfd.xupff.a_1108_47#)=0 v(xana.xpfd.xdnff.a_1108_47#)=0
 * The ring starts from one stage pulled apart, not from its balanced operating point, where step-size

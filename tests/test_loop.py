@@ -533,12 +533,169 @@ def test_closed_schedule_ends_where_the_transistor_deck_starts(start_delay):
     assert ((stop - check) / interval) == pytest.approx(round((stop - check) / interval))
 
 
-@pytest.mark.parametrize("high", [True, False], ids=["reference high", "reference low"])
-@pytest.mark.parametrize("delay", [3.2e-9, 14.1e-9, 19.9e-9, 21.9e-9, 33.0e-9])
-def test_reference_has_its_first_edge_at_the_delay(delay, high):
-    start = loop.reference_start(delay, high)
-    # pulse(0 vdd start 100p 100p 9.9n 20n) rises at start and every period after it, and not before
-    edges = start + np.arange(0, 4) * 20e-9
-    assert edges[edges > 0][0] == pytest.approx(delay)
-    high_at_start = start < 0 and -start < 10e-9
-    assert high_at_start == (high and 10e-9 < delay < 20e-9)
+@pytest.mark.parametrize("lead", [14.6e-9, 11.0e-9, 5.0e-9])
+def test_early_pulse_holds_the_reference_as_at_the_snapshot(lead):
+    # The settling run's reference rose lead before the next edge and stays high for 10 ns of each period.
+    high = (-lead) % 20e-9 < 10e-9
+    state = {"lead": lead, "snapshot": {"ref": 1.71 if high else 0.0}}
+    early = loop.early_pulse(state, 1.71)
+    if high:
+        # pulse(0 vdd early 100p 100p 9.9n 1) is high at t = 0 and falls where the settling run's fell
+        assert early == pytest.approx(lead - 20e-9)
+        assert -10e-9 < early < 0
+    else:
+        assert early == loop.FAR
+        assert early > loop.PROBE_TIME + 12 * 20e-9
+
+
+# TRANSISTOR CYCLES
+
+def probe_data(frequency=FREQUENCY, fast=0.03, until=20e-9, lag=0.9e-9, first=3, vctrl_drift=-2e-3):
+    """A probe run: a ring fast by fast until until, steady after, a divider edge lag after every 14th crossing."""
+    time = np.arange(0, loop.PROBE_TIME, 2e-12)
+    cycles = frequency * (time + fast * np.minimum(time, until))
+    ring = np.sin(2 * np.pi * cycles)
+    crossings = np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+    divided = np.zeros_like(time)
+    for edge in crossings[first::14] + lag:
+        divided[(time >= edge) & (time < edge + 10e-9)] = 1.8
+    vctrl = 0.94 + vctrl_drift * time / time[-1]
+    data = {"time": time, "v(xana.outp)": 0.9 + 0.8 * ring, "v(xana.outn)": 0.9 - 0.8 * ring,
+            "v(xana.div)": divided, "v(xana.vctrl)": vctrl}
+    return data, crossings, crossings[first::14] + lag
+
+
+@pytest.mark.parametrize("frequency", [700e6, 702.1e6])
+def test_probe_ring_reads_the_steady_ring(frequency):
+    data, crossings, _ = probe_data(frequency)
+    ring, found, vctrl = loop.probe_ring(data)
+    assert ring[0] > loop.RING_SETTLE
+    assert ring[0] == pytest.approx(crossings[crossings > loop.RING_SETTLE][0], abs=2e-12)
+    assert found == pytest.approx(frequency, rel=2e-5)
+    # the mean over the crossings read, not over the whole run
+    middle = (ring[0] + ring[-1]) / 2
+    assert vctrl == pytest.approx(0.94 - 2e-3 * middle / data["time"][-1], abs=2e-6)
+
+
+def test_probe_ring_fails_on_a_ring_still_starting():
+    data, _, _ = probe_data(fast=0.03, until=55e-9)
+    with pytest.raises(spice.SimulationError):
+        loop.probe_ring(data)
+
+
+STATE = {"divider_offset": -0.19e-9, "clock_latency": 0.31e-9, "sampling_latency": 0.64e-9, "static_error": -52e-12}
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.997, 1.002])
+def test_plan_transistor_run_meets_a_divided_edge_after_the_ring_settles(scale):
+    data, crossings, divided = probe_data()
+    delay, offset, frequency = loop.plan_transistor_run(data, 1.8, STATE, scale)
+    assert frequency == pytest.approx(FREQUENCY, rel=2e-5)
+    # the sampling edge falls the static error before a crossing of the run's ring
+    sampling = delay + STATE["sampling_latency"] + STATE["static_error"]
+    assert np.min(np.abs(crossings * scale - sampling)) < 2e-12
+    # the first reference edge meets the first divided edge after RING_SETTLE, moved to the run's time
+    edge = divided[divided > loop.RING_SETTLE][0]
+    edge_run = edge + (scale - 1) * (edge - 0.9e-9)
+    assert offset == pytest.approx(edge_run - delay - STATE["clock_latency"], abs=3e-12)
+    assert abs(offset - STATE["divider_offset"]) < 0.5 / FREQUENCY + 1e-12
+    assert delay > loop.RING_SETTLE
+
+
+def test_plan_transistor_run_scales_the_probe():
+    data, _, _ = probe_data()
+    plain, _, _ = loop.plan_transistor_run(data, 1.8, STATE)
+    slower, _, _ = loop.plan_transistor_run(data, 1.8, STATE, 1.003)
+    # 0.3 % of the chosen crossing at some 46 ns, not a whole ring period either way
+    crossing = plain + STATE["sampling_latency"] + STATE["static_error"]
+    assert slower - plain == pytest.approx(0.003 * crossing, abs=1e-12)
+
+
+def test_plan_transistor_run_needs_a_divided_edge_after_the_ring_settles():
+    data, _, _ = probe_data()
+    data["v(xana.div)"] = np.where(data["time"] < loop.RING_SETTLE, data["v(xana.div)"], 0.0)
+    with pytest.raises(spice.SimulationError):
+        loop.plan_transistor_run(data, 1.8, STATE)
+
+
+@pytest.mark.parametrize("frequency, vctrl, shift", [(701.4e6, 0.943, -1.4e6 / 177e6),
+                                                     (699.0e6, 0.943, 1.0e6 / 177e6),
+                                                     (701.4e6, 0.941, -1.4e6 / 177e6 - 2e-3)],
+                         ids=["fast", "slow", "fast with vctrl drawn down"])
+def test_start_shift_puts_the_ring_at_the_target(frequency, vctrl, shift):
+    found, scale = loop.start_shift(frequency, vctrl, 0.943, 177e6)
+    assert found == pytest.approx(shift, rel=1e-9)
+    # the run's ring runs at the probe's frequency plus the gain times the step
+    assert scale == pytest.approx(frequency / (frequency + 177e6 * shift), rel=1e-12)
+    if vctrl == 0.943:
+        assert frequency / scale == pytest.approx(loop.F_TARGET, rel=1e-12)
+    with pytest.raises(ValueError):
+        loop.start_shift(frequency, vctrl, 0.943, -177e6)
+
+
+def write_window_run(folder, vctrl=0.9423, delay=2e-9):
+    run = folder / "window"
+    run.mkdir()
+    (run / "params.spice").write_text(f".param delay={delay}\n.param vctrl={vctrl}\n.param stop=1.201e-06\n")
+    time = np.arange(0, (loop.WINDOW_CYCLES * loop.T_REF) + 1e-9, 0.25e-9)
+    # kicked up for the high half of each reference cycle and draining with 0.4 us
+    high = ((time - delay) % loop.T_REF) < 10e-9
+    vfhi = vctrl - 8.7e-3 + 18.5e-3 * high + 6e-3 * np.exp(-time / 0.4e-6)
+    vfhi[0] = vctrl
+    refhi = 1.0075 + 10e-3 * np.exp(-time / 0.4e-6)
+    nodes = loop.window_nodes()[1]
+    columns = {f"v(xwindow.{node})": vfhi if node.startswith("vf") else refhi for node in nodes}
+    lines = [" time " + " ".join(columns)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
+    (run / "window.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("lead", [14.64e-9, 5e-9], ids=["hold phase", "track phase"])
+def test_window_levels_at_the_deck_start(tmp_path, lead):
+    write_window_run(tmp_path)
+    levels = loop.window_levels(tmp_path, lead)
+    offset = 9.8e-3 if (-lead) % loop.T_REF < 10e-9 else -8.7e-3
+    assert levels["xana.xwindow.vfhi"] == (True, pytest.approx(offset, abs=1e-5))
+    assert levels["xana.xwindow.refhi"] == (False, pytest.approx(1.0075, abs=1e-5))
+    lines = loop.window_lines(levels).splitlines()
+    assert f".ic v(xana.xwindow.vfhi)={{vctrl + ({levels['xana.xwindow.vfhi'][1]:.6g})}}" in lines
+    assert any(line.startswith(".ic v(xana.xwindow.refhi)=1.0075") for line in lines)
+
+
+def test_window_levels_fail_without_the_window_run(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        loop.window_levels(tmp_path, 5e-9)
+    write_window_run(tmp_path)
+    (tmp_path / "window" / "params.spice").write_text(".param stop=1e-6\n")
+    with pytest.raises(spice.SimulationError):
+        loop.window_levels(tmp_path, 5e-9)
+
+
+# START POINT
+
+def fake_ring(plan, asked):
+    """ring_point on a plan of frequencies at 0.9 V by band, with a linear law of 23 %/V."""
+    def ring_point(folder, band, vctrl, vdd, divider=True, search=False):
+        asked.append((band, vctrl, search))
+        frequency = plan[band] * (1 + 0.23 * (vctrl - 0.9))
+        return {"f0": frequency, "peak": 1.6, "slope": 1e10, "vtrim": 0.8988, "divider_delay": 0.9e-9,
+                "early_phase": 0.26, "late_phase": 0.075, "tuning": {}}
+    return ring_point
+
+
+class Serial:
+    def map(self, function, items):
+        return map(function, items)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.78, 1.31, 0.55, 1.6])
+def test_start_point_walks_to_the_bisection_band(monkeypatch, scale):
+    plan = [scale * 1150e6 / (1.08 ** band) for band in range(16)]
+    asked = []
+    monkeypatch.setattr(loop, "ring_point", fake_ring(plan, asked))
+    band, vctrl, _ = loop.start_point(None, 1.8, Serial())
+    assert band == min(range(16), key=lambda code: abs(plan[code] - loop.F_TARGET))
+    assert plan[band] * (1 + 0.23 * (vctrl - 0.9)) == pytest.approx(loop.F_TARGET, rel=1e-9)
+    searches = [code for code, _, search in asked if search]
+    assert len(searches) == len(set(searches))
+    assert len(searches) <= (2 if scale == 1.0 else 4)
