@@ -18,6 +18,10 @@ F_TARGET = N * F_REF
 TRIM_MID = 64
 CENTRE = 0.9
 CONTROL_ENDS = (0.55, 1.25)
+# The mismatch samples run at the typical corner's worst control voltage alone, as the plan asks. The nominal
+# run there holds both ends and fails if the other end becomes the worse one.
+CONTROL_WORST = 0.55
+SAMPLE_CORNER = "tt"
 STEP = 28e-12
 
 # Band search: each trial starts the ring from a kick and reads it once the edges are regular. The search
@@ -166,18 +170,26 @@ def carried(node):
     return not (node in free or node.startswith(("xsspd.", "xfilter.", "xr_centre.", "set_", "m.")))
 
 
-def ic_lines(values):
-    """.ic lines for a list of 'v(node)=value' entries, eight to a line."""
+def guessed(node):
+    """Nodes that a level run's operating point solves afresh, its search started from the calibration's
+    state."""
+    fixed = {"filter", "xfilter.zero", "ref_pulse", "vdd", "vbench"}
+    return not (carried(node) or node in fixed or node.startswith(("set_", "m.")))
+
+
+def card_lines(card, values):
+    """.ic or .nodeset lines for a list of 'v(node)=value' entries, eight to a line."""
     rows = [" ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
-    return [f".ic {rows[0]}"] + [f"+ {row}" for row in rows[1:]]
+    return [f"{card} {rows[0]}"] + [f"+ {row}" for row in rows[1:]]
 
 
-def sweep_deck(vdd, band, control, start, held, reference, stop, name, keep_from=0.0, state=None, keep=(),
-               names_only=False):
+def sweep_deck(vdd, band, control, start, held, reference, stop, name, keep_from=0.0, state=None, guess=None,
+               every=False):
     """Ring, reference buffer, sampler and pump, the pump into the filter held at held. reference is the
     list of times at which the reference pulse starts to rise. A run given a state starts the nodes it
-    holds there, and a run given nodes to keep writes them from keep_from on. A names_only run writes
-    every node at the operating point and nothing else."""
+    holds there, and one given a guess starts its operating point's search of the other nodes from it.
+    Every run writes its waveforms from keep_from on, and a run with every set also writes every node to
+    a raw file."""
     lines, ics = ring_lines(vdd, band, control, start)
     if state:
         ics = [f"v({node})={value:.9g}" for node, value in state.items()]
@@ -201,26 +213,28 @@ def sweep_deck(vdd, band, control, start, held, reference, stop, name, keep_from
         "cw_vctrl filter 0 25f $ wire estimate",
         f"vcentre set_centre 0 {CENTRE}",
         "xr_centre set_centre vpreset 0 sky130_fd_pr__res_high_po_0p35 l=10 $ the window ladder's tap",
-        "xfilter vdd 0 filter low vpreset hasvel_filter",
-        *ic_lines(ics + [f"v(xfilter.zero)={held}", f"v(filter)={held}"]),
+        "xfilter vdd 0 filter low vpreset low hasvel_filter",
+        *card_lines(".ic", ics + [f"v(xfilter.zero)={held}", f"v(filter)={held}"]),
+    ]
+    # The carried state alone left the operating point to dynamic gmin stepping, 5 to 8 s of a level run.
+    if guess:
+        lines += card_lines(".nodeset", [f"v({node})={value:.9g}" for node, value in guess.items()])
+    lines += [
         # KLU takes the same time points as Sparse 1.3 and moves no node by more than a few nanovolts,
         # at about a quarter less CPU.
         ".option method=trap klu",
         ".control",
     ]
-    if names_only:
-        lines += ["op", "set filetype=binary", f"write {name}.raw", ".endc", ".end"]
-        return "\n".join(["hasvel detector bench, phase sweep", ".include header.spice", ".include cells.spice"]
-                         + lines + [""])
+    # Without a save line ngspice keeps every node, and it stores nothing before keep_from.
+    if not every:
+        lines.append("save outp outn xring.a1 xring.b1 xsspd.trk vsense#branch filter")
     lines += [
-        "save outp outn xring.a1 xring.b1 xsspd.trk vsense#branch filter",
-        *[f"save {' '.join(keep[k:k + 10])}" for k in range(0, len(keep), 10)],
         f"tran {STEP} {stop:.6e} {keep_from:.6e} {STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt v(outp) v(outn) v(xring.a1) v(xring.b1) v(xsspd.trk) i(vsense) v(filter)",
     ]
-    if keep:
+    if every:
         lines += ["set filetype=binary", f"write {name}.raw"]
     lines += [
         ".endc",
@@ -305,19 +319,14 @@ def calibrate(folder, vdd, ring):
     the delay from a reference edge to the sampling edge, and the carried nodes' state LEAD_IN before it."""
     control = f"{ring['control']:.6f}"
     rails = rails_at(ring, ring["control"])
-    # Saving every node made the calibration 1.7 times slower, so the names come from an operating point alone.
-    simulate(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP, "nodes",
-                        names_only=True), folder, "nodes", "calibrate")
-    raw = Path(folder, "nodes.raw")
-    names, _ = detector.read_raw(raw)
-    raw.unlink()
-    keep = [name[2:-1] for name in names if name.startswith("v(") and carried(name[2:-1])]
     first = WARM_UP - max(READ_RING, LEAD_IN) - 1e-9
     simulate(sweep_deck(vdd, ring["band"], control, rails, CONTROL_ENDS[0], [WARM_UP], WARM_UP + 2e-9, "calibrate",
-                        keep_from=first, keep=keep), folder, "calibrate", "calibrate")
+                        keep_from=first, every=True), folder, "calibrate", "calibrate")
     raw = Path(folder, "calibrate.raw")
-    state, begin = detector.state_at(*detector.read_raw(raw), WARM_UP - LEAD_IN, carried)
+    names, values = detector.read_raw(raw)
     raw.unlink()
+    state, begin = detector.state_at(names, values, WARM_UP - LEAD_IN, carried)
+    guess, _ = detector.state_at(names, values, WARM_UP - LEAD_IN, guessed)
     data, edges = ring_edges(Path(folder, "calibrate.txt"))
     track = detector.crossings(data["time"], data["v(xsspd.trk)"], vdd / 2, rising=False)
     if track.size != 1:
@@ -328,7 +337,7 @@ def calibrate(folder, vdd, ring):
                          f"more than {FREQUENCY_TOLERANCE:.0%} off {F_TARGET / 1e6:.0f} MHz")
     return {"control": ring["control"], "edges": edges[(edges > WARM_UP - READ_RING) & (edges < WARM_UP)],
             "delay": float(track[0] - (WARM_UP + REF_MID)), "frequency": frequency, "offset": 0.0, "drift": 0.0,
-            "state": state, "begin": begin}
+            "state": state, "guess": guess, "begin": begin}
 
 
 def level_run(folder, vdd, ring, timing, held, centre, attempt, sample):
@@ -345,7 +354,8 @@ def level_run(folder, vdd, ring, timing, held, centre, attempt, sample):
     name = f"levels_{round(held * 100)}_{attempt}"
     begin = timing["begin"]
     simulate(sweep_deck(vdd, ring["band"], f"{timing['control']:.6f}", None, held, reference - begin,
-                        stop - begin, name, state=timing["state"]), folder, name, "levels")
+                        stop - begin, name, state=timing["state"], guess=timing["guess"] | {"vctrl": held}),
+             folder, name, "levels")
     data = measure.read_wrdata(Path(folder, f"{name}.txt"))
     data["time"] = data["time"] + begin
     edges = detector.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
@@ -433,16 +443,18 @@ def main(argv=None):
         timing = calibrate(folder, vdd, ring)
         ends = {}
         centre = EXPECTED_ZERO
-        for held in CONTROL_ENDS:
+        for held in (CONTROL_WORST,) if sample else CONTROL_ENDS:
             ends[held] = measure_end(folder, vdd, ring, timing, held, centre, sample)
             centre = ends[held]["static"]
+        # The end with the larger static error is the one reported.
+        worst = detector.worst({held: result["static"] for held, result in ends.items()})
+        if not sample and args.corner == SAMPLE_CORNER and worst != CONTROL_WORST:
+            raise ValueError(f"the worst control voltage at {args.corner} is {worst} V, not the {CONTROL_WORST} V "
+                             "at which the mismatch samples run")
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
 
-    # Both ends of the control range are run in every sample, and the end with the larger static error is
-    # the one reported.
-    worst = detector.worst({held: result["static"] for held, result in ends.items()})
     figures = {
         "static_error_ps": ends[worst]["static"] * 1e12,
         "control_v": worst,
@@ -452,7 +464,7 @@ def main(argv=None):
         "ring_mhz": timing["frequency"] / 1e6,
         "reference_delay_ps": timing["delay"] * 1e12,
     }
-    for held in CONTROL_ENDS:
+    for held in ends:
         figures[f"static_error_{round(held * 100)}_ps"] = ends[held]["static"] * 1e12
     if not sample:
         spurs = {held: detector.spur_dbc(ring["kvco"], result["ripple"], F_REF, result["kick"])

@@ -123,13 +123,24 @@ Xnsel0 low_source 0 0 vdd vdd nsel0 sky130_fd_sc_hd__buf_2
 * within 1e-4, which keeps the phase error's walk near 2 ps a cycle. The frequency is read after the
 * starvers' gate lines have settled from the start. The band comes from the first run
 * at band 6, the control voltage from a Newton step and then secant steps. Every run opens a new plot,
-* so what the runs share is kept in variables. The first run keeps 55 ns for a slow corner's band 6, and
-* a run at another band stops at 43 ns, once the frequency is read and the first sampling edge placed.
+* so what the runs share is kept in variables. The first run pauses at 42 ns, after the lag copy's first
+* sampling edge, and goes on to 55 ns only when its 27th crossing, projected from the 14th and 20th, is
+* not in yet, as for a slow corner's band 6. A run at another band stops at 43 ns, once the frequency is
+* read and the first sampling edge placed.
+stop when time > 42n
 tran 5p 55n 0 20p
 let supply = v(vdd)[0]
 let mid = supply / 2
 let twin = v(inp_twin) - v(inn_twin)
 meas tran tbegin when twin=0 rise=14
+meas tran tnext when twin=0 rise=20
+let projected = tbegin + 13.5 * (tnext - tbegin) / 6
+if projected > time[length(time) - 1]
+  delete all
+  resume
+end
+delete all
+let twin = v(inp_twin) - v(inn_twin)
 meas tran tend when twin=0 rise=27
 let frequency = 13 / (tend - tbegin)
 let band = 6 + floor(ln(frequency / 700e6) / ln(1.075) + 0.5)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the reset test in Icarus, then cocotb with the RTL and the C code around the model at tt."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -23,17 +24,23 @@ def reset_unknowns(folder):
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise cocotb_bench.BenchError(done.stdout + done.stderr)
-    done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     found = re.search(r"^reset_unknowns = (\d+)$", done.stdout, re.M)
     if done.returncode != 0 or not found:
         raise cocotb_bench.BenchError(done.stdout + done.stderr)
     return int(found[1])
 
 
-def model_failures(folder):
+def model_failures(folder, saved=None):
     from hasvel import model
 
-    parameters = model.fit(CORNER, folder / "fit", jobs=1)
+    if saved:
+        parameters = model.load(saved)
+        if parameters.corner != CORNER:
+            raise model.ModelError(f"{saved} holds corner {parameters.corner}, not {CORNER}")
+        print(f"parameters read from {saved}, no fit run")
+    else:
+        parameters = model.fit(CORNER, folder / "fit", jobs=1)
     results = cocotb_bench.simulate("logic_cases", folder / "cocotb", parameters)
     misses = [item for item in results["checks"] if not item["passed"]]
     for item in misses:
@@ -44,7 +51,11 @@ def model_failures(folder):
     return len(misses) + len(results["crashed"]), bool(results["crashed"])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", type=Path, help="saved model parameters to use instead of a fit, "
+                        "for work on the logic and the model only")
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     code = 0
@@ -55,7 +66,7 @@ def main():
         code = cocotb_bench.report(error)
 
     try:
-        failures, crashed = model_failures(folder)
+        failures, crashed = model_failures(folder, args.parameters)
         print(f"failures = {failures}")
         if crashed:
             code = 1

@@ -1,7 +1,8 @@
 hasvel_pfd: dead zone, slip flag and open pulses
 .include header.spice
 .include cells.spice
-.option method=trap noinit
+* KLU gives the same figures as Sparse 1.3 for less CPU.
+.option method=trap noinit klu
 
 * Offsets are how far div lags ref in each 20 ns cycle, so a positive offset asks for up pulses.
 .param lag2=2.5n lag3=0.8n lag4=-2.5n lag5=-0.8n lag6=0.3n lag7=-0.3n dzoff=95n
@@ -156,6 +157,7 @@ destroy all
 * sign is the least offset whose pulse still crosses mid-supply at its output. The slip latch must be set
 * at every offset tried whose pulse reaches the output, so slip never misses a pulse that the pump sees.
 * Eight halvings of 0.6 to 2.6 ns leave 8 ps, and a dead zone outside that span ends at one of its ends.
+* A run stops at 46 ns, 4 ns after the reference edge that ends the dn cycle's pulse.
 while step lt 8
   let middleup = (lowup + highup)/2
   let middledn = (lowdn + highdn)/2
@@ -164,7 +166,7 @@ while step lt 8
   let lag = -middledn
   alterparam lag3 = $&lag
   reset
-  tran 10p 50n 0 20p
+  tran 10p 46n 0 20p
   let vth = v(vdd)[0]/2
 
   meas tran _peakup max v(up) from=18e-9 to=32e-9
@@ -178,8 +180,8 @@ while step lt 8
     let lowup = middleup
   end
 
-  meas tran _peakdn max v(dn) from=36e-9 to=50e-9
-  meas tran _latchdn max v(xpfd.latched) from=36e-9 to=50e-9
+  meas tran _peakdn max v(dn) from=36e-9 to=46e-9
+  meas tran _latchdn max v(xpfd.latched) from=36e-9 to=46e-9
   if _peakdn gt vth
     let highdn = middledn
     if _latchdn lt vth

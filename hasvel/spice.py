@@ -102,7 +102,7 @@ def prepare(folder, corner_name=None):
     return folder
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run", timeout=None):
     """Run one deck in batch mode and return its output; any ngspice error raises."""
     folder = Path(folder)
     path = folder / f"{name}.sp"

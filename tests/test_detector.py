@@ -1,9 +1,16 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hasvel import detector, vco
+
+BENCH_PATH = Path(__file__).resolve().parent.parent / "benches" / "detector.py"
+BENCH_SPEC = importlib.util.spec_from_file_location("detector_bench", BENCH_PATH)
+bench = importlib.util.module_from_spec(BENCH_SPEC)
+BENCH_SPEC.loader.exec_module(bench)
 
 VDD = 1.8
 F_REF = 50e6
@@ -421,3 +428,77 @@ def test_state_needs_time_first_a_point_and_a_node():
         detector.state_at(["time", "v(a)"], values, 1e-9, lambda node: False)
     with pytest.raises(ValueError):
         detector.state_at(["time", "v(a)"], values[::-1], 1e-9, lambda node: True)
+
+
+# BENCH DECKS
+
+def test_level_runs_carry_the_ring_and_solve_the_sampler_and_pump():
+    for node in ("xring.a1", "xring.vbp", "xrefbuf.n1", "s_track", "xtrim.xr_step1.x0.rb"):
+        assert bench.carried(node) and not bench.guessed(node)
+    for node in ("vsp", "vsn", "xsspd.trk", "xsspd.pag", "vctrl", "vpreset", "xfilter.drive"):
+        assert bench.guessed(node) and not bench.carried(node)
+    for node in ("filter", "xfilter.zero", "vdd", "ref_pulse", "set_band0", "m.xring.x0.msky130_fd_pr__nfet_01v8#body"):
+        assert not bench.carried(node) and not bench.guessed(node)
+
+
+def test_card_lines_put_eight_entries_on_a_line():
+    entries = [f"v(n{k})={k}" for k in range(9)]
+    lines = bench.card_lines(".nodeset", entries)
+    assert lines == [".nodeset " + " ".join(entries[:8]), "+ v(n8)=8"]
+
+
+def test_level_deck_holds_the_state_and_guesses_the_rest():
+    deck = bench.sweep_deck(VDD, 6, "0.9", None, 1.25, [45e-9], 60e-9, "run", state={"xring.a1": 0.25},
+                            guess={"xsspd.pag": 1.2, "vctrl": 1.25})
+    assert ".ic v(xring.a1)=0.25 v(xfilter.zero)=1.25 v(filter)=1.25" in deck.splitlines()
+    assert ".nodeset v(xsspd.pag)=1.2 v(vctrl)=1.25" in deck.splitlines()
+    assert "save outp outn xring.a1 xring.b1 xsspd.trk vsense#branch filter" in deck
+    assert "write run.raw" not in deck
+
+
+def test_calibration_deck_writes_every_node_and_guesses_nothing():
+    deck = bench.sweep_deck(VDD, 6, "0.9", {"vbp": 0.6, "vbn": 0.7}, 0.55, [45e-9], 47e-9, "calibrate",
+                            keep_from=32e-9, every=True)
+    assert not any(line.startswith(("save", ".nodeset")) for line in deck.splitlines())
+    assert "tran 2.8e-11 4.700000e-08 3.200000e-08 2.8e-11" in deck
+    assert "write calibrate.raw" in deck
+
+
+# MISMATCH SAMPLES AT THE WORST CONTROL VOLTAGE
+
+def fake_bench(monkeypatch, tmp_path, statics):
+    """The bench's runs replaced by a known static error at each held control voltage."""
+    held_runs = []
+    monkeypatch.setattr(bench, "search", lambda folder, vdd, corner: {"band": 6, "kvco": 150e6})
+    monkeypatch.setattr(bench, "calibrate", lambda folder, vdd, ring: {"control": 0.9, "frequency": 700e6,
+                                                                      "delay": 0.5e-9})
+    monkeypatch.setattr(bench.spice, "prepare", lambda folder, corner=None: folder)
+
+    def measure_end(folder, vdd, ring, timing, held, centre, sample):
+        held_runs.append(held)
+        return {"static": statics[held], "gain": 2e-5, "settling": 1e-18, "ripple": 1e-5, "kick": 1e-4,
+                "kick_gain": 0.0}
+    monkeypatch.setattr(bench, "measure_end", measure_end)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return held_runs
+
+
+def test_a_sample_runs_the_worst_control_voltage_alone(monkeypatch, tmp_path, capsys):
+    held_runs = fake_bench(monkeypatch, tmp_path, {0.55: -20e-12, 1.25: -30e-12})
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert bench.main(["--corner", "tt"]) == 0
+    assert held_runs == [bench.CONTROL_WORST]
+    assert "static_error_ps = -20" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("statics,fails", [({0.55: -7e-12, 1.25: -5e-12}, False),
+                                           ({0.55: -5e-12, 1.25: -7e-12}, True)])
+def test_the_nominal_run_fails_when_the_other_end_is_worse(monkeypatch, tmp_path, capsys, statics, fails):
+    held_runs = fake_bench(monkeypatch, tmp_path, statics)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert bench.main(["--corner", "tt"]) == (1 if fails else 0)
+    assert held_runs == list(bench.CONTROL_ENDS)
+    output = capsys.readouterr()
+    assert ("not the 0.55 V" in output.err) == fails
+    if not fails:
+        assert "static_error_ps = -7" in output.out

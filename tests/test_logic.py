@@ -98,6 +98,16 @@ def test_cosim_wrapper_builds(tmp_path, helper_cycles):
     assert image.stat().st_size > 0
 
 
+# BENCH CLOCK
+
+def test_clock_cycles_returns_where_clock_cycles_does(tmp_path):
+    from hasvel import cocotb_bench
+
+    found = cocotb_bench.simulate("clock_cases", tmp_path, None)
+    assert len(found["seen"]) == 20
+    assert {count for _, count, *_ in found["seen"]} == {0, 1, 2, 7}
+
+
 # HELPER PROBE
 
 @pytest.mark.parametrize("helper, expected", [(True, 10), (False, 0)])

@@ -10,7 +10,8 @@ from pathlib import Path
 from cocotb import start_soon
 from cocotb.clock import Clock
 from cocotb.task import bridge, resume
-from cocotb.triggers import ClockCycles, FallingEdge
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 # The simulator's embedded Python can put another checkout ahead of this one, so the tree is named here.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -22,6 +23,22 @@ REFERENCE_PERIOD = REFERENCE_PERIOD_NS * 1e-9
 CYCLES_PER_US = 50
 START_VCTRL = 0.9  # the band search presets the filter to the centre before its first trial
 START_PHASE = 0.37  # of an output period, an arbitrary fixed start
+
+
+async def clock_cycles(clock, count):
+    """Return after the count-th rising edge of the clock from now, as ClockCycles does. One timer covers the
+    edges before the last, which saves a wake-up on every edge."""
+    if count <= 0:
+        return
+    now = round(get_sim_time("ps"))
+    period = REFERENCE_PERIOD_NS * 1000
+    phase = now % period
+    # a clock still low on a rising edge's time has that edge to come
+    first = now if phase == 0 and not clock.value else now - phase + period
+    last = first + (count - 1) * period
+    if last - now > period // 4:
+        await Timer(last - now - period // 4, unit="ps")
+    await RisingEdge(clock)
 
 
 def run_folder():
@@ -123,6 +140,7 @@ class Plant:
         flags_signal = self.dut.flags
         controls_of = self.controls_of
         probe = self.probe
+        written = None
         while True:
             await falling
             word = controls_signal.value.to_unsigned()
@@ -136,8 +154,9 @@ class Plant:
                 self.tracked += 1
                 if word & FLL_EN:
                     self.helper_in_track += 1
-            flags_signal.value = (seen.win_hi << 4) | (seen.win_lo << 3) | (seen.slip << 2) | (seen.phase_hi << 1) \
-                | seen.phase_lo
+            flags = (seen.win_hi << 4) | (seen.win_lo << 3) | (seen.slip << 2) | (seen.phase_hi << 1) | seen.phase_lo
+            if flags != written:
+                flags_signal.value = written = flags
             trace = self.trace
             if trace is not None:
                 trace.phase_error.append(seen.phase_error)
@@ -211,7 +230,7 @@ class Software:
 
         @resume
         async def delay(microseconds):
-            await ClockCycles(dut.clk, CYCLES_PER_US * microseconds)
+            await clock_cycles(dut.clk, CYCLES_PER_US * microseconds)
 
         self.apb = apb
         self.code = firmware.Firmware(library, read, write, delay)
@@ -244,7 +263,7 @@ class Bench:
     async def open(cls, dut, folder, temperature):
         bench = cls(dut, load_parameters(folder), folder / "libhasvel.so", temperature)
         dut.rst_n.value = 0
-        start_soon(Clock(dut.clk, REFERENCE_PERIOD_NS, unit="ns").start())
+        Clock(dut.clk, REFERENCE_PERIOD_NS, unit="ns", impl="gpi").start()
         await FallingEdge(dut.clk)
         bench.plant.restart()
         start_soon(bench.plant.run())
@@ -256,13 +275,13 @@ class Bench:
             self.plant.temperature = temperature
         self.plant.profile = None
         self.dut.rst_n.value = 0
-        await ClockCycles(self.dut.clk, 2)
+        await clock_cycles(self.dut.clk, 2)
         await FallingEdge(self.dut.clk)
         self.plant.restart(frequency_error=frequency_error)
         self.dut.rst_n.value = 1
 
     async def cycles(self, count):
-        await ClockCycles(self.dut.clk, count)
+        await clock_cycles(self.dut.clk, count)
 
 
 def ring_frequency(parameters, band, vctrl, temperature, trim=64, frequency_error=0.0):

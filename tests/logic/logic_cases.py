@@ -129,11 +129,17 @@ async def nsel_change(bench, checks):
                f"{frequency / 1e6:.3f} MHz, slips {sum(trace.slip)}, worst phase error {worst * 1e12:.1f} ps")
 
 
-def slips_after(bench, step, n):
-    """Periods slipped by the model alone, controls held, after vctrl is moved by step."""
+def slips_after(bench, step, n, enough=None):
+    """Periods slipped by the model alone, controls held, after vctrl is moved by step. The count stops at
+    enough, if given, because the search only asks whether a step slips that many."""
     loop = bench.plant.disturbed(step)
     controls = bench.plant.controls
-    return sum(abs(loop.cycle(controls).ring_periods - n) for _ in range(SLIP_CYCLES))
+    slipped = 0
+    for _ in range(SLIP_CYCLES):
+        slipped += abs(loop.cycle(controls).ring_periods - n)
+        if enough is not None and slipped >= enough:
+            break
+    return slipped
 
 
 def one_slip_step(bench, n):
@@ -141,11 +147,11 @@ def one_slip_step(bench, n):
 
     def least(slips):
         low, high = 0.0, MAX_STEP
-        if slips_after(bench, high, n) < slips:
+        if slips_after(bench, high, n, slips) < slips:
             return None
         for _ in range(14):
             middle = (low + high) / 2
-            low, high = (low, middle) if slips_after(bench, middle, n) >= slips else (middle, high)
+            low, high = (low, middle) if slips_after(bench, middle, n, slips) >= slips else (middle, high)
         return high
 
     first, second = least(1), least(2)

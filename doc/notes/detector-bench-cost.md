@@ -4,7 +4,7 @@ A detector sample runs two band trials, the 80 ns gain run, the 47 ns calibratio
 
 The sampler's source nodes settle about 8 ns after an operating point (6.8 mV off at 3 ns, 1.2 mV at 5 ns, 0.2 mV at 8 ns), so the first reference edge comes 12 ns after the start. A first version started 5 ns before it and took the reference buffer from its operating point as well. At ff it moved the sampling edges by up to 3 ps from one cycle to the next against the old run, while the ring's own edges agreed within about 1 ps, and the zero at 0.55 V moved by 2.0 ps and the charge gain by 20%.
 
-For the 0.55 V end the old level run and the calibration were the same deck up to the first reference edge, so the level run now continues the ring it would have had. The 1.25 V end continues the same ring and reference buffer, whose state does not depend on the held end, with its own filter and pump. The names of the nodes to keep come from an operating point of the calibration deck (about 1 s), because a calibration that saved every node, 1,476 with the devices' body nodes, ran about 1.7 times slower.
+For the 0.55 V end the old level run and the calibration were the same deck up to the first reference edge, so the level run now continues the ring it would have had. The 1.25 V end continues the same ring and reference buffer, whose state does not depend on the held end, with its own filter and pump. The calibration saves every node from 32 ns on, and each level run takes both its carried state and a starting guess for its operating point from it (see the note on the detector's mismatch samples, section on where a sample's time goes).
 
 The band search starts from the corner's band (6 at tt, 3 at ss, 11 at ff, 7 elsewhere) and walks to the nearest band. It returns the band that the bisection returned and runs two trials instead of four when the corner's band or its neighbour is the answer, which mismatch allows at tt.
 

@@ -71,3 +71,50 @@ worse end.
 These come from the runs after the change above, on the cells of commit 520b492, and will move with any change
 of the sampler and pump. The bench also prints cpu_s, the CPU of the whole run with its ngspice runs, and
 its parts cpu_search_s, cpu_calibrate_s and cpu_levels_s.
+
+## Where a sample's time goes
+
+We ran the 0.55 V level run of sample 1 at tt again with `rusage all` (schematic, ngspice 45, one thread,
+nine to thirteen other simulations on the machine). It took 86 s. Loading, subcircuit expansion and parsing
+took 3.0 s, the operating point under the carried state 5 s (403 iterations of dynamic gmin stepping), and
+the transient 78 s. The transient has 5,490 time points over 134 ns (375 of them rejected), so the 28 ps step
+limit sets nearly every step, and 4.6 Newton iterations a point. Device evaluation took 61 s of it, factor
+and solve 10 s. The 1.25 V run spends 8 s on its operating point. A whole sample ran two band trials of
+4.3 to 4.7 s (1.6 s of each is set-up), the 21 s gain run, a 2.8 s operating point for the node names, the
+22 s calibration and two level runs of about 80 s, and 16 of the 30 samples of the last whole run needed a
+third level run at 0.55 V.
+
+Two changes take out work that no figure uses, and leave every figure as it was.
+
+- Each level run gives the operating point a starting guess (.nodeset) for the sampler, pump and filter
+  nodes, from the calibration's state at the same instant, with the control node at the held end. The
+  operating point then converges in about 17 iterations without gmin stepping. Short runs back to back
+  (set-up and operating point only, sample 1) took 2.6 s against 7.0 and 7.2 s at 0.55 V, and 2.3 and 2.4 s
+  against 9.4 and 9.6 s at 1.25 V, so a sample saves about 12 s and each further level run about 4.5 s.
+- The calibration saves every node from 32 ns on and the carried state comes from that run, so the run for
+  the node names is gone. Saving every node costs 1.2 to 1.7 s of the calibration (two pairs back to back),
+  so this saves about 1 s.
+
+`signoff sim signoff/hasvel.toml detector --corner tt --samples 3 -j 1` before and after (schematic, cells
+of commit 8aaf19a) printed the same static errors for samples 1 to 3 (-17.7777 and -16.8115, -15.3146 and -14.4651,
+1.43267 and 2.69302 ps at 0.55 and 1.25 V) and the same nominal figures (static error -6.91053 ps, charge
+gain 0.0191637 fC/ps, spur -73.46 dBc). The bench's cpu_s for a sample moved by up to 20% between runs of
+the same deck at different times, more than these changes save, so only the paired runs above measure them.
+
+We tried the following and left them out.
+
+| Change | Saving | Effect on the figures |
+|---|---|---|
+| bypass=1 | device evaluation 35% faster | the ring ran about 1% fast, and the levels lost their place (some 190 ps a cycle) |
+| reltol=2e-3 | 14% of a level run | ring phases 11 ps apart, zero moved 0.96 ps (sample 1, 0.55 V) |
+| vntol=1e-5, abstol=1e-11 | none | |
+| noopiter on the calibration | none | same waveforms |
+| level runs from 2 ns before the first reference edge, the sampler taken from the calibration | 10 ns of each level run, about 7 s | samples 1 to 3 within 0.25 ps, but the nominal zero at 0.55 V moved by 0.53 ps and the charge gain by 2.8% |
+| the first 0.55 V run centred on the sample's zero, as a retry would be | the retry of about half the samples | sample 1's zero moved from -17.78 to -17.00 ps |
+| only the corner's worse end (0.55 V at tt) in each sample | one of the two level runs | 6 of the 30 samples of the last whole run move by more than 0.5 ps (up to 1.49 ps) |
+
+The last two rows show that the zero moves by most of a picosecond when the levels land a few picoseconds
+elsewhere, so any first guess that avoids the retry changes the figure by about that much. A sample stays
+at about 200 s of one thread on a loaded machine. It simulates 313 ns of the whole deck and 104 ns of the
+ring alone at the 28 ps step limit (50 steps a ring period), and the 10 s of the plan's budget is out of reach
+for a measurement of this definition.
