@@ -255,9 +255,10 @@ corners before any cell changed. The findings are numbered on from the earlier r
 The detector's repair departs from the plan's block table. hasvel_sspd now samples through a compensated
 attenuator at each input, because the pump pair's source nodes hold its degeneration to about 1 V of held
 difference whatever its tail current, so a wider range in phase needs a gentler held slope. The ring's sampler
-buffers were not slowed, because that moves the sampled crossing against the slip taps. The filter keeps C1 at
-40 pF instead of the 80 pF that the model preferred, because with the helper off in tracking the zero node must
-be charged before the hand-over. Neither change has been through a review of its own.
+buffers were not slowed, because that moves the sampled crossing against the slip taps. The filter first kept C1
+at 40 pF, because with the helper off in tracking the zero node must be charged before the hand-over. It now has
+80 pF again, with a bypass across R that is closed only while fll_en is high, so the helper charges the zero node
+through about 10 kOhm (``doc/notes/filter-redesign.md``). Neither change has been through a review of its own.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +277,8 @@ be charged before the hand-over. Neither change has been through a review of its
      - R is 35 kOhm for a dominant proportional path. The detector's held slope falls to 0.37 of its old
        value through the attenuator, and its mirrors divide by 30 instead of 78, so the charge gain stays and
        the saturated charge rises 2.5 times (``doc/notes/sspd-attenuator.md``). The sink stack is shorter, so
-       about 0.2 fC a cycle moves the null late, most at ss (``doc/notes/sspd-null-offset.md``).
+       about 0.2 fC a cycle moves the null late, most at ss (``doc/notes/sspd-null-offset.md``). C1 is 80 pF
+       with an acquisition bypass across R (``doc/notes/loop-settling-redesign.md``, attempt 4).
      - The model bench prints settling_cycles at every corner (project row settling, 40 cycles) with
        bandwidth and peaking, and the loop bench gives lock, lock_typical and static_error at every corner.
    * - 19

@@ -95,3 +95,12 @@ The logic bench's cocotb cases were run on the same tt fit. With 80 pF they miss
 
 - A slip during the lock count at N = 12 and 13 still leaves the PFD flagging, and the start ends only at the C code's time-out. Leaving tracking for acquisition when no lock comes within some hundred cycles would turn the hang into a late lock. It does not help the 25 us row.
 - The band search in the architecture (section Loop) should say that a band moved by the fifth trial is preset again.
+
+## Later: the bypass across R
+
+C1 went back to 80 pF with a bypass across R closed while fll_en is high (`filter-redesign.md`). On the model alone,
+the six ss cases above lock with the bypass at 8 to 20 kOhm (0.00 to 0.18 mV left at the hand-over), with an opening
+charge of up to 30 fC and 3.5 pA of leakage as well. The calibration bench at ss on the new cells
+(`signoff sim signoff/hasvel.toml calibration --corner ss`, model fitted to the schematic) locks every cold start in
+22.44 us, with a ramp error of 49.0 ps against 32.3 ps with 40 pF, since 80 pF halves the integral gain against the
+trim's ramp.

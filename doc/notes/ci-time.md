@@ -124,3 +124,33 @@ in, because the project's rows come after the included ones, and the slip bench 
 33 minutes of one thread. The run had not ended when this note was written; its wall time is therefore over 85
 minutes, against 60. The settling run and the calibration's fit remain the largest shares, and the detector's
 30 samples at about 250 s each come next.
+
+## Cuts after the whole run of commit 3b3ceac
+
+Each change below keeps the figures it touches, compared run against run on the same cells unless said. The
+CPU times come from a machine with 8 to 13 other simulations, so they compare only in pairs.
+
+| Bench | Change | Before | After |
+|---|---|---|---|
+| detector, one mismatch sample | the level runs start their operating point from the calibration's state (`.nodeset`), and the names run is gone | 215 to 255 s | 205 to 222 s, static errors identical (seeds 1 to 3) |
+| detector, one mismatch sample | run at the typical corner's worst control voltage alone (0.55 V), as the plan asks; the nominal run holds both ends and fails if the other becomes the worse | both ends | one end, about half the level runs; over the 30 samples of the last whole run the figure moves from -43.34 to -43.06 ps (3 sigma) |
+| calibration, cocotb part | clock inside the simulator, one wake-up a cycle, flags written on change, model cycle shortcuts | 640 / 649 s (tt / ss) | 368 / 379 s, figures and logs identical |
+| logic, cocotb part | same harness | 14.8 s | 8.3 s |
+| loop, start point | walk from band 6 instead of bisecting 16 bands | 4 search runs at tt | 2, same band and ring runs |
+| loop, first transistor probe | dropped, since the transistor deck now always starts its reference a period out | 280 s | none |
+| kick, pfd | first tuning run stops at 42 ns where it can; pfd on KLU with shorter bisection runs | | about 5 % and 13 % fewer iterations, figures identical |
+
+The ten transistor cycles cost more than before (probe of 63 ns, about 340 s, and the cycles about 830 s at ss),
+because the transistor ring now runs up for 40 ns with the reference held before the first edge
+(`loop-transistor-start.md`).
+
+What did not pay: the settling run's step control. XSPICE forces trtol to 1, and either `xtrtol=7` (27 % less
+CPU) or a 40 ps maximum step (11 %) moved the sampled phase errors by 1.3 to 11 ps, against the 0.2 ps we allowed.
+In a 30 ns copy of the closed run, the output buffer's own edges caused about 70 % of the rejected time points and a
+third of the CPU; the buffer stays on transistors, as the plan keeps every block but the ring and the divider.
+The slip bench could not be made cheaper without moving its trips (`slip-bench-cost.md`), nor the detector's level
+runs without moving the null by more than 0.5 ps (`detector-mismatch-sample-cost.md`).
+
+A cache of the model fit's ngspice runs, keyed by their inputs, was built and measured (the model bench at tt again
+in the same build: 0.1 s against 735 s; the logic bench after the calibration bench: 45 of 49 runs found), and
+left out. The plan's tool notes (section signoff) say that benches share no results and write no cache.

@@ -42,3 +42,12 @@ We therefore keep C1 at four 10 pF plates with R at 35 kOhm, and the preset foll
 The model gives a closed-loop bandwidth of about 1.6 to 1.9 MHz at tt and a worst 20-cycle wander of 7 to 8 ps over
 cycles 31 to 50 from 200 ps at every corner, against 3 to 6 ps with 80 pF. The filter bench figures above for
 35 kOhm and 80 pF are not rerun for 35 kOhm and 40 pF.
+
+## C1 at 80 pF again, with an acquisition bypass
+
+C1 is back at eight 10 pF plates. While fll_en is high, a 12 kOhm res_high_po in series with a low-threshold
+transmission gate stands across R, so the helper charges the zero node through 8 to 11 kOhm instead of 35 kOhm,
+and the gate opens with the helper's pump at the hand-over. The preset follower and its zero-node switch are sized
+for 81 pF again. See attempt 4 of `loop-settling-redesign.md` for the model figures and the cold-lock cases.
+Filter bench at tt on the new cell (`python3 -m hasvel.bench benches/filter.sp --corner tt`, schematic): R 34.93
+kOhm, C1 80.13 pF, C2 1.219 pF, within 5 mV of the preset tap in 0.69 and 0.59 us, leakage 3.22 pA (1.6 pA before).

@@ -38,3 +38,31 @@ With 40 pF the model bench at ss gives 69 cycles on the fitted cells (`signoff s
 judge at 10 ps, is 7 to 8 ps at every corner in the design study. The settling row stays pending. A faster start
 needs the zero node charged before the hand-over by some other path than R, for example a helper pump that
 also drives the zero node during acquisition, so that C1 can grow again.
+
+## Attempt 4: C1 at 80 pF with an acquisition bypass
+
+While fll_en is high, a 12 kOhm res_high_po and a low-threshold transmission gate (0.4 to 1.9 kOhm over 0.5 to
+1.3 V; standard-threshold devices of the same size reached 6 to 10 kOhm near 0.9 V) stand across R. The helper then
+acquires through 9.5, 11.3 and 8.0 kOhm at tt, ss and ff, which gives its loop a zero of its own: damping 0.68 to
+0.89, 0.93 to 1.18 and 0.52 to 0.66 over N and K_vco, against 2.5 to 4.2 without the bypass, and a zero-node time
+constant of 38, 51 and 28 cycles against 140, 180 and 107. The gate opens with the helper's pump at the hand-over.
+The fit's filter bench measures the bypass's resistance, the charge it leaves as it opens (2.2, 3.1 and 1.6 fC) and
+the filter's leakage at rest, and the model carries all three.
+
+Settling cycles in the model, on the sign-off fit of commit 3b3ceac with C1 scaled (design study scripts):
+
+| Filter | tt | ss | ff |
+|---|---|---|---|
+| 35 kOhm, 40 pF (as fitted) | 64 | 69 | 57 |
+| 35 kOhm, 80 pF | 31 | 36 | 26 |
+| 35 kOhm, 100 pF | 31 | 36 | 24 |
+
+Above 80 pF the detector's saturated charge sets the settling: the worst case (ss, -40 C, N = 15, band 1, -25 ppm)
+moves about 7 ps a cycle for 25 cycles and crosses zero at cycle 30. Bandwidth with 80 pF is 1.45 to 1.84, 1.15 to
+1.54 and 1.98 to 2.98 MHz, peaking 0.44 dB. The helper, from the preset, brings the zero node within 1 mV in 197,
+228 and 219 cycles at worst (tt, ss, ff) against 600 or more without the bypass, within its 500 cycles.
+
+On the new cells, the model bench gives 31 cycles at tt and 36 at ss (`signoff sim signoff/hasvel.toml model
+--corner X`, model fitted to the schematic; ss: bandwidth 1.15 to 1.51 MHz, peaking 0.43 dB, C1 89.5 pF as fitted
+with the high-cap corner). The ff model bench on the new cells runs in the whole sign-off run. The calibration bench
+at ss locks every cold start (22.44 us) with a ramp error of 49.0 ps, against 60.

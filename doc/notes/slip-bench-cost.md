@@ -33,3 +33,36 @@ We also looked at running the walk straight on from the last calibration run of 
 now does with its tuning. It would save one run of about 54 ns for each N, some 7% of the simulated time
 (not run), but the walk would then start on a settled ring some 55 ns after the start instead of at 4 ns,
 which moves every phase of the walk, so the trips would need a comparison of their own. We left it.
+
+## Numerics
+
+We looked for a cheaper slip bench that reads the same trips, on the schematic at tt with the cells of commit
+8aaf19a. The walk reads each trip on a grid of 20 to 25 ps, and the grid's place follows the reference period
+that the calibration run measured. A mismatch of 1e-4 between that period and the ring's own period in the walk
+moves the walk by 2 ps a cycle, so by up to 50 ps at the lag trip. The calibration and the walk therefore have to run
+with exactly the numerics they have now, and every change we tried moved the trips.
+
+| Run | What changed | Trips, N = 15 lag / lead, N = 12 lag / lead | Cost |
+|---|---|---|---|
+| `python3 -m hasvel.bench benches/slip.sp --corner tt` | nothing | 206 / 236.4 / 267.2 / 290 ps | 1,032 s of CPU, 61,841 time points |
+| same, `.option bypass=1` | device bypass | the walk at N = 15 stalls near 10 ps a cycle and never reaches the lag trip, N = 12 walks 30 to 40 ps a cycle | 772 s of analysis, 4.5 iterations a time point |
+| same, `.option method=gear` | integration | 204 / 244.2 / 269.3 / 293.6 ps | 1,237 s of CPU, 83,216 time points with 14,144 rejected |
+
+The runs shared the machine with five to ten other simulations, so the CPU times compare only roughly. With
+bypass the calibrated frequency moved by 0.9%, and with gear by 0.2%.
+
+A larger maximum step does not pay. One calibration run (55 ns, band 0, tt) took 2,143 time points with a 50 ps
+limit against 2,247 with the 25 ps one, but rejected 534 against 50 and cost the same CPU, and its period came out
+0.28% longer. The truncation error already holds the step near 25 ps.
+
+The fast corner costs about twice the typical one because of its Newton iterations, not its band steps. One
+calibration run at band 5 took 9.0 iterations a time point at ff (25,366 in 2,818 points, 274 rejected) against
+4.7 at tt (10,413 in 2,202 points, 16 rejected). At ff the count was 10.5 at band 0, 8.0 at band 10 and 7.1 at
+band 15, so the unswitched band capacitors add to it but do not explain it all. Gear brought band 0 at ff down to
+5.0 iterations a time point with 2.7 times the rejected points, which would suit ff, but it moves the trips as above.
+
+The calibration is 11% of the bench at tt (7,039 of 61,841 time points) and about 17% of the simulated time at ff.
+Savings that leave every run exact remain there. Each calibration run after the first could stop once it has its
+11 periods, and a short run could choose the band at ss and ff in place of the first full one. Together they save
+1 to 3% at ss and ff and about 1% at tt (not run), so we left them out. A cost near 400 s a corner needs fewer walk
+cycles or a second reading of the trips, which changes the figures.
