@@ -42,8 +42,9 @@ benches:
 	  $(PYTHON) -m hasvel.bench benches/$$bench.sp --corner $(CORNER) || exit 1; done
 
 # SIGN-OFF
-# Sign-off counts one core for each bench run, and every bench in signoff/ runs one ngspice at a time, so
-# eight runs keep the threads within eight cores. Every configuration runs, and any failure fails the target.
+# Sign-off counts one core for each bench run. Every bench runs one ngspice at a time, except that the loop
+# bench fits its model beside its settling run, so the three loop corners add three threads for some 10 minutes.
+# Every configuration runs, and any failure fails the target.
 signoff:
 	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
 	@echo "== pending"; cat signoff/pending

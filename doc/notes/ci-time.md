@@ -154,3 +154,10 @@ runs without moving the null by more than 0.5 ps (`detector-mismatch-sample-cost
 A cache of the model fit's ngspice runs, keyed by their inputs, was built and measured (the model bench at tt again
 in the same build: 0.1 s against 735 s; the logic bench after the calibration bench: 45 of 49 runs found), and
 left out. The plan's tool notes (section signoff) say that benches share no results and write no cache.
+
+## The loop's fit beside its settling run
+
+The whole sign-off run of commit 3f47a30 put the loop bench at ff on the critical path: its closed run from 19:17 to
+about 20:05, then the ten transistor cycles and only then the model fit, with the faults' reruns after every row.
+The loop bench now runs with `--jobs 2`, so the fit (one ngspice at a time, about 10 minutes on a loaded machine)
+runs beside the settling run, and the three loop corners hold eleven threads on the eight cores while they fit.
