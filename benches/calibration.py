@@ -40,10 +40,7 @@ def main(argv=None):
         from hasvel import model
 
         if args.parameters:
-            parameters = model.load(args.parameters)
-            if parameters.corner != args.corner:
-                raise model.ModelError(f"{args.parameters} holds corner {parameters.corner}, not {args.corner}")
-            print(f"parameters read from {args.parameters}, no fit run")
+            parameters = cocotb_bench.saved_parameters(args.parameters, args.corner)
             fitted = None
         else:
             parameters = model.fit(args.corner, folder / "fit", temperatures=TEMPERATURES, jobs=1)

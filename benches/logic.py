@@ -35,10 +35,7 @@ def model_failures(folder, saved=None):
     from hasvel import model
 
     if saved:
-        parameters = model.load(saved)
-        if parameters.corner != CORNER:
-            raise model.ModelError(f"{saved} holds corner {parameters.corner}, not {CORNER}")
-        print(f"parameters read from {saved}, no fit run")
+        parameters = cocotb_bench.saved_parameters(saved, CORNER)
     else:
         parameters = model.fit(CORNER, folder / "fit", jobs=1)
     results = cocotb_bench.simulate("logic_cases", folder / "cocotb", parameters)

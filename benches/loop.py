@@ -840,8 +840,7 @@ def transistor_probe(folder, vdd, state, name="transistor_probe", start=None, ea
     params = transistor_params(state, FAR, PROBE_TIME, early, FAR)
     files = {"start.spice": start if isinstance(start, str) else start_lines(start or {})}
     probe_folder, _ = run_deck("loop_transistor.sp", folder, name, params, files)
-    data = measure.read_wrdata(probe_folder / "transistor.txt")
-    return {"data": data, "vctrl": state["vctrl"]}
+    return measure.read_wrdata(probe_folder / "transistor.txt")
 
 
 def start_shift(frequency, vctrl, settled, gain):
@@ -905,9 +904,9 @@ def transistor_run(folder, vdd, state, gain):
     early = early_pulse(state, vdd)
     probe = transistor_probe(folder, vdd, state, "transistor_start", start, early)
 
-    _, frequency, vctrl = probe_ring(probe["data"])
+    _, frequency, vctrl = probe_ring(probe)
     shift, scale = start_shift(frequency, vctrl, state["vctrl"], gain)
-    delay, divider_offset, _ = plan_transistor_run(probe["data"], vdd, state, scale)
+    delay, divider_offset, _ = plan_transistor_run(probe, vdd, state, scale)
 
     first_edge = delay + state["sampling_latency"]
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 1.5e-9

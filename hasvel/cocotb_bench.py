@@ -16,6 +16,17 @@ class BenchError(RuntimeError):
     pass
 
 
+def saved_parameters(path, corner):
+    """Model parameters saved at corner, read in place of a fit while working on the logic and the model."""
+    from hasvel import model
+
+    parameters = model.load(path)
+    if parameters.corner != corner:
+        raise model.ModelError(f"{path} holds corner {parameters.corner}, not {corner}")
+    print(f"parameters read from {path}, no fit run")
+    return parameters
+
+
 def simulate(test_module, folder, parameters, extra_env=None):
     """Run test_module (a module in tests/logic) with the parameters pickled and the C library built into
     folder, and return the results that the module wrote."""
