@@ -11,8 +11,8 @@ divider, other blocks schematic):
 
 ## What we see
 - At ss the settling run is still pulling in about 0.3 ps a cycle towards -46 ps at its end, some 30 ps below the
-  detector bench's null. The model of the same start settles at -47.2 ps, so the offset is in the fitted blocks
-  around the detector, not in the settling run's numerics.
+  detector bench's null. The model, started as the settling run was, settles at -47.2 ps, so it shows the same
+  offset.
 - At ff the ten transistor cycles hold a steady phase near -16 ps while each cycle's net charge into the filter
   is -0.48 to -0.59 fC, so the transistor deck carries a drain of about 25 nA on the filter that the settling
   run does not.
