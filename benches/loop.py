@@ -556,12 +556,12 @@ def handover_probe(folder, band, delay, vvp):
     return delay + np.round((figures["handover"] - delay) / T_REF) * T_REF
 
 
-def plan_closed_run(data, vdd, read_frequency, handover_edge, count_open):
+def plan_closed_run(data, vdd, read_frequency, closed_frequency, handover_edge, count_open):
     """Reference shift and divider count for the closed run.
 
     The fitted ring's phase runs from a fixed start, and the closed run differs from the open run by a fixed
-    step of vctrl, so its crossings are those of the open run scaled by the frequency ratio over the read
-    window. The shift puts a rising crossing START_ERROR after the sampling edge of the hand-over cycle, and
+    step of vctrl, so its crossings are those of the open run scaled by the ratio of the open run's frequency
+    over the read window to the closed run's. The shift puts a rising crossing START_ERROR after the sampling edge of the hand-over cycle, and
     the count puts the divided edge nearest the reference edge there.
     """
     ring = measure.crossings(data["time"], data["v(xana.outp)"] - data["v(xana.outn)"], 0.0, rising=True,
@@ -571,7 +571,7 @@ def plan_closed_run(data, vdd, read_frequency, handover_edge, count_open):
     divided = rising(data, "v(xana.div)", vdd)
     if ring.size < 4 or divided.size < 2 or clocks.size < 2:
         raise spice.SimulationError("the open-loop run has too few ring, divider or clock edges")
-    scale = read_frequency / F_TARGET
+    scale = read_frequency / closed_frequency
     clock = clocks[np.argmin(np.abs(clocks - handover_edge))]
     sample = edges[np.argmin(np.abs(edges - clock))]
     if abs(clock - handover_edge) > T_REF / 4 or abs(sample - clock) > T_REF / 4:
@@ -659,8 +659,16 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
     errors = measure.unwrap(cycles.error, counts, N, 1 / F_TARGET)
     read = read_edges(cycles, handover_edge)
     open_error = measure.frequency_error(errors[read], T_REF)
-    vctrl1 = vctrl0 - open_error * F_TARGET / ring["gain"]
+    # With the detector's pump held off its standing sink current holds vctrl below the zero node by I R. In
+    # lock the pump's pulses cancel it and a cycle's mean vctrl sits at the zero node, so the ring's frequency
+    # there, not at vctrl, is the one that the hand-over must put on target.
+    split = data["v(xana.xfilter.zero)"] - data["v(xana.vctrl)"]
+    standing = measure.mean_between(data["time"], split, cycles.edge[read[0]], cycles.edge[read[-1]])
+    standing_edge = float(np.mean(np.interp(cycles.edge[read], data["time"], split)))
+    stored_error = open_error + standing * ring["gain"] / F_TARGET
+    vctrl1 = vctrl0 - stored_error * F_TARGET / ring["gain"]
     shift, count, divider_offset = plan_closed_run(data, vdd, read_frequency=F_TARGET * (1 + open_error),
+                                                   closed_frequency=F_TARGET * (1 + open_error - stored_error),
                                                    handover_edge=handover_edge, count_open=count_open)
     delay = delay0 + shift
     handover_edge += shift
@@ -714,15 +722,22 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
     first = read[0]
     ring_start = fitted_frequency(fit, np.interp(cycles.edge[first], time, data["v(xana.vctrl)"]),
                                   np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
+    # The model carries the pump's standing current inside each cycle's charge, so its vctrl starts without
+    # the standing drop across R that the open run shows at the sampling edges.
     start = {"phase": float(errors[first]),
-             "vctrl": float(np.interp(cycles.edge[first], time, data["v(xana.vctrl)"])),
+             "vctrl": float(np.interp(cycles.edge[first], time, data["v(xana.vctrl)"])) + standing_edge,
              "zero": float(np.interp(cycles.edge[first], time, data["v(xana.xfilter.zero)"])),
              "errors": errors[after]}
+    stored_start = fitted_frequency(fit, start["zero"], np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
     figures = {
         "fit_shape": fit["shape"],
         "open_loop_freq_error_ppm": open_error * 1e6,
+        "open_loop_standing_drop_mv": standing * 1e3,
+        "open_loop_standing_drop_edge_mv": standing_edge * 1e3,
+        "open_loop_zero_freq_error_ppm": stored_error * 1e6,
         "start_read_freq_error_ppm": measure.frequency_error(errors[read], T_REF) * 1e6,
         "start_ring_freq_error_ppm": (ring_start / F_TARGET - 1) * 1e6,
+        "start_zero_freq_error_ppm": (stored_start / F_TARGET - 1) * 1e6,
         "start_phase_ps": errors[first] * 1e12,
         "start_divider_offset_ps": divider_offset * 1e12,
         "divider_count": count,
@@ -846,8 +861,10 @@ def transistor_probe(folder, vdd, state, name="transistor_probe", start=None, ea
 def start_shift(frequency, vctrl, settled, gain):
     """Step of vctrl and the zero node that puts the transistor ring at the target, and the run's time scale.
 
-    The window and the sampler draw on vctrl while the reference stands still, so the probe's frequency at
-    its mean vctrl is first taken back to the settled vctrl.
+    settled is the zero node at the settling run's end. Between the pump's pulses the sampler's standing sink
+    holds vctrl below the zero node, and in lock the pulses cancel it, so a cycle's mean vctrl sits at the zero
+    node. The probe's frequency at its mean vctrl, where the reference stands still and no pulse comes, is
+    therefore taken to the settled zero node.
     """
     if gain <= 0 or frequency <= 0:
         raise ValueError("the ring's frequency and gain must be positive")
@@ -891,7 +908,8 @@ def window_lines(levels):
 
 
 def transistor_run(folder, vdd, state, gain):
-    """Ten reference cycles on transistors alone: period count, sign of the correction, supply power.
+    """Ten reference cycles on transistors alone: period count and supply power, and each cycle's phase error and
+    net charge into the filter, whose signs judge_transistor_signs judges.
 
     A second probe starts from the settled state and the snapshot, with the reference as it stood at the
     snapshot but no rising edge, so the ring and the divider start as in the run. The probe gives the
@@ -905,7 +923,7 @@ def transistor_run(folder, vdd, state, gain):
     probe = transistor_probe(folder, vdd, state, "transistor_start", start, early)
 
     _, frequency, vctrl = probe_ring(probe)
-    shift, scale = start_shift(frequency, vctrl, state["vctrl"], gain)
+    shift, scale = start_shift(frequency, vctrl, state["zero"], gain)
     delay, divider_offset, _ = plan_transistor_run(probe, vdd, state, scale)
 
     first_edge = delay + state["sampling_latency"]
@@ -921,7 +939,6 @@ def transistor_run(folder, vdd, state, gain):
                                     f"need {TRANSISTOR_CYCLES + 1}")
     charges = measure.cycle_charges(time, data["v(xana.xfilter.zero)"], data["v(xana.vctrl)"], cycles.edge, C1, C2)
     errors = cycles.error[:-1]
-    signs = measure.judge_signs(errors, charges, state["static_error"], SIGN_THRESHOLD)
     power = measure.supply_power(time, data["i(vsupply)"], vdd, cycles.edge[0], cycles.edge[-1])
     helper = sum(measure.pulses(time, data[name], vdd, cycles.edge[0], cycles.edge[-1])
                  for name in ("v(xana.up)", "v(xana.dn)"))
@@ -934,15 +951,28 @@ def transistor_run(folder, vdd, state, gain):
         "transistor_start_divider_offset_ps": divider_offset * 1e12,
         "transistor_cycles": TRANSISTOR_CYCLES,
         "transistor_count_errors": int(np.sum(cycles.count[1:] != N)),
-        "transistor_sign_cycles": signs.judged,
-        "transistor_sign_errors": signs.wrong,
         "transistor_helper_pulses": helper,
         "transistor_phase_first_ps": errors[0] * 1e12,
         "transistor_phase_last_ps": cycles.error[-1] * 1e12,
         "transistor_charge_first_fc": charges[0] * 1e15,
         "transistor_charge_rms_fc": float(np.sqrt(np.mean(charges ** 2))) * 1e15,
         "power_mw": power * 1e3,
-    }
+    }, errors, charges
+
+
+def judge_transistor_signs(parameters, temperature, errors, charges):
+    """Wrong signs of the ten cycles' charges, judged against the detector's null.
+
+    Fifty cycles after the hand-over the loop still carries the charge that its integrator took in while it pulled
+    in, and bleeds it off over R C1 with the phase held some way from the null. A correct pump then charges the
+    filter by the phase's distance from the null, not from that held phase, so the null of the detector fitted at
+    the corner is the reference.
+    """
+    from hasvel import model
+    null = model.pump_null(parameters, N - model.N_BASE, F_TARGET, temperature)
+    signs = measure.judge_signs(errors, charges, null, SIGN_THRESHOLD)
+    return {"transistor_sign_reference_ps": null * 1e12, "transistor_sign_cycles": signs.judged,
+            "transistor_sign_errors": signs.wrong}
 
 
 # MODEL FROM THE SAME START
@@ -950,7 +980,9 @@ def transistor_run(folder, vdd, state, gain):
 def model_fit(corner, folder):
     from hasvel import fit
     temperature = float(spice.corner(corner)["temp"])
-    parameters, _ = fit.measure_all(corner, Path(folder, "model"), (temperature,), jobs=1, every_band=False)
+    # The comparison runs the model at N = 14 alone, so only its bands are searched and swept.
+    parameters, _ = fit.measure_all(corner, Path(folder, "model"), (temperature,), jobs=1, every_band=False,
+                                    nsels=(N - 12,))
     return parameters
 
 
@@ -1039,11 +1071,14 @@ def main(argv=None):
             Path(folder, "state.json").write_text(json.dumps(
                 {"state": state, "band": band, "start": {key: value for key, value in start.items()
                                                          if key != "errors"}}, indent=1))
-            transistor = transistor_run(folder, vdd, state, ring["gain"]) if state else {}
+            transistor, cycle_errors, cycle_charges = (transistor_run(folder, vdd, state, ring["gain"]) if state
+                                                       else ({}, None, None))
             # With one job the fit runs alone, so its own and its runs' CPU time is read around it.
             before = process_cpu()
             parameters = fitted.result() if fitted else fitting()
             fit_cpu = None if fitted else process_cpu() - before
+        if state:
+            transistor.update(judge_transistor_signs(parameters, temperature, cycle_errors, cycle_charges))
         compared, modelled = model_comparison(parameters, band, temperature, start)
         np.savetxt(Path(folder, "model_phase_error.txt"), np.column_stack([start["errors"], modelled]),
                    header="transistor_s model_s, settling cycles from the hand-over")

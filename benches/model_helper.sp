@@ -55,6 +55,8 @@ echo "dn_ua = $&dn_ua"
 alter vpump_dn dc = 0
 
 * DEAD ZONE
-tran 10p $&run_stop 0 20p
+* A 30 ps limit on the step moved the dead zones by under 0.1% against 20 ps at tt and ss and by 0.7% at ff,
+* and cut the time by a third. Limits of 40 and 50 ps moved them by 1.2 and 1.7% at ff.
+tran 10p $&run_stop 0 30p
 .endc
 .end

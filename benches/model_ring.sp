@@ -72,11 +72,8 @@ cw_clkout clk_out 0 100f
 * A small kick starts the ring the same way in every run. A full-swing one jolts the starvers' gate lines.
 .ic v(xring.a1)=0.95 v(xring.b1)=0.85
 
-.control
-set wr_singlescale
-set wr_vecnames
-save outp outn tap_early tap_late
-tran $&run_step $&run_stop 0 $&run_step
-wrdata ring.txt v(outp) v(outn) v(tap_early) v(tap_late)
-.endc
+* RUNS
+* ring_runs.spice holds the control section, with a transient at each control voltage of the run (set on
+* vcontrol), each from its own operating point with the kick above and with its own waveform file.
+.include ring_runs.spice
 .end

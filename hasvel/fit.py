@@ -133,6 +133,19 @@ def ring_params(band, vtrim, vctrl, period):
     return params
 
 
+def ring_control(controls, params):
+    """Control section of the ring deck: a transient over the window of params at each control voltage, each
+    written to its own waveform file, ring_0.txt on. The first voltage is the deck's vctrl parameter."""
+    # Six digits, as ngspice expands a parameter in a control line, because the step's later digits alone
+    # moved a point's frequency by 12 ppm.
+    step, stop = f"{params['run_step']:.6G}", f"{params['run_stop']:.6G}"
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save outp outn tap_early tap_late"]
+    for index, vctrl in enumerate(controls):
+        lines += [f"alter vcontrol dc = {vctrl:.12g}"] if index else []
+        lines += [f"tran {step} {stop} 0 {step}", f"wrdata ring_{index}.txt v(outp) v(outn) v(tap_early) v(tap_late)"]
+    return {"ring_runs.spice": "\n".join(lines + [".endc"]) + "\n"}
+
+
 def settled_crossings(time, diff, run):
     """Rising zero crossings of the ring's differential output after RING_SETTLE."""
     crossings = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
@@ -152,10 +165,9 @@ def ring_frequency(crossings, run):
 class Ring:
     """Ring frequencies at one corner, measured on demand and kept for the fit."""
 
-    def __init__(self, runs, trim_voltages, jobs=1):
+    def __init__(self, runs, trim_voltages):
         self.runs = runs
         self.trim_voltages = trim_voltages
-        self.jobs = max(1, jobs)
         self.found = {}  # (temperature, band, trim, vctrl) -> Hz
         self.count = 0
         self.lock = threading.Lock()
@@ -176,19 +188,32 @@ class Ring:
             return self.guess(temperature, band) * (0.7 if trim < TRIM_MID else 1.0)
         return 700e6
 
-    def point(self, temperature, band, trim, vctrl):
-        """One ring run; a band slower than its guess is rerun over a longer window, RING_RETRIES times."""
+    def points(self, temperature, band, trim, controls):
+        """Ring points of one band and trim code at several control voltages, in one ngspice run over the
+        window of the band's guess, which spares a netlist load for each point after the first. Returns each
+        point's frequency and waveform file."""
         with self.lock:
             self.count += 1
             name = f"ring_{temperature:g}c_band{band}_trim{trim}_{self.count}"
             period = 1 / self.guess(temperature, band, trim)
-        params = ring_params(band, self.trim_voltages[trim], vctrl, period)
+        params = ring_params(band, self.trim_voltages[trim], controls[0], period)
+        folder, _ = self.runs.run(name, "model_ring.sp", params, temperature, ring_control(controls, params))
+        return [self.point(name, folder / f"ring_{index}.txt", temperature, band,
+                           dict(params, vctrl=vctrl)) for index, vctrl in enumerate(controls)]
+
+    def point(self, name, path, temperature, band, params):
+        """Frequency of one point from its waveform; a band slower than its guess is rerun alone over a longer
+        window, RING_RETRIES times."""
+        vctrl, run = params["vctrl"], name
         for attempt in range(1 + RING_RETRIES):
-            folder, _ = self.runs.run(name, "model_ring.sp", params, temperature)
-            data = waveform(folder / "ring.txt", name)
-            crossings = settled_crossings(data["time"], data["v(outp)"] - data["v(outn)"], name)
+            if attempt:
+                run = f"{name}_{vctrl:g}v_{attempt}"
+                folder, _ = self.runs.run(run, "model_ring.sp", params, temperature, ring_control([vctrl], params))
+                path = folder / "ring_0.txt"
+            data = waveform(path, run)
+            crossings = settled_crossings(data["time"], data["v(outp)"] - data["v(outn)"], run)
             if crossings.size > RING_PERIODS:
-                return ring_frequency(crossings, name), folder
+                return ring_frequency(crossings, run), path
             window = params["run_stop"] - RING_SETTLE
             if crossings.size >= 2:
                 period = float(np.median(np.diff(crossings)))
@@ -202,15 +227,13 @@ class Ring:
 
     def measure(self, temperature, band, controls, trim=TRIM_MID, wave=False):
         wanted = [v for v in controls if (temperature, band, trim, v) not in self.found or wave]
-        folders = []
+        paths = []
         if wanted:
-            with ThreadPoolExecutor(max_workers=min(self.jobs, len(wanted))) as pool:
-                done = list(pool.map(lambda v: self.point(temperature, band, trim, v), wanted))
-            for vctrl, (hertz, folder) in zip(wanted, done):
+            for vctrl, (hertz, path) in zip(wanted, self.points(temperature, band, trim, wanted)):
                 self.found[temperature, band, trim, vctrl] = hertz
-                folders.append(folder)
+                paths.append(path)
         hertz = [self.found[temperature, band, trim, v] for v in controls]
-        return (hertz, folders[0] if folders else None) if wave else hertz
+        return (hertz, paths[0] if paths else None) if wave else hertz
 
     def frequency(self, temperature, band, vctrl=SEARCH_CONTROL):
         return self.measure(temperature, band, [vctrl])[0]
@@ -281,7 +304,10 @@ REF_RISE = 0.25e-9  # from each 20 ns edge to the rise of the pump deck's refere
 
 # The pump saturates beyond 0.5 V, so one level pair at 1 V stands for the rest.
 PUMP_LEVELS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0)
-PUMP_REPEAT = 2  # cycles at each later level
+# Each later level is held three cycles, as in the detector bench, so that its last cycle carries all three
+# shares of it. With two, the solve extrapolated each level by a third share that the 1 V levels set, and
+# read the charge per mV of held difference 10 to 17% above the running detector's at tt and ff.
+PUMP_REPEAT = 3  # cycles at each later level
 STEP_CYCLES = 3  # cycles at the first step, 0 to PUMP_LEVELS[1], for the shares of later cycles
 # At ss the bias takes some 40 ns to start and the pump's charge still creeps for some 60 ns after, so the
 # first cycles are left out and zero is held again last.
@@ -365,14 +391,18 @@ def helper_files(vdd):
     return {"run_stop": len(PFD_LAGS) * 20e-9}, {"pfd.spice": text}
 
 
-def divider_params(index):
-    """Parameters of the divider deck at DIVIDER_GHZ[index]."""
+def divider_params(index, delay_only=False):
+    """Parameters of the divider deck at DIVIDER_GHZ[index]. A run for the delay alone stops once N = 14 has
+    given its second divided edge, which the delay is read at, and its counts are not read."""
     period = 1e-9 / DIVIDER_GHZ[index]
     edge = min(50e-12, 0.2 * period)
     # The counts are digital, so only the run that reads the divider's delay takes the finer step.
     params = {"clock_period": period, "clock_rise": edge, "run_step": period / (20 if index == 0 else 10),
               "run_stop": (DIVIDER_SETTLE + DIVIDER_COUNTED + 0.2) * 15 * period,
               "counted": float(DIVIDER_COUNTED), "delay_wanted": 1.0 if index == 0 else 0.0}
+    if delay_only:
+        # the second divided edge comes within two divided periods of the start
+        params["run_stop"] = 2.3 * 14 * period
     for n in range(12, 16):
         # A window of exactly DIVIDER_COUNTED divided periods holds that many rising edges wherever the
         # divider's count started.
@@ -385,16 +415,29 @@ def counts_right(figures, index, run):
     return all(abs(figure(figures, f"count{index}_n{12 + k}", run) - 1) < 0.05 for k in range(4))
 
 
-def divider_done(figures, index, reach, run):
-    """Whether the divider's runs stop after DIVIDER_GHZ[index]: at the first frequency that miscounts, or at
-    the first that counts right at or above reach, the fastest ring the fit can give, since no cycle of the
-    model asks for more."""
-    return not counts_right(figures, index, run) or DIVIDER_GHZ[index] * 1e9 >= reach
+def divider_first(reach):
+    """Index of the lowest frequency of DIVIDER_GHZ at or above reach, or of the highest."""
+    for index, ghz in enumerate(DIVIDER_GHZ):
+        if ghz * 1e9 >= reach:
+            return index
+    return len(DIVIDER_GHZ) - 1
 
 
-def helper_figures(figures, vdd, run, counted=len(DIVIDER_GHZ)):
-    """Dead zones, pump currents, top count and what the divider counts beyond it, from the first counted
-    frequencies of DIVIDER_GHZ."""
+def divider_walk(counts_at, reach):
+    """Indices of DIVIDER_GHZ whose counts are run: the lowest frequency at or above reach, the fastest ring the
+    fit can give, since no cycle of the model asks for more, then each lower one until one counts right.
+    counts_at(index) runs one frequency and says whether it counts right."""
+    index = divider_first(reach)
+    counted = [index]
+    while not counts_at(index) and index > 0:
+        index -= 1
+        counted.append(index)
+    return counted
+
+
+def helper_figures(figures, vdd, run, counted=range(len(DIVIDER_GHZ))):
+    """Dead zones, pump currents, top count and what the divider counts beyond it, from the counted indices of
+    DIVIDER_GHZ taken from the lowest up."""
     widths = {}
     for cycle, lag in enumerate(PFD_LAGS):
         up = figure(figures, f"upw_{cycle}", run) / vdd
@@ -416,14 +459,14 @@ def helper_figures(figures, vdd, run, counted=len(DIVIDER_GHZ)):
     # Counts above the first frequency that miscounts are not needed and may be missing. When every counted
     # frequency counts right, the top is the last of them and beyond it the model counts right too.
     top, overrun = None, None
-    for index, ghz in enumerate(DIVIDER_GHZ[:counted]):
+    for index in sorted(counted):
         ratios = [figure(figures, f"count{index}_n{12 + k}", run) for k in range(4)]
         if not all(abs(ratio - 1) < 0.05 for ratio in ratios):
             overrun = min(ratios)
             break
-        top = ghz * 1e9
+        top = DIVIDER_GHZ[index] * 1e9
     if top is None:
-        raise FitError(f"{run}: the divider does not count at {DIVIDER_GHZ[0]} GHz")
+        raise FitError(f"{run}: the divider does not count at {DIVIDER_GHZ[min(counted)]} GHz")
     if overrun is None:
         overrun = 1.0
     return {"dead_zone_up": float(np.mean(up_zone)), "dead_zone_dn": float(np.mean(dn_zone)),
@@ -475,9 +518,9 @@ def filter_figures(figures, run):
 
 # DETECTOR
 
-def ring_edge(folder, run):
+def ring_edge(path, run):
     """Differential waveform around one rising crossing, its edge rate and the slip taps' offsets from it."""
-    data = waveform(Path(folder) / "ring.txt", run)
+    data = waveform(Path(path), run)
     time = data["time"]
     diff = data["v(outp)"] - data["v(outn)"]
     crossings = crossings_of(run, time, diff, 0.0, rising=True, hysteresis=0.1)
@@ -938,14 +981,19 @@ def _forward(source, target):
     source.add_done_callback(done)
 
 
-def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with_kick=True, report=None):
-    """Every bench of the fit at one corner. Returns the parameters and the bands picked for each N. A report
-    dictionary, if given, receives the held common mode the pump was read at and the divider's reach."""
+def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with_kick=True, report=None,
+                nsels=(0, 1, 2, 3)):
+    """Every bench of the fit at one corner. Returns the parameters and the bands picked for each N of nsels,
+    whose bands alone are searched and swept; N = 14 must be among them, since the ring's edge and the sampler
+    are taken on its band. A report dictionary, if given, receives the held common mode the pump was read at and
+    the divider's reach."""
+    if 2 not in nsels:
+        raise FitError("the fit needs the bands of N = 14 among those it searches")
     runs = Runs(corner, folder, jobs)
     temperatures = tuple(float(t) for t in (temperatures or (runs.temperature,)))
     _, trim = runs.run("trim", "model_trim.sp")
     trim_voltages, trim_tau = trim_figures(trim, "trim")
-    ring = Ring(runs, trim_voltages, jobs)
+    ring = Ring(runs, trim_voltages)
     picked, edges, bands_used = {}, {}, {}
     # The pump waits for the sampler's laws at the temperatures around the corner's, and the divider for the
     # ring's reach.
@@ -956,7 +1004,7 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
         if every_band:
             for band in range(16):
                 ring.frequency(temperature, band)
-        bands = search_bands(ring, temperature, targets().values())
+        bands = search_bands(ring, temperature, [targets()[nsel] for nsel in nsels])
         picked[temperature] = bands
         chosen = sorted({band for pair in bands.values() for band in pair})
         if every_band:
@@ -965,8 +1013,8 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
             ring.measure(temperature, band, CONTROL_GRID)
         band = bands[targets()[2]][0]
         vctrl = _crossing(ring, temperature, band, targets()[2])
-        (_,), wave_folder = ring.measure(temperature, band, [vctrl], wave=True)
-        edges[temperature] = ring_edge(wave_folder, f"ring wave at {temperature:g} C")
+        (_,), wave = ring.measure(temperature, band, [vctrl], wave=True)
+        edges[temperature] = ring_edge(wave, f"ring wave at {temperature:g} C")
         return band, vctrl
 
     def trim_law(band):
@@ -1033,15 +1081,19 @@ def measure_all(corner, folder, temperatures=None, jobs=2, every_band=True, with
     def helper():
         params, files = helper_files(runs.vdd)
         _, figures = runs.run("helper", "model_helper.sp", params, files=files)
-        for index in range(len(DIVIDER_GHZ)):
+        if divider_first(reach.result()) > 0:
+            _, timed = runs.run("divider_delay", "model_divider.sp", divider_params(0, delay_only=True))
+            figures["divider_delay_ps"] = figure(timed, "divider_delay_ps", "divider_delay")
+
+        def counts_at(index):
             name = f"divider_{index}"
             _, counted = runs.run(name, "model_divider.sp", divider_params(index))
             figures.update({f"count{index}_n{n}": figure(counted, f"count_n{n}", name) for n in range(12, 16)})
             if index == 0:
                 figures["divider_delay_ps"] = figure(counted, "divider_delay_ps", name)
-            if divider_done(figures, index, reach.result(), name):
-                break
-        return helper_figures(figures, runs.vdd, "helper", index + 1)
+            return counts_right(figures, index, name)
+
+        return helper_figures(figures, runs.vdd, "helper", divider_walk(counts_at, reach.result()))
 
     def filtering():
         _, figures = runs.run("filter", "model_filter.sp")

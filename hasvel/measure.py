@@ -266,22 +266,28 @@ def pulses(time, signal, vdd, t0=None, t1=None):
 
 # POWER AND FREQUENCY
 
-def supply_power(time, current, vdd, t0, t1):
-    """Mean power in watts that a supply source delivers over [t0, t1].
-
-    ngspice gives the current of a voltage source flowing into its positive node, so a source feeding
-    the circuit reads negative and its power is -vdd times the current.
-    """
-    time, current = _pair(time, current)
+def mean_between(time, signal, t0, t1):
+    """Time average of a signal over [t0, t1], by the trapezoid rule on its own points."""
+    time, signal = _pair(time, signal)
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise ValueError("time and signal must be finite")
     if not t0 < t1:
         raise ValueError("window must have t0 < t1")
     if t0 < time[0] or t1 > time[-1]:
         raise ValueError(f"window {t0:g} to {t1:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
     inside = (time > t0) & (time < t1)
     window = np.concatenate(([t0], time[inside], [t1]))
-    samples = np.concatenate(([np.interp(t0, time, current)], current[inside], [np.interp(t1, time, current)]))
-    charge = np.trapezoid(samples, window)
-    return float(-vdd * charge / (t1 - t0))
+    samples = np.concatenate(([np.interp(t0, time, signal)], signal[inside], [np.interp(t1, time, signal)]))
+    return float(np.trapezoid(samples, window) / (t1 - t0))
+
+
+def supply_power(time, current, vdd, t0, t1):
+    """Mean power in watts that a supply source delivers over [t0, t1].
+
+    ngspice gives the current of a voltage source flowing into its positive node, so a source feeding
+    the circuit reads negative and its power is -vdd times the current.
+    """
+    return -vdd * mean_between(time, current, t0, t1)
 
 
 def frequency(time, signal, level, t0=None, t1=None, hysteresis=0.0):

@@ -58,7 +58,9 @@ class FakeRuns:
             diff = 0.01 * np.ones_like(time)
         rows = ["time v(outp) v(outn) v(tap_early) v(tap_late)"]
         rows += [f"{t:.12e} {0.9 + d / 2:.9e} {0.9 - d / 2:.9e} 0 0" for t, d in zip(time, diff)]
-        (folder / "ring.txt").write_text("\n".join(rows) + "\n")
+        points = files["ring_runs.spice"].count("\ntran ")
+        for index in range(points):
+            (folder / f"ring_{index}.txt").write_text("\n".join(rows) + "\n")
         return folder, {}
 
 
@@ -68,6 +70,30 @@ def test_slow_band_is_rerun_over_a_longer_window(tmp_path):
     ring.found[27.0, 10, fit.TRIM_MID, 0.9] = 700e6  # a wrong neighbour makes the first window too short
     assert ring.frequency(27.0, 11) == pytest.approx(330e6, rel=1e-6)
     assert len(runs.stops) == 2 and runs.stops[1] > runs.stops[0]
+
+
+def test_ring_points_of_a_band_share_one_run_with_a_transient_each():
+    control = fit.ring_control([0.55, 1.25], {"run_step": 3.319124390071e-11, "run_stop": 1.712759207e-08})
+    lines = control["ring_runs.spice"].splitlines()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert runs == ["tran 3.31912E-11 1.71276E-08 0 3.31912E-11"] * 2
+    # the first point is the deck's own vctrl, the second is set before its transient
+    assert lines.index("alter vcontrol dc = 1.25") == lines.index(runs[0]) + 2
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["ring_0.txt", "ring_1.txt"]
+
+
+def test_grid_points_of_a_band_run_together_and_a_slow_one_alone(tmp_path):
+    runs = FakeRuns(tmp_path, {5: 700e6})
+    ring = fit.Ring(runs, {fit.TRIM_MID: 0.9})
+    assert ring.measure(27.0, 5, [0.55, 0.9, 1.25]) == pytest.approx([700e6] * 3, rel=1e-6)
+    assert len(runs.stops) == 1
+    slow = FakeRuns(tmp_path / "slow", {5: 330e6})
+    (tmp_path / "slow").mkdir()
+    ring = fit.Ring(slow, {fit.TRIM_MID: 0.9})
+    ring.found[27.0, 5, fit.TRIM_MID, 0.9] = 700e6  # a wrong guess makes the shared window too short
+    assert ring.measure(27.0, 5, [0.55, 1.25]) == pytest.approx([330e6] * 2, rel=1e-6)
+    assert len(slow.stops) == 3 and slow.stops[1] == slow.stops[2] > slow.stops[0]
 
 
 def test_band_that_does_not_oscillate_fails_after_its_retries(tmp_path):
@@ -458,16 +484,25 @@ def helper_run(counts):
     return figures
 
 
-def test_divider_runs_stop_at_a_miscount_or_beyond_the_ring():
-    figures = helper_run({(2.0, 14): 0.5})
-    assert not fit.divider_done(figures, 0, 1.5e9, "divider")
-    assert fit.divider_done(figures, 1, 1.5e9, "divider")
-    assert fit.divider_done(figures, 1, 1.6e9, "divider")
-    assert not fit.divider_done(figures, 1, 1.7e9, "divider")
-    assert fit.divider_done(figures, 2, 9e9, "divider")
-    del figures["count0_n13"]
-    with pytest.raises(fit.FitError, match="missing"):
-        fit.divider_done(figures, 0, 1.5e9, "divider")
+def test_divider_runs_start_at_the_ring_reach_and_walk_down_to_a_right_count():
+    assert fit.divider_first(1.5e9) == 1 and fit.divider_first(1.6e9) == 1 and fit.divider_first(1.7e9) == 2
+    assert fit.divider_first(0.9e9) == 0 and fit.divider_first(9e9) == len(fit.DIVIDER_GHZ) - 1
+    for top, walked in ((1.6e9, [4, 3, 2, 1]), (2.0e9, [4, 3, 2])):
+        runs = []
+
+        def counts_at(index, top=top):
+            runs.append(index)
+            return fit.DIVIDER_GHZ[index] * 1e9 <= top
+        assert fit.divider_walk(counts_at, 3.0e9) == runs == walked
+    # a divider that counts at its first frequency runs nothing lower, and the lowest ends the walk
+    assert fit.divider_walk(lambda index: True, 1.5e9) == [1]
+    assert fit.divider_walk(lambda index: False, 1.5e9) == [1, 0]
+
+
+def test_divider_delay_run_stops_after_the_second_divided_edge_at_n14():
+    full, timed = fit.divider_params(0), fit.divider_params(0, delay_only=True)
+    assert timed["delay_wanted"] == 1.0 and timed["run_step"] == full["run_step"]
+    assert 2 * 14 * full["clock_period"] < timed["run_stop"] < full["run_stop"]
 
 
 def test_ring_reach_takes_the_fastest_band_to_the_supply_and_the_top_trim():
@@ -504,11 +539,26 @@ def test_forwarded_futures_carry_results_and_errors():
 
 def test_divider_top_is_the_last_counted_frequency_when_all_count_right():
     counts = {(ghz, n): None for ghz in fit.DIVIDER_GHZ[2:] for n in range(12, 16)}
-    found = fit.helper_figures(helper_run(counts), VDD, "helper", 2)
+    found = fit.helper_figures(helper_run(counts), VDD, "helper", range(2))
+    assert found["divider_top"] == pytest.approx(1.6e9) and found["divider_overrun"] == pytest.approx(1.0)
+    # the first frequency at or above the ring's reach alone
+    counts.update({(1.2, n): None for n in range(12, 16)})
+    found = fit.helper_figures(helper_run(counts), VDD, "helper", [1])
     assert found["divider_top"] == pytest.approx(1.6e9) and found["divider_overrun"] == pytest.approx(1.0)
     counts[1.6, 15] = None
     with pytest.raises(fit.FitError, match="count1_n15 is missing"):
-        fit.helper_figures(helper_run(counts), VDD, "helper", 2)
+        fit.helper_figures(helper_run(counts), VDD, "helper", [1])
+
+
+def test_divider_top_below_a_miscount_in_either_order_of_the_runs():
+    counts = {(2.0, 13): 0.5}
+    counts.update({(ghz, n): None for ghz in fit.DIVIDER_GHZ[3:] for n in range(12, 16)})
+    counts.update({(1.2, n): None for n in range(12, 16)})
+    for counted in ([2, 1], [1, 2]):
+        found = fit.helper_figures(helper_run(counts), VDD, "helper", counted)
+        assert found["divider_top"] == pytest.approx(1.6e9) and found["divider_overrun"] == pytest.approx(0.5)
+    with pytest.raises(fit.FitError, match="does not count at 2.0 GHz"):
+        fit.helper_figures(helper_run(counts), VDD, "helper", [2])
 
 
 def test_divider_counts_above_the_first_miscount_are_not_needed():

@@ -488,14 +488,15 @@ def open_run(frequency, lag=0.9e-9, delay=2.3e-9, latency=0.07e-9, cycles=12):
     return data, clocks, crossings
 
 
-@pytest.mark.parametrize("ppm", [-180, 250])
-def test_plan_closed_run_puts_the_start_error_at_the_handover(ppm):
+@pytest.mark.parametrize("ppm, closed_ppm", [(-180, 0), (250, 0), (-180, -150), (250, 140)])
+def test_plan_closed_run_puts_the_start_error_at_the_handover(ppm, closed_ppm):
     frequency = loop.F_TARGET * (1 + ppm * 1e-6)
+    closed_frequency = loop.F_TARGET * (1 + closed_ppm * 1e-6)
     data, clocks, crossings = open_run(frequency)
     handover = clocks[9]
-    shift, count, offset = loop.plan_closed_run(data, 1.8, frequency, handover, 0)
+    shift, count, offset = loop.plan_closed_run(data, 1.8, frequency, closed_frequency, handover, 0)
     # once corrected, the ring's crossings come at their open-run times scaled by the frequency ratio
-    closed = crossings * frequency / loop.F_TARGET
+    closed = crossings * frequency / closed_frequency
     sample = handover + 0.07e-9 + shift
     after = closed[closed > sample][0]
     assert after - sample == pytest.approx(loop.START_ERROR, abs=0.01e-12)
@@ -507,7 +508,7 @@ def test_plan_closed_run_puts_the_start_error_at_the_handover(ppm):
 def test_plan_closed_run_needs_the_handover_in_the_run():
     data, clocks, _ = open_run(loop.F_TARGET)
     with pytest.raises(spice.SimulationError):
-        loop.plan_closed_run(data, 1.8, loop.F_TARGET, clocks[-1] + 3 * loop.T_REF, 0)
+        loop.plan_closed_run(data, 1.8, loop.F_TARGET, loop.F_TARGET, clocks[-1] + 3 * loop.T_REF, 0)
 
 
 def test_read_edges_from_the_handover():
@@ -699,3 +700,25 @@ def test_start_point_walks_to_the_bisection_band(monkeypatch, scale):
     searches = [code for code, _, search in asked if search]
     assert len(searches) == len(set(searches))
     assert len(searches) <= (2 if scale == 1.0 else 4)
+
+
+def test_transistor_signs_are_judged_against_the_fitted_null():
+    from test_model import parameters
+    null = -20e-12
+    fitted = parameters(null=null)
+    # a loop held 20 ps early of the null bleeds its integrator: every cycle loses charge
+    errors = np.array([-46, -42, -38, -34, -40, -28]) * 1e-12
+    charges = np.array([-0.25, -0.22, -0.18, -0.14, -0.2, -0.08]) * 1e-15
+    judged = loop.judge_transistor_signs(fitted, 27.0, errors, charges)
+    assert judged["transistor_sign_reference_ps"] == pytest.approx(-20.0, abs=0.2)
+    assert judged["transistor_sign_cycles"] == 6
+    assert judged["transistor_sign_errors"] == 0
+    # judged against their own mean phase the two cycles above it would read as wrong
+    assert measure.judge_signs(errors, charges, errors.mean(), loop.SIGN_THRESHOLD).wrong == 2
+    assert loop.judge_transistor_signs(fitted, 27.0, errors, -charges)["transistor_sign_errors"] == 6
+
+
+def test_transistor_signs_refuse_a_garbled_cycle():
+    from test_model import parameters
+    with pytest.raises(ValueError):
+        loop.judge_transistor_signs(parameters(), 27.0, np.array([1e-11, np.nan]), np.array([1e-16, 1e-16]))

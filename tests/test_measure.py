@@ -588,3 +588,26 @@ def test_model_error_is_over_the_measured_start():
 def test_model_error_rejects(modelled, measured):
     with pytest.raises(ValueError):
         measure.model_error(modelled, measured)
+
+
+def test_mean_between_of_a_sawtooth():
+    # drops from 0.64 to 0.17 at the start of each 20 ns cycle and climbs back: mean 0.405
+    time = np.linspace(0, 60e-9, 60001)
+    phase = (time % 20e-9) / 20e-9
+    split = 0.17 + 0.47 * phase
+    assert measure.mean_between(time, split, 0.0, 40e-9) == pytest.approx(0.405, abs=1e-4)
+    # a window of the rising half alone reads its own mean, not the cycle's
+    assert measure.mean_between(time, split, 20e-9, 30e-9) == pytest.approx(0.2875, abs=1e-4)
+    assert measure.mean_between(time, 2 * split, 0.0, 40e-9) == pytest.approx(0.81, abs=2e-4)
+
+
+def test_mean_between_refuses_a_garbled_record():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, np.full(11, np.nan), 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, np.zeros(11), 5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, np.zeros(11), 1e-9, 12e-9)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, np.zeros(10), 1e-9, 5e-9)

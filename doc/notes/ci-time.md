@@ -161,3 +161,64 @@ The whole sign-off run of commit 3f47a30 put the loop bench at ff on the critica
 about 20:05, then the ten transistor cycles and only then the model fit, with the faults' reruns after every row.
 The loop bench now runs with `--jobs 2`, so the fit (one ngspice at a time, about 10 minutes on a loaded machine)
 runs beside the settling run, and the three loop corners hold eleven threads on the eight cores while they fit.
+
+## Model fit cost
+
+We timed every ngspice run of the model bench's fit at tt (`python3 benches/model.py --corner tt --jobs 1`) by
+the user and system CPU of its ngspice process. The fit before the cuts (commit 66556fe, from a copy of the tree)
+and the fit after them ran side by side, one ngspice each, beside six to nine other simulations on the eight
+cores. At that load the CPU of one deck swings by up to 35% between runs (the same 1.6 GHz divider run took 37.5
+and 50.5 s in these two fits), so the table also gives ngspice's iteration counts for the runs whose work
+changed, measured on the same decks alone.
+
+| Run | Before | After | Figures moved |
+|---|---|---|---|
+| pump staircase | 154 s | 141 s | none |
+| ring points at the middle trim code (band search, control grid, edge wave) | 32 runs, 112 s | 22 runs, 110 s | none, every frequency bit for bit |
+| trim law, four codes | 19 s | 17 s | none |
+| helper (dead zones, helper currents) | 47 s, 23,421 iterations | 33 s, 16,519 iterations | dead zones 0.05 and 0.07% |
+| divider at 1.2 GHz, counts and delay, now the delay alone | 49 s, 9,022 iterations | 31 s, 6,078 iterations | none, 95.42 ps in both |
+| divider at 1.6 GHz, counts | 38 s | 51 s | none |
+| sampler pilots and runs on the ring, two temperatures | 57 s | 61 s | none |
+| held common-mode sweep | 21 s | 23 s | none |
+| filter and trim DAC | 15 s | 15 s | none |
+| whole bench, its cpu_s | 47 runs, 512 s | 37 runs, 482 s | |
+
+The runs are /work/runs/fitcost/before2_tt and after3_tt. An earlier pair on a lighter load gave 635 and 539 s.
+Every printed figure, every table row and every fitted parameter is identical between the two fits but the dead
+zones. The cuts are these.
+
+- The helper deck's transient runs with a 30 ps step limit instead of 20 ps. The dead zones moved by under 0.1%
+  at tt and ss and by 0.7 and 0.6% (up and down) at ff, each deck run alone. Limits of 40 and 50 ps moved the ff
+  dead zones by 1.2 and 1.7%, so we did not take them.
+- The divider's counts start at the lowest frequency of its list at or above the fitted ring's reach and walk down
+  until one counts right, where they walked up from 1.2 GHz. The delay is still read at 1.2 GHz, in a run that stops
+  after the second divided edge of N = 14 (2.3 x 14 clock periods instead of 48). At tt and ff the fit now counts
+  at 1.6 GHz alone, with the same top count. A divider that counted right at 1.6 GHz and wrongly at 1.2 GHz would
+  no longer be seen, which a static divider does not do.
+- The ring points of one band share one ngspice run with a transient each, so a band's control grid costs one
+  netlist load (1.3 to 2.6 s of CPU on this machine) instead of two or three. The window is written with the six
+  digits that ngspice gives a parameter in a control line. With more digits the step alone moved a point's
+  frequency by 12 ppm.
+- The loop bench's model fit searches and sweeps the bands of N = 14 alone, the only N its comparison runs. Every
+  field of `model.Parameters` is still measured, so the helper deck, the divider, the trim law and the kick stay.
+  `loop.model_fit` at tt alone, before and after (not side by side), took 576 and 466 s with 30 and 19 runs, the
+  ring runs 59 and 25 s. Its parameters are identical to the earlier fit's but for the ring table, which now holds
+  bands 6 and 7 alone (bit for bit as before), and the dead zones. The loop's band in the last whole run (6, 3 and
+  11 at tt, ss and ff) is in the fit's N = 14 pair at each corner.
+
+We dropped one cut. With three zero cycles ahead of the pump's staircase instead of five, the charge gain at tt
+moved by 6%, the share of the third cycle by 25%, and settling_cycles from 31 to 32, although the charge at zero
+moves by 0.003 fC or less from the second cycle on at every corner. The held difference of one level moved by up to
+11% between the two runs, alike at all four detectors, so the pump deck's figures depend on the exact timing of
+its staircase by several percent. For that reason we left every run that places the staircase alone. The
+common-mode sweep's levels above 1.1 V bracket the ring's held common mode at no corner (it is reached between
+inputs of 0.7 and 1.1 V), but dropping them moves the mean sampling delay that places the pump deck's reads.
+
+At ff, `python3 benches/model.py --corner ff --jobs 1` with every cut (run after2_ff) prints the figures and table
+rows of the last whole sign-off run at ff unchanged, but for the dead zones (-0.73 and -0.64%), and every fitted
+parameter but those two is identical. It took 733 s of CPU in 46 ngspice runs, against 846 s in 59 runs in
+the whole run, on a different load.
+
+The pump staircase (30% of the fit) and, in the fits of the loop and calibration benches, the kick (143 to 149 s
+of the loop's fit at tt) are now the largest runs. Neither was cut here.
