@@ -304,10 +304,7 @@ REF_RISE = 0.25e-9  # from each 20 ns edge to the rise of the pump deck's refere
 
 # The pump saturates beyond 0.5 V, so one level pair at 1 V stands for the rest.
 PUMP_LEVELS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0)
-# Each later level is held three cycles, as in the detector bench, so that its last cycle carries all three
-# shares of it. With two, the solve extrapolated each level by a third share that the 1 V levels set, and
-# read the charge per mV of held difference 10 to 17% above the running detector's at tt and ff.
-PUMP_REPEAT = 3  # cycles at each later level
+PUMP_REPEAT = 2  # cycles at each later level
 STEP_CYCLES = 3  # cycles at the first step, 0 to PUMP_LEVELS[1], for the shares of later cycles
 # At ss the bias takes some 40 ns to start and the pump's charge still creeps for some 60 ns after, so the
 # first cycles are left out and zero is held again last.

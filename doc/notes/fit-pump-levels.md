@@ -28,7 +28,7 @@ Neither the pump's output voltage nor the held common mode explains it: the pump
 0.55 V and at 1.25 V moved no cycle's charge by more than 0.005 fC, and the bench's pump matches the deck's
 last cycles within 3%, at held common modes 0.03 to 0.06 V apart at tt.
 
-Fix: PUMP_REPEAT = 3, so the last cycle of each level carries all three of its shares. Pump deck rerun with it
+Proposed fix: PUMP_REPEAT = 3, so the last cycle of each level carries all three of its shares. Pump deck rerun with it
 (schematic): shares 0.79, 0.21, 0.004 at ff and 0.69, 0.30, 0.01 at tt; the model's charge gain at N = 14 is
 0.0334 fC/ps at ff (bench 0.0298, 12% high) and 0.01745 at tt (bench 0.0170, 2.6% high). Read as the bench
 reads it, as the secant between the phases that its runs reached, the model gives 0.0324 at ff and 0.0171 at
@@ -47,3 +47,11 @@ least bandwidth of 1.019 MHz (105 C, N = 14, band 2) against the 1 MHz floor, pe
 cycles. The bandwidth at ss had been 1.15 MHz only on the pump's high reading, so the loop's margin there is 2%,
 while ff now has 11% below 3 MHz. The spread of the charge gain over the corners (3.5 times from ss to ff) is the
 detector's, and the drawn detector is where it can narrow.
+
+## Not taken yet
+
+The loop bench's own fit at tt (27 C, `loop.model_fit` on the cells of this commit with PUMP_REPEAT = 3) stops in
+the pump: the longer staircase holds 1.283 V of common mode against the ring's 1.247 V, past the fit's 30 mV
+tolerance, while the fits at 105 C (ss) passed. The staircase places its reads by a sampling delay and a common
+mode that both move with its length (the note on the fit's cost found the same). PUMP_REPEAT stays at 2 until the
+staircase is centred again for three cycles a level, and review-charge-gain-agreement stays open with this cause.
