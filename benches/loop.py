@@ -522,11 +522,25 @@ def fitted_ring(ring):
 
 
 def fitted_frequency(fit, vctrl, vtrim):
-    """Frequency of the fitted ring at vctrl and vtrim, as the behavioural ring computes it in its one band."""
-    if not (math.isfinite(vctrl) and math.isfinite(vtrim)):
+    """Frequency of the fitted ring at vctrl and vtrim (numbers or arrays alike), as the behavioural ring computes
+    it in its one band."""
+    vctrl, vtrim = np.asarray(vctrl, dtype=float), np.asarray(vtrim, dtype=float)
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(vtrim))):
         raise ValueError("vctrl and vtrim must be finite")
-    return (fit["fastest_ghz"] * 1e9 * (1 + fit["trim_gain"] * (vtrim - fit["trim_mid"]))
-            * max(0.05, 1 + fit["vco_gain"] * (vctrl - 0.9)))
+    frequency = (fit["fastest_ghz"] * 1e9 * (1 + fit["trim_gain"] * (vtrim - fit["trim_mid"]))
+                 * np.maximum(0.05, 1 + fit["vco_gain"] * (vctrl - 0.9)))
+    return float(frequency) if frequency.ndim == 0 else frequency
+
+
+def zero_node_frequency_error(fit, data, t0, t1):
+    """Mean frequency error over [t0, t1] of the fitted ring with vctrl at the zero node.
+
+    Between the pump's pulses the sampler's standing sink holds vctrl below the zero node, and in lock the pulses
+    cancel it, so a cycle's mean vctrl sits at the zero node. The ring's frequency there is the one that the
+    loop must hold once the hand-over is done, the trim filter's step at the hand-over included.
+    """
+    frequency = fitted_frequency(fit, data["v(xana.xfilter.zero)"], data["v(xana.vtrim)"])
+    return measure.mean_between(data["time"], frequency, t0, t1) / F_TARGET - 1
 
 
 def behavioural_files():
@@ -665,7 +679,7 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
     split = data["v(xana.xfilter.zero)"] - data["v(xana.vctrl)"]
     standing = measure.mean_between(data["time"], split, cycles.edge[read[0]], cycles.edge[read[-1]])
     standing_edge = float(np.mean(np.interp(cycles.edge[read], data["time"], split)))
-    stored_error = open_error + standing * ring["gain"] / F_TARGET
+    stored_error = zero_node_frequency_error(fit, data, cycles.edge[read[0]], cycles.edge[read[-1]])
     vctrl1 = vctrl0 - stored_error * F_TARGET / ring["gain"]
     shift, count, divider_offset = plan_closed_run(data, vdd, read_frequency=F_TARGET * (1 + open_error),
                                                    closed_frequency=F_TARGET * (1 + open_error - stored_error),
@@ -728,7 +742,11 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
              "vctrl": float(np.interp(cycles.edge[first], time, data["v(xana.vctrl)"])) + standing_edge,
              "zero": float(np.interp(cycles.edge[first], time, data["v(xana.xfilter.zero)"])),
              "errors": errors[after]}
-    stored_start = fitted_frequency(fit, start["zero"], np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
+    # The fitted ring's law is exact for this run's ring, so the model's ring runs as this ring would at the
+    # model's start vctrl, and the hand-over's frequency is this ring's at the zero node.
+    vtrim_first = float(np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
+    start["model_frequency"] = fitted_frequency(fit, start["vctrl"], vtrim_first)
+    handover_error = zero_node_frequency_error(fit, data, cycles.edge[read[0]], cycles.edge[read[-1]])
     figures = {
         "fit_shape": fit["shape"],
         "open_loop_freq_error_ppm": open_error * 1e6,
@@ -737,7 +755,7 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
         "open_loop_zero_freq_error_ppm": stored_error * 1e6,
         "start_read_freq_error_ppm": measure.frequency_error(errors[read], T_REF) * 1e6,
         "start_ring_freq_error_ppm": (ring_start / F_TARGET - 1) * 1e6,
-        "start_zero_freq_error_ppm": (stored_start / F_TARGET - 1) * 1e6,
+        "start_freq_error_ppm": handover_error * 1e6,
         "start_phase_ps": errors[first] * 1e12,
         "start_divider_offset_ps": divider_offset * 1e12,
         "divider_count": count,
@@ -1030,10 +1048,20 @@ def start_frequency(parameters, band, temperature, start):
 
 
 def model_comparison(parameters, band, temperature, start):
+    """The model from the settling run's start, its ring offset from its table to run as the settling run's ring
+    does at the start vctrl.
+
+    start_frequency's reading, the read edges less the model's own correction, is printed beside it. The model
+    carries the sampler's standing sink inside each cycle's charge while the transistors carry it all the time,
+    so over the first cycles that reading is off by tens of ppm.
+    """
+    from hasvel import model
     measured = start["errors"]
-    error, offset = start_frequency(parameters, band, temperature, start)
+    table, _ = model.ring(parameters, band, model.trim_voltage(parameters, TRIM_MID), start["vctrl"], temperature)
+    offset = start["model_frequency"] / table - 1
+    read_error, _ = start_frequency(parameters, band, temperature, start)
     modelled = model_settling(parameters, band, temperature, start, measured.size, offset)
-    figures = {"start_freq_error_ppm": error * 1e6, "model_start_offset_ppm": offset * 1e6}
+    figures = {"start_model_freq_error_ppm": read_error * 1e6, "model_start_offset_ppm": offset * 1e6}
     if measured.size > SETTLED_CYCLES:
         own = measure.settled(modelled, SETTLED_CYCLES)
         figures.update({"model_lock_wander_ps": own.lock_wander * 1e12,

@@ -222,7 +222,9 @@ its stale charge moved the static error by about 2 ps. This change has not been 
      - The second run of the two-run form showed nothing
      - The cycles start from the settling run's end state, and each cycle's net charge into the filter
        (C1 times the zero node's step plus C2 times vctrl's) is judged against the phase error less the
-       settling run's static error.
+       settling run's static error. Since that end still bleeds the integrator's charge with its phase held
+       off the null, the reference is now the null of the detector that the loop bench fits at the corner
+       (``doc/notes/loop-handover-standing-drop.md``).
      - transistor_count and transistor_sign in ``signoff/hasvel.toml`` at every corner. The transistor
        deck now takes the detector's, pump's, PFD's and filter's nodes from the settling run's end state.
        transistor_sign is met at every corner, with 10 cycles judged and none wrong
@@ -287,7 +289,9 @@ through about 10 kOhm (``doc/notes/filter-redesign.md``). Neither change has bee
      - False fails of lock and model_agreement
      - The settling run hands over within 25 ppm, read on the first sampling edges after the hand-over, and
        the model starts from that frequency less its own correction for those cycles
-       (``doc/notes/loop-handover-frequency.md``).
+       (``doc/notes/loop-handover-frequency.md``). The open run's reading is taken to the zero node, where a
+       cycle's mean vctrl sits in lock, because the sampler's standing sink holds vctrl 0.4 mV below it
+       between the pump's pulses (``doc/notes/loop-handover-standing-drop.md``).
      - Project row handover_frequency (start_freq_error_ppm within 25 ppm) and model_agreement at every corner.
    * - 20
      - The model's fit read the pump with its inputs at half the supply, while the running ring holds them

@@ -91,6 +91,29 @@ def test_fitted_frequency_follows_the_behavioural_law():
     assert ratio == pytest.approx(1.005, rel=1e-12)
     with pytest.raises(ValueError):
         loop.fitted_frequency(values, np.nan, 0.8988)
+    both = loop.fitted_frequency(values, np.array([0.95, 0.951]), np.array([0.8988, 0.8988]))
+    assert both == pytest.approx([FREQUENCY, FREQUENCY * (1 + 0.23e-3)], rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.fitted_frequency(values, np.array([0.95, np.nan]), 0.8988)
+
+
+def test_zero_node_frequency_error_reads_the_zero_node_and_the_trim_step():
+    values = fitted(2.0, vctrl=0.95)
+    time = np.linspace(0, 60e-9, 6001)
+    # the zero node 0.1 mV above the operating point is +23 ppm; vctrl 0.4 mV below it counts for nothing
+    zero = np.full_like(time, 0.9501)
+    vctrl = zero - 0.4e-3
+    # the trim steps up by 0.044 mV (+31.4 ppm) halfway through the window
+    vtrim = np.where(time < 30e-9, 0.8988, 0.8988 + 0.044e-3)
+    data = {"time": time, "v(xana.xfilter.zero)": zero, "v(xana.vctrl)": vctrl, "v(xana.vtrim)": vtrim}
+    error = loop.zero_node_frequency_error(values, data, 20e-9, 40e-9)
+    assert error * 1e6 == pytest.approx(23.0 + 31.43 / 2, abs=0.3)
+    assert loop.zero_node_frequency_error(values, data, 5e-9, 25e-9) * 1e6 == pytest.approx(23.0, abs=0.1)
+    data["v(xana.xfilter.zero)"] = np.full_like(time, 0.9499)
+    assert loop.zero_node_frequency_error(values, data, 5e-9, 25e-9) * 1e6 == pytest.approx(-23.0, abs=0.1)
+    data["v(xana.vtrim)"] = np.full_like(time, np.nan)
+    with pytest.raises(ValueError):
+        loop.zero_node_frequency_error(values, data, 5e-9, 25e-9)
 
 
 def test_settling_deck_passes_every_fitted_parameter():
@@ -400,8 +423,8 @@ def model_start(p, phase, offset, cycles=12):
     from hasvel import model
     vctrl, null = model.operating_point(p, 6, 2, 27.0)
     frequency, _ = model.ring(p, 6, model.trim_voltage(p, 64), vctrl, 27.0)
-    return {"phase": phase, "frequency": frequency * (1 + offset), "vctrl": vctrl, "zero": vctrl,
-            "errors": np.zeros(cycles)}, null
+    return {"phase": phase, "frequency": frequency * (1 + offset), "model_frequency": frequency * (1 + offset),
+            "vctrl": vctrl, "zero": vctrl, "errors": np.zeros(cycles)}, null
 
 
 @pytest.mark.parametrize("offset", [1e-4, -1e-4], ids=["fast", "slow"])
@@ -445,16 +468,19 @@ def test_start_frequency_rejects(errors):
         loop.start_frequency(p, 6, 27.0, start)
 
 
-def test_model_comparison_figures():
+@pytest.mark.parametrize("offset", [0.0, 120e-6, -80e-6], ids=["on target", "fast", "slow"])
+def test_model_comparison_figures(offset):
     p = model_parameters(0.024e-3)
-    start, _ = model_start(p, 150e-12, 0.0, 40)
-    modelled = loop.model_settling(p, 6, 27.0, start, 40, 0.0)
+    start, _ = model_start(p, 150e-12, offset, 40)
+    modelled = loop.model_settling(p, 6, 27.0, start, 40, offset)
     start["errors"] = modelled.copy()
     start["errors"][7] += 15e-12
     figures, again = loop.model_comparison(p, 6, 27.0, start)
     assert np.allclose(again, modelled, atol=0.01e-12)
-    assert figures["model_error_pct"] == pytest.approx(10.0, abs=0.01)
-    assert figures["start_freq_error_ppm"] == pytest.approx((start["frequency"] / loop.F_TARGET - 1) * 1e6, abs=0.5)
+    assert figures["model_start_offset_ppm"] == pytest.approx(offset * 1e6, abs=0.01)
+    assert figures["model_error_pct"] == pytest.approx(10.0, abs=0.05)
+    assert figures["start_model_freq_error_ppm"] == pytest.approx((start["frequency"] / loop.F_TARGET - 1) * 1e6,
+                                                                  abs=0.5)
     settled = measure.settled(modelled, 20)
     assert figures["model_static_error_ps"] == pytest.approx(settled.static_error * 1e12, abs=0.01)
     assert figures["model_lock_wander_ps"] == pytest.approx(settled.lock_wander * 1e12, abs=0.01)

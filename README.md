@@ -78,7 +78,9 @@ only while the helper acquires, so that the helper charges the zero node before 
 (`doc/notes/filter-redesign.md`, `doc/notes/loop-settling-redesign.md`). The helper pump is off once the
 detector has the loop, while the PFD and its slip flag stay on (`doc/notes/logic-helper-off-in-tracking.md`).
 The model's fit reads the pump at the held common mode of the running ring (`doc/notes/model-fit-common-mode.md`),
-and the settling run hands over within 25 ppm of the target frequency (`doc/notes/loop-handover-frequency.md`).
+and the settling run hands over within 25 ppm of the target frequency (`doc/notes/loop-handover-frequency.md`)
+with the zero node where the lock needs it, since the sampler's standing sink holds vctrl below that node between
+the pump's pulses (`doc/notes/loop-handover-standing-drop.md`).
 Each sign-off run writes every row on the committed cells to `build/signoff/hasvel/report.json`.
 
 ![Ring tuning](doc/plots/ring_tuning_tt.png)
@@ -96,8 +98,8 @@ its slip taps), and the divider takes the transistor divider's delay and a start
 inside the dead zone. The detector, pump, loop filter, reference buffer, bias, trim DAC, window and slip
 comparators, helper PFD and pump and the output buffer are transistors, and the logic runs in d_cosim. Ten
 reference cycles with every block on transistors then start from the settling run's end state and show the
-period count, the sign of each cycle's net charge into the filter against the phase error less the static
-error, and the supply power.
+period count, the sign of each cycle's net charge into the filter against the phase error less the null of the
+detector that the loop bench fits at the corner, and the supply power.
 
 ## Use
 

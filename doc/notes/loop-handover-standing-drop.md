@@ -30,12 +30,22 @@ divider, other blocks schematic), read at every reference edge:
 
 ## Fix
 
-- The open run's reading is taken to the zero node: the frequency error to correct is the read error plus the
-  fitted ring's gain times the time average of zero less vctrl between the first and last read edges, and the
-  closed run starts both nodes at the corrected level. The bench prints both (open_loop_freq_error_ppm,
-  open_loop_zero_freq_error_ppm) and the standing drop, averaged and at the edges.
+- The frequency that the hand-over must put on target is the ring's with vctrl at the zero node. The settling
+  run's ring is the fitted ring, whose law in vctrl and vtrim is exact for it, so the bench reads that frequency
+  directly: the fitted law at the zero node and vtrim, averaged from the first to the third sampling edge after
+  the hand-over. The average takes in the trim filter's step at the hand-over (+0.044 mV of vtrim at tt, +31 ppm),
+  which comes between the first and second read edges. The open run's figure of the same kind is the correction,
+  the closed run starts both nodes corrected by it, and the closed run's figure is start_freq_error_ppm, the
+  project row handover_frequency.
+- A first form of the fix took the open run's phase reading plus the gain times the mean split. In the tt run it
+  handed over 32 ppm slow, because the read window's phase slope and the trim step do not fall alike; the direct
+  reading has no such part.
 - The model carries the sink inside each cycle's charge, so the model comparison starts its vctrl at the measured
-  vctrl plus the standing drop that the open run shows at the same sampling edges.
+  vctrl plus the standing drop that the open run shows at the same sampling edges, and its ring offset from its
+  table so that it runs as the fitted ring would at that vctrl. The reading over the read edges less the model's
+  own correction, which the row used before, is still printed (start_model_freq_error_ppm). It reads 60 to 75 ppm
+  below the direct figure, because the model delivers the standing sink as part of each pulse while the
+  transistors carry it all the time, so over the first cycles its correction is too large.
 - The ten transistor cycles' probe shift puts the transistor ring on target at the settled zero node, not at the
   settled vctrl.
 - A loop that still bleeds its integrator holds its phase off the null, and a correct pump then charges the filter
