@@ -60,3 +60,22 @@ snapshot fix in the note on the snapshot time. Every corner judged 10 cycles and
 with no count error. The settling run now ends at the instant of the reference cycle at which the transistor
 deck starts, and the deck takes the detector's state from that instant, so the start charge no longer appears.
 transistor_sign is met at every corner.
+
+## Judged against the fitted null
+
+The settling run's last 20 cycles still bleed the charge that the integrator took in during the pull-in, so their
+mean is not the loop's null, and a correct pump charges the filter by the phase's distance from the null. The sign
+is now judged against the null of the detector that the loop bench fits at the corner
+(`loop-handover-standing-drop.md`). Loop bench runs with the hand-over fix (fitted ring and divider, other blocks
+schematic, the fit of the bench itself):
+
+| | tt | ss |
+|---|---|---|
+| Fitted null | -4.24 ps | -13.88 ps |
+| Phase over the ten cycles | -25.4 to -7.1 ps | -31.6 to +2.6 ps |
+| Charge turns sign near | -7.3 ps | -12 ps |
+| Judged, wrong | 8, 1 | 9, 0 |
+
+The wrong cycle at tt lies 3.2 ps from the fitted null, 0.2 ps past the 3 ps that the bench leaves unjudged, with
++0.005 fC. The transistor pump's own null sits about 3 ps earlier than the fitted one at tt, as the detector bench's
+-6.9 ps does, so the row fails on the fit's null and not on a pump that pulls the wrong way.
