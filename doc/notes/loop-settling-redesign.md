@@ -75,4 +75,5 @@ runs on the cells of this commit, fitted ring and divider, other blocks schemati
 about 36 cycles after the hand-over and is still moving 0.8 ps a cycle at the end, so the lock row stays open
 there. The model from the same start moves faster (model_lock_wander_ps 7.5 ps), because its pump reads the charge
 per mV 15 % high (`fit-pump-levels.md`). The step still to take is more saturated charge at ss without more
-small-signal gain at ff, where the bandwidth leaves about 10 %.
+small-signal gain at ff, where the model bench's bandwidth is 2.98 MHz of the 3 MHz allowed on the present pump
+reading, and about 2.66 MHz on the corrected one.
