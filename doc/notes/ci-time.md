@@ -222,3 +222,15 @@ the whole run, on a different load.
 
 The pump staircase (30% of the fit) and, in the fits of the loop and calibration benches, the kick (143 to 149 s
 of the loop's fit at tt) are now the largest runs. Neither was cut here.
+
+## CI of commit 66556fe, and the critical path
+
+`.ci/run` as CI ran it on commit 66556fe (the loop's fit beside its settling run) took 6,294 s, 105 minutes. The
+loop bench at ff sets that time: its start point (323 s of one thread in the whole run of commit 3f47a30), window
+run (75 s), open-loop run (569 s), settling run (2,708 s) and the transistor probe and ten cycles (444 and 840 s)
+run one after the other, about 83 minutes on a loaded machine, and the faults' reruns (the filter's fault reruns
+the model bench at every corner) follow the last row. The other benches hold about 18,000 s of one thread, which
+the other five to seven cores take in the same time. Meeting 60 minutes needs both the loop's chain and the total
+cut by about a third. The settling run cannot lose its output buffer or take a looser time step without moving its
+phases (`Cuts after the whole run of commit 3b3ceac` above), and the transistor cycles need the settling run's end
+state, so neither overlaps the other. The model fits are cut in the section above.
