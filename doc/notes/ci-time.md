@@ -234,3 +234,23 @@ the other five to seven cores take in the same time. Meeting 60 minutes needs bo
 cut by about a third. The settling run cannot lose its output buffer or take a looser time step without moving its
 phases (`Cuts after the whole run of commit 3b3ceac` above), and the transistor cycles need the settling run's end
 state, so neither overlaps the other. The model fits are cut in the section above.
+
+## Whole run of commit 96c68ff
+
+`.ci/run` on a fresh clone of commit 96c68ff, with a read-only copy of the shared folder beside it and an empty HOME,
+started at 01:03. Its spec check took 4,902 s and the faults' reruns 1,087 s (all three caught); the whole run took 102 minutes. Its last line was `make: *** [Makefile:51: signoff] Error 1`: hasvel ended SIGNOFF FAIL only because its pending list still held transistor_sign, which this run met at every corner, and the row was then removed. hasvel_sspd ended SIGNOFF OPEN. Each bench's
+own `cpu_s`, one thread, beside seven to eleven other simulations:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (start point, open run, settling run, transistor probe, ten cycles) | 4,344 s (198, 486, 2,439, 305, 722) | 3,868 s (192, 429, 2,185, 241, 657) | 5,329 s (223, 611, 2,724, 423, 851) |
+| model | 487 s | 439 s | 728 s |
+| calibration, its fit | 1,179 s, 884 s | 1,120 s, 812 s | 1,452 s, 1,177 s |
+| detector, nominal | 159 s | 149 s | 255 s |
+| detector, 30 mismatch samples | 3,734 s in all | | |
+| kick | 252 s | 360 s | 474 s |
+| slip | 741 s | 756 s | 1,437 s |
+| pfd | 105 s | 105 s | 119 s |
+
+Against the whole run of commit 3f47a30 the model bench is 22 to 32 % cheaper and the calibration bench 19 to 27 %,
+mostly from the fit's cuts (section above). The loop bench at ff, started at once, is still the critical path.

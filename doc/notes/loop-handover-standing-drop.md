@@ -54,4 +54,17 @@ divider, other blocks schematic), read at every reference edge:
 
 ## Result
 
-(see the section below once the runs are in)
+Whole sign-off run of commit 96c68ff (`.ci/run` on a clean clone; fitted ring and divider, other blocks schematic):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Open run's zero-node frequency error, the correction | -146.5 ppm | -191.0 ppm | -93.8 ppm |
+| start_freq_error_ppm (row handover_frequency, 25 ppm) | +1.8 | +0.7 | +1.2 |
+| Model-corrected reading, printed beside it | -85.1 | -73.6 | -111.6 |
+| Static error (row 40 ps), before: -29.9 / -43.4 / -14.9 ps | -18.9 ps | -22.4 ps | -7.3 ps |
+| Wander of the last 20 cycles (row 10 ps), before: 6.1 / 12.4 / 9.0 ps | 4.6 ps | 16.8 ps | 7.9 ps |
+| Ten transistor cycles: judged, wrong, against the fitted null | 10, 0 | 9, 0 | 5, 0 |
+| model_error_pct (row 20) | 8.9 | 7.3 | 8.8 |
+
+The static error is now within 9 ps of the model's figure for an on-target start. At ss the pull-in itself is
+slower than 30 cycles, so the lock row stays open there (`loop-settling-redesign.md`).

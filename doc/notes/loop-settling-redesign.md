@@ -70,10 +70,10 @@ at ss locks every cold start (22.44 us) with a ramp error of 49.0 ps, against 60
 ## After the hand-over fix
 
 With the zero node on target at the hand-over (`loop-handover-standing-drop.md`), the settling run's static error
-is -18.6, -23.1 and -7.9 ps at tt, ss and ff, and the wander of its last 20 cycles 4.7, 16.6 and 7.1 ps (loop bench
-runs on the cells of this commit, fitted ring and divider, other blocks schematic). At ss the phase crosses zero
+is -18.9, -22.4 and -7.3 ps at tt, ss and ff, and the wander of its last 20 cycles 4.6, 16.8 and 7.9 ps (whole
+sign-off run of commit 96c68ff, fitted ring and divider, other blocks schematic). At ss the phase crosses zero
 about 36 cycles after the hand-over and is still moving 0.8 ps a cycle at the end, so the lock row stays open
-there. The model from the same start moves faster (model_lock_wander_ps 7.5 ps), because its pump reads the charge
+there. The model from the same start moves faster (model_lock_wander_ps 7.7 ps), because its pump reads the charge
 per mV 15 % high (`fit-pump-levels.md`). The step still to take is more saturated charge at ss without more
 small-signal gain at ff, where the model bench's bandwidth is 2.98 MHz of the 3 MHz allowed on the present pump
 reading, and about 2.66 MHz on the corrected one.

@@ -76,6 +76,9 @@ schematic, the fit of the bench itself):
 | Charge turns sign near | -7.3 ps | -12 ps |
 | Judged, wrong | 8, 1 | 9, 0 |
 
-The wrong cycle at tt lies 3.2 ps from the fitted null, 0.2 ps past the 3 ps that the bench leaves unjudged, with
-+0.005 fC. The transistor pump's own null sits about 3 ps earlier than the fitted one at tt, as the detector bench's
--6.9 ps does, so the row fails on the fit's null and not on a pump that pulls the wrong way.
+These two runs used the first form of the hand-over fix, which handed over 32 ppm slow at tt. The wrong cycle at tt
+lies 3.2 ps from the fitted null, 0.2 ps past the 3 ps that the bench leaves unjudged, with +0.005 fC. The
+transistor pump's own null sits about 3 ps earlier than the fitted one at tt, as the detector bench's -6.9 ps does.
+In the whole sign-off run of commit 96c68ff, with the hand-over on target, the ten cycles judged 10, 9 and 5 cycles
+at tt, ss and ff and found none wrong; a cycle that ends near the fitted null can still read wrong by the 3 ps
+between the two nulls.
