@@ -575,8 +575,8 @@ def plan_closed_run(data, vdd, read_frequency, closed_frequency, handover_edge, 
 
     The fitted ring's phase runs from a fixed start, and the closed run differs from the open run by a fixed
     step of vctrl, so its crossings are those of the open run scaled by the ratio of the open run's frequency
-    over the read window to the closed run's. The shift puts a rising crossing START_ERROR after the sampling edge of the hand-over cycle, and
-    the count puts the divided edge nearest the reference edge there.
+    over the read window to the closed run's. The shift puts a rising crossing START_ERROR after the sampling
+    edge of the hand-over cycle, and the count puts the divided edge nearest the reference edge there.
     """
     ring = measure.crossings(data["time"], data["v(xana.outp)"] - data["v(xana.outn)"], 0.0, rising=True,
                              hysteresis=0.1)
@@ -734,17 +734,16 @@ def settling_run(folder, vdd, band, vctrl0, ring, pool, beside=None, handover_cy
     clock_times = clocks - delay
     clock_latency = float(np.median(clock_times - np.floor(clock_times / T_REF) * T_REF))
     first = read[0]
-    ring_start = fitted_frequency(fit, np.interp(cycles.edge[first], time, data["v(xana.vctrl)"]),
-                                  np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
+    vctrl_first, vtrim_first = (float(np.interp(cycles.edge[first], time, data[f"v(xana.{node})"]))
+                                for node in ("vctrl", "vtrim"))
+    ring_start = fitted_frequency(fit, vctrl_first, vtrim_first)
     # The model carries the pump's standing current inside each cycle's charge, so its vctrl starts without
     # the standing drop across R that the open run shows at the sampling edges.
-    start = {"phase": float(errors[first]),
-             "vctrl": float(np.interp(cycles.edge[first], time, data["v(xana.vctrl)"])) + standing_edge,
+    start = {"phase": float(errors[first]), "vctrl": vctrl_first + standing_edge,
              "zero": float(np.interp(cycles.edge[first], time, data["v(xana.xfilter.zero)"])),
              "errors": errors[after]}
     # The fitted ring's law is exact for this run's ring, so the model's ring runs as this ring would at the
     # model's start vctrl, and the hand-over's frequency is this ring's at the zero node.
-    vtrim_first = float(np.interp(cycles.edge[first], time, data["v(xana.vtrim)"]))
     start["model_frequency"] = fitted_frequency(fit, start["vctrl"], vtrim_first)
     handover_error = zero_node_frequency_error(fit, data, cycles.edge[read[0]], cycles.edge[read[-1]])
     figures = {
