@@ -312,3 +312,9 @@ through about 10 kOhm (``doc/notes/filter-redesign.md``). Neither change has bee
      - The settling run ends 50 cycles past the hand-over or once settled, the fits and detector samples are cut
        to what their rows need, and sign-off starts no more threads than there are cores (``doc/notes/ci-time.md``).
      - The ``.ci/run`` wall time on a clean clone, recorded in ``doc/notes/ci-time.md``.
+   * - 23
+     - The comparator note and ramp row overstated ss: no decision near 0.5 V at -40 °C, 1.71 V;
+       after a lock at 105 °C the ramp passes 60 ps.
+     - Documents only
+     - Both state their conditions.
+     - Not run; crossings stays pending.

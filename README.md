@@ -62,11 +62,14 @@ The rows still open are listed with their reasons in `signoff/pending`.
 | Ten transistor cycles: count errors, wrong signs of judged cycles against the fitted detector's null, tt / ss / ff | 0, 0 of 10 / 0, 0 of 9 / 0, 0 of 5 | 0, 0 | same | schematic |
 | Supply power in lock, tt / ss / ff | 5.66 / 4.66 / 7.12 mW | 14 mW at tt | same | schematic |
 | Cold lock with band search, worst over N = 12 to 15, tt / ss / ff | 21.94 / 22.44 / 21.94 us | 25 us | `make check` (whole sign-off run of commit 96c68ff), calibration bench | model and RTL |
-| Peak phase error over the temperature ramp, worst over N, tt / ss / ff | 8.6 / 49.0 / 20.1 ps | 60 ps | same | model and RTL |
+| Peak phase error over the ramp from -40 to 105 °C and back after a cold lock at -40 °C, worst over N, tt / ss / ff | 8.6 / 49.0 / 20.1 ps | 60 ps | same | model and RTL |
 | Loss-of-lock assertions and slips, and helper pulses after lock, over the ramp, tt / ss / ff | 0 and 0 at every corner | 0 | same | model and RTL |
 | Trim reach, least over N and start temperature, tt / ss / ff | 11.89 / 1.81 / 6.17 | 1 | same | model and RTL |
 | Logic bench around the model with the C bring-up code | 0 misses | 0 | `make check` (whole sign-off run of commit 96c68ff), logic bench | model, RTL and C |
 | Unknown logic outputs after reset | 0 | 0 | same | RTL in Icarus |
+
+A cold lock at 105 °C at ss starts below the tracking window, and the peak phase error after the trim steps that
+follow passes 60 ps.
 
 The loop was designed again in the sampled model at all three corners before any cell changed
 (`doc/notes/loop-settling-redesign.md`). The detector now samples through a compensated attenuator, which

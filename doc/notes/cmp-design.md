@@ -2,7 +2,7 @@
 
 hasvel_cmp is a StrongARM latch with an nfet_01v8_lvt input pair (W = 10 um, L = 0.5 um), a clocked NMOS tail and PMOS resets on the latch nodes and on the pair's drains. Each latch node drives two small inverters, and those drive a NAND SR latch, so out holds its value while clk is low and the SR latch's state-dependent load stays off the latch nodes. out rises when inp > inn at the rise of clk.
 
-The low-threshold pair keeps the comparator working at 0.55 V common mode, where a regular-threshold pair did not finish within the 10 ns evaluation. The pair's area sets the offset. By the kit's matching constants (5.456 mV um for nfet_01v8_lvt, 3.356 mV um for nfet_01v8), the pair gives 3.45 mV sigma. The latch NMOS (W = 2 um, L = 0.15 um) give 8.7 mV sigma, which a 20 mV gate shift in simulation showed to reach the input scaled by 0.025, 0.125 and 0.275 at 0.55, 0.9 and 1.3 V common mode. The latch PMOS and the resets reach it scaled by under 0.03. The Pelgrom estimate is therefore 3.5, 3.6 and 4.2 mV sigma at those common modes.
+The low-threshold pair keeps the comparator working at 0.55 V common mode at tt, where a regular-threshold pair did not finish within the 10 ns evaluation; at ss, -40 °C and 1.71 V it does not resolve near 0.5 V common mode. The pair's area sets the offset. By the kit's matching constants (5.456 mV um for nfet_01v8_lvt, 3.356 mV um for nfet_01v8), the pair gives 3.45 mV sigma. The latch NMOS (W = 2 um, L = 0.15 um) give 8.7 mV sigma, which a 20 mV gate shift in simulation showed to reach the input scaled by 0.025, 0.125 and 0.275 at 0.55, 0.9 and 1.3 V common mode. The latch PMOS and the resets reach it scaled by under 0.03. The Pelgrom estimate is therefore 3.5, 3.6 and 4.2 mV sigma at those common modes.
 
 The comparator's inputs pull about 14 fC out of their sources at the clock's rise (at 0.9 V) and return it at the fall. Sources with a long time constant should see equal capacitance on both inputs, or the shifted filter node moves the threshold.
 
